@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------------------
+# Makefile: builds the rt16x16 netlists, runs tests and sign-off
+# ------------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := rt_bitcell rt_precharge rt_predecoder rt_row_driver rt_replica_column \
+            rt_se_buffer rt_sense rt_output_latch rt_write_driver rt_control
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+DECKS    := benches/func.sp benches/rw.sp benches/standby.sp
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER   ?= tt
+
+.PHONY: all netlists decks check-decks pytest signoff test main clean
+
+all: netlists
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem
+build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/spice \
+	  --tcl 'set top_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' $<
+	@test -s $@
+
+build/spice/rt_replica_column.spice: xschem/rt_replica_cell.sch
+
+# ------------------------------------------------------------------------------
+# Generated whole-macro decks
+# ------------------------------------------------------------------------------
+
+decks:
+	python3 benches/write_decks.py
+
+check-decks:
+	@mkdir -p build/decks
+	python3 benches/write_decks.py --out build/decks
+	@for deck in $(DECKS); do cmp -s $$deck build/decks/$$(basename $$deck) \
+	  || { echo "$$deck is not what benches/write_decks.py writes: run make decks"; exit 1; }; done
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlists check-decks
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pytest signoff
+
+# the main job: write then timed reads at one corner
+main: netlists check-decks
+	signoff sim signoff/rt16x16.toml rw --corner $(CORNER)
+
+clean:
+	rm -rf build

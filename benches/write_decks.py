@@ -1,0 +1,372 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# write_decks.py: writes the whole-macro decks func, rw and standby
+# ------------------------------------------------------------------------------
+
+import argparse
+from pathlib import Path
+
+PERIOD_NS = 10.0
+FIRST_EDGE_NS = 5.0
+EDGE_NS = 0.1
+STEP_PS = 10
+TMAX_PS = 50
+MOVE_SHARE = 0.1
+WORDS = 16
+BITS = 16
+CHECKERBOARD = (0x5555, 0xAAAA)
+RW_WORDS = (0x5, 0xA)
+RW_DATA = 0x5AC3
+FULL = (1 << BITS) - 1
+
+
+# ------------------------------------------------------------------------------
+# Cycle lists
+# ------------------------------------------------------------------------------
+
+def idle():
+    return {"op": "idle", "address": 0, "data": 0}
+
+
+def write(address, data):
+    return {"op": "write", "address": address, "data": data}
+
+
+def read(address, expect, timed=False):
+    return {"op": "read", "address": address, "data": 0, "expect": expect, "timed": timed}
+
+
+def func_cycles():
+    """Checkerboard to every word, then read each word and write its inverse
+    in ascending order, then read every inverse. An aliased address pair
+    reads back the inverse written through its partner."""
+    pattern = [CHECKERBOARD[word % 2] for word in range(WORDS)]
+    cycles = [idle()]
+    cycles += [write(word, pattern[word]) for word in range(WORDS)]
+    for word in range(WORDS):
+        cycles.append(read(word, pattern[word], timed=word > 0))
+        cycles.append(write(word, pattern[word] ^ FULL))
+    cycles.append(idle())
+    cycles += [read(word, pattern[word] ^ FULL, timed=word > 0) for word in range(WORDS)]
+    cycles.append(idle())
+    return cycles
+
+
+def rw_cycles():
+    """Word a gets X and word b its inverse. The untimed read of b follows a
+    write and sets Q, so every bit switches in each timed read of a, b, a."""
+    first, second = RW_WORDS
+    return [idle(), write(first, RW_DATA), write(second, RW_DATA ^ FULL),
+            read(second, RW_DATA ^ FULL), read(first, RW_DATA, timed=True),
+            read(second, RW_DATA ^ FULL, timed=True), read(first, RW_DATA, timed=True), idle()]
+
+
+def standby_cycles():
+    return [idle(), write(0, CHECKERBOARD[0]), read(0, CHECKERBOARD[0]), idle()]
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def edge(cycle):
+    return FIRST_EDGE_NS + cycle * PERIOD_NS
+
+
+def levels(cycles):
+    """{pin: [level for each cycle]}, 1 or 0."""
+    pins = {"ce": [], "we": []}
+    pins |= {f"a{bit}": [] for bit in range(4)} | {f"d{bit}": [] for bit in range(BITS)}
+    for cycle in cycles:
+        pins["ce"].append(int(cycle["op"] != "idle"))
+        pins["we"].append(int(cycle["op"] == "write"))
+        for bit in range(4):
+            pins[f"a{bit}"].append(cycle["address"] >> bit & 1)
+        for bit in range(BITS):
+            pins[f"d{bit}"].append(cycle["data"] >> bit & 1)
+    return pins
+
+
+def pwl(values):
+    """Each cycle's level is set half a period before its rising edge."""
+    points = [(0.0, values[0])]
+    for cycle in range(1, len(values)):
+        if values[cycle] != values[cycle - 1]:
+            start = edge(cycle) - PERIOD_NS / 2
+            points += [(start, values[cycle - 1]), (start + EDGE_NS, values[cycle])]
+    words = " ".join(f"{time:.3f}n {'{vdd}' if level else '0'}" for time, level in points)
+    return f"pwl({words})"
+
+
+def clock(cycles):
+    """Rising at each cycle's edge, falling half a period later, then held low."""
+    points = [(0.0, 0)]
+    for cycle in range(len(cycles)):
+        for time, level in ((edge(cycle), 1), (edge(cycle) + PERIOD_NS / 2, 0)):
+            points += [(time - EDGE_NS / 2, 1 - level), (time + EDGE_NS / 2, level)]
+    words = " ".join(f"{time:.3f}n {'{vdd}' if level else '0'}" for time, level in points)
+    return f"pwl({words})"
+
+
+def drivers(cycles):
+    lines = ["* clock and inputs, each through a kit buffer",
+             f"vclk_src clk_src 0 {clock(cycles)}",
+             "xclk_drive clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2"]
+    for pin, values in levels(cycles).items():
+        lines += [f"v{pin}_src {pin}_src 0 {pwl(values)}",
+                  f"x{pin}_drive {pin}_src 0 0 vdrv vdrv {pin} sky130_fd_sc_hd__buf_2"]
+    return lines
+
+
+def macro():
+    data = " ".join(f"d{bit}" for bit in range(BITS))
+    outputs = " ".join(f"q{bit}" for bit in range(BITS))
+    lines = ["* macro, on its own supply so that its charge can be measured",
+             "vdd_macro vdd_macro 0 {vdd}",
+             "vdd_drive vdrv 0 {vdd}",
+             f"xdut clk ce we a0 a1 a2 a3 {data}",
+             f"+ {outputs} vdd_macro 0 rt16x16",
+             "", "* output loads"]
+    lines += [f"cq{bit} q{bit} 0 10f" for bit in range(BITS)]
+    return lines
+
+
+def initial_state():
+    """Every cell starts from a stored 0, because the operating point of an
+    idle symmetric latch is its metastable point."""
+    nodes = [f"v(xdut.xcol{column}.xcell{row}.q)=0" for column in range(BITS) for row in range(WORDS)]
+    lines = ["* power-up state of the array"]
+    for start in range(0, len(nodes), 8):
+        lines.append((".ic " if start == 0 else "+ ") + " ".join(nodes[start:start + 8]))
+    return lines
+
+
+def index(time_ns):
+    return round(time_ns * 1000 / STEP_PS)
+
+
+def compose(name, values):
+    return f"compose {name} values " + " ".join(str(value) for value in values)
+
+
+def transient(cycles, saved):
+    stop = edge(len(cycles))
+    return [".control",
+            f"save {' '.join(saved)}",
+            f"tran {STEP_PS}p {stop:.3f}n 0 {TMAX_PS}p",
+            "rusage totaltime",
+            "linearize",
+            "let vh = v(vdd_macro)[0] / 2"]
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+CROSSING = """\
+  * last Q crossing of this read, from the CLK crossing, on a window of one cycle
+  let kc = idx - {back}
+  let span = kend - kc
+  let tw = time[kc, kend]
+  let cw = v(clk)[kc, kend]
+  let j = 1
+  let level = cw[1]
+  while (level lt vh) and (j lt span)
+    let j = j + 1
+    let level = cw[j]
+  end
+  let tclk = tw[j - 1] + (vh - cw[j - 1]) / (cw[j] - cw[j - 1]) * (tw[j] - tw[j - 1])
+  let tlast = tclk
+  foreach b {bits}
+    let bit = floor(word / 2^$b) - 2 * floor(word / 2^($b + 1))
+    let qw = v(q$b)[kc, kend]
+    let k = j
+    let found = 0
+    while k lt span
+      let level = qw[k]
+      let above = level gt vh
+      if above eq bit
+        let found = 1
+        break
+      end
+      let k = k + 1
+    end
+    if found eq 0
+      let tq = tw[span]
+    else
+      let tq = tw[k - 1] + (vh - qw[k - 1]) / (qw[k] - qw[k - 1]) * (tw[k] - tw[k - 1])
+    end
+    if tq gt tlast
+      let tlast = tq
+    end
+  end
+"""
+
+
+def func_control(cycles):
+    bits = " ".join(str(bit) for bit in range(BITS))
+    reads = [number for number, cycle in enumerate(cycles) if cycle["op"] == "read"]
+    quiet = [number for number, cycle in enumerate(cycles) if cycle["op"] != "read" and number > reads[0]]
+    timed = [number for number in reads if cycles[number]["timed"]]
+    back = index(PERIOD_NS / 4)
+    lines = transient(cycles, ["v(clk)", "v(vdd_macro)"] + [f"v(q{bit})" for bit in range(BITS)])
+    lines += ["", "* wrong bits at the strobe, just before the next rising edge",
+              compose("strobe", [index(edge(number + 1) - 0.2) for number in reads]),
+              compose("expect", [cycles[number]["expect"] for number in reads]),
+              "let errors = 0",
+              "let r = 0",
+              "while r lt length(strobe)",
+              "  let k = strobe[r]",
+              "  let word = expect[r]",
+              f"  foreach b {bits}",
+              "    let bit = floor(word / 2^$b) - 2 * floor(word / 2^($b + 1))",
+              "    let level = v(q$b)[k]",
+              "    let above = level gt vh",
+              "    if above ne bit",
+              "      let errors = errors + 1",
+              "    end",
+              "  end",
+              "  let r = r + 1",
+              "end",
+              "",
+              "* Q bits that move in a write or idle cycle after the first read",
+              compose("quiet_from", [index(edge(number)) for number in quiet]),
+              compose("quiet_to", [index(edge(number + 1)) for number in quiet]),
+              "let r = 0",
+              "while r lt length(quiet_from)",
+              "  let k0 = quiet_from[r]",
+              "  let k1 = quiet_to[r]",
+              f"  foreach b {bits}",
+              "    let window = v(q$b)[k0, k1]",
+              "    let swing = vecmax(window) - vecmin(window)",
+              f"    if swing gt {MOVE_SHARE} * 2 * vh",
+              "      let errors = errors + 1",
+              "    end",
+              "  end",
+              "  let r = r + 1",
+              "end",
+              "",
+              "* access time of reads that switch every bit",
+              compose("timed_edge", [index(edge(number)) for number in timed]),
+              compose("timed_word", [cycles[number]["expect"] for number in timed]),
+              "let tacc_worst = 0",
+              "let r = 0",
+              "while r lt length(timed_edge)",
+              "  let idx = timed_edge[r]",
+              "  let word = timed_word[r]",
+              f"  let kend = idx + {index(PERIOD_NS) - 1}",
+              CROSSING.format(back=back, bits=bits).rstrip("\n"),
+              "  let tacc = (tlast - tclk) * 1e9",
+              "  if tacc gt tacc_worst",
+              "    let tacc_worst = tacc",
+              "  end",
+              "  let r = r + 1",
+              "end",
+              "",
+              'echo "errors = $&errors"',
+              'echo "tacc_worst = $&tacc_worst"',
+              ".endc"]
+    return lines
+
+
+def rw_control(cycles):
+    bits = " ".join(str(bit) for bit in range(BITS))
+    timed = [number for number, cycle in enumerate(cycles) if cycle.get("timed")]
+    back = index(PERIOD_NS / 4)
+    saved = ["v(clk)", "v(vdd_macro)", "i(vdd_macro)", "v(xdut.se)"]
+    saved += [f"v(q{bit})" for bit in range(BITS)]
+    saved += [f"v(xdut.xcol{bit}.bl) v(xdut.xcol{bit}.blb)" for bit in range(BITS)]
+    lines = transient(cycles, saved)
+    lines += ["", "* access time, differential at SE and read energy of each timed read",
+              compose("timed_edge", [index(edge(number)) for number in timed]),
+              compose("timed_word", [cycles[number]["expect"] for number in timed]),
+              "let r = 0",
+              "while r lt length(timed_edge)",
+              "  let idx = timed_edge[r]",
+              "  let word = timed_word[r]",
+              f"  let kend = idx + {index(PERIOD_NS) - 1}",
+              CROSSING.format(back=back, bits=bits).rstrip("\n"),
+              "  let tacc = (tlast - tclk) * 1e9",
+              '  echo "tacc = $&tacc"',
+              "",
+              "  * SE crossing, then each column signed by its expected bit",
+              "  let sw = v(xdut.se)[kc, kend]",
+              "  let ks = 1",
+              "  let level = sw[1]",
+              "  while (level lt vh) and (ks lt span)",
+              "    let ks = ks + 1",
+              "    let level = sw[ks]",
+              "  end",
+              "  let share = (vh - sw[ks - 1]) / (sw[ks] - sw[ks - 1])",
+              f"  foreach b {bits}",
+              "    let bit = floor(word / 2^$b) - 2 * floor(word / 2^($b + 1))",
+              "    let split = v(xdut.xcol{$b}.bl)[kc, kend] - v(xdut.xcol{$b}.blb)[kc, kend]",
+              "    let dv = split[ks - 1] + share * (split[ks] - split[ks - 1])",
+              "    let dv_se = (2 * bit - 1) * dv * 1000",
+              '    echo "dv_se = $&dv_se"',
+              "  end",
+              "",
+              "  * charge drawn by the macro over the cycle, from CLK to CLK",
+              f"  let cycle = -i(vdd_macro)[kc, kc + {index(PERIOD_NS)}]",
+              f"  let e_read = mean(cycle) * {PERIOD_NS}e-9 * 2 * vh * 1e12",
+              '  echo "e_read = $&e_read"',
+              "  let r = r + 1",
+              "end",
+              ".endc"]
+    return lines
+
+
+def standby_control(cycles):
+    stop = edge(len(cycles)) + 100
+    window = 20
+    return [".control",
+            "save v(vdd_macro) i(vdd_macro)",
+            f"tran {STEP_PS}p {stop:.3f}n 0 {TMAX_PS * 10}p",
+            "rusage totaltime",
+            f"meas tran i_avg avg i(vdd_macro) from={stop - window:.3f}n to={stop:.3f}n",
+            "let i_standby = -i_avg * 1e6",
+            'echo "i_standby = $&i_standby"',
+            ".endc"]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+HEADER = """\
+* ------------------------------------------------------------------------------
+* {name}.sp: {about}
+* ------------------------------------------------------------------------------
+* Generated by benches/write_decks.py; edit that script, not this deck.
+
+.include ../spice/rt_column.spice
+.include ../spice/rt_decoder.spice
+.include ../spice/rt16x16.spice
+.param vdd=1.8
+"""
+
+
+def deck(name, title, about, cycles, control):
+    text = [title, HEADER.format(name=name, about=about).rstrip("\n"), ""]
+    text += macro() + [""] + drivers(cycles) + [""] + initial_state() + [""] + control(cycles) + [".end"]
+    return "\n".join(text) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=Path(__file__).parent, type=Path)
+    folder = parser.parse_args().out
+    decks = {
+        "func": deck("func", "rt16x16 function: checkerboard, read and invert, inverse",
+                     "whole-macro function, 32 writes and 32 reads", func_cycles(), func_control),
+        "rw": deck("rw", "rt16x16 write then timed reads",
+                   "access time, differential at SE, read energy", rw_cycles(), rw_control),
+        "standby": deck("standby", "rt16x16 standby current with the clock stopped",
+                        "supply current after the clock stops", standby_cycles(), standby_control),
+    }
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,93 @@
+=============================
+rt16x16 design review record
+=============================
+
+1. Findings on the plan
+=======================
+
+The plan was broken by hand calculation before any design work. Each finding below is given with its failing case, its severity, the fix that was built and the bench, row or test that covers it. The status column says whether that cover runs and passes in CI now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 26 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - R1
+     - fatal
+     - WEN timed by CLK alone drove the write drivers with the previous write's WE and D for one register clock-to-Q after precharge ended, so the first read after a write returned the old data and wrote it back.
+     - WEN is WLEN and the registered WE, and WLEN rises only after the matched address delay.
+     - func (every read of the read-and-invert pass follows a write to the same word, every corner); rw (the first read follows a write). Runs in CI. The planted fault with WEN taken from CLK is not built yet and is listed as pending.
+   * - R2
+     - fatal
+     - NAND2 predecoders give active-low outputs, so NAND3 row drivers selected nine wrong rows.
+     - AND2 predecoder (NAND2 and inverter); WL = PA and PB and WLEN.
+     - func writes and reads all 16 addresses. Runs in CI.
+   * - R3
+     - serious
+     - With SE low in a write, the isolation devices let a bitline driven to 0 V pull a sense node low, so the output latch moved Q.
+     - ISO holds the isolation devices off in writes and idle cycles. The func error count includes every Q bit that moves in a write or idle cycle.
+     - func. Runs in CI.
+   * - R4
+     - serious
+     - The kit's skew sections were read backwards, so the hardest read-stability corner (fast N, slow P, hot, low supply) was simulated nowhere.
+     - sf runs at 1.62 V and 85 C, fs at 1.62 V and 0 C. The crossings outside CI (sf at 0 C, fs at 85 C) are run once before the corners are closed.
+     - snm and func at every corner. Run in CI. The crossing runs are not done yet and are listed as pending.
+   * - R5
+     - serious
+     - CI time was underestimated 2.5 to 5 times for a 3,000-device transient.
+     - One tt func run was timed before the run counts were trusted. The whole-macro decks set TMAX, print their CPU time and have a minutes bound. Faults are aimed at short benches.
+     - The CPU time that each whole-macro deck prints and the CI time in the README.
+   * - R6
+     - serious
+     - The read energy budget could not close with 22 registers clocked every cycle.
+     - The 16 data registers are clocked through the kit clock gate only in writes.
+     - rw e_read at tt (read_energy). Runs in CI. Not met yet, listed as pending with its figure.
+   * - R7
+     - serious
+     - The measurements could not give their numbers (no Q edge on an unchanged word, unsigned differential, worst column only).
+     - rw writes a and b with inverse data, reads b untimed, then times a, b, a. dv_se is signed by the expected bit and printed for every column of every timed read. func times only reads whose word differs in every bit from the previous read.
+     - rw and func decks, and the tests of the deck writer in tests/. Run in CI.
+   * - R8
+     - minor
+     - The kit's standard-cell SPICE has no junction areas.
+     - Every kit cell runs from the kit's layout, extracted with capacitance.
+     - Every whole-macro bench. Runs in CI.
+   * - R9
+     - minor
+     - The March C- controller had no memory interface.
+     - mem_ce, mem_we, mem_address, mem_data and mem_q ports.
+     - bist and flow benches. Not built yet, listed as pending.
+   * - R10
+     - minor
+     - The replica relation left out the term that does not track the cell current.
+     - dV_SE includes (I_cell / C_BL) t_SE, with t_SE from the SE buffer bench at each corner.
+     - model bench (model_agreement). Not built yet, listed as pending.
+   * - R11
+     - minor
+     - The access-time chain at ss could not close at 2.0 ns with the kit register's own clock-to-Q.
+     - Budget rebuilt at 2.35 ns at ss, target 2.5 ns.
+     - rw tacc at every corner (access_time). Runs in CI.
+
+2. Cases from the second review
+===============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 30 20
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - S1
+     - Between reads the sense nodes float with the footer off for milliseconds. Leakage lets the cross-coupled pair pull one node low, the output latch takes it as data, and at the next read the low node shares charge with the bitline.
+     - PMOS pull-ups in rt_sense hold both sense nodes high while ISO is high (writes, idle cycles and every precharge phase) and release when ISO falls at the start of a read, before the wordline rises.
+     - func counts Q moves in write and idle cycles; the sense bench holds the nodes through a long idle. Runs in CI.
+   * - S2
+     - With data that depends on A[0] alone, a decoder that aliases addresses 8 to 15 onto 0 to 7 passes the function bench.
+     - func writes the checkerboard to every word, then in ascending order reads each word and writes its inverse, then reads every inverse. An aliased pair reads back the inverse written through its partner.
+     - func. Runs in CI.

@@ -1,0 +1,130 @@
+* ------------------------------------------------------------------------------
+* rt16x16.spice: 16-word by 16-bit SRAM macro, top level
+* ------------------------------------------------------------------------------
+
+.subckt rt16x16 CLK CE WE A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
+
+* ------------------------------------------------------------------------------
+* Clock and input registers
+* ------------------------------------------------------------------------------
+
+xclock_buffer CLK VSS VSS VDD VDD CLKI sky130_fd_sc_hd__clkbuf_4
+
+xreg_a0 CLKI A0 VSS VSS VDD VDD AR0 sky130_fd_sc_hd__dfxtp_1
+xreg_a1 CLKI A1 VSS VSS VDD VDD AR1 sky130_fd_sc_hd__dfxtp_1
+xreg_a2 CLKI A2 VSS VSS VDD VDD AR2 sky130_fd_sc_hd__dfxtp_1
+xreg_a3 CLKI A3 VSS VSS VDD VDD AR3 sky130_fd_sc_hd__dfxtp_1
+xreg_ce CLKI CE VSS VSS VDD VDD CER sky130_fd_sc_hd__dfxtp_1
+xreg_we CLKI WE VSS VSS VDD VDD WER sky130_fd_sc_hd__dfxtp_1
+
+* The data registers are clocked only in writes, because their clock energy
+* alone would be a quarter of the read energy limit.
+xwrite_enable CE WE VSS VSS VDD VDD WRITE sky130_fd_sc_hd__and2_1
+xclock_gate   CLKI WRITE VSS VSS VDD VDD CLKD sky130_fd_sc_hd__dlclkp_4
+
+xreg_d0  CLKD D0  VSS VSS VDD VDD DR0  sky130_fd_sc_hd__dfxtp_1
+xreg_d1  CLKD D1  VSS VSS VDD VDD DR1  sky130_fd_sc_hd__dfxtp_1
+xreg_d2  CLKD D2  VSS VSS VDD VDD DR2  sky130_fd_sc_hd__dfxtp_1
+xreg_d3  CLKD D3  VSS VSS VDD VDD DR3  sky130_fd_sc_hd__dfxtp_1
+xreg_d4  CLKD D4  VSS VSS VDD VDD DR4  sky130_fd_sc_hd__dfxtp_1
+xreg_d5  CLKD D5  VSS VSS VDD VDD DR5  sky130_fd_sc_hd__dfxtp_1
+xreg_d6  CLKD D6  VSS VSS VDD VDD DR6  sky130_fd_sc_hd__dfxtp_1
+xreg_d7  CLKD D7  VSS VSS VDD VDD DR7  sky130_fd_sc_hd__dfxtp_1
+xreg_d8  CLKD D8  VSS VSS VDD VDD DR8  sky130_fd_sc_hd__dfxtp_1
+xreg_d9  CLKD D9  VSS VSS VDD VDD DR9  sky130_fd_sc_hd__dfxtp_1
+xreg_d10 CLKD D10 VSS VSS VDD VDD DR10 sky130_fd_sc_hd__dfxtp_1
+xreg_d11 CLKD D11 VSS VSS VDD VDD DR11 sky130_fd_sc_hd__dfxtp_1
+xreg_d12 CLKD D12 VSS VSS VDD VDD DR12 sky130_fd_sc_hd__dfxtp_1
+xreg_d13 CLKD D13 VSS VSS VDD VDD DR13 sky130_fd_sc_hd__dfxtp_1
+xreg_d14 CLKD D14 VSS VSS VDD VDD DR14 sky130_fd_sc_hd__dfxtp_1
+xreg_d15 CLKD D15 VSS VSS VDD VDD DR15 sky130_fd_sc_hd__dfxtp_1
+
+* ------------------------------------------------------------------------------
+* Control, decoder and self-timing
+* ------------------------------------------------------------------------------
+
+xcontrol CLKI CER WER DONE PCH_B WLEN WEN RDEN ISO VDD VSS rt_control
+
+xdecoder AR0 AR1 AR2 AR3 WLEN
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS rt_decoder
+
+xreplica_precharge RBL RBLB PCH_B VDD               rt_precharge
+xreplica           RBL RBLB RWL VDD VSS             rt_replica_column
+xse_buffer         RBL RDEN PCH_B SE DONE VDD VSS   rt_se_buffer
+
+* The replica bitline carries the same amplifier and latch load as a data
+* bitline, so that both fall at the rate set by their cells alone.
+xreplica_sense     RBL RBLB SE ISO RSAO RSAOB VDD VSS rt_sense
+xreplica_latch     RSAO RSAOB RQ VDD VSS               rt_output_latch
+
+* ------------------------------------------------------------------------------
+* Data columns
+* ------------------------------------------------------------------------------
+
+xcol0  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR0 SE ISO Q0 VDD VSS rt_column
+xcol1  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR1 SE ISO Q1 VDD VSS rt_column
+xcol2  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR2 SE ISO Q2 VDD VSS rt_column
+xcol3  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR3 SE ISO Q3 VDD VSS rt_column
+xcol4  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR4 SE ISO Q4 VDD VSS rt_column
+xcol5  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR5 SE ISO Q5 VDD VSS rt_column
+xcol6  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR6 SE ISO Q6 VDD VSS rt_column
+xcol7  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR7 SE ISO Q7 VDD VSS rt_column
+xcol8  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR8 SE ISO Q8 VDD VSS rt_column
+xcol9  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR9 SE ISO Q9 VDD VSS rt_column
+xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR10 SE ISO Q10 VDD VSS rt_column
+xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR11 SE ISO Q11 VDD VSS rt_column
+xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR12 SE ISO Q12 VDD VSS rt_column
+xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR13 SE ISO Q13 VDD VSS rt_column
+xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR14 SE ISO Q14 VDD VSS rt_column
+xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B WEN DR15 SE ISO Q15 VDD VSS rt_column
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+* replica column group: the same bitline wire as a data column
+crbl_wire  RBL  VSS 8f
+crblb_wire RBLB VSS 8f
+crsao_wire  RSAO  VSS 1.5f
+crsaob_wire RSAOB VSS 1.5f
+
+* control group: lines across 17 columns and along the decoder
+cpchb_wire PCH_B VSS 30f
+cwlen_wire WLEN  VSS 20f
+cwen_wire  WEN   VSS 20f
+ciso_wire  ISO   VSS 20f
+crden_wire RDEN  VSS 3f
+
+* SE buffer group
+cse_wire   SE    VSS 20f
+cdone_wire DONE  VSS 5f
+
+* registers group: clock and register outputs
+cclki_wire CLKI  VSS 15f
+cclkd_wire CLKD  VSS 25f
+car0_wire  AR0   VSS 5f
+car1_wire  AR1   VSS 5f
+car2_wire  AR2   VSS 5f
+car3_wire  AR3   VSS 5f
+cer_wire   CER   VSS 5f
+cwer_wire  WER   VSS 5f
+
+.ends rt16x16

@@ -1,0 +1,62 @@
+* ------------------------------------------------------------------------------
+* rt_decoder.spice: row decoder, 16 wordlines and the replica wordline
+* ------------------------------------------------------------------------------
+
+.subckt rt_decoder A0 A1 A2 A3 WLEN
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS
+
+* predecoders, low and high address pairs
+xpredecode_low  A0 A1 PA0 PA1 PA2 PA3 VDD VSS rt_predecoder
+xpredecode_high A2 A3 PB0 PB1 PB2 PB3 VDD VSS rt_predecoder
+
+* row drivers, row = 4 * high + low
+xrow0  PA0 PB0 WLEN WL0  VDD VSS rt_row_driver
+xrow1  PA1 PB0 WLEN WL1  VDD VSS rt_row_driver
+xrow2  PA2 PB0 WLEN WL2  VDD VSS rt_row_driver
+xrow3  PA3 PB0 WLEN WL3  VDD VSS rt_row_driver
+xrow4  PA0 PB1 WLEN WL4  VDD VSS rt_row_driver
+xrow5  PA1 PB1 WLEN WL5  VDD VSS rt_row_driver
+xrow6  PA2 PB1 WLEN WL6  VDD VSS rt_row_driver
+xrow7  PA3 PB1 WLEN WL7  VDD VSS rt_row_driver
+xrow8  PA0 PB2 WLEN WL8  VDD VSS rt_row_driver
+xrow9  PA1 PB2 WLEN WL9  VDD VSS rt_row_driver
+xrow10 PA2 PB2 WLEN WL10 VDD VSS rt_row_driver
+xrow11 PA3 PB2 WLEN WL11 VDD VSS rt_row_driver
+xrow12 PA0 PB3 WLEN WL12 VDD VSS rt_row_driver
+xrow13 PA1 PB3 WLEN WL13 VDD VSS rt_row_driver
+xrow14 PA2 PB3 WLEN WL14 VDD VSS rt_row_driver
+xrow15 PA3 PB3 WLEN WL15 VDD VSS rt_row_driver
+
+* replica row driver, always selected, so RWL tracks every wordline
+xrow_replica VDD VDD WLEN RWL VDD VSS rt_row_driver
+
+* estimated wire loads, predecoder group: lines along 16 rows of 2.5 um
+cpa0_wire PA0 VSS 15f
+cpa1_wire PA1 VSS 15f
+cpa2_wire PA2 VSS 15f
+cpa3_wire PA3 VSS 15f
+cpb0_wire PB0 VSS 15f
+cpb1_wire PB1 VSS 15f
+cpb2_wire PB2 VSS 15f
+cpb3_wire PB3 VSS 15f
+
+* estimated wire loads, row driver group: wordlines across 17 columns of 1.2 um
+cwl0_wire  WL0  VSS 10f
+cwl1_wire  WL1  VSS 10f
+cwl2_wire  WL2  VSS 10f
+cwl3_wire  WL3  VSS 10f
+cwl4_wire  WL4  VSS 10f
+cwl5_wire  WL5  VSS 10f
+cwl6_wire  WL6  VSS 10f
+cwl7_wire  WL7  VSS 10f
+cwl8_wire  WL8  VSS 10f
+cwl9_wire  WL9  VSS 10f
+cwl10_wire WL10 VSS 10f
+cwl11_wire WL11 VSS 10f
+cwl12_wire WL12 VSS 10f
+cwl13_wire WL13 VSS 10f
+cwl14_wire WL14 VSS 10f
+cwl15_wire WL15 VSS 10f
+crwl_wire  RWL  VSS 10f
+
+.ends rt_decoder

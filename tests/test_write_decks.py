@@ -1,0 +1,360 @@
+# ------------------------------------------------------------------------------
+# test_write_decks.py: sequences and measurements of the whole-macro decks
+# ------------------------------------------------------------------------------
+
+import itertools
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import write_decks as wd  # noqa: E402
+
+VDD            = 1.8
+I_COLUMN       = 100e-6
+DELAY_NS       = 1.5
+SE_DELAY_NS    = 1.0
+SPLIT_START_NS = 0.3
+SPLIT_END_NS   = 5.0
+SLOWEST_BIT    = 7
+BIT_SPREAD_NS  = 0.03
+GLITCH_V       = 0.5
+FIGURE         = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def figures(text):
+    """Every `name = number` line, as {name: [values in order]}."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        found.setdefault(match.group(1), []).append(value)
+    return found
+
+
+def error_lines(text):
+    return [line for line in text.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
+
+
+def run_ngspice(folder, text):
+    userinit = folder / "userinit"
+    userinit.mkdir()
+    (userinit / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.sp").write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(userinit))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    return result.stdout + result.stderr
+
+
+def assert_clean(folder, log):
+    """No ngspice error, and no stray file, which is what a `<` or `>` read as
+    a redirection in a control line leaves behind."""
+    assert error_lines(log) == []
+    assert sorted(path.name for path in folder.iterdir()) == ["deck.sp", "userinit"]
+
+
+def reads_of(cycles):
+    return [number for number, cycle in enumerate(cycles) if cycle["op"] == "read"]
+
+
+def short_func_cycles():
+    """A few cycles of the func pattern: writes before the first read, an
+    untimed first read, writes between reads, a read that changes nothing and
+    two timed reads."""
+    first, second = wd.CHECKERBOARD
+    return [wd.idle(), wd.write(0, first), wd.write(1, second), wd.read(0, first),
+            wd.write(0, second), wd.read(1, second, timed=True), wd.read(0, second),
+            wd.write(1, first), wd.read(1, first, timed=True), wd.idle()]
+
+
+# ------------------------------------------------------------------------------
+# Sequences
+# ------------------------------------------------------------------------------
+
+def test_func_counts():
+    cycles = wd.func_cycles()
+    writes = [cycle for cycle in cycles if cycle["op"] == "write"]
+    reads = [cycle for cycle in cycles if cycle["op"] == "read"]
+    assert len(writes) == 32 and len(reads) == 32
+    assert {cycle["address"] for cycle in writes} == set(range(wd.WORDS))
+    assert {cycle["address"] for cycle in reads} == set(range(wd.WORDS))
+
+
+@pytest.mark.parametrize("make", [wd.func_cycles, wd.rw_cycles])
+def test_timed_reads_switch_every_bit(make):
+    cycles = make()
+    reads = reads_of(cycles)
+    timed = [number for number in reads if cycles[number]["timed"]]
+    assert timed and reads[0] not in timed
+    for number in timed:
+        previous = cycles[max(read for read in reads if read < number)]
+        assert previous["expect"] ^ cycles[number]["expect"] == wd.FULL
+
+
+def decoders():
+    """Row of each address: fault-free, one address bit ignored (stuck at 0
+    or 1), or one bit tied to another."""
+    maps = {"fault-free": lambda address: address}
+    for bit in range(4):
+        maps[f"a{bit} stuck at 0"] = lambda address, bit=bit: address & ~(1 << bit)
+        maps[f"a{bit} stuck at 1"] = lambda address, bit=bit: address | 1 << bit
+    for bit, other in itertools.permutations(range(4), 2):
+        maps[f"a{bit} tied to a{other}"] = (
+            lambda address, bit=bit, other=other:
+            address & ~(1 << bit) | (address >> other & 1) << bit)
+    return maps
+
+
+def misreads(cycles, decode):
+    """Reads whose word differs from the expect value, on a behavioural
+    memory that powers up with every cell at 0."""
+    rows = [0] * wd.WORDS
+    wrong = 0
+    for cycle in cycles:
+        row = decode(cycle["address"])
+        if cycle["op"] == "write":
+            rows[row] = cycle["data"]
+        elif cycle["op"] == "read":
+            wrong += rows[row] != cycle["expect"]
+    return wrong
+
+
+@pytest.mark.parametrize("name", decoders())
+def test_func_exposes_aliasing(name):
+    decode = decoders()[name]
+    wrong = misreads(wd.func_cycles(), decode)
+    if name == "fault-free":
+        assert wrong == 0
+    else:
+        assert len({decode(address) for address in range(wd.WORDS)}) < wd.WORDS
+        assert wrong > 0
+
+
+@pytest.mark.parametrize("make", [wd.rw_cycles, wd.standby_cycles, short_func_cycles])
+def test_other_sequences_fault_free(make):
+    assert misreads(make(), lambda address: address) == 0
+
+
+@pytest.mark.xfail(strict=True, reason="the deck header sets .param vdd=1.8 after the corner's "
+                   "own .param vdd, and ngspice keeps the last value, so every corner runs at 1.8 V")
+def test_decks_leave_supply_to_corner():
+    text = wd.deck("rw", "title", "about", wd.rw_cycles(), wd.rw_control)
+    assert not [line for line in text.splitlines() if re.match(r"\.param\s+vdd\b", line, re.IGNORECASE)]
+
+
+# ------------------------------------------------------------------------------
+# Mock macro
+# ------------------------------------------------------------------------------
+
+BUFFER = """\
+* behavioural kit buffer, the output follows the input
+.subckt sky130_fd_sc_hd__buf_2 a vgnd vnb vpb vpwr x
+efollow x 0 a 0 1
+.ends
+"""
+
+COLUMN = f"""\
+* mock column, bitlines copied from the top and a constant supply load
+.subckt mock_column bl_in blb_in vdd vss
+ebl   bl  vss bl_in  vss 1
+eblb  blb vss blb_in vss 1
+iload vdd vss {I_COLUMN:g}
+.ends
+"""
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g}n {value:.6g}" for time, value in points) + ")"
+
+
+def ramps(transitions, start):
+    """Points of a level that changes at each (crossing time, level), with
+    100 ps ramps centred on the crossing."""
+    points = [(0.0, start)]
+    level = start
+    for time, value in sorted(transitions):
+        if value != level:
+            points += [(time - wd.EDGE_NS / 2, level), (time + wd.EDGE_NS / 2, value)]
+            level = value
+    return points
+
+
+def split_of(column):
+    """Bitline differential at the SE crossing, in V, different in each column."""
+    return 0.04 + 0.01 * column
+
+
+def q_points(cycles, bit, delays, wrong, glitches):
+    transitions = []
+    for number in reads_of(cycles):
+        level = (cycles[number]["expect"] >> bit & 1) ^ ((number, bit) in wrong)
+        delay = delays.get(number, DELAY_NS) - BIT_SPREAD_NS * abs(bit - SLOWEST_BIT)
+        transitions.append((wd.edge(number) + delay, level * VDD))
+    points = ramps(transitions, 0.0)
+
+    # glitches in the middle of a cycle
+    for number in (number for number, glitch_bit in glitches if glitch_bit == bit):
+        middle = wd.edge(number) + wd.PERIOD_NS / 2
+        base = [value for time, value in points if time < middle][-1]
+        peak = base - GLITCH_V if base > VDD / 2 else base + GLITCH_V
+        points += [(middle - 0.1, base), (middle, peak), (middle + 0.1, base)]
+        points.sort()
+    return points
+
+
+def mock_macro(cycles, delays=None, wrong=(), glitches=(), flipped=(), charges=None,
+               missing_q=(), with_se=True):
+    """delays: {cycle: access time in ns of the slowest bit}. wrong: (cycle,
+    bit) read inverted. glitches: (cycle, bit) that moves by GLITCH_V
+    mid-cycle. flipped: columns whose split has the wrong sign. charges:
+    {cycle: pC drawn 8 ns after its edge}."""
+    delays = delays or {}
+    reads = reads_of(cycles)
+    lines = [BUFFER, COLUMN, "* mock macro",
+             ".subckt rt16x16 clk ce we a0 a1 a2 a3",
+             "+ " + " ".join(f"d{bit}" for bit in range(wd.BITS)),
+             "+ " + " ".join(f"q{bit}" for bit in range(wd.BITS)) + " vdd vss"]
+
+    # outputs
+    for bit in range(wd.BITS):
+        if bit not in missing_q:
+            points = q_points(cycles, bit, delays, wrong, glitches)
+            lines.append(f"vq{bit} q{bit} vss {pwl(points)}")
+
+    # sense enable, cleared with the precharge
+    if with_se:
+        transitions = []
+        for number in reads:
+            transitions += [(wd.edge(number) + SE_DELAY_NS, VDD),
+                            (wd.edge(number) + wd.PERIOD_NS * 0.6, 0.0)]
+        lines.append(f"vse se vss {pwl(ramps(transitions, 0.0))}")
+
+    # bitlines, falling on the side of the cell node that stores 0
+    for column in range(wd.BITS):
+        slope = split_of(column) / (SE_DELAY_NS - SPLIT_START_NS)
+        low = VDD - slope * (SPLIT_END_NS - SPLIT_START_NS)
+        sides = {"bl": [(0.0, VDD)], "blb": [(0.0, VDD)]}
+        for number in reads:
+            bit = cycles[number]["expect"] >> column & 1
+            falling = "blb" if bit ^ (column in flipped) else "bl"
+            start = wd.edge(number)
+            sides[falling] += [(start + SPLIT_START_NS, VDD), (start + SPLIT_END_NS, low),
+                               (start + SPLIT_END_NS + 0.5, VDD)]
+        for side, points in sides.items():
+            lines.append(f"v{side}{column} {side}{column} vss {pwl(points)}")
+        lines.append(f"xcol{column} bl{column} blb{column} vdd vss mock_column")
+
+    # charge pulses, 1 ns wide, late in the precharge phase
+    if charges:
+        points = [(0.0, 0.0)]
+        for number, charge in sorted(charges.items()):
+            start = wd.edge(number) + 8.0
+            points += [(start, 0.0), (start + 0.1, charge * 1e-3),
+                       (start + 1.0, charge * 1e-3), (start + 1.1, 0.0)]
+        lines.append(f"ipulse vdd vss {pwl(points)}")
+    lines.append(".ends rt16x16")
+    return lines
+
+
+def mock_deck(cycles, control, **faults):
+    text = ["mock rt16x16 deck", ".param vdd=1.8", ""]
+    text += mock_macro(cycles, **faults) + [""]
+    text += wd.macro() + [""] + wd.drivers(cycles) + [""] + control(cycles) + [".end"]
+    return "\n".join(text) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# func
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(1.2, 1.9), (1.9, 1.2)])
+def test_func_access_time(tmp_path, first, second):
+    log = run_ngspice(tmp_path, mock_deck(short_func_cycles(), wd.func_control,
+                                          delays={5: first, 8: second}))
+    assert_clean(tmp_path, log)
+    found = figures(log)
+    assert found["errors"] == [0]
+    assert found["tacc_worst"] == [pytest.approx(max(first, second), abs=0.005)]
+
+
+def test_func_wrong_bit(tmp_path):
+    log = run_ngspice(tmp_path, mock_deck(short_func_cycles(), wd.func_control, wrong=[(8, 3)]))
+    assert figures(log)["errors"] == [1]
+
+
+@pytest.mark.parametrize("cycle, errors", [(4, 1), (9, 1), (2, 0)])
+def test_func_glitch(tmp_path, cycle, errors):
+    log = run_ngspice(tmp_path, mock_deck(short_func_cycles(), wd.func_control,
+                                          glitches=[(cycle, 11)]))
+    assert_clean(tmp_path, log)
+    assert figures(log)["errors"] == [errors]
+
+
+def test_func_missing_q(tmp_path):
+    log = run_ngspice(tmp_path, mock_deck(short_func_cycles(), wd.func_control, missing_q=[6]))
+    found = figures(log)
+    assert error_lines(log) or "errors" not in found or "tacc_worst" not in found
+    assert found.get("errors", [1]) != [0]
+
+
+# ------------------------------------------------------------------------------
+# rw and standby
+# ------------------------------------------------------------------------------
+
+RW_DELAYS = {4: 1.3, 5: 1.9, 6: 1.6}
+FLIPPED = 5
+
+
+def test_rw_figures(tmp_path):
+    cycles = wd.rw_cycles()
+    log = run_ngspice(tmp_path, mock_deck(cycles, wd.rw_control, delays=RW_DELAYS,
+                                          flipped=[FLIPPED]))
+    assert_clean(tmp_path, log)
+    found = figures(log)
+    assert found["tacc"] == [pytest.approx(delay, abs=0.005) for delay in RW_DELAYS.values()]
+    column = [split_of(column) * 1000 * (-1 if column == FLIPPED else 1) for column in range(wd.BITS)]
+    assert found["dv_se"] == [pytest.approx(value, abs=0.5) for value in column * 3]
+    energy = wd.BITS * I_COLUMN * wd.PERIOD_NS * 1e-9 * VDD * 1e12
+    assert found["e_read"] == [pytest.approx(energy, rel=0.01)] * 3
+
+
+@pytest.mark.xfail(strict=True, reason="the energy window opens at kc, the start of the search "
+                   "window 2.5 ns before the CLK crossing, so it takes the previous cycle's "
+                   "precharge and misses the end of its own")
+def test_rw_energy_window(tmp_path):
+    charges = {3: 2.0, 4: 5.0, 5: 1.0, 6: 4.0}
+    log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, charges=charges))
+    assert_clean(tmp_path, log)
+    base = wd.BITS * I_COLUMN * wd.PERIOD_NS * 1e-9 * 1e12
+    assert figures(log)["e_read"] == [pytest.approx((base + charges[number]) * VDD, rel=0.01)
+                                      for number in RW_DELAYS]
+
+
+def test_rw_without_se(tmp_path):
+    log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, with_se=False))
+    assert error_lines(log) or len(figures(log).get("dv_se", [])) < 3 * wd.BITS
+
+
+def test_rw_missing_q(tmp_path):
+    log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, missing_q=[6]))
+    assert error_lines(log) or len(figures(log).get("tacc", [])) < 3
+
+
+def test_standby_current(tmp_path):
+    log = run_ngspice(tmp_path, mock_deck(wd.standby_cycles(), wd.standby_control))
+    assert_clean(tmp_path, log)
+    assert figures(log)["i_standby"] == [pytest.approx(wd.BITS * I_COLUMN * 1e6, rel=0.01)]

@@ -1,0 +1,72 @@
+# rt16x16
+
+rt16x16 is a 16-word by 16-bit single-port synchronous SRAM macro for the SKY130 process at 1.8 V. It holds the routing table of the event processors of a 1,024-pixel cell-interface chip: each detected spike reads one word, whose bits D[9:0] name the destination pixel and D[15:10] the delay and duration code. Its main figure is the read access time from the rising clock to valid data at an output latch driving 10 fF.
+
+Sense enable is self-timed by a replica bitline. A replica column with six always-on replica cells and the same precharge, amplifier load and wire as a data column falls about six times faster than a data bitline. The SE buffer fires when the replica bitline crosses its threshold, so the bitline differential at sensing follows the cell current over process, supply and temperature instead of an inverter chain padded for the slow corner.
+
+## 1. Block diagram
+
+The signal flow of one read is shown below.
+
+```
+ CLK --> clkbuf --> rt_control --> PCH_B ------------------------------> rt_precharge x17
+   |                  |  ^ DONE
+   |                  +--> WLEN --> rt_row_driver x16 --> WL[15:0] --> 16 x 16 rt_bitcell
+   |                  |        +--> rt_row_driver (replica) --> RWL --> rt_replica_column --> RBL
+   |                  +--> WEN = WLEN and WE                                                  |
+   v                                                                                          v
+ dfxtp registers (A, CE, WE; D clock-gated in writes) --> rt_predecoder x2          rt_se_buffer
+                         |                                                                    | SE
+                         +--> rt_write_driver x16 --> BL, BLB --> rt_sense x16 <---------------+
+                                                                      |
+                                                       rt_output_latch x16 --> Q[15:0] (10 fF)
+```
+
+## 2. Ports
+
+The top cell rt16x16 (spice/rt16x16.spice) has the following ports. Every input is sampled at the rising edge of CLK. A read or write completes while CLK is high and the bitlines are precharged while it is low.
+
+| Port    | Direction | Width | Function                                             |
+|---------|-----------|-------|------------------------------------------------------|
+| CLK     | input     | 1     | clock                                                |
+| CE      | input     | 1     | access enable                                        |
+| WE      | input     | 1     | high for a write, low for a read                     |
+| A0..A3  | input     | 4     | word address                                         |
+| D0..D15 | input     | 16    | write data                                           |
+| Q0..Q15 | output    | 16    | read data, held from one read until the next         |
+| VDD     | supply    | 1     | 1.62 to 1.98 V                                       |
+| VSS     | supply    | 1     | ground                                               |
+
+Q changes only in a read cycle and is unknown after power-up until the first read.
+
+## 3. Results
+
+RESULTS_TABLE
+
+## 4. Getting started
+
+The sign-off tool `signoff` must be installed (it is on the project's machines at /usr/local/bin/signoff); only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failed item stands in signoff/pending. The other tools are ngspice, xschem, Magic and Netgen with the SKY130 PDK under $PDK_ROOT, Python 3 with pytest, numpy and scipy.
+
+Two commands set everything up and run it on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make main` | netlists the leaf cells and runs the rw bench at tt: access time, differential at SE for every column, read energy |
+| `make test` | the project's own tests, then `signoff run` on every configuration in signoff/, then the open items |
+
+`make main CORNER=ss` runs the main job at another corner. `bash .ci/run` installs the Python packages and runs `make test`, as CI does.
+
+## 5. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells, one schematic and symbol each |
+| spice/ | hand-written levels above the leaves: rt_column, rt_decoder, rt16x16 |
+| benches/ | ngspice decks; func, rw and standby are written by benches/write_decks.py |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| tests/ | tests of the project's own measurement code |
+| doc/ | design notes, the review record and the notes on design failures |
+
+## 6. Notes on CI
+
+CI_NOTES
