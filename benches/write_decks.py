@@ -154,7 +154,7 @@ def transient(cycles, saved):
     return [".control",
             f"save {' '.join(saved)}",
             f"tran {STEP_PS}p {stop:.3f}n 0 {TMAX_PS}p",
-            "rusage totaltime",
+            "rusage time",
             "linearize",
             "let vh = v(vdd_macro)[0] / 2"]
 
@@ -307,7 +307,7 @@ def rw_control(cycles):
               "  end",
               "",
               "  * charge drawn by the macro over the cycle, from CLK to CLK",
-              f"  let cycle = -i(vdd_macro)[kc, kc + {index(PERIOD_NS)}]",
+              f"  let cycle = -i(vdd_macro)[kc + j, kc + j + {index(PERIOD_NS)}]",
               f"  let e_read = mean(cycle) * {PERIOD_NS}e-9 * 2 * vh * 1e12",
               '  echo "e_read = $&e_read"',
               "  let r = r + 1",
@@ -322,7 +322,7 @@ def standby_control(cycles):
     return [".control",
             "save v(vdd_macro) i(vdd_macro)",
             f"tran {STEP_PS}p {stop:.3f}n 0 {TMAX_PS * 10}p",
-            "rusage totaltime",
+            "rusage time",
             f"meas tran i_avg avg i(vdd_macro) from={stop - window:.3f}n to={stop:.3f}n",
             "let i_standby = -i_avg * 1e6",
             'echo "i_standby = $&i_standby"',
@@ -342,7 +342,6 @@ HEADER = """\
 .include ../spice/rt_column.spice
 .include ../spice/rt_decoder.spice
 .include ../spice/rt16x16.spice
-.param vdd=1.8
 """
 
 

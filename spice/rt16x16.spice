@@ -45,7 +45,7 @@ xreg_d15 CLKD D15 VSS VSS VDD VDD DR15 sky130_fd_sc_hd__dfxtp_1
 * Control, decoder and self-timing
 * ------------------------------------------------------------------------------
 
-xcontrol CLKI CER WER DONE PCH_B WLEN WEN RDEN ISO VDD VSS rt_control
+xcontrol CLKI CER WER DONE RWL PCH_B WLEN WEN RDEN ISO VDD VSS rt_control
 
 xdecoder AR0 AR1 AR2 AR3 WLEN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS rt_decoder

@@ -20,7 +20,7 @@ DELAY_NS       = 1.5
 SE_DELAY_NS    = 1.0
 SPLIT_START_NS = 0.3
 SPLIT_END_NS   = 5.0
-SLOWEST_BIT    = 7
+SLOWEST_BIT    = 12
 BIT_SPREAD_NS  = 0.03
 GLITCH_V       = 0.5
 FIGURE         = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -149,8 +149,6 @@ def test_other_sequences_fault_free(make):
     assert misreads(make(), lambda address: address) == 0
 
 
-@pytest.mark.xfail(strict=True, reason="the deck header sets .param vdd=1.8 after the corner's "
-                   "own .param vdd, and ngspice keeps the last value, so every corner runs at 1.8 V")
 def test_decks_leave_supply_to_corner():
     text = wd.deck("rw", "title", "about", wd.rw_cycles(), wd.rw_control)
     assert not [line for line in text.splitlines() if re.match(r"\.param\s+vdd\b", line, re.IGNORECASE)]
@@ -292,7 +290,7 @@ def test_func_access_time(tmp_path, first, second):
 
 
 def test_func_wrong_bit(tmp_path):
-    log = run_ngspice(tmp_path, mock_deck(short_func_cycles(), wd.func_control, wrong=[(8, 3)]))
+    log = run_ngspice(tmp_path, mock_deck(short_func_cycles(), wd.func_control, wrong=[(8, 13)]))
     assert figures(log)["errors"] == [1]
 
 
@@ -332,9 +330,6 @@ def test_rw_figures(tmp_path):
     assert found["e_read"] == [pytest.approx(energy, rel=0.01)] * 3
 
 
-@pytest.mark.xfail(strict=True, reason="the energy window opens at kc, the start of the search "
-                   "window 2.5 ns before the CLK crossing, so it takes the previous cycle's "
-                   "precharge and misses the end of its own")
 def test_rw_energy_window(tmp_path):
     charges = {3: 2.0, 4: 5.0, 5: 1.0, 6: 4.0}
     log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, charges=charges))

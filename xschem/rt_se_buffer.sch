@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 820 -200 0 1 {name=l32 lab=VSS}
 T {lets go while clearing} 860 -210 0 0 0.2 0.2 {}
 
 T {SE and DONE drivers} 1200 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M9 L=0.15 W=32 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M9 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -102,8 +102,8 @@ C {devices/lab_pin.sym} 1220 -430 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l34 lab=X}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l35 lab=SE}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l36 lab=VDD}
-T {16 sense amplifiers and wire} 1260 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=M10 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {17 amplifiers of 5 um gate and wire} 1260 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=M10 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 1180 -300 0 0 {name=l38 lab=X}
 C {devices/lab_pin.sym} 1220 -270 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=l40 lab=VSS}
 T {clears SE within the precharge} 1260 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -120,8 +120,8 @@ C {devices/lab_pin.sym} 1620 -430 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l42 lab=X}
 C {devices/lab_pin.sym} 1620 -370 0 1 {name=l43 lab=DONE}
 C {devices/lab_pin.sym} 1620 -400 0 1 {name=l44 lab=VDD}
-T {one gate in rt_control} 1660 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=M12 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {DONE NOR in rt_control, 10 um of gate} 1660 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 420 0 0 1 {name=l32 lab=VSS}
 T {mirror of M1} 460 -10 0 0 0.2 0.2 {}
 
 T {footer} 200 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=M5 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=M5 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -101,10 +101,10 @@ C {devices/lab_pin.sym} 220 130 0 1 {name=l33 lab=TAIL}
 C {devices/lab_pin.sym} 180 160 0 0 {name=l34 lab=SE}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 220 160 0 1 {name=l36 lab=VSS}
-T {fast tail, 110 ps resolve} 260 150 0 0 0.2 0.2 {}
+T {small, SE fans out to 17 amplifiers} 260 150 0 0 0.2 0.2 {}
 
 T {idle pull-ups} 800 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -112,8 +112,8 @@ C {devices/lab_pin.sym} 820 -430 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l38 lab=ISOB}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l39 lab=SAO}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l40 lab=VDD}
-T {minimum, only beats leakage} 860 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {restores the node well within the precharge} 860 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -2,13 +2,13 @@
 
 ## 1. Design
 
-The row address is split into two 2-bit fields. Each field is decoded by an rt_predecoder, a 2-to-4 AND made of a NAND2 and an inverter per output, with local inverters for the complements of A0 and A1. Row r = 4 B + A is driven by an rt_row_driver whose NAND3 takes PA from the first predecoder, PB from the second and the shared WLEN. Its inverter drives the wordline. The replica row driver is the same cell with PA and PB tied to VDD.
+The row address is split into two 2-bit fields. Each field is decoded by an rt_predecoder, a 2-to-4 AND made of a NAND2 and an inverter per output, with local inverters for the complements of A0 and A1. Row r = 4 B + A is driven by an rt_row_driver whose NAND3 takes PA from the first predecoder, PB from the second and the shared WLEN. Its inverter drives the wordline. The replica row driver is the same cell with PA and PB tied to VDD, and its output is the replica wordline RWL.
 
-rt_control builds the clock phases from the buffered clock. PCH_B is the OR of CLK, WEN and a wordline copy, so the precharge is released as soon as CLK rises and restarts only after every wordline and write driver is off. WLEN is the AND of CLK, the registered CE, the complement of DONE and address_ready. The last term is the output of a transistor copy of the address path. The copy holds the clock inverters and slave of a dfxtp_1 with the master's clock loads, an rt_predecoder wired so that its slowest output rises, and the loads of a real predecode line (four row drivers and a 15 fF MIM capacitor). WEN is the AND of WLEN and the registered WE. RDEN is the AND of CE, the complement of WE, PCH_B and address_ready, and ISO is its complement.
+rt_control builds the clock phases from the buffered clock. PCH_B is the OR of CLK, WEN and RWL, so the precharge is released as soon as CLK rises and restarts only after the write drivers are off and RWL has fallen. RWL is driven from the same WLEN as the real wordlines and falls with them, so the precharge never overlaps a wordline. WLEN is the NOR of DONE and wlen_b, where wlen_b is the NAND of CLK, the registered CE and address_ready. A rising DONE therefore ends WLEN in one stage. The DONE PMOS of the NOR is placed next to WLEN, so DONE discharges WLEN alone and not the node above it. WEN is the AND of WLEN and the registered WE. RDEN is the AND of CE, the complement of WE, PCH_B and address_ready, and ISO is its complement.
+
+address_ready is the output of a transistor copy of the address path. The copy holds the clock inverters and slave of a dfxtp_1 with the master's clock loads, and its output carries the load of a real register output. It is followed by a quarter-width copy of the slowest predecoder path (the A0 complement inverter, a NAND2 with A1 held high and the output inverter), in which widths below 0.42 um are raised to the bin minimum. address_ready drives only two gates in rt_control, about a quarter of the load of a predecode line.
 
 RDEN waits for address_ready, which the signal contract does not ask for. CE and WE change one register clock-to-Q after PCH_B rises, so without this term a read followed by a write or an idle cycle would pulse RDEN high and ISO low for about 0.15 ns.
-
-The wordline copy in rt_control is an rt_row_driver with PA and PB tied high, loaded with 32 access-gate equivalents (one NMOS of W = 13.44 um, nf = 16) and a 10 fF MIM capacitor. Because it falls with the real wordlines, the precharge cannot overlap a wordline at any corner.
 
 ## 2. Ports
 
@@ -18,7 +18,9 @@ The port order of each cell is the order of its symbol pins and netlist, as list
 |---|---|
 | rt_predecoder | A0 A1 P0 P1 P2 P3 VDD VSS |
 | rt_row_driver | PA PB WLEN WL VDD VSS |
-| rt_control | CLK CE WE DONE PCH_B WLEN WEN RDEN ISO VDD VSS |
+| rt_control | CLK CE WE DONE RWL PCH_B WLEN WEN RDEN ISO VDD VSS |
+
+In the macro, RWL of rt_control is the output of the replica row driver, the net that also drives rt_replica_column.
 
 ## 3. Device sizes
 
@@ -32,58 +34,90 @@ All devices have L = 0.15 um. The sizes of the timed stages are listed below, in
 | rt_row_driver | NAND3 | 2.0 each, series, WLEN on top | 0.6 each | late WLEN input nearest the output |
 | rt_row_driver | wordline inverter | 1.5 | 5.0 (nf = 2) | WL rise under 100 ps into 32 gates and 10 fF |
 | rt_control | register copy | 0.42 to 0.65 | 0.42 to 1.0 (hvt) | as dfxtp_1, 0.42 where it has 0.36 special_nfet |
-| rt_control | WLEN NAND2 | 3.0 each | 3.0 each | drives the WLEN driver |
-| rt_control | WLEN driver | 6.0 (nf = 2) | 12.0 (nf = 4) | 18 NAND3 inputs and 20 fF |
-| rt_control | WEN driver | 2.0 | 4.0 (nf = 2) | 16 write driver tails and 20 fF |
-| rt_control | ISO driver | 2.0 | 4.0 (nf = 2) | 16 sense amplifiers and 20 fF |
-| rt_control | PCH_B NOR3 | 2.0 (CLK), 1.0 | 3.0 each, series | fast release, slow and safe restart |
-| rt_control | PCH_B driver | 4.0 (nf = 2) | 8.0 (nf = 4) | 17 precharge cells and 30 fF |
+| rt_control | register copy output load | 1.0 | 1.0 | rest of a real address register's fanout |
+| rt_control | predecoder copy | 0.42 | 0.42, output 0.5 | a quarter of rt_predecoder, at least the bin minimum |
+| rt_control | wlen_b NAND3 | 1.5 each, series | 0.42, 0.84 for CLK | drives 8 um of NOR gates |
+| rt_control | WLEN NOR, wlen_b input | 2.0 | 6.0 (nf = 2) | WLEN rise into 17 row drivers and 20 fF |
+| rt_control | WLEN NOR, DONE input | 6.0 (nf = 2) | 4.0 (nf = 2), next to WLEN | DONE to WLEN fall under 100 ps |
+| rt_control | WEN NAND2 | 0.84 each, series | 0.42 each | light load on WLEN |
+| rt_control | WEN driver | 1.0 | 2.0 | 16 write driver tails and 20 fF |
+| rt_control | RDEN NAND4 | 0.84 each, series | 0.42 each | RDEN leads SE by far |
+| rt_control | RDEN driver | 0.5 | 1.0 | SE buffer enable (8 um) and the ISO driver |
+| rt_control | ISO driver | 2.0 | 1.5 | ISO falls with the wordline into 16 sense amplifiers and 20 fF |
+| rt_control | PCH_B NOR3 | 1.0 for CLK, 0.42 | 1.5 each, series | fast release, slow and safe restart |
+| rt_control | PCH_B driver | 2.0 | 4.0 (nf = 2) | 17 precharge cells, the SE buffer clear and 30 fF |
+
+DONE sees 10 um of gate width in rt_control (the NOR's 6 um NMOS and 4 um PMOS), and RWL sees 1.9 um.
 
 ## 4. Decoder path timing
 
-The bench decoder_path clocks six dfxtp_1 registers through a buf_2, steps the address from 0000 to 1111 in a read and back to 0000 in a write, and drives all 16 row drivers and the replica row driver. Each wordline is loaded with an NMOS of W = 13.44 um (nf = 32, 32 access gates) and 10 fF. The clock net carries 30 fF for the data registers, and PCH_B, WEN and ISO carry the gate widths of the present rt_precharge, rt_write_driver and rt_sense. Times are measured from the 50% point of the clock at the macro pin, and each figure is the worse of the two cycles. The results are listed below. The runs are in build/signoff/dp_CORNER/spec/decoder_path/CORNER/.
+The bench decoder_path clocks six dfxtp_1 registers through a buf_2, steps the address from 0000 to 1111 in a read and back to 0000 in a write, and drives all 16 row drivers and the replica row driver. Each wordline is loaded with an NMOS of W = 13.44 um (nf = 32, 32 access gates) and 10 fF. The replica wordline carries the 12 access gates of 6 replica cells (W = 5.04 um, nf = 12) and 10 fF, and it feeds RWL of rt_control. Each register output carries 5 fF of wire. The clock net carries 30 fF for the data registers, and PCH_B, WEN, ISO and RDEN carry the gate widths of the present rt_precharge, rt_write_driver, rt_sense and rt_se_buffer. Times are measured from the 50% point of the clock at the macro pin, and each figure is the worse of the two cycles. The results are listed below. The runs are in build/signoff/dp_CORNER/spec/decoder_path/CORNER/.
 
 | Corner | pchb_ns | wl_ns | wl_rise_ps | margin_ps | glitch_mv | pch_gap_ps |
 |---|---|---|---|---|---|---|
-| tt | 0.474 | 1.039 | 94.8 | 41.9 | 2.04 | 254.6 |
-| ss | 0.679 | 1.556 | 121.3 | 28.6 | 2.06 | 363.1 |
-| ff | 0.377 | 0.779 | 79.7 | 34.1 | 2.39 | 187.0 |
-| sf | 0.589 | 1.256 | 116.5 | 44.0 | 1.49 | 313.3 |
-| fs | 0.555 | 1.275 | 100.6 | 38.2 | 1.87 | 305.7 |
+| tt | 0.521 | 1.138 | 97.4 | 86.0 | 0.57 | 318.1 |
+| ss | 0.738 | 1.685 | 123.6 | 71.9 | 0.60 | 442.1 |
+| ff | 0.415 | 0.844 | 82.6 | 69.5 | 0.61 | 242.9 |
+| sf | 0.641 | 1.388 | 119.6 | 89.2 | 0.44 | 394.7 |
+| fs | 0.610 | 1.392 | 103.1 | 89.4 | 0.51 | 371.8 |
 
-The margin (WLEN rise minus the latest predecode edge), the unselected wordline peak (limit 200 mV) and the gap from WL fall to PCH_B fall hold at every corner.
+The margin of WLEN over the latest predecode edge must be at least 30 ps at every corner. The unselected wordline peak (limit 200 mV) and the gap from WL fall to PCH_B fall hold at every corner as well.
 
-The budget of 0.40 ns for PCH_B and 0.65 ns for the wordline at tt is missed. At tt the buf_2 clock buffer takes 0.27 ns and the extracted register takes 0.41 ns from its clock to a 50% Q, against the 0.28 ns assumed. At ss the register takes 0.68 ns. The predecoder adds 0.19 ns, the WLEN gate 0.05 ns and the row driver 0.11 ns.
+The budget of 0.40 ns for PCH_B and 0.65 ns for the wordline at tt is missed. At tt the buf_2 clock buffer takes 0.27 ns and the extracted register takes 0.41 ns from its clock to a 50% Q, against the 0.28 ns assumed. The two series PMOS of the WLEN NOR make WLEN rise about 0.1 ns later than an inverter of the same input load would.
 
 ## 5. Control phases
 
-The bench control_phases runs rt_control alone with the loads of section 4 and 17 row driver WLEN inputs. CE and WE come from dfxtp_1 registers. The cycles are idle, write, read, write, read and idle. In the reads, DONE is set by a bench latch about 1 ns after WLEN rises and is cleared when PCH_B falls. Rise times are measured from the rising clock at the pin and fall times from the falling clock. The results are listed below. The runs are in build/signoff/cp_CORNER/spec/control_phases/CORNER/.
+The bench control_phases runs rt_control alone from its own supply source, with the loads of section 4, 16 row driver WLEN inputs and a replica row driver with its replica wordline load. CE and WE come from dfxtp_1 registers. The cycles are idle, write, read, write, read and idle. In the reads, DONE is set by a bench latch about 1 ns after WLEN rises and is cleared when PCH_B falls. Its last stage is a copy of the SE buffer's DONE inverter (1 um PMOS, 0.5 um NMOS) with 5 fF of wire. Rise times are measured from the rising clock at the pin and fall times from the falling clock. Each energy is the charge drawn from the rt_control supply over one cycle, times VDD, and includes the charging of the loads. The results are listed below. The runs are in build/signoff/cp_CORNER/spec/control_phases/CORNER/.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| pchb_rise_ns | 0.484 | 0.696 | 0.382 | 0.599 | 0.568 |
-| wlen_rise_ns (write) | 0.973 | 1.469 | 0.727 | 1.196 | 1.176 |
-| wen_rise_ns | 1.156 | 1.720 | 0.871 | 1.418 | 1.388 |
-| wlen_fall_ns (write) | 0.523 | 0.742 | 0.392 | 0.634 | 0.611 |
-| wen_fall_ns | 0.725 | 1.015 | 0.554 | 0.875 | 0.842 |
-| pchb_fall_ns (write) | 1.043 | 1.473 | 0.783 | 1.274 | 1.216 |
-| read_wlen_rise_ns | 0.944 | 1.405 | 0.708 | 1.134 | 1.152 |
-| rden_rise_ns | 0.971 | 1.465 | 0.722 | 1.167 | 1.193 |
-| iso_fall_ns | 1.080 | 1.618 | 0.809 | 1.294 | 1.323 |
-| done_wlen_ps | 318 | 445 | 245 | 378 | 371 |
-| read_pchb_fall_ns | 0.544 | 0.773 | 0.402 | 0.671 | 0.644 |
-| iso_rise_ns | 0.879 | 1.224 | 0.666 | 1.081 | 1.021 |
-| pch_gap_ps | 318 | 458 | 229 | 399 | 375 |
-| wen_in_read_mv | 9.8 | 9.0 | 10.8 | 8.6 | 8.0 |
-| iso_droop_mv | 0.06 | 0.06 | 0.07 | 0.09 | 0.06 |
-| rden_outside_read_mv | 0.79 | 0.74 | 1.07 | 0.75 | 0.73 |
-| enable_in_idle_mv | 9.9 | 9.1 | 10.9 | 8.8 | 8.1 |
+| pchb_rise_ns | 0.531 | 0.756 | 0.421 | 0.652 | 0.625 |
+| wlen_rise_ns (write) | 1.047 | 1.555 | 0.785 | 1.297 | 1.250 |
+| wen_rise_ns | 1.328 | 1.949 | 0.998 | 1.635 | 1.603 |
+| wlen_fall_ns (write) | 0.596 | 0.839 | 0.453 | 0.716 | 0.685 |
+| wen_fall_ns | 0.944 | 1.334 | 0.713 | 1.145 | 1.078 |
+| pchb_fall_ns (write) | 1.311 | 1.847 | 0.989 | 1.597 | 1.512 |
+| read_wlen_rise_ns | 1.031 | 1.516 | 0.773 | 1.255 | 1.237 |
+| rden_rise_ns | 0.961 | 1.469 | 0.712 | 1.157 | 1.177 |
+| iso_fall_ns | 1.111 | 1.682 | 0.827 | 1.333 | 1.364 |
+| done_wlen_ps | 82.0 | 119.1 | 59.5 | 98.2 | 106.0 |
+| done_rwl_ps | 316 | 451 | 231 | 391 | 372 |
+| read_pchb_fall_ns | 0.554 | 0.787 | 0.414 | 0.670 | 0.653 |
+| iso_rise_ns | 1.221 | 1.730 | 0.930 | 1.480 | 1.416 |
+| pch_gap_ps | 367 | 513 | 277 | 452 | 434 |
+| wen_in_read_mv | 2.1 | 2.0 | 2.4 | 1.7 | 1.9 |
+| iso_droop_mv | 0.23 | 0.33 | 0.27 | 0.33 | 0.17 |
+| rden_outside_read_mv | 3.6 | 6.5 | 4.6 | 7.7 | 2.9 |
+| enable_in_idle_mv | 2.1 | 2.0 | 2.4 | 1.7 | 1.9 |
+| e_control_read_pj | 1.091 | 0.878 | 1.347 | 0.876 | 0.870 |
+| e_control_write_pj | 0.990 | 0.798 | 1.222 | 0.798 | 0.788 |
+| e_control_idle_pj | 0.416 | 0.337 | 0.512 | 0.333 | 0.334 |
 
-WEN stays low in reads, ISO stays high and RDEN low in write and idle cycles, and WLEN and WEN stay low in idle cycles. The remaining millivolts are coupling from the clock. PCH_B falls after WLEN and WEN in every cycle.
+DONE to WLEN falling (done_wlen_ps) must be at most 100 ps at tt. WEN stays low in reads, ISO stays high and RDEN low in write and idle cycles, and WLEN and WEN stay low in idle cycles. The remaining millivolts are coupling from the clock. PCH_B falls after RWL and WEN in every cycle.
 
-## 6. Limits of this version
+## 6. Read energy
 
-- The register copy has no layout parasitics and runs 0.12 ns (tt) to 0.21 ns (ss) ahead of the extracted dfxtp_1, so the margin rests on the WLEN gate and driver. It is 29 ps at ss.
-- DONE ends WLEN through four stages, 0.32 ns at tt and 0.45 ns at ss, which lengthens the bitline swing after sensing.
-- The wordline rise is 121 ps at ss against 100 ps required at tt only.
-- xschem writes the rt_predecoder and rt_row_driver subcircuits into the rt_control netlist as well. ngspice ignores the second definitions with a warning.
+The split of the read-cycle energy at tt is listed below. It was measured on a copy of control_phases with a zero-volt source in series with each output, counting the charge each output draws while it rises.
+
+| Part | pJ per read cycle |
+|---|---|
+| PCH_B load (17 precharge cells, SE buffer clear, 30 fF) | 0.259 |
+| WLEN load (17 row drivers, 20 fF) | 0.251 |
+| ISO load (16 sense amplifiers, 20 fF) | 0.252 |
+| RDEN load (SE buffer enable, 3 fF) | 0.044 |
+| WEN load | 0.001 |
+| Register and predecoder copy | 0.093 |
+| WLEN stage and wlen_b | 0.086 |
+| PCH_B NOR3 and driver | 0.052 |
+| RDEN and ISO stages | 0.050 |
+| WEN stage | 0.003 |
+| Total | 1.091 |
+
+The loads alone take 0.81 pJ per read cycle at tt, so the target of 0.6 pJ cannot be reached by sizing rt_control. rt_control's own part is 0.28 pJ.
+
+## 7. Limits of this version
+
+- The register copy has no layout parasitics. Without its output load, the master's clock loads and the second complement load the copy runs 60 to 120 ps faster, so these loads are kept. The margin is about 70 ps at ff and ss.
+- DONE rises in about 0.1 ns through the SE buffer's 1 um PMOS into the 10 um of gate in rt_control. DONE to WLEN is 119 ps at ss and 106 ps at fs.
+- The wordline still falls about 0.23 ns after WLEN at tt (done_rwl_ps minus done_wlen_ps), because the row driver's NAND3 PMOS of 0.6 um and wordline NMOS of 1.5 um are small.
+- The wordline rise is 124 ps at ss against 100 ps required at tt only.
