@@ -86,8 +86,8 @@ The plan was broken by hand calculation before any design work. Each finding bel
    * - S1
      - Between reads the sense nodes float with the footer off for milliseconds. Leakage lets the cross-coupled pair pull one node low, the output latch takes it as data, and at the next read the low node shares charge with the bitline.
      - PMOS pull-ups in rt_sense hold both sense nodes high while ISO is high (writes, idle cycles and every precharge phase) and release when ISO falls at the start of a read, before the wordline rises.
-     - func counts Q moves in write and idle cycles; the sense bench holds the nodes through a long idle. Runs in CI.
+     - Rows sense_idle_droop and sense_idle_q of the project's configuration (bench sense_idle: a read, then 20 us with ISO high, at every corner), and func, which counts Q moves in write and idle cycles. Run in CI and pass.
    * - S2
      - With data that depends on A[0] alone, a decoder that aliases addresses 8 to 15 onto 0 to 7 passes the function bench.
      - func writes the checkerboard to every word, then in ascending order reads each word and writes its inverse, then reads every inverse. An aliased pair reads back the inverse written through its partner.
-     - func. Runs in CI.
+     - func at every corner, and a replay of the func sequence on a behavioural memory with each of 20 single address-bit aliasing faults in tests/test_write_decks.py (every fault gives a misread). Run in CI and pass. The planted transistor-level decoder fault is not built yet.

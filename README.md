@@ -41,7 +41,23 @@ Q changes only in a read cycle and is unknown after power-up until the first rea
 
 ## 3. Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/rt16x16.toml` (kind models, sky130) on this design, at the five corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 0 C), sf (fast N, slow P, 1.62 V, 85 C) and fs (slow N, fast P, 1.62 V, 0 C). Mismatch samples are fixed-seed draws at tt. Every figure is from schematic netlists of the leaf cells with estimated wire loads, and from the kit's layout, extracted, for the kit cells. No part of the macro is drawn yet, so no figure is extracted.
+
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| Function, checkerboard and inverse, 32 writes and 32 reads | 0 errors | 0 | all five corners and 3 mismatch samples | schematic |
+| Access time, CLK to the last Q bit at VDD/2, 10 fF load | at most 5 ns (stretch 3.5 ns) | 2.21 ns worst, 1.15 ns best | ss, ff | schematic |
+| Access time at typical | | 1.53 ns | tt | schematic |
+| Bitline differential at SE | at least 60 mV | 737 mV | ss | schematic |
+| Bitline differential at SE, 10 mismatch samples | at least 60 mV | 677 mV | tt sample 3 | schematic |
+| Largest over smallest differential | at most 2.2 | 1.64 | ff over ss | schematic |
+| Sense-amplifier offset sigma, 30 samples | at most 8 mV | 5.27 mV | tt | schematic |
+| Bitcell read SNM | at least 140 mV | 282 mV | sf | schematic |
+| Read energy per access | at most 4 pJ | 7.25 pJ, not met | tt | schematic |
+| Standby current (stretch) | at most 1 uA | 10.2 uA, not met | ff, 85 C | schematic |
+| Model against transistors | at most 15% | not built | | |
+
+The sign-off's last line for this design is SIGNOFF OPEN: every failed item stands in signoff/pending, the read energy among them (doc/read_energy.md records its three attempts). The March C- controller, the Python model, the planted faults, the drawn core and the datasheet are not built yet and are listed there too.
 
 ## 4. Getting started
 

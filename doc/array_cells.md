@@ -6,7 +6,7 @@ Each data column of rt16x16 holds 16 rt_bitcell instances on one bitline pair, w
 
 The precharge cell pulls both bitlines to VDD and equalizes them while PCH_B is low. In a write, the write driver pulls one bitline to VSS through a shared enable device while WEN is high, and the opposite bitline stays at VDD. Its own inverter makes the complement of D, which is stable before WEN rises.
 
-The replica column sets the sense-enable timing. Its 6 replica cells share the replica wordline RWL and always read 0, so RBL falls about 6 times faster than a data bitline. Its other 10 cells are dummies with the wordline at VSS, which give RBL the same junction load as a data bitline.
+The replica column sets the sense-enable timing. Its 6 replica cells share the replica wordline RWL and always read 0, so RBL falls about 6 times faster than a data bitline. Its other 10 cells are dummies with the wordline at VSS, which give RBL the same junction load as a data bitline. The replica bitline pair also drives an rt_sense and an rt_output_latch of its own at the top level, so it carries the same amplifier load as a data bitline in every phase.
 
 ## 2. Ports
 
@@ -36,7 +36,7 @@ All devices are nfet_01v8 or pfet_01v8 with the junction areas of the kit's xsch
 | rt_write_driver | M4, M5 inverter | 0.84, 0.42 | 0.15 | D settles long before WEN |
 | rt_write_driver | M1, M2 data legs | 1.5 | 0.15 | flip within 0.5 ns at fs |
 | rt_write_driver | M3 enable tail | 2.0 (nf=2) | 0.15 | shared by both legs |
-| rt_replica_column | M1, M2 sense load | 1.0 | 0.15 | the rt_sense isolation device, held off |
+| rt_replica_column | M1 wordline load | 8.4 (nf=4) | 0.15 | gates of 20 access devices, so RWL carries as much as a WL |
 
 rt_replica_cell repeats the six devices of rt_bitcell at the same sizes, with QB tied to VDD. Its pull-down M3 is then always on and Q is held low, so an enabled replica cell discharges RBL through an access device and a pull-down exactly as a data cell reading 0 does. The dummy cells are replica cells turned round (RBL on their QB side). Their state is fixed at power-up, and RBL sees their junctions but no leakage from a stored 0, which would otherwise fire sense enable early. Any change to rt_bitcell sizes must be repeated in rt_replica_cell.
 

@@ -31,8 +31,8 @@ All devices have L = 0.15 um. The sizes of the timed stages are listed below, in
 | rt_predecoder | A0, A1 complement inverters | 0.5 | 1.0 | two NAND2 inputs, light on the register |
 | rt_predecoder | NAND2 | 1.0 each, series | 0.84 each | output rises only on deselect |
 | rt_predecoder | output inverter | 1.0 | 2.0 | 4 row driver inputs and 15 fF |
-| rt_row_driver | NAND3 | 2.0 each, series, WLEN on top | 0.6 each | late WLEN input nearest the output |
-| rt_row_driver | wordline inverter | 1.5 | 5.0 (nf = 2) | WL rise under 100 ps into 32 gates and 10 fF |
+| rt_row_driver | NAND3 | 2.0 each, series, WLEN on top | 0.6, 1.2 for WLEN | late WLEN input nearest the output, fast wordline end |
+| rt_row_driver | wordline inverter | 3.0 (nf = 2) | 5.0 (nf = 2) | WL rise near 100 ps into 32 gates and 10 fF, fall soon after DONE |
 | rt_control | register copy | 0.42 to 0.65 | 0.42 to 1.0 (hvt) | as dfxtp_1, 0.42 where it has 0.36 special_nfet |
 | rt_control | register copy output load | 1.0 | 1.0 | rest of a real address register's fanout |
 | rt_control | predecoder copy | 0.42 | 0.42, output 0.5 | a quarter of rt_predecoder, at least the bin minimum |
@@ -51,15 +51,15 @@ DONE sees 10 um of gate width in rt_control (the NOR's 6 um NMOS and 4 um PMOS),
 
 ## 4. Decoder path timing
 
-The bench decoder_path clocks six dfxtp_1 registers through a buf_2, steps the address from 0000 to 1111 in a read and back to 0000 in a write, and drives all 16 row drivers and the replica row driver. Each wordline is loaded with an NMOS of W = 13.44 um (nf = 32, 32 access gates) and 10 fF. The replica wordline carries the 12 access gates of 6 replica cells (W = 5.04 um, nf = 12) and 10 fF, and it feeds RWL of rt_control. Each register output carries 5 fF of wire. The clock net carries 30 fF for the data registers, and PCH_B, WEN, ISO and RDEN carry the gate widths of the present rt_precharge, rt_write_driver, rt_sense and rt_se_buffer. Times are measured from the 50% point of the clock at the macro pin, and each figure is the worse of the two cycles. The results are listed below. The runs are in build/signoff/dp_CORNER/spec/decoder_path/CORNER/.
+The bench decoder_path clocks six dfxtp_1 registers through a buf_2, steps the address from 0000 to 1111 in a read and back to 0000 in a write, and drives all 16 row drivers and the replica row driver. Each wordline is loaded with an NMOS of W = 13.44 um (nf = 32, 32 access gates) and 10 fF. The replica wordline carries the 12 access gates of 6 replica cells (W = 5.04 um, nf = 12) and 10 fF, and it feeds RWL of rt_control. Each register output carries 5 fF of wire. The clock net carries 30 fF for the data registers, and PCH_B, WEN, ISO and RDEN carry the gate widths of the present rt_precharge, rt_write_driver, rt_sense and rt_se_buffer. Times are measured from the 50% point of the clock at the macro pin, and each figure is the worse of the two cycles. The results are listed below. The runs are in build/signoff/blocks2/spec/decoder_path/CORNER/, from `signoff sim signoff/rt16x16.toml decoder_path control_phases ... --corner tt,ss,ff,sf,fs --out build/signoff/blocks2` after the row driver change of section 7.
 
 | Corner | pchb_ns | wl_ns | wl_rise_ps | margin_ps | glitch_mv | pch_gap_ps |
 |---|---|---|---|---|---|---|
-| tt | 0.521 | 1.138 | 97.4 | 86.0 | 0.57 | 318.1 |
-| ss | 0.738 | 1.685 | 123.6 | 71.9 | 0.60 | 442.1 |
-| ff | 0.415 | 0.844 | 82.6 | 69.5 | 0.61 | 242.9 |
-| sf | 0.641 | 1.388 | 119.6 | 89.2 | 0.44 | 394.7 |
-| fs | 0.610 | 1.392 | 103.1 | 89.4 | 0.51 | 371.8 |
+| tt | 0.521 | 1.192 | 102.1 | 120.0 | 0.35 | 319.2 |
+| ss | 0.738 | 1.757 | 129.9 | 115.2 | 0.35 | 442.1 |
+| ff | 0.415 | 0.886 | 86.3 | 97.4 | 0.40 | 245.4 |
+| sf | 0.641 | 1.452 | 125.4 | 131.7 | 0.30 | 394.2 |
+| fs | 0.610 | 1.457 | 108.2 | 126.7 | 0.32 | 372.1 |
 
 The margin of WLEN over the latest predecode edge must be at least 30 ps at every corner. The unselected wordline peak (limit 200 mV) and the gap from WL fall to PCH_B fall hold at every corner as well.
 
@@ -67,30 +67,30 @@ The budget of 0.40 ns for PCH_B and 0.65 ns for the wordline at tt is missed. At
 
 ## 5. Control phases
 
-The bench control_phases runs rt_control alone from its own supply source, with the loads of section 4, 16 row driver WLEN inputs and a replica row driver with its replica wordline load. CE and WE come from dfxtp_1 registers. The cycles are idle, write, read, write, read and idle. In the reads, DONE is set by a bench latch about 1 ns after WLEN rises and is cleared when PCH_B falls. Its last stage is a copy of the SE buffer's DONE inverter (1 um PMOS, 0.5 um NMOS) with 5 fF of wire. Rise times are measured from the rising clock at the pin and fall times from the falling clock. Each energy is the charge drawn from the rt_control supply over one cycle, times VDD, and includes the charging of the loads. The results are listed below. The runs are in build/signoff/cp_CORNER/spec/control_phases/CORNER/.
+The bench control_phases runs rt_control alone from its own supply source, with the loads of section 4, 16 row driver WLEN inputs and a replica row driver with its replica wordline load. CE and WE come from dfxtp_1 registers. The cycles are idle, write, read, write, read and idle. In the reads, DONE is set by a bench latch about 1 ns after WLEN rises and is cleared when PCH_B falls. Its last stage is a copy of the SE buffer's DONE inverter (1 um PMOS, 0.5 um NMOS) with 5 fF of wire. Rise times are measured from the rising clock at the pin and fall times from the falling clock. Each energy is the charge drawn from the rt_control supply over one cycle, times VDD, and includes the charging of the loads. The results are listed below. The runs are in build/signoff/blocks2/spec/control_phases/CORNER/.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | pchb_rise_ns | 0.531 | 0.756 | 0.421 | 0.652 | 0.625 |
-| wlen_rise_ns (write) | 1.047 | 1.555 | 0.785 | 1.297 | 1.250 |
-| wen_rise_ns | 1.328 | 1.949 | 0.998 | 1.635 | 1.603 |
-| wlen_fall_ns (write) | 0.596 | 0.839 | 0.453 | 0.716 | 0.685 |
-| wen_fall_ns | 0.944 | 1.334 | 0.713 | 1.145 | 1.078 |
+| wlen_rise_ns (write) | 1.049 | 1.558 | 0.787 | 1.300 | 1.252 |
+| wen_rise_ns | 1.330 | 1.952 | 1.000 | 1.637 | 1.606 |
+| wlen_fall_ns (write) | 0.597 | 0.840 | 0.454 | 0.716 | 0.685 |
+| wen_fall_ns | 0.945 | 1.336 | 0.714 | 1.146 | 1.079 |
 | pchb_fall_ns (write) | 1.311 | 1.847 | 0.989 | 1.597 | 1.512 |
-| read_wlen_rise_ns | 1.031 | 1.516 | 0.773 | 1.255 | 1.237 |
+| read_wlen_rise_ns | 1.033 | 1.519 | 0.774 | 1.258 | 1.239 |
 | rden_rise_ns | 0.961 | 1.469 | 0.712 | 1.157 | 1.177 |
 | iso_fall_ns | 1.111 | 1.682 | 0.827 | 1.333 | 1.364 |
-| done_wlen_ps | 82.0 | 119.1 | 59.5 | 98.2 | 106.0 |
-| done_rwl_ps | 316 | 451 | 231 | 391 | 372 |
+| done_wlen_ps | 82.3 | 119.5 | 59.8 | 98.6 | 106.3 |
+| done_rwl_ps | 228.6 | 319.5 | 174.8 | 278.4 | 275.4 |
 | read_pchb_fall_ns | 0.554 | 0.787 | 0.414 | 0.670 | 0.653 |
 | iso_rise_ns | 1.221 | 1.730 | 0.930 | 1.480 | 1.416 |
-| pch_gap_ps | 367 | 513 | 277 | 452 | 434 |
-| wen_in_read_mv | 2.1 | 2.0 | 2.4 | 1.7 | 1.9 |
+| pch_gap_ps | 365.9 | 511.4 | 275.4 | 451.0 | 432.6 |
+| wen_in_read_mv | 2.12 | 1.99 | 2.38 | 1.74 | 1.86 |
 | iso_droop_mv | 0.23 | 0.33 | 0.27 | 0.33 | 0.17 |
-| rden_outside_read_mv | 3.6 | 6.5 | 4.6 | 7.7 | 2.9 |
-| enable_in_idle_mv | 2.1 | 2.0 | 2.4 | 1.7 | 1.9 |
-| e_control_read_pj | 1.091 | 0.878 | 1.347 | 0.876 | 0.870 |
-| e_control_write_pj | 0.990 | 0.798 | 1.222 | 0.798 | 0.788 |
+| rden_outside_read_mv | 3.58 | 6.53 | 4.60 | 7.67 | 2.88 |
+| enable_in_idle_mv | 2.12 | 1.99 | 2.39 | 1.74 | 1.86 |
+| e_control_read_pj | 1.093 | 0.880 | 1.350 | 0.878 | 0.872 |
+| e_control_write_pj | 0.992 | 0.799 | 1.224 | 0.800 | 0.790 |
 | e_control_idle_pj | 0.416 | 0.337 | 0.512 | 0.333 | 0.334 |
 
 DONE to WLEN falling (done_wlen_ps) must be at most 100 ps at tt. WEN stays low in reads, ISO stays high and RDEN low in write and idle cycles, and WLEN and WEN stay low in idle cycles. The remaining millivolts are coupling from the clock. PCH_B falls after RWL and WEN in every cycle.
@@ -119,5 +119,5 @@ The loads alone take 0.81 pJ per read cycle at tt, so the target of 0.6 pJ canno
 
 - The register copy has no layout parasitics. Without its output load, the master's clock loads and the second complement load the copy runs 60 to 120 ps faster, so these loads are kept. The margin is about 70 ps at ff and ss.
 - DONE rises in about 0.1 ns through the SE buffer's 1 um PMOS into the 10 um of gate in rt_control. DONE to WLEN is 119 ps at ss and 106 ps at fs.
-- The wordline still falls about 0.23 ns after WLEN at tt (done_rwl_ps minus done_wlen_ps), because the row driver's NAND3 PMOS of 0.6 um and wordline NMOS of 1.5 um are small.
-- The wordline rise is 124 ps at ss against 100 ps required at tt only.
+- The row driver's WLEN PMOS was raised from 0.6 to 1.2 um and its wordline NMOS from 1.5 to 3 um after this cut, so the wordline now falls about 0.15 ns after WLEN at tt (done_rwl_ps minus done_wlen_ps). The margin grew to about 100 ps, because WLEN now carries more gate.
+- The wordline rise is 102 ps at tt and 130 ps at ss, against a target of 100 ps at tt.
