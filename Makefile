@@ -11,7 +11,7 @@ DECKS    := benches/func.sp benches/rw.sp benches/standby.sp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all netlists decks check-decks pytest signoff test main clean
+.PHONY: all setup netlists decks check-decks pytest signoff test main clean
 
 all: netlists
 
@@ -47,7 +47,11 @@ check-decks:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-pytest:
+# Python packages that the tests and the model import
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check pytest numpy scipy
+
+pytest: setup
 	python3 -m pytest -q tests
 
 signoff: netlists check-decks

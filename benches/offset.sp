@@ -39,7 +39,7 @@ set num_threads=1
 set low = -0.04
 set high = 0.04
 let step = 0
-while step < 10
+while step lt 10
   let middle = ($low + $high)/2
   set middle = $&middle
   alterparam dv = $middle
@@ -47,7 +47,7 @@ while step < 10
   tran 2p 4.5n
   let vhalf = vecmax(v(vdd))/2
   let qend = v(q)[length(v(q))-1]
-  if qend > vhalf
+  if qend gt vhalf
     set high = $middle
   else
     set low = $middle

@@ -18,6 +18,7 @@ CHECKERBOARD = (0x5555, 0xAAAA)
 RW_WORDS = (0x5, 0xA)
 RW_DATA = 0x5AC3
 FULL = (1 << BITS) - 1
+BIT_LIST = " ".join(str(bit) for bit in range(BITS))
 
 
 # ------------------------------------------------------------------------------
@@ -203,12 +204,24 @@ CROSSING = """\
 """
 
 
+def timed_reads(cycles, timed):
+    """Opens a loop over the timed reads that leaves tacc, the CLK crossing
+    index kc + j and the window end kend for the lines that follow it."""
+    return [compose("timed_edge", [index(edge(number)) for number in timed]),
+            compose("timed_word", [cycles[number]["expect"] for number in timed]),
+            "let r = 0",
+            "while r lt length(timed_edge)",
+            "  let idx = timed_edge[r]",
+            "  let word = timed_word[r]",
+            f"  let kend = idx + {index(PERIOD_NS) - 1}",
+            CROSSING.format(back=index(PERIOD_NS / 4), bits=BIT_LIST).rstrip("\n"),
+            "  let tacc = (tlast - tclk) * 1e9"]
+
+
 def func_control(cycles):
-    bits = " ".join(str(bit) for bit in range(BITS))
     reads = [number for number, cycle in enumerate(cycles) if cycle["op"] == "read"]
     quiet = [number for number, cycle in enumerate(cycles) if cycle["op"] != "read" and number > reads[0]]
     timed = [number for number in reads if cycles[number]["timed"]]
-    back = index(PERIOD_NS / 4)
     lines = transient(cycles, ["v(clk)", "v(vdd_macro)"] + [f"v(q{bit})" for bit in range(BITS)])
     lines += ["", "* wrong bits at the strobe, just before the next rising edge",
               compose("strobe", [index(edge(number + 1) - 0.2) for number in reads]),
@@ -218,7 +231,7 @@ def func_control(cycles):
               "while r lt length(strobe)",
               "  let k = strobe[r]",
               "  let word = expect[r]",
-              f"  foreach b {bits}",
+              f"  foreach b {BIT_LIST}",
               "    let bit = floor(word / 2^$b) - 2 * floor(word / 2^($b + 1))",
               "    let level = v(q$b)[k]",
               "    let above = level gt vh",
@@ -236,7 +249,7 @@ def func_control(cycles):
               "while r lt length(quiet_from)",
               "  let k0 = quiet_from[r]",
               "  let k1 = quiet_to[r]",
-              f"  foreach b {bits}",
+              f"  foreach b {BIT_LIST}",
               "    let window = v(q$b)[k0, k1]",
               "    let swing = vecmax(window) - vecmin(window)",
               f"    if swing gt {MOVE_SHARE} * 2 * vh",
@@ -247,17 +260,9 @@ def func_control(cycles):
               "end",
               "",
               "* access time of reads that switch every bit",
-              compose("timed_edge", [index(edge(number)) for number in timed]),
-              compose("timed_word", [cycles[number]["expect"] for number in timed]),
-              "let tacc_worst = 0",
-              "let r = 0",
-              "while r lt length(timed_edge)",
-              "  let idx = timed_edge[r]",
-              "  let word = timed_word[r]",
-              f"  let kend = idx + {index(PERIOD_NS) - 1}",
-              CROSSING.format(back=back, bits=bits).rstrip("\n"),
-              "  let tacc = (tlast - tclk) * 1e9",
-              "  if tacc gt tacc_worst",
+              "let tacc_worst = 0"]
+    lines += timed_reads(cycles, timed)
+    lines += ["  if tacc gt tacc_worst",
               "    let tacc_worst = tacc",
               "  end",
               "  let r = r + 1",
@@ -270,24 +275,14 @@ def func_control(cycles):
 
 
 def rw_control(cycles):
-    bits = " ".join(str(bit) for bit in range(BITS))
     timed = [number for number, cycle in enumerate(cycles) if cycle.get("timed")]
-    back = index(PERIOD_NS / 4)
     saved = ["v(clk)", "v(vdd_macro)", "i(vdd_macro)", "v(xdut.se)"]
     saved += [f"v(q{bit})" for bit in range(BITS)]
     saved += [f"v(xdut.xcol{bit}.bl) v(xdut.xcol{bit}.blb)" for bit in range(BITS)]
     lines = transient(cycles, saved)
-    lines += ["", "* access time, differential at SE and read energy of each timed read",
-              compose("timed_edge", [index(edge(number)) for number in timed]),
-              compose("timed_word", [cycles[number]["expect"] for number in timed]),
-              "let r = 0",
-              "while r lt length(timed_edge)",
-              "  let idx = timed_edge[r]",
-              "  let word = timed_word[r]",
-              f"  let kend = idx + {index(PERIOD_NS) - 1}",
-              CROSSING.format(back=back, bits=bits).rstrip("\n"),
-              "  let tacc = (tlast - tclk) * 1e9",
-              '  echo "tacc = $&tacc"',
+    lines += ["", "* access time, differential at SE and read energy of each timed read"]
+    lines += timed_reads(cycles, timed)
+    lines += ['  echo "tacc = $&tacc"',
               "",
               "  * SE crossing, then each column signed by its expected bit",
               "  let sw = v(xdut.se)[kc, kend]",
@@ -298,7 +293,7 @@ def rw_control(cycles):
               "    let level = sw[ks]",
               "  end",
               "  let share = (vh - sw[ks - 1]) / (sw[ks] - sw[ks - 1])",
-              f"  foreach b {bits}",
+              f"  foreach b {BIT_LIST}",
               "    let bit = floor(word / 2^$b) - 2 * floor(word / 2^($b + 1))",
               "    let split = v(xdut.xcol{$b}.bl)[kc, kend] - v(xdut.xcol{$b}.blb)[kc, kend]",
               "    let dv = split[ks - 1] + share * (split[ks] - split[ks - 1])",

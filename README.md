@@ -41,7 +41,7 @@ Q changes only in a read cycle and is unknown after power-up until the first rea
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/rt16x16.toml` (kind models, sky130) on this design, at the five corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 0 C), sf (fast N, slow P, 1.62 V, 85 C) and fs (slow N, fast P, 1.62 V, 0 C). Mismatch samples are fixed-seed draws at tt. Every figure is from schematic netlists of the leaf cells with estimated wire loads, and from the kit's layout, extracted, for the kit cells. No part of the macro is drawn yet, so no figure is extracted.
+The figures below come from the sign-off run that CI makes, `signoff run signoff/rt16x16.toml` (kind models, sky130), as run by `bash .ci/run` on a clean clone of this design, at the five corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 0 C), sf (fast N, slow P, 1.62 V, 85 C) and fs (slow N, fast P, 1.62 V, 0 C). Mismatch samples are fixed-seed draws at tt. Every figure is from schematic netlists of the leaf cells with estimated wire loads, and from the kit's layout, extracted, for the kit cells. No part of the macro is drawn yet, so no figure is extracted.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -85,4 +85,17 @@ Two commands set everything up and run it on a fresh machine:
 
 ## 6. Notes on CI
 
-CI_NOTES
+CI runs `bash .ci/run` in a clean clone. It checks that ngspice, xschem and signoff are on the machine, installs pytest, numpy and scipy with pip (`make setup`), netlists the leaf cells with xschem, checks that the committed whole-macro decks are what benches/write_decks.py writes, runs the tests under tests/ and then `signoff run` on every configuration in signoff/, and prints the open items. It fails on SIGNOFF FAIL or ERROR, on a failed test and on a stale deck.
+
+The times below were measured on this project's 8-core machine with `bash .ci/run` on a clean clone and an empty HOME.
+
+| Item | Time |
+|---|---|
+| One func run at tt (64 accesses, 670 ns of transient), CPU | 344 s (ngspice's analysis time) |
+| One func run at any corner or sample, CPU | 333 to 369 s |
+| One rw run at tt, CPU | 43 s |
+| Sign-off run, wall (8 func, 15 rw, 30 offset, 5 snm, 5 sense_idle, 1 standby runs) | 9.1 min |
+| Sign-off run, CPU | 66 min |
+| Whole CI (`make test`), wall | 9.5 min |
+
+The sign-off runs as many ngspice processes at once as the machine has cores, each on one thread. On a 2-core machine it would take about 35 minutes (66 CPU minutes over two cores), an estimate that was not run. Every whole-macro deck sets a maximum time step of 50 ps, prints its analysis time and has a minutes bound in signoff/rt16x16.toml.
