@@ -2,7 +2,7 @@
 
 rt16x16 is a 16-word by 16-bit single-port synchronous SRAM macro for the SKY130 process at 1.8 V. It holds the routing table of the event processors of a 1,024-pixel cell-interface chip: each detected spike reads one word, whose bits D[9:0] name the destination pixel and D[15:10] the delay and duration code. Its main figure is the read access time from the rising clock to valid data at an output latch driving 10 fF.
 
-Sense enable is self-timed by a replica bitline. A replica column with six always-on replica cells and the same precharge, amplifier load and wire as a data column falls about six times faster than a data bitline. The SE buffer fires when the replica bitline crosses its threshold, so the bitline differential at sensing follows the cell current over process, supply and temperature instead of an inverter chain padded for the slow corner.
+Sense enable is self-timed by a replica bitline. A replica column with the same precharge, amplifier load and wire as a data column is discharged by six replica cells at once, so it falls several times faster than a data bitline. The SE buffer fires when the replica bitline crosses its threshold, so the bitline differential at sensing follows the cell current over process, supply and temperature instead of an inverter chain padded for the slow corner.
 
 ## 1. Block diagram
 
@@ -57,11 +57,11 @@ The figures below come from the sign-off run that CI makes, `signoff run signoff
 | Standby current (stretch) | at most 1 uA | 10.2 uA, not met | ff, 85 C | schematic |
 | Model against transistors | at most 15% | not built | | |
 
-The sign-off's last line for this design is SIGNOFF OPEN: every failed item stands in signoff/pending, the read energy among them (doc/read_energy.md records its three attempts). The March C- controller, the Python model, the planted faults, the drawn core and the datasheet are not built yet and are listed there too.
+The sign-off's last line for this design is SIGNOFF OPEN: every failed item stands in signoff/pending, the read energy among them, whose three attempts are recorded in the design note "rt16x16 read energy", section 2. The March C- controller, the Python model, the planted faults, the drawn core and the datasheet are not built yet and are listed there too.
 
 ## 4. Getting started
 
-The sign-off tool `signoff` must be installed (it is on the project's machines at /usr/local/bin/signoff); only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failed item stands in signoff/pending. The other tools are ngspice, xschem, Magic and Netgen with the SKY130 PDK under $PDK_ROOT, Python 3 with pytest, numpy and scipy.
+The sign-off tool `signoff` must be installed (it is on the project's machines at /usr/local/bin/signoff); only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failed item stands in signoff/pending. The other tools are ngspice and xschem with the SKY130 PDK under $PDK_ROOT, and Python 3 with pytest, numpy and scipy.
 
 Two commands set everything up and run it on a fresh machine:
 

@@ -20,7 +20,7 @@ Fix: the decks compare with `gt`, `lt`, `eq` and `ne` only, and index a vector i
 
 ## 3. Replica bitline lighter than a data bitline
 
-Symptom: the replica bitline fell 3.7 times faster than a data bitline at tt instead of about 6 times, so its part of the differential was a third of the plan's.
+Symptom: the replica bitline fell 3.7 times faster than a data bitline at tt instead of about 6 times, so the part of the differential that tracks the cell current was a third of its design value.
 
 Cause: in a read a data bitline carries its sense node through the isolation devices, while the replica bitline carried only one isolation device held off.
 
@@ -33,3 +33,27 @@ Symptom: RWL rose ahead of the data wordlines.
 Cause: RWL carries the access gates of six replica cells (12 gates) and a wordline carries 16 cells (32 gates).
 
 Fix: rt_replica_column loads RWL with one NMOS whose gate equals 20 access devices.
+
+## 5. Offset that followed the stored Q
+
+Symptom: without mismatch, the sense amplifier's offset moved by about 6 mV between a stored Q of 0 and of 1.
+
+Cause: a NAND set-reset latch wired straight to SAO and SAOB loaded the two sense nodes differently according to its state, because both nodes dip to about 1.0 V while the amplifier resolves and the NAND devices begin to conduct.
+
+Fix: rt_output_latch takes the sense nodes through two equal inverters into a NOR latch, so both nodes see the same load in either state. The offset without mismatch is now within the 0.1 mV resolution of the search.
+
+## 6. ISO pulsed low in a write that followed a read
+
+Symptom: in the control_phases bench, ISO fell for about 0.15 ns at the start of a write or idle cycle that followed a read.
+
+Cause: the registered CE and WE change one register clock-to-Q after PCH_B rises, so RDEN briefly saw the previous cycle's read.
+
+Fix: RDEN also waits for the matched address delay (address_ready), by which time the registers have settled.
+
+## 7. Energy figures merged in the control bench
+
+Symptom: a compose of several measured values gave one value where two were expected.
+
+Cause: ngspice's `compose NAME values $&a $&b` reads a value that starts with a minus sign as a subtraction from the value before it.
+
+Fix: each value in such a list is put in parentheses.

@@ -34,8 +34,8 @@ All devices are nfet_01v8 or pfet_01v8 with the junction areas of the kit's xsch
 
 | Cell | Device | W | L | Reason |
 |---|---|---|---|---|
-| rt_sense | M1, M2 latch NMOS | 6 (nf=4) | 0.25 | 1.5 um2 of gate, the 3 x 0.5 area of the plan at a quarter of its W/L cost in speed |
-| rt_sense | M3, M4 latch PMOS | 3 (nf=2) | 0.25 | 0.75 um2 of gate, as in the plan |
+| rt_sense | M1, M2 latch NMOS | 6 (nf=4) | 0.25 | 1.5 um2 of gate for an offset sigma near 5.5 mV, at L = 0.25 for speed |
+| rt_sense | M3, M4 latch PMOS | 3 (nf=2) | 0.25 | 0.75 um2 of gate, half the NMOS area |
 | rt_sense | M5 footer | 3 (nf=2) | 0.15 | small, because SE fans out to 17 amplifiers and the input is large |
 | rt_sense | M6, M8 isolation, ISO | 1 | 0.15 | light load on the bitline |
 | rt_sense | M7, M9 isolation, SE | 1 | 0.15 | same as M6 |
