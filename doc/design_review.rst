@@ -35,7 +35,7 @@ The plan was broken by hand calculation before any design work. Each finding bel
      - serious
      - The kit's skew sections were read backwards, so the hardest read-stability corner (fast N, slow P, hot, low supply) was simulated nowhere.
      - sf runs at 1.62 V and 85 C, fs at 1.62 V and 0 C. The crossings outside CI (sf at 0 C, fs at 85 C) are run once before the corners are closed.
-     - snm and func at every corner. Run in CI. The crossing runs are not done yet and are listed as pending.
+     - snm and func at every corner, run in CI and passing. The crossings (ss at 0 C, ff at 1.62 V and 85 C, sf at 0 C, fs at 85 C) were run once outside CI with func, rw, snm and sense_idle, and pass (design note "rt16x16 crossing runs"). The crossing of passive against transistor corners is not run yet and is listed as pending.
    * - R5
      - serious
      - CI time was underestimated 2.5 to 5 times for a 3,000-device transient.
