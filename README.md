@@ -94,8 +94,8 @@ The times below were measured on this project's 8-core machine with `bash .ci/ru
 | One func run at tt (64 accesses, 670 ns of transient), CPU | 344 s (ngspice's analysis time) |
 | One func run at any corner or sample, CPU | 333 to 369 s |
 | One rw run at tt, CPU | 43 s |
-| Sign-off run, wall (8 func, 15 rw, 30 offset, 5 snm, 5 sense_idle, 1 standby runs) | 9.1 min |
-| Sign-off run, CPU | 66 min |
-| Whole CI (`make test`), wall | 9.5 min |
+| Sign-off run, wall (8 func, 15 rw, 30 offset, 5 snm, 5 sense_idle, 1 standby runs) | 8.2 to 9.1 min |
+| Sign-off run, CPU | 60 to 66 min |
+| Whole CI (`make test`), wall | 8.7 and 9.5 min in two runs |
 
 The sign-off runs as many ngspice processes at once as the machine has cores, each on one thread. On a 2-core machine it would take about 35 minutes (66 CPU minutes over two cores), an estimate that was not run. Every whole-macro deck sets a maximum time step of 50 ps, prints its analysis time and has a minutes bound in signoff/rt16x16.toml.
