@@ -4,7 +4,7 @@
 
 Each data column ends in one rt_sense, a latch-type sense amplifier, and one rt_output_latch that holds Q between reads. One rt_se_buffer watches the replica bitline and fires SE into all 16 amplifiers.
 
-In rt_sense, the sense nodes SAO and SAOB are the drains of a cross-coupled pair of inverters whose NMOS sources share a tail. An NMOS footer gated by SE connects the tail to VSS. Each sense node reaches its bitline through two PMOS devices in series, one gated by ISO on the bitline side and one gated by SE on the sense-node side. Series devices were chosen over a local NOR because SE turns the inner device off directly, so the bitlines are cut off as the footer turns on, with no gate delay between the two. While ISO is high, two minimum PMOS pull-ups (driven by a local inverter of ISO) hold both sense nodes at VDD. Without them, the nodes would float between reads, leakage could tip the latch, and the output latch would take that as data.
+In rt_sense, the sense nodes SAO and SAOB are the drains of a cross-coupled pair of inverters whose NMOS sources share a tail. An NMOS footer gated by SE connects the tail to VSS. Each sense node reaches its bitline through two PMOS devices in series, one gated by ISO on the bitline side and one gated by SE on the sense-node side. Series devices were chosen over a local NOR because SE turns the inner device off directly, so the bitlines are cut off as the footer turns on, with no gate delay between the two. While ISO is high, two 1 um PMOS pull-ups (driven by a local inverter of ISO) hold both sense nodes at VDD. Without them, the nodes would float between reads, leakage could tip the latch, and the output latch would take that as data.
 
 A read proceeds as follows:
 1. ISO falls at the start of the access phase. The pull-ups release and the sense nodes follow the precharged bitlines.
