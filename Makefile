@@ -8,12 +8,14 @@ CELLS    := rt_bitcell rt_precharge rt_predecoder rt_row_driver rt_replica_colum
             rt_se_buffer rt_sense rt_output_latch rt_write_driver rt_control
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 DECKS    := benches/func.sp benches/rw.sp benches/standby.sp
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/rt_*.tcl))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all setup netlists decks check-decks pytest signoff test main clean
+.PHONY: all setup netlists layouts decks check-decks pytest signoff test main clean
 
-all: netlists
+all: netlists layouts
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -29,6 +31,18 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@
 
 build/spice/rt_replica_column.spice: xschem/rt_replica_cell.sch
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+layouts: $(LAYOUTS)
+
+# each script draws its cell in the current folder and writes CELL.gds there
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@test -s $@
 
 # ------------------------------------------------------------------------------
 # Generated whole-macro decks
@@ -54,7 +68,7 @@ setup:
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: netlists check-decks
+signoff: netlists layouts check-decks
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

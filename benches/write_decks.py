@@ -54,10 +54,11 @@ def func_cycles():
 
 
 def rw_cycles():
-    """Word a gets X and word b its inverse. The untimed read of b follows a
-    write and sets Q, so every bit switches in each timed read of a, b, a."""
+    """Word b gets the inverse of X and word a gets X. The untimed read of b
+    follows the write of opposite data to a and sets Q, so every bit switches
+    in each timed read of a, b, a."""
     first, second = RW_WORDS
-    return [idle(), write(first, RW_DATA), write(second, RW_DATA ^ FULL),
+    return [idle(), write(second, RW_DATA ^ FULL), write(first, RW_DATA),
             read(second, RW_DATA ^ FULL), read(first, RW_DATA, timed=True),
             read(second, RW_DATA ^ FULL, timed=True), read(first, RW_DATA, timed=True), idle()]
 
@@ -274,25 +275,35 @@ def func_control(cycles):
     return lines
 
 
+def rising(vector, index):
+    """Lines that leave in INDEX the first sample of VECTOR at or above vh,
+    searched from sample 1 to the end of the window."""
+    return [f"  let {index} = 1",
+            f"  let level = {vector}[1]",
+            f"  while (level lt vh) and ({index} lt span)",
+            f"    let {index} = {index} + 1",
+            f"    let level = {vector}[{index}]",
+            "  end"]
+
+
 def rw_control(cycles):
     timed = [number for number, cycle in enumerate(cycles) if cycle.get("timed")]
+    rows = sorted({cycles[number]["address"] for number in timed})
     saved = ["v(clk)", "v(vdd_macro)", "i(vdd_macro)", "v(xdut.se)"]
+    saved += [f"v(xdut.wl{row})" for row in rows]
     saved += [f"v(q{bit})" for bit in range(BITS)]
     saved += [f"v(xdut.xcol{bit}.bl) v(xdut.xcol{bit}.blb)" for bit in range(BITS)]
+    selected = " + ".join(f"(row eq {row}) * v(xdut.wl{row})[kc, kend]" for row in rows)
     lines = transient(cycles, saved)
-    lines += ["", "* access time, differential at SE and read energy of each timed read"]
+    lines += ["", "* access time, differential at SE and read energy of each timed read",
+              compose("timed_row", [cycles[number]["address"] for number in timed])]
     lines += timed_reads(cycles, timed)
     lines += ['  echo "tacc = $&tacc"',
               "",
               "  * SE crossing, then each column signed by its expected bit",
-              "  let sw = v(xdut.se)[kc, kend]",
-              "  let ks = 1",
-              "  let level = sw[1]",
-              "  while (level lt vh) and (ks lt span)",
-              "    let ks = ks + 1",
-              "    let level = sw[ks]",
-              "  end",
-              "  let share = (vh - sw[ks - 1]) / (sw[ks] - sw[ks - 1])",
+              "  let sw = v(xdut.se)[kc, kend]"]
+    lines += rising("sw", "ks")
+    lines += ["  let share = (vh - sw[ks - 1]) / (sw[ks] - sw[ks - 1])",
               f"  foreach b {BIT_LIST}",
               "    let bit = floor(word / 2^$b) - 2 * floor(word / 2^($b + 1))",
               "    let split = v(xdut.xcol{$b}.bl)[kc, kend] - v(xdut.xcol{$b}.blb)[kc, kend]",
@@ -300,6 +311,30 @@ def rw_control(cycles):
               "    let dv_se = (2 * bit - 1) * dv * 1000",
               '    echo "dv_se = $&dv_se"',
               "  end",
+              "",
+              "  * selected wordline to SE, both rising through VDD/2",
+              "  let row = timed_row[r]",
+              f"  let ww = {selected}"]
+    lines += rising("ww", "kw")
+    lines += ["  let tw_wl = tw[kw - 1] + (vh - ww[kw - 1]) / (ww[kw] - ww[kw - 1]) * (tw[kw] - tw[kw - 1])",
+              "  let tw_se = tw[ks - 1] + share * (tw[ks] - tw[ks - 1])",
+              "  let t_wl_se = (tw_se - tw_wl) * 1e12",
+              '  echo "t_wl_se = $&t_wl_se"',
+              "",
+              "  * lowest level of any bitline in the cycle",
+              "  let lowest = 2 * vh",
+              f"  foreach b {BIT_LIST}",
+              "    let side = vecmin(v(xdut.xcol{$b}.bl)[kc, kend])",
+              "    if side lt lowest",
+              "      let lowest = side",
+              "    end",
+              "    let side = vecmin(v(xdut.xcol{$b}.blb)[kc, kend])",
+              "    if side lt lowest",
+              "      let lowest = side",
+              "    end",
+              "  end",
+              "  let bl_low = lowest * 1000",
+              '  echo "bl_low = $&bl_low"',
               "",
               "  * charge drawn by the macro over the cycle, from CLK to CLK",
               f"  let cycle = -i(vdd_macro)[kc + j, kc + j + {index(PERIOD_NS)}]",

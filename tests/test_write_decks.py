@@ -18,6 +18,7 @@ VDD            = 1.8
 I_COLUMN       = 100e-6
 DELAY_NS       = 1.5
 SE_DELAY_NS    = 1.0
+WL_DELAY_NS    = 0.8
 SPLIT_START_NS = 0.3
 SPLIT_END_NS   = 5.0
 SLOWEST_BIT    = 12
@@ -215,12 +216,15 @@ def q_points(cycles, bit, delays, wrong, glitches):
 
 
 def mock_macro(cycles, delays=None, wrong=(), glitches=(), flipped=(), charges=None,
-               missing_q=(), with_se=True):
+               missing_q=(), with_se=True, wordline_delays=None, with_wordlines=True,
+               deepest_first=False):
     """delays: {cycle: access time in ns of the slowest bit}. wrong: (cycle,
     bit) read inverted. glitches: (cycle, bit) that moves by GLITCH_V
     mid-cycle. flipped: columns whose split has the wrong sign. charges:
-    {cycle: pC drawn 8 ns after its edge}."""
+    {cycle: pC drawn 8 ns after its edge}. wordline_delays: {cycle: ns from
+    the edge to the selected wordline}. deepest_first: column 0 swings most."""
     delays = delays or {}
+    wordline_delays = wordline_delays or {}
     reads = reads_of(cycles)
     lines = [BUFFER, COLUMN, "* mock macro",
              ".subckt rt16x16 clk ce we a0 a1 a2 a3",
@@ -241,9 +245,20 @@ def mock_macro(cycles, delays=None, wrong=(), glitches=(), flipped=(), charges=N
                             (wd.edge(number) + wd.PERIOD_NS * 0.6, 0.0)]
         lines.append(f"vse se vss {pwl(ramps(transitions, 0.0))}")
 
+    # wordlines, high from their delay to the precharge
+    if with_wordlines:
+        for row in sorted({cycles[number]["address"] for number in reads}):
+            transitions = []
+            for number in (number for number in reads if cycles[number]["address"] == row):
+                delay = wordline_delays.get(number, WL_DELAY_NS)
+                transitions += [(wd.edge(number) + delay, VDD),
+                                (wd.edge(number) + wd.PERIOD_NS * 0.6, 0.0)]
+            lines.append(f"vwl{row} wl{row} vss {pwl(ramps(transitions, 0.0))}")
+
     # bitlines, falling on the side of the cell node that stores 0
     for column in range(wd.BITS):
-        slope = split_of(column) / (SE_DELAY_NS - SPLIT_START_NS)
+        split = split_of(wd.BITS - 1 - column if deepest_first else column)
+        slope = split / (SE_DELAY_NS - SPLIT_START_NS)
         low = VDD - slope * (SPLIT_END_NS - SPLIT_START_NS)
         sides = {"bl": [(0.0, VDD)], "blb": [(0.0, VDD)]}
         for number in reads:
@@ -328,6 +343,29 @@ def test_rw_figures(tmp_path):
     assert found["dv_se"] == [pytest.approx(value, abs=0.5) for value in column * 3]
     energy = wd.BITS * I_COLUMN * wd.PERIOD_NS * 1e-9 * VDD * 1e12
     assert found["e_read"] == [pytest.approx(energy, rel=0.01)] * 3
+
+
+def lowest_bitline_mv():
+    slope = split_of(wd.BITS - 1) / (SE_DELAY_NS - SPLIT_START_NS)
+    return (VDD - slope * (SPLIT_END_NS - SPLIT_START_NS)) * 1000
+
+
+@pytest.mark.parametrize("deepest_first", [False, True])
+def test_rw_wordline_and_bitline(tmp_path, deepest_first):
+    wordline_delays = {4: 0.55, 5: 0.85, 6: 0.7}
+    log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control,
+                                          wordline_delays=wordline_delays,
+                                          deepest_first=deepest_first))
+    assert_clean(tmp_path, log)
+    found = figures(log)
+    assert found["t_wl_se"] == [pytest.approx((SE_DELAY_NS - delay) * 1000, abs=2)
+                                for delay in wordline_delays.values()]
+    assert found["bl_low"] == [pytest.approx(lowest_bitline_mv(), abs=2)] * 3
+
+
+def test_rw_without_wordlines(tmp_path):
+    log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, with_wordlines=False))
+    assert error_lines(log) or len(figures(log).get("t_wl_se", [])) < 3
 
 
 def test_rw_energy_window(tmp_path):

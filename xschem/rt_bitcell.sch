@@ -7,18 +7,18 @@ E {}
 T {rt_bitcell.sch: six-transistor storage cell at logic rules} -160 -380 0 0 0.4 0.4 {}
 
 T {access, Q side} -160 -310 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -200 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -100 -200 0 0 {name=M1 L=0.8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum width, sets read current} -160 -150 0 0 0.2 0.2 {}
+T {minimum width, L = 0.8 sets about 60 uA read current} -160 -150 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -80 -230 0 1 {name=l1 lab=BL}
 C {devices/lab_pin.sym} -120 -200 0 0 {name=l2 lab=WL}
 C {devices/lab_pin.sym} -80 -170 0 1 {name=l3 lab=Q}
 C {devices/lab_pin.sym} -80 -200 0 1 {name=l4 lab=VSS}
 
 T {access, QB side} 340 -310 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M2 L=0.8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -29,17 +29,17 @@ C {devices/lab_pin.sym} 420 -170 0 1 {name=l7 lab=QB}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l8 lab=VSS}
 
 T {pull-ups} -160 20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M5 L=0.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M5 L=1.6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {long L, weak so a write wins} -60 150 0 0 0.2 0.2 {}
+T {L twice the access L, so a write wins} -60 150 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l10 lab=QB}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l11 lab=Q}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l12 lab=VDD}
 
-C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=M6 L=0.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=M6 L=1.6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -9,7 +9,7 @@ T {Every size must equal rt_bitcell, so the replica current tracks a data cell.}
 T {QB is tied to VDD, which holds Q low through the pull-down M3.} -160 -315 0 0 0.25 0.25 {}
 
 T {access, RBL side} -160 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -200 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -100 -200 0 0 {name=M1 L=0.8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} -80 -170 0 1 {name=l3 lab=Q}
 C {devices/lab_pin.sym} -80 -200 0 1 {name=l4 lab=VSS}
 
 T {access, RBLB side} 340 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M2 L=0.8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 420 -170 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l8 lab=VSS}
 
 T {pull-ups} -160 20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M5 L=0.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M5 L=1.6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l11 lab=Q}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l12 lab=VDD}
 
-C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=M6 L=0.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=M6 L=1.6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

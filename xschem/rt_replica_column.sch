@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {rt_replica_column.sch: replica bitline with six discharging cells} -160 -200 0 0 0.4 0.4 {}
+T {rt_replica_column.sch: replica bitline with sixteen discharging cells} -160 -200 0 0 0.4 0.4 {}
 
-T {replica cells, k = 6} -160 -120 0 0 0.3 0.3 {}
+T {replica cells, k = 16}
+T {All 16 cells discharge RBL, so RWL carries the same 32 access gates as a wordline and k I_cell is about 1 mA at tt.} -160 -90 0 0 0.25 0.25 {} -160 -120 0 0 0.3 0.3 {}
 C {rt_replica_cell.sym} 0 0 0 0 {name=xr1}
 C {devices/lab_pin.sym} -60 -20 0 0 {name=l1 lab=RBL}
 C {devices/lab_pin.sym} 60 -20 0 1 {name=l2 lab=RBLB}
@@ -49,88 +50,76 @@ C {devices/lab_pin.sym} 940 20 0 0 {name=l28 lab=RWL}
 C {devices/lab_pin.sym} 1000 -60 0 0 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 1000 60 0 0 {name=l30 lab=VSS}
 
-T {dummy cells, wordline off} -160 140 0 0 0.3 0.3 {}
-T {The dummies are replica cells turned round, so their state is fixed at power-up and RBL sees only junctions, no leakage from a stored 0.} -160 170 0 0 0.25 0.25 {}
-C {rt_replica_cell.sym} 0 280 0 0 {name=xd1}
-C {devices/lab_pin.sym} -60 260 0 0 {name=l31 lab=RBLB}
-C {devices/lab_pin.sym} 60 260 0 1 {name=l32 lab=RBL}
-C {devices/lab_pin.sym} -60 300 0 0 {name=l33 lab=VSS}
+C {rt_replica_cell.sym} 0 280 0 0 {name=xr7}
+C {devices/lab_pin.sym} -60 260 0 0 {name=l31 lab=RBL}
+C {devices/lab_pin.sym} 60 260 0 1 {name=l32 lab=RBLB}
+C {devices/lab_pin.sym} -60 300 0 0 {name=l33 lab=RWL}
 C {devices/lab_pin.sym} 0 220 0 0 {name=l34 lab=VDD}
 C {devices/lab_pin.sym} 0 340 0 0 {name=l35 lab=VSS}
 
-C {rt_replica_cell.sym} 200 280 0 0 {name=xd2}
-C {devices/lab_pin.sym} 140 260 0 0 {name=l36 lab=RBLB}
-C {devices/lab_pin.sym} 260 260 0 1 {name=l37 lab=RBL}
-C {devices/lab_pin.sym} 140 300 0 0 {name=l38 lab=VSS}
+C {rt_replica_cell.sym} 200 280 0 0 {name=xr8}
+C {devices/lab_pin.sym} 140 260 0 0 {name=l36 lab=RBL}
+C {devices/lab_pin.sym} 260 260 0 1 {name=l37 lab=RBLB}
+C {devices/lab_pin.sym} 140 300 0 0 {name=l38 lab=RWL}
 C {devices/lab_pin.sym} 200 220 0 0 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 200 340 0 0 {name=l40 lab=VSS}
 
-C {rt_replica_cell.sym} 400 280 0 0 {name=xd3}
-C {devices/lab_pin.sym} 340 260 0 0 {name=l41 lab=RBLB}
-C {devices/lab_pin.sym} 460 260 0 1 {name=l42 lab=RBL}
-C {devices/lab_pin.sym} 340 300 0 0 {name=l43 lab=VSS}
+C {rt_replica_cell.sym} 400 280 0 0 {name=xr9}
+C {devices/lab_pin.sym} 340 260 0 0 {name=l41 lab=RBL}
+C {devices/lab_pin.sym} 460 260 0 1 {name=l42 lab=RBLB}
+C {devices/lab_pin.sym} 340 300 0 0 {name=l43 lab=RWL}
 C {devices/lab_pin.sym} 400 220 0 0 {name=l44 lab=VDD}
 C {devices/lab_pin.sym} 400 340 0 0 {name=l45 lab=VSS}
 
-C {rt_replica_cell.sym} 600 280 0 0 {name=xd4}
-C {devices/lab_pin.sym} 540 260 0 0 {name=l46 lab=RBLB}
-C {devices/lab_pin.sym} 660 260 0 1 {name=l47 lab=RBL}
-C {devices/lab_pin.sym} 540 300 0 0 {name=l48 lab=VSS}
+C {rt_replica_cell.sym} 600 280 0 0 {name=xr10}
+C {devices/lab_pin.sym} 540 260 0 0 {name=l46 lab=RBL}
+C {devices/lab_pin.sym} 660 260 0 1 {name=l47 lab=RBLB}
+C {devices/lab_pin.sym} 540 300 0 0 {name=l48 lab=RWL}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 600 340 0 0 {name=l50 lab=VSS}
 
-C {rt_replica_cell.sym} 800 280 0 0 {name=xd5}
-C {devices/lab_pin.sym} 740 260 0 0 {name=l51 lab=RBLB}
-C {devices/lab_pin.sym} 860 260 0 1 {name=l52 lab=RBL}
-C {devices/lab_pin.sym} 740 300 0 0 {name=l53 lab=VSS}
+C {rt_replica_cell.sym} 800 280 0 0 {name=xr11}
+C {devices/lab_pin.sym} 740 260 0 0 {name=l51 lab=RBL}
+C {devices/lab_pin.sym} 860 260 0 1 {name=l52 lab=RBLB}
+C {devices/lab_pin.sym} 740 300 0 0 {name=l53 lab=RWL}
 C {devices/lab_pin.sym} 800 220 0 0 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 800 340 0 0 {name=l55 lab=VSS}
 
-C {rt_replica_cell.sym} 0 480 0 0 {name=xd6}
-C {devices/lab_pin.sym} -60 460 0 0 {name=l56 lab=RBLB}
-C {devices/lab_pin.sym} 60 460 0 1 {name=l57 lab=RBL}
-C {devices/lab_pin.sym} -60 500 0 0 {name=l58 lab=VSS}
+C {rt_replica_cell.sym} 0 480 0 0 {name=xr12}
+C {devices/lab_pin.sym} -60 460 0 0 {name=l56 lab=RBL}
+C {devices/lab_pin.sym} 60 460 0 1 {name=l57 lab=RBLB}
+C {devices/lab_pin.sym} -60 500 0 0 {name=l58 lab=RWL}
 C {devices/lab_pin.sym} 0 420 0 0 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 0 540 0 0 {name=l60 lab=VSS}
 
-C {rt_replica_cell.sym} 200 480 0 0 {name=xd7}
-C {devices/lab_pin.sym} 140 460 0 0 {name=l61 lab=RBLB}
-C {devices/lab_pin.sym} 260 460 0 1 {name=l62 lab=RBL}
-C {devices/lab_pin.sym} 140 500 0 0 {name=l63 lab=VSS}
+C {rt_replica_cell.sym} 200 480 0 0 {name=xr13}
+C {devices/lab_pin.sym} 140 460 0 0 {name=l61 lab=RBL}
+C {devices/lab_pin.sym} 260 460 0 1 {name=l62 lab=RBLB}
+C {devices/lab_pin.sym} 140 500 0 0 {name=l63 lab=RWL}
 C {devices/lab_pin.sym} 200 420 0 0 {name=l64 lab=VDD}
 C {devices/lab_pin.sym} 200 540 0 0 {name=l65 lab=VSS}
 
-C {rt_replica_cell.sym} 400 480 0 0 {name=xd8}
-C {devices/lab_pin.sym} 340 460 0 0 {name=l66 lab=RBLB}
-C {devices/lab_pin.sym} 460 460 0 1 {name=l67 lab=RBL}
-C {devices/lab_pin.sym} 340 500 0 0 {name=l68 lab=VSS}
+C {rt_replica_cell.sym} 400 480 0 0 {name=xr14}
+C {devices/lab_pin.sym} 340 460 0 0 {name=l66 lab=RBL}
+C {devices/lab_pin.sym} 460 460 0 1 {name=l67 lab=RBLB}
+C {devices/lab_pin.sym} 340 500 0 0 {name=l68 lab=RWL}
 C {devices/lab_pin.sym} 400 420 0 0 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 400 540 0 0 {name=l70 lab=VSS}
 
-C {rt_replica_cell.sym} 600 480 0 0 {name=xd9}
-C {devices/lab_pin.sym} 540 460 0 0 {name=l71 lab=RBLB}
-C {devices/lab_pin.sym} 660 460 0 1 {name=l72 lab=RBL}
-C {devices/lab_pin.sym} 540 500 0 0 {name=l73 lab=VSS}
+C {rt_replica_cell.sym} 600 480 0 0 {name=xr15}
+C {devices/lab_pin.sym} 540 460 0 0 {name=l71 lab=RBL}
+C {devices/lab_pin.sym} 660 460 0 1 {name=l72 lab=RBLB}
+C {devices/lab_pin.sym} 540 500 0 0 {name=l73 lab=RWL}
 C {devices/lab_pin.sym} 600 420 0 0 {name=l74 lab=VDD}
 C {devices/lab_pin.sym} 600 540 0 0 {name=l75 lab=VSS}
 
-C {rt_replica_cell.sym} 800 480 0 0 {name=xd10}
-C {devices/lab_pin.sym} 740 460 0 0 {name=l76 lab=RBLB}
-C {devices/lab_pin.sym} 860 460 0 1 {name=l77 lab=RBL}
-C {devices/lab_pin.sym} 740 500 0 0 {name=l78 lab=VSS}
+C {rt_replica_cell.sym} 800 480 0 0 {name=xr16}
+C {devices/lab_pin.sym} 740 460 0 0 {name=l76 lab=RBL}
+C {devices/lab_pin.sym} 860 460 0 1 {name=l77 lab=RBLB}
+C {devices/lab_pin.sym} 740 500 0 0 {name=l78 lab=RWL}
 C {devices/lab_pin.sym} 800 420 0 0 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 800 540 0 0 {name=l80 lab=VSS}
 
-T {wordline load match} -160 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=M1 L=0.15 W=8.4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {gates of 20 access devices: RWL carries 12, a WL 32} -60 770 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 690 0 1 {name=l81 lab=VSS}
-C {devices/lab_pin.sym} -20 720 0 0 {name=l82 lab=RWL}
-C {devices/lab_pin.sym} 20 750 0 1 {name=l83 lab=VSS}
-C {devices/lab_pin.sym} 20 720 0 1 {name=l84 lab=VSS}
 
 T {ports} -460 -120 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -420 -70 0 0 {name=p1 lab=RBL}
