@@ -184,6 +184,13 @@ CROSSING = """\
     let qw = v(q$b)[kc, kend]
     let k = j
     let found = 0
+
+    * a bit already at its level when CLK crosses has no edge in this read
+    let level = qw[k]
+    let above = level gt vh
+    if above eq bit
+      let k = span
+    end
     while k lt span
       let level = qw[k]
       let above = level gt vh

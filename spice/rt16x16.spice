@@ -10,7 +10,7 @@
 * Clock and input registers
 * ------------------------------------------------------------------------------
 
-xclock_buffer CLK VSS VSS VDD VDD CLKI sky130_fd_sc_hd__clkbuf_4
+xclock_buffer CLK VSS VSS VDD VDD CLKI sky130_fd_sc_hd__clkbuf_2
 
 xreg_a0 CLKI A0 VSS VSS VDD VDD AR0 sky130_fd_sc_hd__dfxtp_1
 xreg_a1 CLKI A1 VSS VSS VDD VDD AR1 sky130_fd_sc_hd__dfxtp_1
@@ -22,7 +22,7 @@ xreg_we CLKI WE VSS VSS VDD VDD WER sky130_fd_sc_hd__dfxtp_1
 * The data registers are clocked only in writes, because their clock energy
 * alone would be a quarter of the read energy limit.
 xwrite_enable CE WE VSS VSS VDD VDD WRITE sky130_fd_sc_hd__and2_1
-xclock_gate   CLKI WRITE VSS VSS VDD VDD CLKD sky130_fd_sc_hd__dlclkp_4
+xclock_gate   CLKI WRITE VSS VSS VDD VDD CLKD sky130_fd_sc_hd__dlclkp_1
 
 xreg_d0  CLKD D0  VSS VSS VDD VDD DR0  sky130_fd_sc_hd__dfxtp_1
 xreg_d1  CLKD D1  VSS VSS VDD VDD DR1  sky130_fd_sc_hd__dfxtp_1

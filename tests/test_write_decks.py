@@ -320,7 +320,7 @@ def test_func_glitch(tmp_path, cycle, errors):
 def test_func_missing_q(tmp_path):
     log = run_ngspice(tmp_path, mock_deck(short_func_cycles(), wd.func_control, missing_q=[6]))
     found = figures(log)
-    assert error_lines(log) or "errors" not in found or "tacc_worst" not in found
+    assert error_lines(log) or "errors" not in found or found["tacc_worst"] == [pytest.approx(9.99, abs=0.02)]
     assert found.get("errors", [1]) != [0]
 
 
@@ -382,9 +382,18 @@ def test_rw_without_se(tmp_path):
     assert error_lines(log) or len(figures(log).get("dv_se", [])) < 3 * wd.BITS
 
 
+def test_rw_bit_already_set(tmp_path):
+    """A bit that reached its level before the clock (a wrong earlier read)
+    gives no access time inside the cycle, so the whole window is printed."""
+    log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, delays={4: -2.0, 5: 1.9, 6: 1.6}))
+    assert_clean(tmp_path, log)
+    assert figures(log)["tacc"] == [pytest.approx(value, abs=0.02) for value in (9.99, 1.9, 1.6)]
+
+
 def test_rw_missing_q(tmp_path):
     log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, missing_q=[6]))
-    assert error_lines(log) or len(figures(log).get("tacc", [])) < 3
+    tacc = figures(log).get("tacc", [])
+    assert error_lines(log) or len(tacc) < 3 or max(tacc) > wd.PERIOD_NS * 0.99
 
 
 def test_standby_current(tmp_path):

@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 220 -20 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 220 10 0 1 {name=l8 lab=select_b}
 T {as MP1} 180 -80 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 -20 0 0 {name=MP3 L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -20 0 0 {name=MP3 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 -20 0 0 {name=l9 lab=WLEN}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 420 -20 0 1 {name=l11 lab=VDD}

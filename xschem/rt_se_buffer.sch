@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 820 -200 0 1 {name=l32 lab=VSS}
 T {lets go while clearing} 860 -210 0 0 0.2 0.2 {}
 
 T {SE and DONE drivers} 1200 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M9 L=0.15 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M9 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
