@@ -6,8 +6,8 @@ S {}
 E {}
 T {rt_replica_column.sch: replica bitline with sixteen discharging cells} -160 -200 0 0 0.4 0.4 {}
 
-T {replica cells, k = 16}
-T {All 16 cells discharge RBL, so RWL carries the same 32 access gates as a wordline and k I_cell is about 1 mA at tt.} -160 -90 0 0 0.25 0.25 {} -160 -120 0 0 0.3 0.3 {}
+T {replica cells, k = 16} -160 -120 0 0 0.3 0.3 {}
+T {All 16 cells discharge RBL, so RWL carries the same 32 access gates as a wordline and k I_cell is about 1 mA at tt.} -160 -90 0 0 0.25 0.25 {}
 C {rt_replica_cell.sym} 0 0 0 0 {name=xr1}
 C {devices/lab_pin.sym} -60 -20 0 0 {name=l1 lab=RBL}
 C {devices/lab_pin.sym} 60 -20 0 1 {name=l2 lab=RBLB}

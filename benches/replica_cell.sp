@@ -1,0 +1,68 @@
+rt16x16 replica bitline discharge through the drawn replica column
+* ------------------------------------------------------------------------------
+* replica_cell.sp: replica bitline fall after the replica wordline
+* ------------------------------------------------------------------------------
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* ------------------------------------------------------------------------------
+* Cells around the column from their schematic netlists
+* ------------------------------------------------------------------------------
+
+* xschem writes each leaf with its .subckt line commented out, so the body is
+* wrapped here. The column itself comes from sign-off, extracted or schematic.
+.subckt rt_row_driver PA PB WLEN WL VDD VSS
+.include build/spice/rt_row_driver.spice
+.ends
+
+.subckt rt_precharge BL BLB PCH_B VDD
+.include build/spice/rt_precharge.spice
+.ends
+
+.subckt rt_sense BL BLB SE ISO SAO SAOB VDD VSS
+.include build/spice/rt_sense.spice
+.ends
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+
+* precharge released at 1 ns, wordline enable from 2 ns
+vpch  pch_in  0 pwl(0 0 1n 0 1.1n {vdd})
+vwlen wlen_in 0 pwl(0 0 2n 0 2.1n {vdd})
+
+xbpch  pch_in  0 0 vdd vdd pch_b sky130_fd_sc_hd__buf_2
+xbwlen wlen_in 0 0 vdd vdd wlen  sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* Column under test
+* ------------------------------------------------------------------------------
+
+* replica row driver, always selected as in the decoder
+xrow vdd vdd wlen rwl vdd vss rt_row_driver
+xcol rbl rblb rwl vdd vss rt_replica_column
+
+* ------------------------------------------------------------------------------
+* Bitline loads
+* ------------------------------------------------------------------------------
+
+xpch rbl rblb pch_b vdd rt_precharge
+
+* amplifier open to the bitlines as in a read (ISO low, SE low)
+xsa  rbl rblb vss vss sao saob vdd vss rt_sense
+
+cbl  rbl  0 8f
+cblb rblb 0 8f
+
+.control
+save v(vdd) v(pch_b) v(wlen) v(rwl) v(rbl) v(rblb) v(sao)
+tran 1p 4n
+
+let vhalf = vecmax(v(vdd)) / 2
+meas tran rbl_fall_s trig v(rwl) val=$&vhalf rise=1 targ v(rbl) val=$&vhalf fall=1
+let rbl_fall_ps_v = rbl_fall_s * 1e12
+echo "rbl_fall_ps = $&rbl_fall_ps_v"
+.endc
+
+.end
