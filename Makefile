@@ -13,7 +13,9 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/rt_*.tc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all setup netlists layouts decks check-decks pytest signoff test main clean
+PICTURES := $(patsubst layout/%.tcl,doc/layout_%.png,$(wildcard layout/rt_*.tcl))
+
+.PHONY: all setup netlists layouts pictures decks check-decks pytest signoff test main clean
 
 all: netlists layouts
 
@@ -43,6 +45,10 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@
+
+# PNGs of the drawn cells for the documentation, committed with this rule
+pictures: layouts
+	python3 layout/render.py $(patsubst doc/layout_%.png,%,$(PICTURES))
 
 # ------------------------------------------------------------------------------
 # Generated whole-macro decks
@@ -75,9 +81,14 @@ signoff: netlists layouts check-decks
 
 test: pytest signoff
 
-# the main job: write then timed reads at one corner
-main: netlists check-decks
-	signoff sim signoff/rt16x16.toml rw --corner $(CORNER)
+# The main job: write then timed reads at one corner, one simulation. It
+# prints the figures, names the rows that they miss and fails only when the
+# simulation gave no figures.
+main: netlists layouts check-decks
+	@mkdir -p build
+	@signoff sim signoff/rt16x16.toml rw --corner $(CORNER) --samples 0 | tee build/main.log; \
+	grep -q "^rw $(CORNER): tacc=" build/main.log || { echo "The rw run printed no figures."; exit 1; }; \
+	echo "Rows missed at $(CORNER):"; grep "missed" build/main.log | sed 's/^row /  /' || echo "  none"
 
 clean:
 	rm -rf build

@@ -91,3 +91,86 @@ The plan was broken by hand calculation before any design work. Each finding bel
      - With data that depends on A[0] alone, a decoder that aliases addresses 8 to 15 onto 0 to 7 passes the function bench.
      - func writes the checkerboard to every word, then in ascending order reads each word and writes its inverse, then reads every inverse. An aliased pair reads back the inverse written through its partner.
      - func at every corner, and a replay of the func sequence on a behavioural memory with each of 20 single address-bit aliasing faults in tests/test_write_decks.py (every fault gives a misread). Run in CI and pass. The planted transistor-level decoder fault is not built yet.
+
+3. Cases from the review of the first whole macro
+=================================================
+
+The first whole macro was reviewed by running it: CI on a clean clone, the rw bench at tt with the read path saved as waveforms, the cell's read current beside the kit's own SRAM cell, and the read SNM recomputed from broken-loop sweeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 26 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - V1
+     - serious
+     - SE came about 200 ps after the wordline while the bitline fell at 4.9 V/ns, so dv_se was about 1.0 V at tt, the wordline fell 220 ps after SE and every bitline swung to ground. Read energy 7.25 pJ.
+     - Read path re-timed (design note "rt16x16 read path", section 1): access devices of L = 0.8 um (about 60 uA), 16 replica cells, an SE buffer with a high threshold and a DONE gate of its own, and a smaller sense latch.
+     - rw at every corner (access_time, bl_diff, the ratio goal, read_energy, wordline_to_se, bitline_low), bl_diff_mismatch, and the crossing runs. Run in CI. read_energy is still missed and stands in signoff/pending.
+   * - V2
+     - serious
+     - CI took 33 minutes and 242 CPU minutes, and would pass 120 minutes on 2 cores.
+     - KLU for every transient, a shorter func clock, and the CPU time measured and estimated for 2 cores.
+     - CI's wall and CPU time in the README's notes on CI, from the clean-clone run.
+   * - V3
+     - minor
+     - The offset bench drove the amplifier from 60 fF behind 1 kOhm, and a bracket that the amplifier did not cross would print as 40 mV.
+     - The bitlines carry a column's own load (16 cells, 8 fF of wire, precharge and write driver) and are set through 50 kOhm. The bench checks that the decision flips between -60 mV and +60 mV and prints no figure otherwise.
+     - offset (sa_offset). Runs in CI.
+   * - V4
+     - minor
+     - The README said the replica bitline falls several times faster than a data bitline. It fell twice as fast.
+     - The README gives the measured figure of the re-timed design.
+     - rw waveforms at tt, recorded in the design note "rt16x16 read path", section 3.
+   * - V5
+     - minor
+     - RBL undershot to -71 mV at tt as RWL fell.
+     - Looked at ff, where it is largest. With 16 replica cells of L = 0.8 um the channel charge is larger, and RBL now falls to about -0.5 V, which a reverse... see the design note.
+     - rw at ff, recorded in the design note "rt16x16 read path", section 3.
+   * - V6
+     - minor
+     - `make main` started the ten mismatch samples of rw beside the tt run and ended in make's Error 1 on a missed row.
+     - `make main` runs one rw simulation at the chosen corner with --samples 0, prints its figures and names the rows that they miss, and exits 0.
+     - `make main` on a fresh clone.
+
+4. Cases from the review of the re-timed read path
+==================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 26 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - W1
+     - serious
+     - Replica cells that copy a weaker cell stretch the replica trip unless k I_cell stays near 800 uA.
+     - All 16 cells of the replica column discharge RBL, about 1 mA at tt.
+     - wordline_to_se (rw.t_wl_se, at most 350 ps) at every corner. Runs in CI.
+   * - W2
+     - serious
+     - An SE buffer of 135 ps makes the untracked term most of dv_se, so the ratio over corners and crossings reaches 2.2 to 2.5.
+     - SE buffer with a high threshold (0.8 V at tt), a stronger set stack and driver, and a delay of about 100 ps at tt.
+     - The ratio goal in CI, and the ratio over the corners and crossings together in the design note "rt16x16 crossing runs".
+   * - W3
+     - serious
+     - The 3.4 pJ budget did not close on the levers named.
+     - A budget and a lever for each block group, with the measured figure beside it, in the design note "rt16x16 read energy", section 1. Offset target near 7 mV.
+     - read_energy (pending with three recorded attempts), sa_offset. Run in CI.
+   * - W4
+     - serious
+     - After SE the bitline falls 1.5 times faster, and 190 ps of further conduction adds 0.3 to 0.6 V of swing.
+     - DONE starts from the replica trip through a gate of its own, and the row driver ends the wordline sooner.
+     - bitline_low (rw.bl_low, at least 500 mV) at every corner. Runs in CI. The SE to wordline fall time is still about 170 ps at tt, not 50 ps, see the design note "rt16x16 read path", section 2.
+   * - W5
+     - serious
+     - A longer access device without a longer pull-up slows the write at fs.
+     - Pull-up L = 1.6 um, twice the access length.
+     - write_time (bitcell_write.write_ns, at most 1.0 ns) at every corner, and fs at 0 C and 85 C among the crossings.

@@ -11,7 +11,7 @@ load rt_se_buffer
 # ------------------------------------------------------------------------------
 
 # W is a device's total width, spread over nf fingers
-set thresh_p_w      6.00    ;# M1
+set thresh_p_w      10.00   ;# M1
 set thresh_p_l      0.15
 set thresh_p_nf     2
 set thresh_n_w      0.42    ;# M2

@@ -100,9 +100,7 @@ xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
-* replica column group: the same bitline wire as a data column
-crbl_wire  RBL  VSS 8f
-crblb_wire RBLB VSS 8f
+* The replica column is drawn, so its bitline wire comes from its extraction.
 crsao_wire  RSAO  VSS 1.5f
 crsaob_wire RSAOB VSS 1.5f
 
@@ -113,9 +111,8 @@ cwen_wire  WEN   VSS 20f
 ciso_wire  ISO   VSS 20f
 crden_wire RDEN  VSS 3f
 
-* SE buffer group
-cse_wire   SE    VSS 20f
-cdone_wire DONE  VSS 5f
+* The SE buffer is drawn, so its group is gone. SE runs across the row on the
+* SE rails of the sense amplifiers themselves.
 
 * registers group: clock and register outputs
 cclki_wire CLKI  VSS 15f

@@ -29,9 +29,10 @@ xwrite     D WEN BL BLB VDD VSS             rt_write_driver
 xsense     BL BLB SE ISO SAO SAOB VDD VSS   rt_sense
 xlatch     SAO SAOB Q VDD VSS               rt_output_latch
 
-* estimated wire loads, bitcell group: 16 cells of 2.5 um on metal 1
-cbl_wire  BL  VSS 8f
-cblb_wire BLB VSS 8f
+* estimated wire loads, bitcell group: 16 cells of 5.4 um on metal 2, as
+* extracted on the drawn replica column
+cbl_wire  BL  VSS 11f
+cblb_wire BLB VSS 11f
 
 * estimated wire loads, sense group: sense nodes to the output latch
 csao_wire  SAO  VSS 1.5f

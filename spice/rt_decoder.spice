@@ -30,7 +30,7 @@ xrow15 PA3 PB3 WLEN WL15 VDD VSS rt_row_driver
 * replica row driver, always selected, so RWL tracks every wordline
 xrow_replica VDD VDD WLEN RWL VDD VSS rt_row_driver
 
-* estimated wire loads, predecoder group: lines along 16 rows of 2.5 um
+* estimated wire loads, predecoder group: lines along 16 rows of 5.4 um
 cpa0_wire PA0 VSS 15f
 cpa1_wire PA1 VSS 15f
 cpa2_wire PA2 VSS 15f
@@ -40,7 +40,9 @@ cpb1_wire PB1 VSS 15f
 cpb2_wire PB2 VSS 15f
 cpb3_wire PB3 VSS 15f
 
-* estimated wire loads, row driver group: wordlines across 17 columns of 1.2 um
+* estimated wire loads, row driver group: wordlines across 17 columns of 2.14 um
+* The replica column stands beside its row driver, and the RWL strap down the
+* column comes from the column's extraction.
 cwl0_wire  WL0  VSS 10f
 cwl1_wire  WL1  VSS 10f
 cwl2_wire  WL2  VSS 10f
@@ -57,6 +59,5 @@ cwl12_wire WL12 VSS 10f
 cwl13_wire WL13 VSS 10f
 cwl14_wire WL14 VSS 10f
 cwl15_wire WL15 VSS 10f
-crwl_wire  RWL  VSS 10f
 
 .ends rt_decoder

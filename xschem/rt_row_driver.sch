@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 220 -20 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 220 10 0 1 {name=l8 lab=select_b}
 T {as MP1} 180 -80 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 -20 0 0 {name=MP3 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -20 0 0 {name=MP3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 -20 0 0 {name=l9 lab=WLEN}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 420 -20 0 1 {name=l11 lab=VDD}
@@ -61,16 +61,16 @@ T {as MN1} 380 210 0 0 0.2 0.2 {}
 
 T {------------------------------------------------------------} 600 -120 0 0 0.3 0.3 {}
 T {Wordline driver} 600 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -20 0 0 {name=MP4 L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -20 0 0 {name=MP4 L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 680 -20 0 0 {name=l25 lab=select_b}
 C {devices/lab_pin.sym} 720 -50 0 1 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 720 -20 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 720 10 0 1 {name=l28 lab=WL}
-T {WL rise near 100 ps into 32 gates of L = 0.8} 680 -100 0 0 0.2 0.2 {}
+T {WL rise near 150 ps into 32 gates of L = 0.8, light select_b} 680 -100 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 700 120 0 0 {name=MN4 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 700 120 0 0 {name=MN4 L=0.15 W=5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 680 120 0 0 {name=l29 lab=select_b}
 C {devices/lab_pin.sym} 720 90 0 1 {name=l30 lab=WL}
 C {devices/lab_pin.sym} 720 120 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l32 lab=VSS}
-T {WL off soon after DONE, limits bitline swing} 680 180 0 0 0.2 0.2 {}
+T {WL off soon after WLEN falls, limits bitline swing} 680 180 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ C {devices/iopin.sym} -380 -320 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -380 -290 0 0 {name=p7 lab=VSS}
 
 T {threshold stage} 0 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M1 L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M1 L=0.15 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=RBL}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=TRIP}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
-T {ratio 14 to M2 puts Vtrip near 0.9 V} 60 -410 0 0 0.2 0.2 {}
+T {ratio 24 to M2 puts Vtrip near 0.85 V at tt} 60 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
