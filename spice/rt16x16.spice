@@ -100,9 +100,8 @@ xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
-* The replica column is drawn, so its bitline wire comes from its extraction.
-crsao_wire  RSAO  VSS 1.5f
-crsaob_wire RSAOB VSS 1.5f
+* The replica column and the sense amplifier are drawn, so their wire comes
+* from their extraction.
 
 * control group: lines across 17 columns and along the decoder
 cpchb_wire PCH_B VSS 30f

@@ -34,8 +34,7 @@ xlatch     SAO SAOB Q VDD VSS               rt_output_latch
 cbl_wire  BL  VSS 11f
 cblb_wire BLB VSS 11f
 
-* estimated wire loads, sense group: sense nodes to the output latch
-csao_wire  SAO  VSS 1.5f
-csaob_wire SAOB VSS 1.5f
+* The sense amplifier is drawn, and its SAO and SAOB columns reach the output
+* latch below it, so the sense group is gone.
 
 .ends rt_column

@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 420 -300 0 1 {name=l16 lab=VDD}
 T {mirror of M7} 460 -310 0 0 0.2 0.2 {}
 
 T {cross-coupled latch} 0 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=M3 L=0.25 W=1.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=M3 L=0.25 W=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -63,8 +63,8 @@ C {devices/lab_pin.sym} 20 -150 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -20 -120 0 0 {name=l18 lab=SAOB}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l19 lab=SAO}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l20 lab=VDD}
-T {0.375 um2 gate, half of M1} 60 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.25 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {0.5 um2 gate, half of M1} 60 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.25 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -72,8 +72,8 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l21 lab=SAO}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l22 lab=SAOB}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l23 lab=TAIL}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l24 lab=VSS}
-T {0.75 um2 gate, offset sigma near 7 mV} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -120 0 0 {name=M4 L=0.25 W=1.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+T {1 um2 gate, offset sigma near 6.5 mV extracted} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -120 0 0 {name=M4 L=0.25 W=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 380 -120 0 0 {name=l26 lab=SAO}
 C {devices/lab_pin.sym} 420 -90 0 1 {name=l27 lab=SAOB}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l28 lab=VDD}
 T {mirror of M3} 460 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.25 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.25 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
