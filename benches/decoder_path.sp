@@ -93,25 +93,25 @@ xrow14 pa2 pb3 wlen wl14 vdd 0 rt_row_driver
 xrow15 pa3 pb3 wlen wl15 vdd 0 rt_row_driver
 xrowr  vdd vdd wlen rwl  vdd 0 rt_row_driver
 
-* Wordline loads: 32 access gates (W=0.42 L=0.15) and 10 fF of wire each. The replica
-* wordline carries the 12 access gates of 6 replica cells and 10 fF.
-xl0  0 wl0  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xl1  0 wl1  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xl2  0 wl2  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xl3  0 wl3  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xl4  0 wl4  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xl5  0 wl5  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xl6  0 wl6  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xl7  0 wl7  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xl8  0 wl8  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xl9  0 wl9  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xl10 0 wl10 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xl11 0 wl11 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xl12 0 wl12 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xl13 0 wl13 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xl14 0 wl14 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xl15 0 wl15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=13.44 nf=32
-xlr  0 rwl  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5.04 nf=12
+* Wordline loads: 32 access gates (W=0.42 L=0.8) and 10 fF of wire each. The replica
+* wordline carries the 32 access gates of 16 replica cells and 10 fF.
+xl0  0 wl0  0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xl1  0 wl1  0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xl2  0 wl2  0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xl3  0 wl3  0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xl4  0 wl4  0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xl5  0 wl5  0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xl6  0 wl6  0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xl7  0 wl7  0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xl8  0 wl8  0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xl9  0 wl9  0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xl10 0 wl10 0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xl11 0 wl11 0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xl12 0 wl12 0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xl13 0 wl13 0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xl14 0 wl14 0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xl15 0 wl15 0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
+xlr  0 rwl  0 0 sky130_fd_pr__nfet_01v8 L=0.8 W=13.44 nf=32
 cwl0  wl0  0 10f
 cwl1  wl1  0 10f
 cwl2  wl2  0 10f

@@ -18,7 +18,7 @@ xbrd  rdin  0 0 vdd vdd rden  sky130_fd_sc_hd__buf_2
 * device under test
 xse rbl rden pch_b se done vdd 0 rt_se_buffer
 
-* SE load, 16 sense amplifiers and 20 fF of wire
+* SE load, 17 sense amplifiers (16 columns and the replica's) and 20 fF of wire
 * Their bitlines differ by 100 mV, so every amplifier resolves the same way.
 viso iso  0 pwl(0 {vdd} 1.2n {vdd} 1.3n 0 6.2n 0 6.3n {vdd})
 vblb blbl 0 {vdd - 0.1}
@@ -38,10 +38,11 @@ x13 vdd blbl se iso sao13 saob13 vdd 0 rt_sense
 x14 vdd blbl se iso sao14 saob14 vdd 0 rt_sense
 x15 vdd blbl se iso sao15 saob15 vdd 0 rt_sense
 x16 vdd blbl se iso sao16 saob16 vdd 0 rt_sense
+x17 vdd blbl se iso sao17 saob17 vdd 0 rt_sense
 cse   se   0 20f
 
-* DONE load, one gate in rt_control
-cdone done 0 5f
+* DONE load, 10 um of gate in rt_control (about 10 fF) and 5 fF of wire
+cdone done 0 15f
 
 .control
 * ngspice defaults to two OpenMP threads; one per run is the house limit

@@ -6,7 +6,7 @@
 import argparse
 from pathlib import Path
 
-PERIOD_NS = 10.0
+PERIOD_NS = 7.0
 FIRST_EDGE_NS = 5.0
 EDGE_NS = 0.1
 STEP_PS = 10

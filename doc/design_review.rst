@@ -125,12 +125,12 @@ The first whole macro was reviewed by running it: CI on a clean clone, the rw be
      - minor
      - The README said the replica bitline falls several times faster than a data bitline. It fell twice as fast.
      - The README gives the measured figure of the re-timed design.
-     - rw waveforms at tt, recorded in the design note "rt16x16 read path", section 3.
+     - rw waveforms at tt, recorded in the design note "rt16x16 read path", section 4.
    * - V5
      - minor
      - RBL undershot to -71 mV at tt as RWL fell.
-     - Looked at ff, where it is largest. With 16 replica cells of L = 0.8 um the channel charge is larger, and RBL now falls to about -0.5 V, which a reverse... see the design note.
-     - rw at ff, recorded in the design note "rt16x16 read path", section 3.
+     - Looked at ff, where it is largest. With 16 replica cells of L = 0.8 um the channel charge is larger, and RBL falls to -0.59 V at ff (scratch run, schematic). It forward-biases the replica access junctions only into the nanoampere range, reaches no data bitline and does not move SE, so it was kept (design note "rt16x16 read path", section 4).
+     - rw at ff, recorded in the design note "rt16x16 read path", section 4.
    * - V6
      - minor
      - `make main` started the ten mismatch samples of rw beside the tt run and ended in make's Error 1 on a missed row.
@@ -168,7 +168,7 @@ The first whole macro was reviewed by running it: CI on a clean clone, the rw be
      - serious
      - After SE the bitline falls 1.5 times faster, and 190 ps of further conduction adds 0.3 to 0.6 V of swing.
      - DONE starts from the replica trip through a gate of its own, and the row driver ends the wordline sooner.
-     - bitline_low (rw.bl_low, at least 500 mV) at every corner. Runs in CI. The SE to wordline fall time is still about 170 ps at tt, not 50 ps, see the design note "rt16x16 read path", section 2.
+     - bitline_low (rw.bl_low, at least 500 mV) at every corner. Runs in CI. The SE to wordline fall time is still about 170 ps at tt, not 50 ps, see the design note "rt16x16 read path", section 3.
    * - W5
      - serious
      - A longer access device without a longer pull-up slows the write at fs.

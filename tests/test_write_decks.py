@@ -221,7 +221,7 @@ def mock_macro(cycles, delays=None, wrong=(), glitches=(), flipped=(), charges=N
     """delays: {cycle: access time in ns of the slowest bit}. wrong: (cycle,
     bit) read inverted. glitches: (cycle, bit) that moves by GLITCH_V
     mid-cycle. flipped: columns whose split has the wrong sign. charges:
-    {cycle: pC drawn 8 ns after its edge}. wordline_delays: {cycle: ns from
+    {cycle: pC drawn three quarters of a period after its edge}. wordline_delays: {cycle: ns from
     the edge to the selected wordline}. deepest_first: column 0 swings most."""
     delays = delays or {}
     wordline_delays = wordline_delays or {}
@@ -275,7 +275,7 @@ def mock_macro(cycles, delays=None, wrong=(), glitches=(), flipped=(), charges=N
     if charges:
         points = [(0.0, 0.0)]
         for number, charge in sorted(charges.items()):
-            start = wd.edge(number) + 8.0
+            start = wd.edge(number) + wd.PERIOD_NS * 0.75
             points += [(start, 0.0), (start + 0.1, charge * 1e-3),
                        (start + 1.0, charge * 1e-3), (start + 1.1, 0.0)]
         lines.append(f"ipulse vdd vss {pwl(points)}")
@@ -320,7 +320,7 @@ def test_func_glitch(tmp_path, cycle, errors):
 def test_func_missing_q(tmp_path):
     log = run_ngspice(tmp_path, mock_deck(short_func_cycles(), wd.func_control, missing_q=[6]))
     found = figures(log)
-    assert error_lines(log) or "errors" not in found or found["tacc_worst"] == [pytest.approx(9.99, abs=0.02)]
+    assert error_lines(log) or "errors" not in found or found["tacc_worst"] == [pytest.approx(wd.PERIOD_NS - 0.01, abs=0.02)]
     assert found.get("errors", [1]) != [0]
 
 
@@ -387,7 +387,7 @@ def test_rw_bit_already_set(tmp_path):
     gives no access time inside the cycle, so the whole window is printed."""
     log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, delays={4: -2.0, 5: 1.9, 6: 1.6}))
     assert_clean(tmp_path, log)
-    assert figures(log)["tacc"] == [pytest.approx(value, abs=0.02) for value in (9.99, 1.9, 1.6)]
+    assert figures(log)["tacc"] == [pytest.approx(value, abs=0.02) for value in (wd.PERIOD_NS - 0.01, 1.9, 1.6)]
 
 
 def test_rw_missing_q(tmp_path):

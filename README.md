@@ -2,7 +2,7 @@
 
 rt16x16 is a 16-word by 16-bit single-port synchronous SRAM macro for the SKY130 process at 1.8 V. It holds the routing table of the event processors of a 1,024-pixel cell-interface chip: each detected spike reads one word, whose bits D[9:0] name the destination pixel and D[15:10] the delay and duration code. Its main figure is the read access time from the rising clock to valid data at an output latch driving 10 fF.
 
-Sense enable is self-timed by a replica bitline. A replica column with the same precharge, amplifier load and wire as a data column is discharged by six replica cells at once, so it falls several times faster than a data bitline. The SE buffer fires when the replica bitline crosses its threshold, so the bitline differential at sensing follows the cell current over process, supply and temperature instead of an inverter chain padded for the slow corner.
+Sense enable is self-timed by a replica bitline. A replica column with the same precharge, amplifier load and wire as a data column is discharged by all 16 of its cells at once. At tt it falls from VDD to the SE buffer's threshold in about 90 ps after its wordline, while the read cell's bitline falls by about 50 mV in that time (design note "rt16x16 read path", section 4). The SE buffer fires when the replica bitline crosses its threshold, so the bitline differential at sensing follows the cell current over process, supply and temperature instead of an inverter chain padded for the slow corner.
 
 ## 1. Block diagram
 
@@ -67,7 +67,7 @@ Two commands set everything up and run it on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make main` | netlists the leaf cells and runs the rw bench at tt: access time, differential at SE for every column, read energy |
+| `make main` | netlists the leaf cells, draws the core and runs one rw simulation at tt: access time, differential at SE for every column, wordline-to-SE time, lowest bitline, read energy; it names the rows that the figures miss |
 | `make test` | the project's own tests, then `signoff run` on every configuration in signoff/, then the open items |
 
 `make main CORNER=ss` runs the main job at another corner. `bash .ci/run` installs the Python packages and runs `make test`, as CI does.
@@ -79,9 +79,10 @@ Two commands set everything up and run it on a fresh machine:
 | xschem/ | leaf cells, one schematic and symbol each |
 | spice/ | hand-written levels above the leaves: rt_column, rt_decoder, rt16x16 |
 | benches/ | ngspice decks; func, rw and standby are written by benches/write_decks.py |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| tests/ | tests of the project's own measurement code |
-| doc/ | design notes, the review record and the notes on design failures |
+| layout/ | Magic scripts of the drawn core (one a cell) and the script that renders their pictures |
+| signoff/ | the macro's sign-off configuration, one configuration for each drawn cell, the locked limits and the open items |
+| tests/ | tests of the project's own measurement code, and the planted faults under tests/faults/ |
+| doc/ | design notes, the review record, the notes on design failures and the layout pictures |
 
 ## 6. Notes on CI
 

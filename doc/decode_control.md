@@ -31,8 +31,8 @@ All devices have L = 0.15 um. The sizes of the timed stages are listed below, in
 | rt_predecoder | A0, A1 complement inverters | 0.5 | 1.0 | two NAND2 inputs, light on the register |
 | rt_predecoder | NAND2 | 1.0 each, series | 0.84 each | output rises only on deselect |
 | rt_predecoder | output inverter | 1.0 | 2.0 | 4 row driver inputs and 15 fF |
-| rt_row_driver | NAND3 | 2.0 each, series, WLEN on top | 0.6, 1.2 for WLEN | late WLEN input nearest the output, fast wordline end |
-| rt_row_driver | wordline inverter | 3.0 (nf = 2) | 5.0 (nf = 2) | WL rise near 100 ps into 32 gates and 10 fF, fall soon after DONE |
+| rt_row_driver | NAND3 | 2.0 each, series, WLEN on top | 0.6, 2.0 for WLEN | late WLEN input nearest the output, fast wordline end |
+| rt_row_driver | wordline inverter | 5.0 (nf = 2) | 4.0 (nf = 2) | WL rise near 150 ps into 32 access gates of L = 0.8 um and 10 fF, a light select node so the wordline falls soon after WLEN |
 | rt_control | register copy | 0.42 to 0.65 | 0.42 to 1.0 (hvt) | as dfxtp_1, 0.42 where it has 0.36 special_nfet |
 | rt_control | register copy output load | 1.0 | 1.0 | rest of a real address register's fanout |
 | rt_control | predecoder copy | 0.42 | 0.42, output 0.5 | a quarter of rt_predecoder, at least the bin minimum |
@@ -50,6 +50,8 @@ All devices have L = 0.15 um. The sizes of the timed stages are listed below, in
 DONE sees 10 um of gate width in rt_control (the NOR's 6 um NMOS and 4 um PMOS), and RWL sees 1.9 um.
 
 ## 4. Decoder path timing
+
+Sections 4 to 6 were measured before the read path was re-timed. The row driver, the wordline load (access devices of L = 0.8 um) and the DONE gate have changed since, and these benches, whose wordline loads now model the longer access devices, were not run again. The timing of the re-timed read path is in the design note "rt16x16 read path".
 
 The bench decoder_path clocks six dfxtp_1 registers through a buf_2, steps the address from 0000 to 1111 in a read and back to 0000 in a write, and drives all 16 row drivers and the replica row driver. Each wordline is loaded with an NMOS of W = 13.44 um (nf = 32, 32 access gates) and 10 fF. The replica wordline carries the 12 access gates of 6 replica cells (W = 5.04 um, nf = 12) and 10 fF, and it feeds RWL of rt_control. Each register output carries 5 fF of wire. The clock net carries 30 fF for the data registers, and PCH_B, WEN, ISO and RDEN carry the gate widths of the present rt_precharge, rt_write_driver, rt_sense and rt_se_buffer. Times are measured from the 50% point of the clock at the macro pin, and each figure is the worse of the two cycles. The results are listed below. The runs are in build/signoff/blocks2/spec/decoder_path/CORNER/, from `signoff sim signoff/rt16x16.toml decoder_path control_phases ... --corner tt,ss,ff,sf,fs --out build/signoff/blocks2` after the row driver change of section 7.
 

@@ -57,3 +57,27 @@ Symptom: a compose of several measured values gave one value where two were expe
 Cause: ngspice's `compose NAME values $&a $&b` reads a value that starts with a minus sign as a subtraction from the value before it.
 
 Fix: each value in such a list is put in parentheses.
+
+## 8. Access time of 1.6e7 ns
+
+Symptom: with WEN taken from CLK alone (the planted fault of review finding R1), the rw bench printed tacc = 1.58e7 ns for the first timed read, where the read had simply failed to move Q.
+
+Cause: the crossing search started at the CLK crossing. A Q bit that was already at its expected level there was taken as crossing at the first sample, and the interpolation divided by the difference of two equal samples.
+
+Fix: a bit that is already at its level when CLK crosses has no edge in that read, and its crossing is set to the end of the window, so the read prints the whole window as its access time. A test of the deck writer covers it.
+
+## 9. First read after a write that could not show R1
+
+Symptom: with WEN taken from CLK alone, every figure of the rw bench stayed within its limit at tt, although func fails on such a macro.
+
+Cause: rw wrote word a and then word b, and its first read was of b, the word just written with the same data. The write drivers that the fault leaves on at the start of that read pulled the bitline that the read pulls anyway.
+
+Fix: rw writes b first and a second, so the untimed read of b follows a write of opposite data. With the fault, the untimed read returns a's data, the first timed read then sees no Q edge, and access_time fails.
+
+## 10. Differential raised by the drawn replica column
+
+Symptom: dV_SE at tt rose from 373 mV to 410 mV and the wordline-to-SE time from 213 ps to 287 ps when the drawn replica column replaced its schematic.
+
+Cause: the drawn column adds 28 fF of RWL wire (a metal2 strap down the 86 um column) and 11 fF of RBL wire, so the replica trips later, while the data wordlines keep an estimated 10 fF.
+
+Fix: the RWL wire estimate of the decoder was dropped (the replica row driver stands beside the column), the data bitline estimate was raised to the replica's extracted 11 fF, and the SE threshold PMOS was widened from 6 to 10 um, which trips the buffer earlier in the replica fall. dV_SE at tt is 389 mV with the three drawn blocks of that trial.

@@ -1,37 +1,39 @@
 # rt16x16 read energy
 
-The specification limits the read energy to 4 pJ per access at the typical corner. The rw bench takes it as the charge drawn from the macro's own supply over one clock period of each timed read, from the CLK crossing, times VDD. The limit is not met yet, and the row stands in signoff/pending.
+The specification limits the read energy to 4 pJ per access at the typical corner. The rw bench takes it as the charge drawn from the macro's own supply over one clock period of each timed read, from the CLK crossing, times VDD. The limit is not met, and the row stands in signoff/pending with its best figure.
 
 ## 1. Where the energy goes
 
-The split below was taken at tt on the design of attempt 3, from a scratch copy of the rw deck in which each block group has a supply source of its own. The window ran over one clock period of the second timed read.
+The split below was taken at tt on the design of attempt 6, from a scratch copy of the rw deck in which each block group has a supply source of its own, over one clock period of each timed read. All leaves are schematic in that copy, and the replica column carries no wire of its own, so the total is 0.3 pJ under the figure of the sign-off run. Each group has a budget whose sum is 3.4 pJ and the lever that would move it.
 
-| Block group                                         | Energy (pJ) |
-|-----------------------------------------------------|-------------|
-| Clock buffer, 6 registers, clock gate               | 0.68        |
-| rt_control and the loads that it drives             | 1.07        |
-| rt_decoder (predecode lines, 17 row drivers)        | 0.59        |
-| rt_se_buffer and the SE net into 17 amplifiers      | 0.96        |
-| Replica column                                      | 0.20        |
-| Precharge (bitline restore, 17 columns)             | 0.98        |
-| Sense amplifiers (17)                               | 1.71        |
-| Output latches (17) and the Q loads                 | 0.97        |
-| Total                                               | 7.16        |
+| Block group | Budget (pJ) | Measured (pJ) | Lever |
+|---|---|---|---|
+| Clock buffer, 6 registers, clock gate | 0.45 | 0.65 | kit cells, every register clocked in every cycle |
+| rt_control and its loads (PCH_B, WLEN, ISO, RDEN) | 0.60 | 1.15 | gate and wire loads across 17 columns |
+| Decoder, wordline and replica wordline | 0.40 | 0.77 | 10.8 um2 of access gate on each of the two wordlines |
+| SE buffer and the SE net | 0.45 | 1.02 | 4 um of gate in each of 17 amplifiers, crowbar current in the threshold stage |
+| Precharge (bitline restore, 17 columns) | 0.30 | 0.64 | bitline swing after SE, an earlier wordline end |
+| Sense amplifiers (17) | 0.70 | 1.08 | latch area, bounded by the offset limit |
+| Output latches (17) and the Q loads | 0.50 | 0.73 | 0.26 pJ of it charges the 10 fF loads of the 8 rising bits |
+| Total | 3.40 | 6.04 | |
 
-The bitlines of this small array carry about 16 fF, so a cell discharges its bitline at about 6 V/ns at tt. The SE buffer fires about 150 ps after the replica bitline trips, and by then the bitline has fallen by about 1 V. Every read therefore swings one bitline and one sense node of each column nearly to ground, and the precharge, the amplifiers and the output latches restore them. The rw bench switches every Q bit in each timed read, which is the costliest case for the output latches.
+The rw bench switches every Q bit in each timed read, which is the costliest case for the output latches.
 
 ## 2. Attempts
 
-Each attempt is listed with what was changed and the figure that it gave. Every figure is the largest of the three timed reads of `signoff sim signoff/rt16x16.toml rw --corner tt --samples 0` on the schematic netlists.
+Each attempt is listed with what was changed and the figure that it gave. Attempts 1 to 3 were made on the first macro. Each figure is the largest of the three timed reads at tt, from `signoff sim signoff/rt16x16.toml rw --corner tt --samples 0` unless noted.
 
-| Attempt | Change                                                                                                   | e_read (pJ) |
-|---------|----------------------------------------------------------------------------------------------------------|-------------|
-| 1       | First whole macro (commit 8495c20, with the replica amplifier load added)                                | 9.17        |
-| 2       | rt_control second cut (no private wordline copy, quarter-size address copy, drivers sized to their loads); sense footer 8 to 3 um; SE driver halved; output latch halved; sense pull-ups 0.42 to 1 um | 7.27 |
-| 3       | Row driver WLEN pull-up 0.6 to 1.2 um and wordline pull-down 1.5 to 3 um, DONE inverter doubled, so the wordline falls sooner after DONE | 7.25 |
+| Attempt | Change | e_read (pJ) |
+|---|---|---|
+| 1 | First whole macro (commit 8495c20, with the replica amplifier load added) | 9.17 |
+| 2 | rt_control second cut, sense footer 8 to 3 um, SE driver halved, output latch halved, sense pull-ups 0.42 to 1 um | 7.27 |
+| 3 | Row driver WLEN pull-up 0.6 to 1.2 um and wordline pull-down 1.5 to 3 um, DONE inverter doubled | 7.25 |
+| 4 | Read path re-timed (design note "rt16x16 read path", section 1): cell of 60 uA, 16 replica cells, faster SE buffer, sense latch at half its area (commit 8260404) | 6.53 |
+| 5 | Output latch to about 60% of its widths, clkbuf_2 and dlclkp_1 for clkbuf_4 and dlclkp_4, row driver WLEN pull-up 2.5 to 1.5 um, SE driver 20 to 16 um (commit b11b7a4) | 6.18 |
+| 6 | Row driver select node lightened (wordline PMOS 6 to 4 um, NMOS 4 to 5 um, WLEN pull-up 1.5 to 2 um) so the wordline ends sooner; scratch run of the rw deck on the schematic netlists, same deck and models | 6.04 |
 
-Attempt 1 was measured with an energy window that opened 2.5 ns before the CLK crossing. That window was corrected before attempt 3 was measured again in the corner run (7.16 to 7.25 pJ over the three reads).
+With the precharge, the replica column, the SE buffer and the sense amplifier drawn and extracted, the sign-off run gives the figure in the README (read_energy).
 
-## 3. What remains
+## 3. Why the limit is out of reach in this architecture
 
-Attempt 3 shows that ending the wordline sooner saves little, because the bitline has already swung by about 1 V when SE fires. The differential at SE is set by the SE buffer's delay (about 150 ps at tt) times the bitline slew, not by the replica's trip. The next steps are a slower bitline (a longer access device, which also raises the read margin), an SE buffer with a smaller load so that t_SE falls, and a smaller amplifier at an offset sigma still under the limit.
+Attempt 4 removed most of the bitline swing, which was the only large group that did not also carry a function. What is left is spread over every group, and four of them are fixed by the specification, the kit or another row: the Q loads (0.26 pJ), the kit registers and clock (0.65 pJ), the sense amplifiers, whose gate area the 8 mV offset limit bounds (about 1.1 pJ), and the two wordlines, whose gate area sets the cell current (about 0.7 pJ with the decoder). These sum to about 2.7 pJ, so 4 pJ would leave 1.3 pJ for rt_control, the SE net, the precharge and the output latch stages, which draw 3.3 pJ now. That needs architectural changes beyond sizing: one line for isolation and sense enable in place of ISO plus the SE-gated isolation devices, a wordline driver that DONE switches off directly, and control lines shortened by a folded floor plan. None of them was built, so the row stays pending with its best figure.
