@@ -1,0 +1,48 @@
+# rt16x16 read path
+
+## 1. Design
+
+The differential at sense enable is set by the replica bitline and by the delay of the SE buffer after the replica trips. In the relation of the read path,
+
+    dV_SE = (C_RBL / C_BL) (VDD - Vtrip) / k + (I_cell / C_BL) t_SE
+
+the first term follows the cell current over process, supply and temperature and the second does not. The first whole macro had a cell of 133 uA, so the bitline fell at 4.9 V/ns and the second term alone was about 0.7 V at tt. The read path was therefore rebuilt around a weaker cell, a stronger replica and a faster buffer, as listed below.
+
+| Part | First macro | Re-timed | Reason |
+|---|---|---|---|
+| Access devices (rt_bitcell M1, M2) | 0.42 / 0.15 um | 0.42 / 0.8 um | read current about 60 uA at tt (144 uA at L = 0.15, 79 uA at 0.5, 51 uA at 1.0), bitline slew near 2 V/ns |
+| Pull-ups (M5, M6) | 0.42 / 0.30 um | 0.42 / 1.6 um | twice the access length, so the write still wins at fs |
+| Replica cells k | 6 and 10 dummies | 16, no dummies | k I_cell about 1 mA, and RWL carries exactly the 32 access gates of a wordline |
+| SE threshold inverter (rt_se_buffer M1, M2) | 4 / 1 um | 10 / 0.42 um | trips near 0.85 V, earlier in the replica fall |
+| Set stack, SE driver | 8 um, 16 um | 10 um, 16 um | SE about 100 ps after the trip at tt |
+| DONE | inverter on X | NAND of TRIP and RDEN, then an inverter | the wordline's end starts from the trip and does not wait behind the SE load |
+| Sense latch NMOS, PMOS, footer | 6, 3, 3 um | 3, 1.5, 2 um | read energy, offset sigma near 7 mV |
+
+A longer access device is the only lever on the cell current at the bin's minimum width, and it costs wordline capacitance: each wordline and the replica wordline now carry 10.8 um2 of access gate. The read SNM rises with the weaker access device (373 mV at sf, from 282 mV).
+
+## 2. Differential window
+
+The design holds dV_SE at tt between 250 and 450 mV. The lower end keeps the worst corner, crossing and mismatch sample far above both the specification's 60 mV and five sigma of the amplifier offset (35 mV). The upper end is set by read energy and by the ratio goal: every millivolt of dV_SE is also bitline swing that the precharge restores, and a larger untracked term widens the spread over the corners. The figures of the sign-off run are given in the README, and the crossings in the design note "rt16x16 crossing runs".
+
+The read path was tuned on the whole macro at tt with one rw run per trial. The table below lists the trials that moved the design, each from `signoff sim signoff/rt16x16.toml rw --corner tt --samples 0` on its own copy of the design, or from the same deck run directly in a scratch folder with the replica wordline, replica bitline and SE buffer nodes saved (schematic netlists of every leaf unless noted).
+
+| Trial | Change | WL to SE (ps) | dV_SE (mV) | Lowest bitline (mV) | e_read (pJ) |
+|---|---|---|---|---|---|
+| 0 | first macro | 196 | 971 to 1002 | 33 | 7.25 |
+| 1 | access L = 0.5 um, k = 14 | 202 | 503 to 509 | 398 | 6.35 |
+| 2 | access L = 0.8 um, k = 14 | 235 | 400 to 404 | 647 | 6.34 |
+| 3 | trial 2, larger DONE, SE and row drivers, DONE from its own NAND, k = 16 | 213 | 373 | 885 | 6.53 |
+| 4 | trial 3 with the precharge, replica column and SE buffer extracted | 287 | 409 to 411 | 977 | 6.35 |
+| 5 | trial 4, SE threshold PMOS 6 to 10 um | 275 | 389 to 390 | 978 | 6.39 |
+
+Trial 4 shows the drawn replica column's own wire: the RWL strap down the 86 um column and the RBL wire together add about 45 ps to the replica trip, so the wordline-to-SE time grew from 213 to 287 ps.
+
+## 3. Wordline end
+
+After SE the isolation devices cut the sense nodes off the bitline, which then falls faster. The wordline falls about 170 ps after SE at tt, against a budget of about 50 ps. DONE is taken from its own NAND of TRIP and RDEN, but the path from DONE through the WLEN NOR and the row driver still takes about 170 ps, because the row driver's select node is raised by one 2 um PMOS and its wordline carries 32 long access gates. The lowest bitline level stays near 1.0 V at tt, so the bitlines swing about 0.8 V instead of the 1.8 V of the first macro. The row bitline_low holds it at 500 mV or more at every corner. A faster end needs a wordline driver that is switched off directly by DONE, which was not built.
+
+## 4. Replica bitline
+
+With 16 replica cells RBL falls far faster than a data bitline. In a scratch run of the rw deck at tt on the schematic netlists of the final design, RBL falls from its precharged level to the 0.77 V threshold in 87 ps after RWL crosses VDD/2, about 13 V/ns, while the data bitline of the read cell has fallen by 47 mV in that time. The data bitline then falls at about 1.5 V/ns until SE. RWL's rising edge first couples RBL up to 1.94 V through the access devices' overlap.
+
+When RWL falls, RBL is at 0 V and the channel charge and overlap of the 16 long access devices couple it below ground. The undershoot is largest at ff: -0.59 V in the same scratch run at ff, against -0.54 V at tt. RBL stays there until the precharge restores it in the low clock phase, about 4 ns later at a 10 ns clock. At 0.59 V the drain junctions of the replica access devices are forward-biased only into the nanoampere range, the undershoot reaches no data bitline, and the SE buffer holds SE through its keeper whatever RBL does until PCH_B falls. The function bench reads and writes correctly at every corner with it, so it was kept.
