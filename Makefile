@@ -41,7 +41,7 @@ build/spice/rt_replica_column.spice: xschem/rt_replica_cell.sch
 layouts: $(LAYOUTS)
 
 # each script draws its cell in the current folder and writes CELL.gds there
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@

@@ -3,19 +3,9 @@
 # ------------------------------------------------------------------------------
 
 drc off
+source [file join [file dirname [info script]] drawing.tcl]
 cellname rename (UNNAMED) rt_precharge
 load rt_precharge
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
 
 # ------------------------------------------------------------------------------
 # Well and tap
@@ -97,11 +87,4 @@ pin VDD   metal1 0.00 2.64 1.60 2.98
 # Checks and output
 # ------------------------------------------------------------------------------
 
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "DRC errors: [drc list count total]"
-puts [drc listall why]
-gds write rt_precharge
-quit -noprompt
+finish rt_precharge

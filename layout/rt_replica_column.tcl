@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 drc off
+source [file join [file dirname [info script]] drawing.tcl]
 cellname rename (UNNAMED) rt_replica_column
 load rt_replica_column
 
@@ -56,17 +57,6 @@ set rail        0.34
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
 
 # one shape of the current row; odd rows are mirrored about their middle
 proc cell {layer x1 y1 x2 y2} {
@@ -224,11 +214,4 @@ pin VSS  metal2 [expr {$x_vss - 0.13}]  -0.17 [expr {$x_vss + 0.13}]  [expr {$to
 # ------------------------------------------------------------------------------
 
 puts "rt_replica_column: cell [format %.2f $pitch] x [format %.2f $height] um, $rows rows"
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "DRC errors: [drc list count total]"
-puts [drc listall why]
-gds write rt_replica_column
-quit -noprompt
+finish rt_replica_column

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 drc off
+source [file join [file dirname [info script]] drawing.tcl]
 cellname rename (UNNAMED) rt_se_buffer
 load rt_se_buffer
 
@@ -96,41 +97,6 @@ array set device [list \
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-proc grid {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name c $layer
-    port make
-}
-
-# poly contact with its poly and li pads, bottom of the cut at y
-proc polycontact {x y} {
-    rect poly     [expr {$x - 0.135}] [expr {$y - 0.08}] [expr {$x + 0.135}] [expr {$y + 0.25}]
-    rect polycont [expr {$x - 0.085}] $y                 [expr {$x + 0.085}] [expr {$y + 0.17}]
-    rect locali   [expr {$x - 0.085}] [expr {$y - 0.08}] [expr {$x + 0.085}] [expr {$y + 0.25}]
-}
-
-# li to metal1, bottom of the cut at y
-proc mcon {x y} {
-    rect viali    [expr {$x - 0.085}] $y                 [expr {$x + 0.085}] [expr {$y + 0.17}]
-    rect metal1   [expr {$x - 0.115}] [expr {$y - 0.06}] [expr {$x + 0.115}] [expr {$y + 0.23}]
-}
-
-# metal1 to metal2, centred on x y
-proc via {x y} {
-    rect via1     [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal1   [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2   [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
 
 # metal1 track at level y from x1 to x2, both ends past their cuts
 proc track {y x1 x2} {
@@ -607,11 +573,4 @@ pin VSS   metal1 0 [expr {$y_vss - 0.07}] $width [expr {$y_vss + $rail + 0.07}]
 # ------------------------------------------------------------------------------
 
 puts "rt_se_buffer: [format %.2f $width] x [format %.2f $height] um"
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "DRC errors: [drc list count total]"
-puts [drc listall why]
-gds write rt_se_buffer
-quit -noprompt
+finish rt_se_buffer

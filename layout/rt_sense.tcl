@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 drc off
+source [file join [file dirname [info script]] drawing.tcl]
 cellname rename (UNNAMED) rt_sense
 load rt_sense
 
@@ -51,18 +52,6 @@ if {$iso_nf != 1 || $pull_nf != 1 || $inv_nf != 1} {
 # Helpers
 # ------------------------------------------------------------------------------
 
-# x is measured from the cell's vertical centre line
-proc grid {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    global cx
-    box values [grid [expr {$cx + $x1}]]um [grid $y1]um \
-               [grid [expr {$cx + $x2}]]um [grid $y2]um
-    paint $layer
-}
-
 proc pair {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
@@ -96,34 +85,6 @@ proc taprow {layer x1 y1 x2 y2} {
     lassign [cuts $layer $x1 $y1 $x2 $y2] c1 yy1 c2 yy2
     rect locali [expr {$c1 - 0.08}] $yy1 [expr {$c2 + 0.08}] $yy2
     cuts viali $x1 $y1 $x2 $y2 0.36
-}
-
-# poly contact with its poly and li pads, both 0.08 um longer above and below
-proc polycontact {x y} {
-    rect poly     [expr {$x - 0.135}] [expr {$y - 0.08}] [expr {$x + 0.135}] [expr {$y + 0.25}]
-    rect polycont [expr {$x - 0.085}] $y                 [expr {$x + 0.085}] [expr {$y + 0.17}]
-    rect locali   [expr {$x - 0.085}] [expr {$y - 0.08}] [expr {$x + 0.085}] [expr {$y + 0.25}]
-}
-
-# li to metal1 at one spot
-proc mcon {x y} {
-    rect viali    [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
-    rect metal1   [expr {$x - 0.115}] [expr {$y - 0.06}] [expr {$x + 0.115}] [expr {$y + 0.23}]
-}
-
-# metal1 to metal2 at one spot, centred on y
-proc via {x y} {
-    rect via1     [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal1   [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2   [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    global cx
-    box values [grid [expr {$cx + $x1}]]um [grid $y1]um \
-               [grid [expr {$cx + $x2}]]um [grid $y2]um
-    label $name c $layer
-    port make
 }
 
 # ------------------------------------------------------------------------------
@@ -189,6 +150,7 @@ set inv_end     [expr {$x_inv + 0.125}]
 set half        [expr {ceil(($dummy_x + $latch_l / 2 + 0.115) * 100.0) / 100.0}]
 set half        [expr {max($half, $iso_end + 0.25)}]
 set cx          $half
+set origin      $cx
 set width       [expr {2 * $half}]
 
 # Rows from the bottom edge up. A poly contact keeps 0.235 um from p-type
@@ -482,11 +444,4 @@ pin VSS  metal1 [expr {-$half}] $y_vss $half [expr {$y_vss + $rail}]
 # ------------------------------------------------------------------------------
 
 puts "rt_sense: [format %.2f $width] x [format %.2f $height] um"
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "DRC errors: [drc list count total]"
-puts [drc listall why]
-gds write rt_sense
-quit -noprompt
+finish rt_sense

@@ -81,3 +81,11 @@ Symptom: dV_SE at tt rose from 373 mV to 410 mV and the wordline-to-SE time from
 Cause: the drawn column adds 28 fF of RWL wire (a metal2 strap down the 86 um column) and 11 fF of RBL wire, so the replica trips later, while the data wordlines keep an estimated 10 fF.
 
 Fix: the RWL wire estimate of the decoder was dropped (the replica row driver stands beside the column), the data bitline estimate was raised to the replica's extracted 11 fF, and the SE threshold PMOS was widened from 6 to 10 um, which trips the buffer earlier in the replica fall. dV_SE at tt is 389 mV with the three drawn blocks of that trial.
+
+## 11. Offset over the limit on the drawn amplifier
+
+Symptom: the drawn rt_sense gave an offset sigma of 8.79 mV over the 30 samples of its own configuration, against 8 mV, where the schematic of the same sizes gave 6.87 mV.
+
+Cause: the kit's nfet_01v8 scales its threshold mismatch by a factor of each instance's width and area, (0.035 x 7 / w + 0.965)(0.001 x 56 / (w l) + 0.999), and takes w as the instance's total width whatever nf is. The extraction gives each 1.5 um finger of the latch pair its own instance, which then draws about 15% more threshold sigma than the schematic's one instance of 3 um with nf = 2. Merging the fingers back in a scratch copy gave 7.89 mV, so the layout's parasitics added little. The systematic part was mended before this, by lengthening the shared SAOB drain of the ABBA row (saob_drain in the script), which took the offset without mismatch from -23.8 mV to -0.06 mV.
+
+Fix: the latch was widened to 4 um NMOS and 2 um PMOS (nf = 2). The drawn amplifier now gives 6.89 mV over the same 30 samples, and its offset without mismatch is 0.41, 1.93 and -1.00 mV at tt, ss and ff.

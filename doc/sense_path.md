@@ -34,8 +34,8 @@ All devices are nfet_01v8 or pfet_01v8 with the junction areas of the kit's xsch
 
 | Cell | Device | W | L | Reason |
 |---|---|---|---|---|
-| rt_sense | M1, M2 latch NMOS | 3 (nf=2) | 0.25 | 0.75 um2 of gate for an offset sigma near 7 mV, at L = 0.25 for speed |
-| rt_sense | M3, M4 latch PMOS | 1.5 (nf=2) | 0.25 | half the NMOS area |
+| rt_sense | M1, M2 latch NMOS | 4 (nf=2) | 0.25 | 1 um2 of gate for an offset sigma near 7 mV on the drawn cell, at L = 0.25 for speed |
+| rt_sense | M3, M4 latch PMOS | 2 (nf=2) | 0.25 | half the NMOS area |
 | rt_sense | M5 footer | 2 (nf=2) | 0.15 | small, because SE fans out to 17 amplifiers |
 | rt_sense | M6, M8 isolation, ISO | 1 | 0.15 | light load on the bitline |
 | rt_sense | M7, M9 isolation, SE | 1 | 0.15 | same as M6 |
@@ -68,7 +68,9 @@ Every figure below is printed by a bench under benches/. The block benches were 
 |---|---|---|
 | vos, sigma of 30 samples, latch 6/3 um (first macro) | 4.65 | mV |
 | vos, sigma of 30 samples, latch 4/2 um | 5.74 | mV |
-| vos, sigma of 30 samples, latch 3/1.5 um (chosen) | 6.94 | mV |
+| vos, sigma of 30 samples, latch 3/1.5 um | 6.94 | mV |
+| vos, sigma of 30 samples, latch 3/1.5 um, drawn and extracted | 8.79 | mV |
+| vos, sigma of 30 samples, latch 4/2 um, drawn and extracted (chosen) | 6.89 | mV |
 
 The sense_resolve bench reads 0, 1 and 0 with a 60 mV input, and its worst polarity is listed below. resolve is from SE at 50% to the falling sense node at 10% of VDD, q is from SE at 50% to Q at 50%, and latch is from the falling sense node at 50% to Q at 50%.
 
@@ -91,4 +93,6 @@ The se_buffer_delay bench ramps RBL down at 1 V/ns into rt_se_buffer with SE loa
 
 rt_sense and rt_se_buffer are drawn in Magic by layout/rt_sense.tcl and layout/rt_se_buffer.tcl, each with its own configuration (signoff/rt_sense.toml, signoff/rt_se_buffer.toml), zero DRC errors in Magic's full rules and the kit's KLayout deck, and an LVS match. The macro simulates both from their extracted layouts.
 
-rt_se_buffer is 10.7 um by 11.5 um, one PMOS row under VDD and one NMOS row over VSS, with the devices in signal order from RBL to SE and DONE. RBL enters at the left edge and meets only the threshold gates, and SE leaves on a metal2 plate over the driver drains. Its row se_delay holds tse_ps to 215 ps at tt, ss and ff on the extracted cell (112, 165 and 54 ps with the first threshold PMOS of 6 um, from the cell's own configuration).
+rt_sense is 3.86 um wide and 12.4 um high. The cross-coupled NMOS pair is one row of four fingers in the order A B B A (A = M1, B = M2) sharing the tail, with a dummy poly finger tied to VSS at each end, and the PMOS pair is a row of the same form above it, tied to VDD. The isolation devices, the idle pull-ups and the ISO inverter sit mirror-symmetric about the cell's centre line, and SAO and SAOB run down the cell on metal2 either side of a VDD column, so each has the same neighbour. The shared SAOB drain of the ABBA row is drawn longer than the outer SAO drains (saob_drain in the script) to balance the two nodes' junction and wiring capacitance (4.47 and 4.25 fF of wiring). Its row sa_offset on the extracted cell gives 6.89 mV over 30 samples at tt (at most 8 mV).
+
+rt_se_buffer is 10.7 um by 11.5 um, one PMOS row under VDD and one NMOS row over VSS, with the devices in signal order from RBL to SE and DONE. RBL enters at the left edge and meets only the threshold gates, and SE leaves on a metal2 plate over the driver drains. Its row se_delay holds tse_ps to 215 ps at tt, ss and ff on the extracted cell (112, 165 and 54 ps with the first threshold PMOS of 6 um, from the cell's own configuration). Pictures of both cells are in doc/layout_rt_sense.png and doc/layout_rt_se_buffer.png, made by `make pictures`.
