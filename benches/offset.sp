@@ -8,6 +8,29 @@ offset: rt_sense input offset by bisection
 .param drop_bl  = {max(-dv, 0)}
 .param drop_blb = {max(dv, 0)}
 
+* ------------------------------------------------------------------------------
+* Column cells from their schematic netlists
+* ------------------------------------------------------------------------------
+
+* xschem writes each leaf with its .subckt line commented out, so the body is
+* wrapped here. A configuration that lists these cells uses its own copies,
+* and the drawn amplifier's configuration takes the column from these.
+.subckt rt_bitcell BL BLB WL VDD VSS
+.include build/spice/rt_bitcell.spice
+.ends
+
+.subckt rt_precharge BL BLB PCH_B VDD
+.include build/spice/rt_precharge.spice
+.ends
+
+.subckt rt_write_driver D WEN BL BLB VDD VSS
+.include build/spice/rt_write_driver.spice
+.ends
+
+.subckt rt_output_latch SAO SAOB Q VDD VSS
+.include build/spice/rt_output_latch.spice
+.ends
+
 * supply
 vsup vdd 0 {vdd}
 
@@ -15,7 +38,7 @@ vsup vdd 0 {vdd}
 * Bitlines with the load of a column
 * ------------------------------------------------------------------------------
 
-* 16 cells, 8 fF of wire, precharge and write driver on each bitline pair
+* 16 cells, 11 fF of wire, precharge and write driver on each bitline pair
 xc0  bl blb 0 vdd 0 rt_bitcell
 xc1  bl blb 0 vdd 0 rt_bitcell
 xc2  bl blb 0 vdd 0 rt_bitcell
@@ -32,8 +55,8 @@ xc12 bl blb 0 vdd 0 rt_bitcell
 xc13 bl blb 0 vdd 0 rt_bitcell
 xc14 bl blb 0 vdd 0 rt_bitcell
 xc15 bl blb 0 vdd 0 rt_bitcell
-cbl  bl  0 8f
-cblb blb 0 8f
+cbl  bl  0 11f
+cblb blb 0 11f
 xpch bl blb pch_b vdd rt_precharge
 xwd  0 0 bl blb vdd 0 rt_write_driver
 

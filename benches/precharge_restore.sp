@@ -7,6 +7,25 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * ------------------------------------------------------------------------------
+* Column cells from their schematic netlists
+* ------------------------------------------------------------------------------
+
+* xschem writes each leaf with its .subckt line commented out, so the body is
+* wrapped here. A configuration that lists these cells uses its own copies,
+* and the drawn precharge's configuration takes the column from these.
+.subckt rt_bitcell BL BLB WL VDD VSS
+.include build/spice/rt_bitcell.spice
+.ends
+
+.subckt rt_write_driver D WEN BL BLB VDD VSS
+.include build/spice/rt_write_driver.spice
+.ends
+
+.subckt rt_sense BL BLB SE ISO SAO SAOB VDD VSS
+.include build/spice/rt_sense.spice
+.ends
+
+* ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
 
@@ -41,15 +60,15 @@ xc13 bl blb vss vdd vss rt_bitcell
 xc14 bl blb vss vdd vss rt_bitcell
 xc15 bl blb vss vdd vss rt_bitcell
 
+* column wire beyond the precharge cell
 cbl  bl  0 8f
 cblb blb 0 8f
 
 xpch bl blb pch_b vdd rt_precharge
 xwd  d wen bl blb vdd vss rt_write_driver
 
-* sense-amplifier isolation devices, held off
-xsbl  bl  vdd vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xsblb blb vdd vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* amplifier isolated as in a write and the precharge after it (ISO high, SE low)
+xsa  bl blb vss vdd sao saob vdd vss rt_sense
 
 * ------------------------------------------------------------------------------
 * Loads of the row and control lines
@@ -133,7 +152,14 @@ xp16 vdd vdd pch_b vdd rt_precharge
 .ic v(xr15.q)=0     v(xr15.qb)={vdd}
 
 .control
+save v(vdd) v(pch_b) v(bl) v(blb) v(wl0) v(wen)
 tran 2p 8n
+
+* the write must have pulled BL down, or the restore below means nothing
+meas tran bl_written_v find v(bl) at=4.9n
+let bl_written_mv_v = bl_written_v * 1e3
+echo "bl_written_mv = $&bl_written_mv_v"
+
 let vtop = vecmax(v(vdd)) - 0.05
 let vhalf = vecmax(v(vdd)) / 2
 meas tran restore_s trig v(pch_b) val=$&vhalf fall=1 targ v(bl) val=$&vtop rise=1

@@ -1,10 +1,25 @@
-se_buffer_delay: rt_se_buffer threshold and delay into 16 sense amplifiers
+se_buffer_delay: rt_se_buffer threshold and delay into 17 sense amplifiers
 * ------------------------------------------------------------------------------
 * se_buffer_delay.sp: replica bitline threshold and SE delay
 * ------------------------------------------------------------------------------
 
 * supply
 vsup vdd 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Load cells from their schematic netlists
+* ------------------------------------------------------------------------------
+
+* xschem writes each leaf with its .subckt line commented out, so the body is
+* wrapped here. A configuration that lists rt_sense uses its own copy, and the
+* drawn buffer's configuration takes the load from this one.
+.subckt rt_sense BL BLB SE ISO SAO SAOB VDD VSS
+.include build/spice/rt_sense.spice
+.ends
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
 
 * replica bitline, falling at 1 V/ns from 2 ns, restored at 6.2 ns
 vrbl rbl 0 pwl(0 {vdd} 2n {vdd} {2n + vdd*1n} 0 6.2n 0 6.4n {vdd})
@@ -18,8 +33,11 @@ xbrd  rdin  0 0 vdd vdd rden  sky130_fd_sc_hd__buf_2
 * device under test
 xse rbl rden pch_b se done vdd 0 rt_se_buffer
 
-* SE load, 17 sense amplifiers (16 columns and the replica's) and 20 fF of wire
-* Their bitlines differ by 100 mV, so every amplifier resolves the same way.
+* ------------------------------------------------------------------------------
+* SE load: 16 data columns, the replica column and 20 fF of wire
+* ------------------------------------------------------------------------------
+
+* The bitlines differ by 100 mV, so every amplifier resolves the same way.
 viso iso  0 pwl(0 {vdd} 1.2n {vdd} 1.3n 0 6.2n 0 6.3n {vdd})
 vblb blbl 0 {vdd - 0.1}
 x1  vdd blbl se iso sao1  saob1  vdd 0 rt_sense
@@ -39,10 +57,17 @@ x14 vdd blbl se iso sao14 saob14 vdd 0 rt_sense
 x15 vdd blbl se iso sao15 saob15 vdd 0 rt_sense
 x16 vdd blbl se iso sao16 saob16 vdd 0 rt_sense
 x17 vdd blbl se iso sao17 saob17 vdd 0 rt_sense
-cse   se   0 20f
+cse se 0 20f
 
-* DONE load, 10 um of gate in rt_control (about 10 fF) and 5 fF of wire
-cdone done 0 15f
+* ------------------------------------------------------------------------------
+* DONE load: the WLEN NOR of rt_control and 5 fF of wire
+* ------------------------------------------------------------------------------
+
+* Its other input (WLEN_B) is low while a read ends, so the upper PMOS is on.
+xnp1 wmid 0    vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
+xnp2 wlen done wmid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2
+xnn1 wlen done 0    0   sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2
+cdone done 0 5f
 
 .control
 * ngspice defaults to two OpenMP threads; one per run is the house limit
@@ -50,7 +75,7 @@ set num_threads=1
 tran 1p 8n
 let vhalf = vecmax(v(vdd))/2
 
-* threshold crossing and SE
+* threshold crossing, SE and DONE
 meas tran ttrip_s  when v(xse.trip)=$&vhalf rise=1
 meas tran vtrip    find v(rbl) when v(xse.trip)=$&vhalf rise=1
 meas tran tse_s    when v(se)=$&vhalf rise=1
