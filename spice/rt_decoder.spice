@@ -27,8 +27,11 @@ xrow13 PA1 PB3 WLEN WL13 VDD VSS rt_row_driver
 xrow14 PA2 PB3 WLEN WL14 VDD VSS rt_row_driver
 xrow15 PA3 PB3 WLEN WL15 VDD VSS rt_row_driver
 
-* replica row driver, always selected, so RWL tracks every wordline
-xrow_replica VDD VDD WLEN RWL VDD VSS rt_row_driver
+* Two replica row drivers in parallel, always selected. RWL carries the
+* drawn column's strap, about three times the wire of a wordline, so it needs
+* twice the drive to rise with the wordlines.
+xrow_replica  VDD VDD WLEN RWL VDD VSS rt_row_driver
+xrow_replica2 VDD VDD WLEN RWL VDD VSS rt_row_driver
 
 * estimated wire loads, predecoder group: lines along 16 rows of 5.4 um
 cpa0_wire PA0 VSS 15f
