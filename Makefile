@@ -43,8 +43,10 @@ layouts: $(LAYOUTS)
 # each script draws its cell in the current folder and writes CELL.gds there
 build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
-	@test -s $@
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
+	  || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; exit 1; }
+	@echo "$*: $$(grep 'DRC errors' build/layout/$*.log)"
 
 # PNGs of the drawn cells for the documentation, committed with this rule
 pictures: layouts
