@@ -13,7 +13,7 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 WIDTH = 600
-TALLEST = 2.5
+TALLEST = 4.0
 
 
 def render(gds, png):
