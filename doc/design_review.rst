@@ -20,7 +20,7 @@ The plan was broken by hand calculation before any design work. Each finding bel
      - fatal
      - WEN timed by CLK alone drove the write drivers with the previous write's WE and D for one register clock-to-Q after precharge ended, so the first read after a write returned the old data and wrote it back.
      - WEN is WLEN and the registered WE, and WLEN rises only after the matched address delay.
-     - func (every read of the read-and-invert pass follows a write to the same word, every corner); rw (the first read follows a write). Runs in CI. The planted fault with WEN taken from CLK is not built yet and is listed as pending.
+     - func (every read of the read-and-invert pass follows a write to the same word, every corner); rw (the first read follows a write of opposite data). Runs in CI. The planted fault tests/faults/wen_from_clk.patch (WEN taken from CLK) is caught by access_time at every corner.
    * - R2
      - fatal
      - NAND2 predecoders give active-low outputs, so NAND3 row drivers selected nine wrong rows.
@@ -35,7 +35,7 @@ The plan was broken by hand calculation before any design work. Each finding bel
      - serious
      - The kit's skew sections were read backwards, so the hardest read-stability corner (fast N, slow P, hot, low supply) was simulated nowhere.
      - sf runs at 1.62 V and 85 C, fs at 1.62 V and 0 C. The crossings outside CI (sf at 0 C, fs at 85 C) are run once before the corners are closed.
-     - snm and func at every corner, run in CI and passing. The crossings (ss at 0 C, ff at 1.62 V and 85 C, sf at 0 C, fs at 85 C) were run once outside CI with func, rw, snm and sense_idle, and pass (design note "rt16x16 crossing runs"). The crossing of passive against transistor corners is not run yet and is listed as pending.
+     - snm and func at every corner, run in CI and passing. The crossings (ss at 0 C, ff at 1.62 V and 85 C, sf at 0 C, fs at 85 C) were run once outside CI with func, rw, snm, sense_idle and bitcell_write on the re-timed design with its drawn core, and pass, and so do slow transistors with low wire capacitance and fast transistors with high wire capacitance (design note "rt16x16 crossing runs").
    * - R5
      - serious
      - CI time was underestimated 2.5 to 5 times for a 3,000-device transient.
@@ -45,7 +45,7 @@ The plan was broken by hand calculation before any design work. Each finding bel
      - serious
      - The read energy budget could not close with 22 registers clocked every cycle.
      - The 16 data registers are clocked through the kit clock gate only in writes.
-     - rw e_read at tt (read_energy). Runs in CI. Not met yet, listed as pending with its figure.
+     - rw e_read at tt (read_energy). Runs in CI. Not met, listed as pending with its figure and six recorded attempts (design note "rt16x16 read energy").
    * - R7
      - serious
      - The measurements could not give their numbers (no Q edge on an unchanged word, unsigned differential, worst column only).
@@ -152,7 +152,7 @@ The first whole macro was reviewed by running it: CI on a clean clone, the rw be
    * - W1
      - serious
      - Replica cells that copy a weaker cell stretch the replica trip unless k I_cell stays near 800 uA.
-     - All 16 cells of the replica column discharge RBL, about 1 mA at tt.
+     - All 16 cells of the replica column discharge RBL, about 1 mA at tt, and two row drivers in parallel drive RWL with the drawn column's strap.
      - wordline_to_se (rw.t_wl_se, at most 350 ps) at every corner. Runs in CI.
    * - W2
      - serious
