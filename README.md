@@ -41,23 +41,35 @@ Q changes only in a read cycle and is unknown after power-up until the first rea
 
 ## 3. Results
 
-The figures below come from the sign-off run that CI makes, `signoff run signoff/rt16x16.toml` (kind models, sky130), as run by `bash .ci/run` on a clean clone of this design, at the five corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 0 C), sf (fast N, slow P, 1.62 V, 85 C) and fs (slow N, fast P, 1.62 V, 0 C). Mismatch samples are fixed-seed draws at tt. Every figure is from schematic netlists of the leaf cells with estimated wire loads, and from the kit's layout, extracted, for the kit cells. No part of the macro is drawn yet, so no figure is extracted.
+The figures below come from the sign-off run that CI makes, `signoff run signoff/rt16x16.toml` (kind models, sky130), as run by `bash .ci/run` on a clean clone of this design with an empty HOME, at the five corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 0 C), sf (fast N, slow P, 1.62 V, 85 C) and fs (slow N, fast P, 1.62 V, 0 C). Mismatch samples are fixed-seed draws at tt. The drawn core (precharge, replica column, SE buffer and sense amplifier) is simulated from its layout, extracted with capacitance, and the other leaf cells from their schematics with estimated wire loads, so the source of every figure below is "extracted core" in that sense. The kit cells run from the kit's layout, extracted.
 
-| Row | Limit | Result | Where | Source |
+| Row | Limit | Result | Margin | Where |
 |---|---|---|---|---|
-| Function, checkerboard and inverse, 32 writes and 32 reads | 0 errors | 0 | all five corners and 3 mismatch samples | schematic |
-| Access time, CLK to the last Q bit at VDD/2, 10 fF load | at most 5 ns (stretch 3.5 ns) | 2.21 ns worst, 1.15 ns best | ss, ff | schematic |
-| Access time at typical | | 1.53 ns | tt | schematic |
-| Bitline differential at SE | at least 60 mV | 737 mV | ss | schematic |
-| Bitline differential at SE, 10 mismatch samples | at least 60 mV | 677 mV | tt sample 3 | schematic |
-| Largest over smallest differential | at most 2.2 | 1.64 | ff over ss | schematic |
-| Sense-amplifier offset sigma, 30 samples | at most 8 mV | 5.27 mV | tt | schematic |
-| Bitcell read SNM | at least 140 mV | 282 mV | sf | schematic |
-| Read energy per access | at most 4 pJ | 7.25 pJ, not met | tt | schematic |
-| Standby current (stretch) | at most 1 uA | 10.2 uA, not met | ff, 85 C | schematic |
+| Function, checkerboard and inverse, 32 writes and 32 reads | 0 errors | 0 | | all five corners and 3 mismatch samples |
+| Access time, CLK to the last Q bit at VDD/2, 10 fF load | at most 5 ns (stretch 3.5 ns) | 2.57 ns worst | 2.43 ns (0.93 ns to the stretch) | ss |
+| Access time at typical | | 1.79 ns | | tt |
+| Bitline differential at SE | at least 60 mV | 218 mV least | 158 mV | ss |
+| Bitline differential at SE, 10 mismatch samples | at least 60 mV | 249 mV least | 189 mV | tt sample 8 |
+| Largest over smallest differential | at most 2.2 | 1.34 | 0.86 | ff over ss |
+| Sense-amplifier offset sigma, 30 samples, drawn amplifier | at most 8 mV | 6.98 mV | 1.02 mV | tt |
+| Bitcell read SNM (schematic) | at least 140 mV | 373 mV | 233 mV | sf |
+| Read energy per access | at most 4 pJ | 7.15 pJ, not met | | tt |
+| Standby current (stretch) | at most 1 uA | 7.93 uA, not met | | ff, 85 C |
 | Model against transistors | at most 15% | not built | | |
 
-The sign-off's last line for this design is SIGNOFF OPEN: every failed item stands in signoff/pending, the read energy among them, whose three attempts are recorded in the design note "rt16x16 read energy", section 2. The March C- controller, the Python model, the planted faults, the drawn core and the datasheet are not built yet and are listed there too.
+The rows of the design's own budgets are held at every corner as well. They are listed below.
+
+| Row | Bound | Result | Margin | Where |
+|---|---|---|---|---|
+| Wordline to SE | at most 350 ps | 312 ps worst, 218 ps at tt | 38 ps | ss |
+| Lowest bitline level in a read | at least 500 mV | 1036 mV least | 536 mV | sf |
+| Cell write time through a column | at most 1.0 ns | 0.671 ns worst | 0.33 ns | ss |
+| Sense-node droop after 20 us idle | at most 100 mV | 0.91 mV | 99 mV | fs |
+| Q movement over 20 us idle | at most 100 mV | 0.39 mV | 99 mV | sf |
+
+The differential at SE at each corner is 275 mV (tt), 218 mV (ss), 284 to 292 mV (ff), 249 mV (sf) and 225 mV (fs), inside the design's window of 200 to 400 mV at tt (design note "rt16x16 read path"). The crossings outside CI and the passives crossing are in the design note "rt16x16 crossing runs". The four drawn cells each pass their own configuration (signoff/rt_precharge.toml, rt_replica_column.toml, rt_se_buffer.toml, rt_sense.toml) with SIGNOFF PASS in the same CI run.
+
+The sign-off's last line for the macro is SIGNOFF OPEN: every failed item stands in signoff/pending, the read energy among them, whose six attempts and the analysis of why it is out of reach in this architecture are in the design note "rt16x16 read energy", sections 2 and 3. The March C- controller, the Python model, two of the planted faults and the datasheet are not built yet and are listed there too. The planted fault for review finding R1 (WEN timed by CLK) is caught by access_time at every corner, and the missing contact planted in the precharge layout is caught by LVS.
 
 ## 4. Getting started
 
@@ -86,17 +98,16 @@ Two commands set everything up and run it on a fresh machine:
 
 ## 6. Notes on CI
 
-CI runs `bash .ci/run` in a clean clone. It checks that ngspice, xschem and signoff are on the machine, installs pytest, numpy and scipy with pip (`make setup`), netlists the leaf cells with xschem, checks that the committed whole-macro decks are what benches/write_decks.py writes, runs the tests under tests/ and then `signoff run` on every configuration in signoff/, and prints the open items. It fails on SIGNOFF FAIL or ERROR, on a failed test and on a stale deck.
+CI runs `bash .ci/run` in a clean clone. It checks that ngspice, xschem, Magic, Netgen, KLayout and signoff are on the machine, installs pytest, numpy and scipy with pip (`make setup`), runs the tests under tests/, netlists the leaf cells with xschem, draws the core with Magic, checks that the committed whole-macro decks are what benches/write_decks.py writes, runs `signoff run` on every configuration in signoff/, and prints the open items and its own wall and CPU time. It fails on SIGNOFF FAIL or ERROR, on a failed test and on a stale deck.
 
-The times below were measured on this project's 8-core machine with `bash .ci/run` on a clean clone and an empty HOME.
+The times below were measured on this project's 8-core machine with `bash .ci/run` on a clean clone and an empty HOME (the run of section 3). Every transient runs with KLU, and the whole-macro benches run a 7 ns clock.
 
 | Item | Time |
 |---|---|
-| One func run at tt (64 accesses, 670 ns of transient), CPU | 344 s (ngspice's analysis time) |
-| One func run at any corner or sample, CPU | 333 to 369 s |
-| One rw run at tt, CPU | 43 s |
-| Sign-off run, wall (8 func, 15 rw, 30 offset, 5 snm, 5 sense_idle, 1 standby runs) | 8.2 to 9.1 min |
-| Sign-off run, CPU | 60 to 66 min |
-| Whole CI (`make test`), wall | 8.7 and 9.5 min in two runs |
+| One func run (64 accesses, 474 ns of transient), ngspice analysis time | 749 to 824 s |
+| One rw run, ngspice analysis time | 109 to 180 s |
+| rt16x16 sign-off (8 func, 20 rw including the planted fault's 5, 30 offset, 5 each of snm, sense_idle and bitcell_write, 1 standby), wall | 20 min of spec and 2.7 min of the fault |
+| Whole CI (`make test`), wall | 1,463 s (24.4 min) |
+| Whole CI, CPU (user and system of every process) | 170.6 min |
 
-The sign-off runs as many ngspice processes at once as the machine has cores, each on one thread. On a 2-core machine it would take about 35 minutes (66 CPU minutes over two cores), an estimate that was not run. Every whole-macro deck sets a maximum time step of 50 ps, prints its analysis time and has a minutes bound in signoff/rt16x16.toml.
+The sign-off runs as many ngspice processes at once as the machine has cores, each on one thread and each whole-macro run holding about 2.4 GB. On a 2-core machine the same work would take about 85 minutes plus the serial parts (netlists, layouts, tests, the analog configurations, about 3 minutes), under CI's limit of 120 minutes. That is an estimate from the CPU time above, and it was not run. The CPU time is over the aim of 150 minutes: the eight func runs alone take about 105 CPU minutes, since the re-timed design with its extracted core needs about 1.7 s of analysis per nanosecond of transient, where the first macro's README gave 0.5 s.

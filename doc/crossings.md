@@ -4,16 +4,16 @@ The sign-off corners pair the slow process with high temperature and the fast pr
 
 ## 1. Process, supply and temperature
 
-The results are given in the table below. Every figure meets its limit and every row of the project's own holds.
+The results are given in the table below. func wrote and read its 32 words with no error in every crossing, every figure meets its limit and every row of the project's own holds.
 
 | Crossing | func errors | tacc (ns) | dv_se least (mV) | dv_se greatest (mV) | WL to SE (ps) | lowest bitline (mV) | write (ns) | rsnm (mV) | sense-node droop (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss at 0 C, 1.62 V | FUNC_SS0 | 2.72 | DV_SS0 | 313 | 312 | 985 | W_SS0 | SNM_SS0 | D_SS0 |
-| ff at 85 C, 1.62 V | FUNC_FF85 | 1.82 | DV_FF85 | 227 | 234 | 1071 | W_FF85 | SNM_FF85 | D_FF85 |
-| sf at 0 C, 1.62 V | FUNC_SF0 | 2.39 | 315 | 317 | 270 | 882 | 0.521 | 394 | 0.21 |
-| fs at 85 C, 1.62 V | FUNC_FS85 | 2.12 | 200 | 201 | 278 | 1149 | 0.593 | 459 | 0.50 |
+| ss at 0 C, 1.62 V | 0 | 2.72 | 276 | 277 | 312 | 985 | 0.616 | 453 | 0.32 |
+| ff at 85 C, 1.62 V | 0 | 1.83 | 223 | 225 | 234 | 1066 | 0.494 | 405 | 0.52 |
+| sf at 0 C, 1.62 V | 0 | 2.39 | 315 | 317 | 270 | 882 | 0.521 | 394 | 0.21 |
+| fs at 85 C, 1.62 V | 0 | 2.12 | 200 | 201 | 278 | 1149 | 0.593 | 459 | 0.50 |
 
-The slowest write among the crossings is at fs and 85 C (0.593 ns), under the 0.671 ns of the ss corner and the row's 1.0 ns. Note that ss is slower at 0 C than at 85 C, because the kit's threshold voltages rise more in the cold than the mobility gains at 1.62 V.
+The slowest write among the crossings is at ss and 0 C (0.616 ns), and at fs it is slower at 85 C (0.593 ns) than at 0 C (0.517 ns, a sign-off corner). All stay under the 0.671 ns of the ss corner and the row's 1.0 ns. Note that ss is slower at 0 C than at 85 C, because the kit's threshold voltages rise more in the cold than the mobility gains at 1.62 V.
 
 ## 2. Passives against transistors
 
