@@ -129,7 +129,7 @@ The first whole macro was reviewed by running it: CI on a clean clone, the rw be
    * - V5
      - minor
      - RBL undershot to -71 mV at tt as RWL fell.
-     - Looked at ff, where it is largest. With 16 replica cells of L = 0.8 um the channel charge is larger, and RBL falls to -0.59 V at ff (scratch run, schematic). It forward-biases the replica access junctions only into the nanoampere range, reaches no data bitline and does not move SE, so it was kept (design note "rt16x16 read path", section 4).
+     - Looked at ff, where it is largest. With 16 replica cells of L = 0.8 um the channel charge is larger, and RBL falls to -0.57 V at ff (rerun of the sign-off deck with RBL saved). It forward-biases the replica access junctions only into the nanoampere range, reaches no data bitline and does not move SE, so it was kept (design note "rt16x16 read path", section 4).
      - rw at ff, recorded in the design note "rt16x16 read path", section 4.
    * - V6
      - minor

@@ -2,7 +2,7 @@
 
 rt16x16 is a 16-word by 16-bit single-port synchronous SRAM macro for the SKY130 process at 1.8 V. It holds the routing table of the event processors of a 1,024-pixel cell-interface chip: each detected spike reads one word, whose bits D[9:0] name the destination pixel and D[15:10] the delay and duration code. Its main figure is the read access time from the rising clock to valid data at an output latch driving 10 fF.
 
-Sense enable is self-timed by a replica bitline. A replica column with the same precharge, amplifier load and wire as a data column is discharged by all 16 of its cells at once. At tt it falls from VDD to the SE buffer's threshold in about 90 ps after its wordline, while the read cell's bitline falls by about 50 mV in that time (design note "rt16x16 read path", section 4). The SE buffer fires when the replica bitline crosses its threshold, so the bitline differential at sensing follows the cell current over process, supply and temperature instead of an inverter chain padded for the slow corner.
+Sense enable is self-timed by a replica bitline. A replica column with the same precharge, amplifier load and wire as a data column is discharged by all 16 of its cells at once. At tt it falls to the SE buffer's threshold in 108 ps after its wordline, about 11 V/ns, while the read cell's bitline falls by 67 mV in that time (design note "rt16x16 read path", section 4). The SE buffer fires when the replica bitline crosses its threshold, so the bitline differential at sensing follows the cell current over process, supply and temperature instead of an inverter chain padded for the slow corner.
 
 ## 1. Block diagram
 

@@ -13,7 +13,7 @@ The results are given in the table below. func wrote and read its 32 words with 
 | sf at 0 C, 1.62 V | 0 | 2.39 | 315 | 317 | 270 | 882 | 0.521 | 394 | 0.21 |
 | fs at 85 C, 1.62 V | 0 | 2.12 | 200 | 201 | 278 | 1149 | 0.593 | 459 | 0.50 |
 
-The slowest write among the crossings is at ss and 0 C (0.616 ns), and at fs it is slower at 85 C (0.593 ns) than at 0 C (0.517 ns, a sign-off corner). All stay under the 0.671 ns of the ss corner and the row's 1.0 ns. Note that ss is slower at 0 C than at 85 C, because the kit's threshold voltages rise more in the cold than the mobility gains at 1.62 V.
+The slowest write among the crossings is at ss and 0 C (0.616 ns), and at fs it is slower at 85 C (0.593 ns) than at 0 C (0.517 ns, a sign-off corner). All stay under the 0.671 ns of the ss corner and the row's 1.0 ns. Note that the access time at ss is longer at 0 C (2.72 ns) than at 85 C (2.57 ns), because the kit's threshold voltages rise more in the cold than the mobility gains at 1.62 V.
 
 ## 2. Passives against transistors
 

@@ -42,10 +42,10 @@ Trial 4 shows the drawn replica column's own wire: the RWL strap down the 86 um 
 
 ## 3. Wordline end
 
-After SE the isolation devices cut the sense nodes off the bitline, which then falls faster. The wordline falls about 170 ps after SE at tt, against a budget of about 50 ps. DONE is taken from its own NAND of TRIP and RDEN, but the path from DONE through the WLEN NOR and the row driver still takes about 170 ps, because the row driver's select node is raised by one 2 um PMOS and its wordline carries 32 long access gates. The lowest bitline level stays near 1.0 V at tt, so the bitlines swing about 0.8 V instead of the 1.8 V of the first macro. The row bitline_low holds it at 500 mV or more at every corner. A faster end needs a wordline driver that is switched off directly by DONE, which was not built.
+After SE the isolation devices cut the sense nodes off the bitline, which then falls faster. The wordline falls about 170 ps after SE at tt, against a budget of about 50 ps. DONE is taken from its own NAND of TRIP and RDEN, but the path from DONE through the WLEN NOR and the row driver still takes about 170 ps, because the row driver's select node is raised by one 2 um PMOS and its wordline carries 32 long access gates. The lowest bitline level is 1.13 V at tt in the sign-off run, so the bitlines swing about 0.7 V instead of the 1.8 V of the first macro. The row bitline_low holds it at 500 mV or more at every corner. A faster end needs a wordline driver that is switched off directly by DONE, which was not built.
 
 ## 4. Replica bitline
 
-With 16 replica cells RBL falls far faster than a data bitline. In a scratch run of the rw deck at tt on the schematic netlists of the final design, RBL falls from its precharged level to the 0.77 V threshold in 87 ps after RWL crosses VDD/2, about 13 V/ns, while the data bitline of the read cell has fallen by 47 mV in that time. The data bitline then falls at about 1.5 V/ns until SE. RWL's rising edge first couples RBL up to 1.94 V through the access devices' overlap.
+With 16 replica cells RBL falls far faster than a data bitline. In a rerun of the rw deck of the sign-off run at tt (the README's run, drawn core extracted) with RWL, RBL and the SE buffer's nodes saved, RWL crosses VDD/2 22 ps ahead of the selected wordline, and RBL falls from 1.93 V to the 0.77 V threshold in 108 ps after it, about 11 V/ns. The read cell's bitline falls by 67 mV in that time and then at about 1.5 V/ns until SE, where the differential is 275 mV. RWL's rising edge first couples RBL up to 1.97 V through the access devices' overlap.
 
-When RWL falls, RBL is at 0 V and the channel charge and overlap of the 16 long access devices couple it below ground. The undershoot is largest at ff: -0.59 V in the same scratch run at ff, against -0.54 V at tt. RBL stays there until the precharge restores it in the low clock phase, about 4 ns later at a 10 ns clock. At 0.59 V the drain junctions of the replica access devices are forward-biased only into the nanoampere range, the undershoot reaches no data bitline, and the SE buffer holds SE through its keeper whatever RBL does until PCH_B falls. The function bench reads and writes correctly at every corner with it, so it was kept.
+When RWL falls, RBL is at 0 V and the channel charge and overlap of the 16 long access devices couple it below ground. In the same reruns the undershoot is -0.53 V at tt and -0.57 V at ff, where it is largest. RBL stays there until the precharge restores it in the low clock phase. At that level the drain junctions of the replica access devices are forward-biased only into the nanoampere range, the undershoot reaches no data bitline, and the SE buffer holds SE through its keeper whatever RBL does until PCH_B falls. The function bench reads and writes correctly at every corner with it, so it was kept.
