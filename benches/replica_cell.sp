@@ -24,6 +24,14 @@ vss vss 0 0
 .include build/spice/rt_sense.spice
 .ends
 
+.subckt rt_output_latch SAO SAOB Q VDD VSS
+.include build/spice/rt_output_latch.spice
+.ends
+
+.subckt rt_se_buffer RBL RDEN PCH_B SE DONE VDD VSS
+.include build/spice/rt_se_buffer.spice
+.ends
+
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
@@ -39,8 +47,9 @@ xbwlen wlen_in 0 0 vdd vdd wlen  sky130_fd_sc_hd__buf_2
 * Column under test
 * ------------------------------------------------------------------------------
 
-* replica row driver, always selected as in the decoder
-xrow vdd vdd wlen rwl vdd vss rt_row_driver
+* two replica row drivers, always selected as in the decoder
+xrow  vdd vdd wlen rwl vdd vss rt_row_driver
+xrow2 vdd vdd wlen rwl vdd vss rt_row_driver
 xcol rbl rblb rwl vdd vss rt_replica_column
 
 * ------------------------------------------------------------------------------
@@ -49,11 +58,14 @@ xcol rbl rblb rwl vdd vss rt_replica_column
 
 xpch rbl rblb pch_b vdd rt_precharge
 
-* amplifier open to the bitlines as in a read (ISO low, SE low)
+* amplifier open to the bitlines as in a read (ISO low, SE low), its latch
 xsa  rbl rblb vss vss sao saob vdd vss rt_sense
+xol  sao saob rq vdd vss rt_output_latch
 
-cbl  rbl  0 8f
-cblb rblb 0 8f
+* SE buffer input, held off by RDEN so that SE stays low
+xse  rbl vss pch_b se done vdd vss rt_se_buffer
+
+* The column's bitline wire is in its own extraction, as in the macro.
 
 .control
 save v(vdd) v(pch_b) v(wlen) v(rwl) v(rbl) v(rblb) v(sao)

@@ -64,7 +64,7 @@ The table below gives the figures of each cell's own row, from `signoff run` on 
 | Cell | Row | tt | ss | ff | Bound |
 |---|---|---|---|---|---|
 | rt_precharge | restore_time (ns), extracted | 0.376 | 0.519 | 0.291 | at most 1.0 |
-| rt_replica_column | rbl_fall_ps, RWL to RBL at VDD/2, extracted | 98.4 | 149.0 | 69.8 | at most 195 |
-| rt_replica_column | the same, schematic | 69.5 | 105.6 | 49.3 | |
+| rt_replica_column | rbl_fall_ps, RWL to RBL at VDD/2, extracted | 92.8 | 139.7 | 67.5 | at most 195 |
+| rt_replica_column | the same, schematic | 66.8 | 100.5 | 49.0 | |
 
-The extracted replica bitline falls about 40% later than the schematic, because the RWL strap and the bitline wire add 28 fF and 11 fF. The data columns are not drawn, so their bitline wire estimate was raised from 8 fF to 11 fF to match the replica column's extraction. Pictures of both cells are in doc/layout_rt_precharge.png and doc/layout_rt_replica_column.png, made by `make pictures`.
+The replica_cell bench loads the column as the macro does: two replica row drivers on RWL, and on RBL the replica precharge, an rt_sense open to the bitlines with its output latch, and the SE buffer's input, with no wire estimate beside the column's own extraction. The extracted replica bitline falls about 40% later than the schematic, because the RWL strap and the bitline wire add 28 fF and 11 fF. The data columns are not drawn, so their bitline wire estimate was raised from 8 fF to 11 fF to match the replica column's extraction. Pictures of both cells are in doc/layout_rt_precharge.png and doc/layout_rt_replica_column.png, made by `make pictures`.
