@@ -10,14 +10,14 @@ the first term follows the cell current over process, supply and temperature and
 
 | Part | First macro | Re-timed | Reason |
 |---|---|---|---|
-| Access devices (rt_bitcell M1, M2) | 0.42 / 0.15 um | 0.42 / 0.8 um | read current about 60 uA at tt (144 uA at L = 0.15, 79 uA at 0.5, 51 uA at 1.0), bitline slew near 2 V/ns |
+| Access devices (rt_bitcell M1, M2) | 0.42 / 0.15 um | 0.42 / 0.8 um | read current about 60 uA at tt (144 uA at L = 0.15, 79 uA at 0.5, 51 uA at 1.0), bitline slew near 1.5 V/ns |
 | Pull-ups (M5, M6) | 0.42 / 0.30 um | 0.42 / 1.6 um | twice the access length, so the write still wins at fs |
 | Replica cells k | 6 and 10 dummies | 16, no dummies | k I_cell about 1 mA, and RWL carries exactly the 32 access gates of a wordline |
 | Replica row driver | one rt_row_driver | two in parallel | RWL also carries the drawn column's strap, about three times a wordline's wire |
-| SE threshold inverter (rt_se_buffer M1, M2) | 4 / 1 um | 10 / 0.42 um | trips near 0.85 V, earlier in the replica fall |
-| Set stack, SE driver | 8 um, 16 um | 10 um, 16 um | SE about 100 ps after the trip at tt |
+| SE threshold inverter (rt_se_buffer M1, M2) | 4 / 1 um | 10 / 0.42 um | trips near 0.82 V at tt, earlier in the replica fall |
+| Set stack, SE driver | 8 um, 16 um | 10 um, 16 um | SE about 110 ps after the trip at tt |
 | DONE | inverter on X | NAND of TRIP and RDEN, then an inverter | the wordline's end starts from the trip and does not wait behind the SE load |
-| Sense latch NMOS, PMOS, footer | 6, 3, 3 um | 3, 1.5, 2 um | read energy, offset sigma near 7 mV |
+| Sense latch NMOS, PMOS, footer | 6, 3, 3 um | 4, 2, 2 um | read energy, offset sigma near 7 mV on the drawn cell, whose separate fingers carry more mismatch |
 
 A longer access device is the only lever on the cell current at the bin's minimum width, and it costs wordline capacitance: each wordline and the replica wordline now carry 10.8 um2 of access gate. The read SNM rises with the weaker access device (373 mV at sf, from 282 mV).
 
@@ -33,12 +33,12 @@ The read path was tuned on the whole macro at tt with one rw run per trial. The 
 | 1 | access L = 0.5 um, k = 14 | 202 | 503 to 509 | 398 | 6.35 |
 | 2 | access L = 0.8 um, k = 14 | 235 | 400 to 404 | 647 | 6.34 |
 | 3 | trial 2, larger DONE, SE and row drivers, DONE from its own NAND, k = 16 | 213 | 373 | 885 | 6.53 |
-| 4 | trial 3 with the precharge, replica column and SE buffer extracted | 287 | 409 to 411 | 977 | 6.35 |
+| 4 | trial 3 with the changes of read energy attempts 5 and 6 and the precharge, replica column and SE buffer extracted | 287 | 409 to 411 | 977 | 6.35 |
 | 5 | trial 4, SE threshold PMOS 6 to 10 um | 275 | 389 to 390 | 978 | 6.39 |
 | 6 | trial 5 with the sense amplifier extracted, latch 4/2 um | 292 | 400 to 402 | 999 | 7.11 |
 | 7 | trial 6, two replica row drivers in parallel | 218 | 274 to 277 | 1127 | 7.15 |
 
-Trial 4 shows the drawn replica column's own wire: the RWL strap down the 86 um column and the RBL wire together add about 45 ps to the replica trip, so the wordline-to-SE time grew from 213 to 287 ps, and in the sign-off run of trial 6 it reached 414 ps at ss, over the row's 350 ps. RWL carries about three times the wire of a wordline, so trial 7 drives it with two copies of the row driver in parallel. The replica wordline then rises with the data wordlines, the replica trips about 75 ps sooner at tt and dV_SE falls to about 275 mV.
+Trial 4 shows the drawn replica column's own wire: the RWL strap down the 86 um column and the RBL wire together add about 45 ps to the replica trip, so the wordline-to-SE time grew from 213 to 287 ps, and in the sign-off run of trial 6 it reached 414 ps at ss, over the row's 350 ps. RWL carries about three times the wire of a wordline, so trial 7 drives it with two copies of the row driver in parallel. The replica wordline then rises about 20 ps ahead of the data wordlines, the replica trips about 75 ps sooner at tt and dV_SE falls to about 275 mV.
 
 ## 3. Wordline end
 
