@@ -90,7 +90,7 @@ main: netlists layouts check-decks
 	@mkdir -p build
 	@signoff sim signoff/rt16x16.toml rw --corner $(CORNER) --samples 0 | tee build/main.log; \
 	grep -q "^rw $(CORNER): tacc=" build/main.log || { echo "The rw run printed no figures."; exit 1; }; \
-	echo "Rows missed at $(CORNER):"; grep "missed" build/main.log | sed 's/^row /  /' || echo "  none"
+	echo "Rows missed at $(CORNER):"; grep "missed" build/main.log | sed 's/^row /  /' | grep . || echo "  none"
 
 clean:
 	rm -rf build

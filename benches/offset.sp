@@ -96,22 +96,21 @@ cq  q 0 10f
 * ngspice defaults to two OpenMP threads; one per run is the house limit
 set num_threads=1
 
-* bracket check: the amplifier must flip between the two ends
+* bracket check: Q must be low at the low end and high at the high end
 set low = -0.06
 set high = 0.06
-alterparam dv = $low
-reset
-tran 5p 10.5n 0 20p
-let level = v(q)[length(v(q))-1] / vecmax(v(vdd))
-set q_low = $&level
-destroy all
-alterparam dv = $high
-reset
-tran 5p 10.5n 0 20p
-let level = v(q)[length(v(q))-1] / vecmax(v(vdd))
-set q_high = $&level
-destroy all
-let bracket = ($q_low lt 0.5) and ($q_high gt 0.5)
+let bracket = 1
+foreach end $low $high
+  alterparam dv = $end
+  reset
+  tran 5p 10.5n 0 20p
+  let level = v(q)[length(v(q))-1] / vecmax(v(vdd))
+  set q_end = $&level
+  destroy all
+  if ($q_end gt 0.5) ne ($end eq $high)
+    let bracket = 0
+  end
+end
 
 * bisection to 0.12 mV
 if bracket

@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=RBL}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=TRIP}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
-T {ratio 24 to M2 puts Vtrip near 0.85 V at tt} 60 -410 0 0 0.2 0.2 {}
+T {ratio 24 to M2 puts Vtrip near 0.82 V at tt} 60 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1220 -430 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l34 lab=X}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l35 lab=SE}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l36 lab=VDD}
-T {17 amplifier footers and isolation gates, 20 fF} 1260 -410 0 0 0.2 0.2 {}
+T {17 amplifier footers, isolation gates and SE rails} 1260 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=M10 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

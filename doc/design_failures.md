@@ -89,3 +89,11 @@ Symptom: the drawn rt_sense gave an offset sigma of 8.79 mV over the 30 samples 
 Cause: the kit's nfet_01v8 scales its threshold mismatch by a factor of each instance's width and area, (0.035 x 7 / w + 0.965)(0.001 x 56 / (w l) + 0.999), and takes w as the instance's total width whatever nf is. The extraction gives each 1.5 um finger of the latch pair its own instance, which then draws about 15% more threshold sigma than the schematic's one instance of 3 um with nf = 2. Merging the fingers back in a scratch copy gave 7.89 mV, so the layout's parasitics added little. The systematic part was mended before this, by lengthening the shared SAOB drain of the ABBA row (saob_drain in the script), which took the offset without mismatch from -23.8 mV to -0.06 mV.
 
 Fix: the latch was widened to 4 um NMOS and 2 um PMOS (nf = 2). The drawn amplifier now gives 6.89 mV over the same 30 samples, and its offset without mismatch is 0.41, 1.93 and -1.00 mV at tt, ss and ff.
+
+## 12. Wordline to SE over its budget at ss with the drawn core
+
+Symptom: the first sign-off run with all four core blocks drawn missed the row wordline_to_se at ss (414 ps against 350 ps), and at sf and fs (358 and 357 ps), where the schematic had given 304 ps at ss.
+
+Cause: the replica wordline carries the drawn column's metal2 strap, 28 fF, about three times the wire of a data wordline, but was driven by one copy of the row driver. RWL therefore rose later than the wordlines, and the replica tripped later at every corner.
+
+Fix: two row drivers in parallel drive RWL, so it rises about 20 ps ahead of the data wordlines at tt. The time is 218 ps at tt and 312 ps at ss in the clean-clone CI run, and dV_SE at tt fell from 400 to 275 mV.
