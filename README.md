@@ -100,14 +100,14 @@ Two commands set everything up and run it on a fresh machine:
 
 CI runs `bash .ci/run` in a clean clone. It checks that ngspice, xschem, Magic, Netgen, KLayout and signoff are on the machine, installs pytest, numpy and scipy with pip (`make setup`), runs the tests under tests/, netlists the leaf cells with xschem, draws the core with Magic, checks that the committed whole-macro decks are what benches/write_decks.py writes, runs `signoff run` on every configuration in signoff/, and prints the open items and its own wall and CPU time. It fails on SIGNOFF FAIL or ERROR, on a failed test and on a stale deck.
 
-The times below were measured on this project's 8-core machine with `bash .ci/run` on a clean clone and an empty HOME, in two runs (the first is the run of section 3; the second, on the final commit, gave the same figures). Every transient runs with KLU, and the whole-macro benches run a 7 ns clock.
+The times below were measured on this project's 8-core machine with `bash .ci/run` on a clean clone and an empty HOME, in three runs (the first is the run of section 3; the second and third, the third on the final commit, gave the same figures). The same work took up to a third longer in the third run, so the times vary with the machine's state. Every transient runs with KLU, and the whole-macro benches run a 7 ns clock.
 
 | Item | Time |
 |---|---|
-| One func run (64 accesses, 474 ns of transient), ngspice analysis time | 749 to 824 s |
-| One rw run, ngspice analysis time | 109 to 180 s |
-| rt16x16 sign-off (8 func, 20 rw including the planted fault's 5, 30 offset, 5 each of snm, sense_idle and bitcell_write, 1 standby), wall | 20.0 and 20.3 min of spec, 2.7 and 3.2 min of the fault |
-| Whole CI (`make test`), wall | 1,463 and 1,532 s (24.4 and 25.5 min) |
-| Whole CI, CPU (user and system of every process) | 170.6 and 175.0 min |
+| One func run (64 accesses, 474 ns of transient), ngspice analysis time | 749 to 824 s (first run), 988 to 1,108 s (third run) |
+| One rw run, ngspice analysis time | 109 to 180 s (first run), 128 to 241 s (third run) |
+| rt16x16 sign-off (8 func, 20 rw including the planted fault's 5, 30 offset, 5 each of snm, sense_idle and bitcell_write, 1 standby), wall | 20.0, 20.3 and 25.8 min of spec, 2.7, 3.2 and 3.1 min of the fault |
+| Whole CI (`make test`), wall | 1,463, 1,532 and 1,830 s (24.4, 25.5 and 30.5 min) |
+| Whole CI, CPU (user and system of every process) | 170.6, 175.0 and 215.1 min |
 
-The sign-off runs as many ngspice processes at once as the machine has cores, each on one thread and each whole-macro run holding about 2.4 GB. On a 2-core machine the same work would take about 90 minutes (175 CPU minutes over two cores), under CI's limit of 120 minutes. That is an estimate from the CPU time above, and it was not run. The CPU time is over the aim of 150 minutes: the eight func runs alone take about 105 CPU minutes, since the re-timed design with its extracted core needs about 1.7 s of analysis per nanosecond of transient, where the first macro's README gave 0.5 s.
+The sign-off runs as many ngspice processes at once as the machine has cores, each on one thread and each whole-macro run holding about 2.4 GB. On a 2-core machine the same work would take 85 to 108 minutes (171 to 215 CPU minutes over two cores), under CI's limit of 120 minutes but with little room on a slow day. That is an estimate from the CPU times above, and it was not run. The CPU time is over the aim of 150 minutes: the eight func runs alone take about 105 CPU minutes, since the re-timed design with its extracted core needs about 1.7 s of analysis per nanosecond of transient, where the first macro's README gave 0.5 s.
