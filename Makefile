@@ -15,7 +15,7 @@ CORNER   ?= tt
 
 PICTURES := $(patsubst layout/%.tcl,doc/layout_%.png,$(wildcard layout/rt_*.tcl))
 
-.PHONY: all setup netlists layouts pictures decks check-decks pytest signoff test main clean
+.PHONY: all setup netlists layouts pictures plots decks check-decks pytest signoff test main bist model flow clean
 
 all: netlists layouts
 
@@ -82,6 +82,27 @@ signoff: netlists layouts check-decks
 	@cat signoff/pending
 
 test: pytest signoff
+
+# ------------------------------------------------------------------------------
+# Self-test controller and read-path model, one run each
+# ------------------------------------------------------------------------------
+
+bist:
+	sh benches/bist/run.sh
+
+flow:
+	sh flow/run.sh
+
+# model parameters from the block runs, and the model against one macro read
+model: netlists layouts
+	signoff sim signoff/rt16x16.toml model --corner $(CORNER) --samples 0
+
+# The datasheet's curves from the build folder of a whole sign-off run (RUN),
+# committed with this rule
+RUN ?= build/signoff/rt16x16
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 doc/plots.py --run $(RUN)
 
 # The main job: write then timed reads at one corner, one simulation. It
 # prints the figures, names the rows that they miss and fails only when the

@@ -12,6 +12,8 @@ EDGE_NS = 0.1
 STEP_PS = 10
 TMAX_PS = 50
 MOVE_SHARE = 0.1
+GRID_PS = 20
+GRID_WINDOW_NS = (0.9, 2.5)
 WORDS = 16
 BITS = 16
 CHECKERBOARD = (0x5555, 0xAAAA)
@@ -61,6 +63,13 @@ def rw_cycles():
     return [idle(), write(second, RW_DATA ^ FULL), write(first, RW_DATA),
             read(second, RW_DATA ^ FULL), read(first, RW_DATA, timed=True),
             read(second, RW_DATA ^ FULL, timed=True), read(first, RW_DATA, timed=True), idle()]
+
+
+def model_cycles():
+    """Timed reads of words a and b, stored at power-up as in rw, so that each
+    column is read on both of its bitlines."""
+    first, second = RW_WORDS
+    return [idle(), read(first, RW_DATA, timed=True), read(second, RW_DATA ^ FULL, timed=True)]
 
 
 def standby_cycles():
@@ -133,14 +142,33 @@ def macro():
     return lines
 
 
-def initial_state():
-    """Every cell starts from a stored 0, because the operating point of an
-    idle symmetric latch is its metastable point."""
-    nodes = [f"v(xdut.xcol{column}.xcell{row}.q)=0" for column in range(BITS) for row in range(WORDS)]
+def initial_state(contents=None):
+    """Every cell starts from a stored 0, or from the word that CONTENTS
+    ({word: data}) gives it, because the operating point of an idle symmetric
+    latch is its metastable point."""
+    contents = contents or {}
+    nodes = [f"v(xdut.xcol{column}.xcell{row}.q)=" + ("{vdd}" if contents.get(row, 0) >> column & 1 else "0")
+             for column in range(BITS) for row in range(WORDS)]
     lines = ["* power-up state of the array"]
     for start in range(0, len(nodes), 8):
         lines.append((".ic " if start == 0 else "+ ") + " ".join(nodes[start:start + 8]))
     return lines
+
+
+def time_grid(cycles):
+    """A source whose corners force a time point every GRID_PS through the
+    wordline, SE and Q edges of each timed read."""
+    start, stop = GRID_WINDOW_NS
+    points = ["0 0"]
+    for number, cycle in enumerate(cycles):
+        if not cycle.get("timed"):
+            continue
+        steps = round((stop - start) * 1000 / GRID_PS)
+        points += [f"{edge(number) + start + step * GRID_PS / 1000:.3f}n {step % 2}m" for step in range(steps + 1)]
+    return [f"* A time point every {GRID_PS} ps through each timed read: with the 50 ps step",
+            "* limit alone, dv_se read 11% high at tt, interpolated across the SE edge.",
+            f"vgrid grid 0 pwl({' '.join(points)})",
+            "rgrid grid 0 1meg"]
 
 
 def index(time_ns):
@@ -380,9 +408,10 @@ HEADER = """\
 """
 
 
-def deck(name, title, about, cycles, control):
+def deck(name, title, about, cycles, control, grid=False):
     text = [title, HEADER.format(name=name, about=about).rstrip("\n"), ""]
-    text += macro() + [""] + drivers(cycles) + [""] + initial_state() + [""] + control(cycles) + [".end"]
+    text += macro() + [""] + drivers(cycles) + [""] + initial_state() + [""]
+    text += (time_grid(cycles) + [""] if grid else []) + control(cycles) + [".end"]
     return "\n".join(text) + "\n"
 
 
@@ -394,7 +423,7 @@ def main():
         "func": deck("func", "rt16x16 function: checkerboard, read and invert, inverse",
                      "whole-macro function, 32 writes and 32 reads", func_cycles(), func_control),
         "rw": deck("rw", "rt16x16 write then timed reads",
-                   "access time, differential at SE, read energy", rw_cycles(), rw_control),
+                   "access time, differential at SE, read energy", rw_cycles(), rw_control, grid=True),
         "standby": deck("standby", "rt16x16 standby current with the clock stopped",
                         "supply current after the clock stops", standby_cycles(), standby_control),
     }

@@ -97,3 +97,19 @@ Symptom: the first sign-off run with all four core blocks drawn missed the row w
 Cause: the replica wordline carries the drawn column's metal2 strap, 28 fF, about three times the wire of a data wordline, but was driven by one copy of the row driver. RWL therefore rose later than the wordlines, and the replica tripped later at every corner.
 
 Fix: two row drivers in parallel drive RWL, so it rises about 20 ps ahead of the data wordlines at tt. The time is 218 ps at tt and 312 ps at ss in the clean-clone CI run, and dV_SE at tt fell from 400 to 275 mV.
+
+## 13. Differential at SE read 11% high by the whole-macro benches
+
+Symptom: the read-path model, whose block benches run with steps of 2 to 5 ps, gave a wordline-to-SE time within a few picoseconds of the macro's but a differential that differed by more than the model's own spread. One read of the macro at tt gave dV_SE from 273 to 276 mV with the bench's 50 ps step limit, and from 242 to 245 mV with a 5 ps limit.
+
+Cause: ngspice took 50 ps steps through the wordline edge and the SE rise (the raw time points of the run show it), and the measurement interpolated the SE crossing and the bitline split linearly across one such step while the read bitline was accelerating. Access time moved by only 30 ps, so the coarse step had gone unnoticed.
+
+Fix: benches/write_decks.py places a source in rw and in the model's macro read whose corners force a time point every 20 ps from 0.9 to 2.5 ns after each timed read's clock edge. One read at tt then gives dV_SE from 242.3 to 245.0 mV and a wordline-to-SE time of 207 ps (242.0 mV and 206 ps with a 5 ps limit everywhere), in 60 s of analysis against 42 s before and 247 s with the 5 ps limit. func keeps the 50 ps limit, because it judges bits at strobes 6.8 ns after each edge.
+
+## 14. Wordline bench with its load cells at their metastable point
+
+Symptom: the first wordline_skew bench put RWL 4 ps ahead of the selected wordline at tt, where the macro showed 22 ps, and its wordline rose from 0.2 to 0.9 V in 56 ps against the macro's 84 ps.
+
+Cause: the 16 bitcells that load the wordline had no initial state. With both bitlines at VDD and the wordline low, the operating point left each cell at its metastable point, so neither access device formed a channel until the wordline passed mid-supply, and the wordline carried far less gate charge than in the array. The address was also held still, while in the macro the predecoders switch as WLEN rises.
+
+Fix: each load cell starts from a stored 0, and the bench now clocks the macro's own input registers and rt_control through an idle cycle at address 0 into a read of row 5. RWL leads the wordline by 20 ps at tt and by 17 to 26 ps over the corners, and the wordline's shape at fs lies within 10 ps of the macro's from 0.2 to 1.5 V.
