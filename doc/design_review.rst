@@ -174,3 +174,43 @@ The first whole macro was reviewed by running it: CI on a clean clone, the rw be
      - A longer access device without a longer pull-up slows the write at fs.
      - Pull-up L = 1.6 um, twice the access length.
      - write_time (bitcell_write.write_ns, at most 1.0 ns) at every corner, and fs at 0 C and 85 C among the crossings.
+
+5. Cases from building the read-path model and the self-test
+=============================================================
+
+The model was built against one read of the whole macro at each corner, and every disagreement was followed to its cause. The controller was reviewed through its bench, whose fault cases were each run on a copy with a known defect.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 26 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - X1
+     - serious
+     - With a 50 ps step limit, rw read dV_SE 11% high at tt (273 to 276 mV against 242 to 245 mV with a 5 ps limit), because the SE crossing and the bitline split were interpolated across one step (design failure note 13).
+     - A source in rw and in the model's macro read forces a time point every 20 ps through each timed read.
+     - rw at every corner and in the mismatch samples, and the model's macro read. Run in CI. The crossing runs and the trials of the design note "rt16x16 read path" were made before the fix, and their dV_SE figures are high by about as much.
+   * - X2
+     - serious
+     - A replica wordline that rises after the selected wordline adds bitline swing that no replica cell tracks, and no row bounded it. One replica row driver left out moved RWL 22 to 33 ps behind the wordline.
+     - New row replica_wordline_skew: RWL at 50% no later than the selected wordline and at most 50 ps ahead, in a read that follows another address.
+     - replica_wordline_skew (wordline_skew.t_skew_ps) at every corner, and the planted fault tests/faults/replica_single_driver.patch. Run in CI.
+   * - X3
+     - minor
+     - The first wordline bench left its load cells at their metastable point and held the address still, and gave RWL 4 ps ahead where the macro showed 22 ps (design failure note 14).
+     - Load cells start from a stored 0, and the bench clocks the macro's registers and rt_control into a read that follows another address.
+     - replica_wordline_skew and the model's wordline waveforms. Run in CI.
+   * - X4
+     - serious
+     - The first-order relation of the read path overestimates dV_SE by 29% at tt, mostly because RWL lifts RBL about 0.2 V above VDD through the 32 long access devices before it falls, and the wordline edge delays both cells' current.
+     - The model solves both bitlines in time with the wordline waveforms, the measured current tables and the wordline coupling (design note "rt16x16 read-path model").
+     - model_agreement at every corner, 8.5% worst. Run in CI.
+   * - X5
+     - minor
+     - The controller compared Q with a plain inequality, which an unknown Q passes in simulation.
+     - The compare uses the case inequality, and the bench also counts an unknown Q after a read as a failure.
+     - bist (bist_bench) around the behavioural memory. Run in CI.

@@ -48,32 +48,36 @@ The figures below come from the sign-off run that CI makes, `signoff run signoff
 | Function, checkerboard and inverse, 32 writes and 32 reads | 0 errors | 0 | | all five corners and 3 mismatch samples |
 | Access time, CLK to the last Q bit at VDD/2, 10 fF load | at most 5 ns (stretch 3.5 ns) | 2.57 ns worst | 2.43 ns (0.93 ns to the stretch) | ss |
 | Access time at typical | | 1.79 ns | | tt |
-| Bitline differential at SE | at least 60 mV | 218 mV least | 158 mV | ss |
-| Bitline differential at SE, 10 mismatch samples | at least 60 mV | 249 mV least | 189 mV | tt sample 8 |
-| Largest over smallest differential | at most 2.2 | 1.34 | 0.86 | ff over ss |
+| Bitline differential at SE | at least 60 mV | 206 mV least | 146 mV | ss |
+| Bitline differential at SE, 10 mismatch samples | at least 60 mV | 221 mV least | 161 mV | tt sample 8 |
+| Largest over smallest differential | at most 2.2 | 1.31 | 0.89 | ff over ss |
 | Sense-amplifier offset sigma, 30 samples, drawn amplifier | at most 8 mV | 6.98 mV | 1.02 mV | tt |
 | Bitcell read SNM (schematic) | at least 140 mV | 373 mV | 233 mV | sf |
-| Read energy per access | at most 4 pJ | 7.15 pJ, not met | | tt |
+| Read energy per access | at most 4 pJ | 7.19 pJ, not met | | tt |
 | Standby current (stretch) | at most 1 uA | 7.93 uA, not met | | ff, 85 C |
-| Model against transistors | at most 15% | not built | | |
+| Model's differential at SE against the transistors | at most 15% | 8.5% worst | 6.5% | ss |
+| March C- bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | Icarus |
+| Controller's setup and hold slack, 5% derate | at least 0 | 1.439 ns, 0.180 ns | | slow, fast Liberty |
+| Controller's routing and antenna violations | 0 | 0 | | OpenROAD |
 
 The rows of the design's own budgets are held at every corner as well. They are listed below.
 
 | Row | Bound | Result | Margin | Where |
 |---|---|---|---|---|
-| Wordline to SE | at most 350 ps | 312 ps worst, 218 ps at tt | 38 ps | ss |
-| Lowest bitline level in a read | at least 500 mV | 1036 mV least | 536 mV | sf |
+| Wordline to SE | at most 350 ps | 305 ps worst, 206 ps at tt | 45 ps | ss |
+| Lowest bitline level in a read | at least 500 mV | 1044 mV least | 544 mV | sf |
+| RWL against the selected wordline at 50% | -50 to 0 ps | -28.9 to -19.5 ps | 19.5 ps | ff |
 | Cell write time through a column | at most 1.0 ns | 0.671 ns worst | 0.33 ns | ss |
 | Sense-node droop after 20 us idle | at most 100 mV | 0.91 mV | 99 mV | fs |
 | Q movement over 20 us idle | at most 100 mV | 0.39 mV | 99 mV | sf |
 
-The differential at SE at each corner is 275 mV (tt), 218 mV (ss), 284 to 292 mV (ff), 249 mV (sf) and 225 mV (fs), inside the design's window of 200 to 400 mV at tt (design note "rt16x16 read path"). The crossings outside CI and the passives crossing are in the design note "rt16x16 crossing runs". The four drawn cells each pass their own configuration (signoff/rt_precharge.toml, rt_replica_column.toml, rt_se_buffer.toml, rt_sense.toml) with SIGNOFF PASS in the same CI run.
+The differential at SE at each corner is 247 mV (tt), 206 mV (ss), 269 mV (ff), 233 mV (sf) and 214 mV (fs), inside the design's window of 200 to 400 mV at tt (design note "rt16x16 read path"). The read-path model gives 245, 224, 254, 242 and 221 mV from its block runs at the same corners, and a read failure probability per bit below 10^-132 at every corner (design note "rt16x16 read-path model"). The datasheet (doc/datasheet.md) marks each figure as model, schematic or extracted. The crossings outside CI and the passives crossing are in the design note "rt16x16 crossing runs"; they ran before the rw bench forced its 20 ps time points, so their differentials read about 11% high. The four drawn cells each pass their own configuration (signoff/rt_precharge.toml, rt_replica_column.toml, rt_se_buffer.toml, rt_sense.toml) with SIGNOFF PASS in the same CI run.
 
-The sign-off's last line for the macro is SIGNOFF OPEN: every failed item stands in signoff/pending, the read energy among them, whose six attempts and the analysis of why it is out of reach in this architecture are in the design note "rt16x16 read energy", sections 2 and 3. The March C- controller, the Python model, two of the planted faults and the datasheet are not built yet and are listed there too. The planted fault for review finding R1 (WEN timed by CLK) is caught by access_time at every corner, and the missing contact planted in the precharge layout is caught by LVS.
+The sign-off's last line for the macro is SIGNOFF OPEN: every failed item stands in signoff/pending, the read energy among them, whose six attempts and the analysis of why it is out of reach in this architecture are in the design note "rt16x16 read energy", sections 2 and 3. Four faults are planted, each a patch under tests/faults/ applied to a copy: WEN timed by CLK (review finding R1), caught by access_time at every corner; a missing contact in the precharge layout, caught by LVS; a dropped replica row driver, which moves the model's wordline skew and differential and is caught by replica_wordline_skew at every corner; and a March element that reads the wrong polarity, caught by the controller's bench.
 
 ## 4. Getting started
 
-The sign-off tool `signoff` must be installed (it is on the project's machines at /usr/local/bin/signoff); only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failed item stands in signoff/pending. The other tools are ngspice and xschem with the SKY130 PDK under $PDK_ROOT, and Python 3 with pytest, numpy and scipy.
+The sign-off tool `signoff` must be installed (it is on the project's machines at /usr/local/bin/signoff); only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failed item stands in signoff/pending. The other tools are ngspice and xschem with the SKY130 PDK under $PDK_ROOT, Magic, Netgen and KLayout for the drawn core, Icarus Verilog and Yosys for the controller's benches, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME for its flow, and Python 3 with pytest, numpy and scipy (matplotlib for the plots only).
 
 Two commands set everything up and run it on a fresh machine:
 
@@ -81,6 +85,10 @@ Two commands set everything up and run it on a fresh machine:
 |---|---|
 | `make main` | netlists the leaf cells, draws the core and runs one rw simulation at tt: access time, differential at SE for every column, wordline-to-SE time, lowest bitline, read energy; it names the rows that the figures miss |
 | `make test` | the project's own tests, then `signoff run` on every configuration in signoff/, then the open items |
+| `make model` | the read-path model's block runs and one read of the macro at one corner (CORNER=tt), through `signoff sim`; prints the model's parameters, dv_model, dv_sim, dv_error and the read failure probability per bit |
+| `make bist` | the March C- controller's Icarus benches: fault cases around the behavioural memory, and the reset test on RTL and on the synthesised netlist |
+| `make flow` | the controller through the OpenROAD flow for sky130hd at a 10 ns clock, with its setup and hold slack and its violations |
+| `make plots` | the datasheet's curves in doc/ from the build folder of a whole sign-off run (RUN=build/signoff/rt16x16); installs matplotlib with pip |
 
 `make main CORNER=ss` runs the main job at another corner. `bash .ci/run` installs the Python packages and runs `make test`, as CI does.
 
@@ -90,11 +98,14 @@ Two commands set everything up and run it on a fresh machine:
 |---|---|
 | xschem/ | leaf cells, one schematic and symbol each |
 | spice/ | hand-written levels above the leaves: rt_column, rt_decoder, rt16x16 |
-| benches/ | ngspice decks; func, rw and standby are written by benches/write_decks.py |
+| rtl/ | the March C- self-test controller rt_bist in SystemVerilog |
+| benches/ | ngspice decks (func, rw and standby are written by benches/write_decks.py), and under bist/ the controller's Icarus benches with the behavioural macro |
+| model/ | the read-path model, its command bench and the decks of its block runs |
+| flow/ | the controller's OpenROAD flow settings, constraints and measuring script |
 | layout/ | Magic scripts of the drawn core (one a cell) and the script that renders their pictures |
 | signoff/ | the macro's sign-off configuration, one configuration for each drawn cell, the locked limits and the open items |
-| tests/ | tests of the project's own measurement code, and the planted faults under tests/faults/ |
-| doc/ | design notes, the review record, the notes on design failures and the layout pictures |
+| tests/ | tests of the project's own measurement and model code, and the planted faults under tests/faults/ |
+| doc/ | the datasheet, design notes, the review record, the notes on design failures, the pictures and the script that plots the curves |
 
 ## 6. Notes on CI
 

@@ -4,6 +4,8 @@ The sign-off corners pair the slow process with high temperature and the fast pr
 
 ## 1. Process, supply and temperature
 
+These runs were made before the rw bench forced its 20 ps time points (design failure note 13), so the differentials below are high by about 11% at tt, and the wordline-to-SE times by about 12 ps. They were not run again.
+
 The results are given in the table below. func wrote and read its 32 words with no error in every crossing, every figure meets its limit and every row of the project's own holds.
 
 | Crossing | func errors | tacc (ns) | dv_se least (mV) | dv_se greatest (mV) | WL to SE (ps) | lowest bitline (mV) | write (ns) | rsnm (mV) | sense-node droop (mV) |

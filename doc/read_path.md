@@ -25,7 +25,7 @@ A longer access device is the only lever on the cell current at the bin's minimu
 
 The design holds dV_SE at tt between 200 and 400 mV. The lower end keeps the worst corner, crossing and mismatch sample far above both the specification's 60 mV and five sigma of the amplifier offset (35 mV). The upper end is set by read energy and by the ratio goal: every millivolt of dV_SE is also bitline swing that the precharge restores, and a larger untracked term widens the spread over the corners. The figures of the sign-off run are given in the README, and the crossings in the design note "rt16x16 crossing runs".
 
-The read path was tuned on the whole macro at tt with one rw run per trial. The table below lists the trials that moved the design, each from `signoff sim signoff/rt16x16.toml rw --corner tt --samples 0` on its own copy of the design, or from the same deck run directly in a scratch folder with the replica wordline, replica bitline and SE buffer nodes saved (schematic netlists of every leaf unless noted).
+The read path was tuned on the whole macro at tt with one rw run per trial. The table below lists the trials that moved the design, each from `signoff sim signoff/rt16x16.toml rw --corner tt --samples 0` on its own copy of the design, or from the same deck run directly in a scratch folder with the replica wordline, replica bitline and SE buffer nodes saved (schematic netlists of every leaf unless noted). These trials ran before the rw bench forced its 20 ps time points (design failure note 13), so their dV_SE figures read about 11% high; their order and the choices made from them stand.
 
 | Trial | Change | WL to SE (ps) | dV_SE (mV) | Lowest bitline (mV) | e_read (pJ) |
 |---|---|---|---|---|---|

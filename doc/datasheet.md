@@ -1,0 +1,202 @@
+# rt16x16 datasheet
+
+16-word by 16-bit single-port synchronous SRAM with replica-bitline self-timed sensing, SKY130, 1.8 V
+
+## 1. Description
+
+rt16x16 holds the routing table of the event processors of a 1,024-pixel cell-interface chip. Each detected spike reads one 16-bit word: a 10-bit destination pixel (D[9:0]) and a 6-bit delay and duration code (D[15:10]). Inputs are registered on the rising clock edge, a read or a write completes while the clock is high, and the bitlines are precharged while it is low.
+
+Sense enable is timed by a replica bitline. A replica column of 16 bitcells, with the precharge, amplifier load and wiring of a data column, is discharged by all of its cells when the replica wordline rises with the selected wordline. An SE buffer with a high threshold fires the 16 latch-type sense amplifiers when the replica bitline crosses it, so the bitline differential at sensing follows the cell current over process, supply and temperature. The replica trip also ends the wordline.
+
+The macro contains the following blocks:
+- a 16 by 16 array of 6T bitcells at logic rules (access 0.42/0.8 um, pull-down 0.84/0.15 um, pull-up 0.42/1.6 um);
+- a precharge and equalize cell on each bitline pair and on the replica pair;
+- two 2-to-4 predecoders and 16 NAND3 row drivers, and two row drivers in parallel on the replica wordline;
+- the replica column with its SE buffer;
+- on each column a sense amplifier with PMOS input isolation, an output latch driving Q and a write driver;
+- the control (clock phases, a matched decode delay for the wordline enable, write and read enables) and kit registers (sky130_fd_sc_hd__dfxtp_1) on every input, the 16 data registers behind a kit clock gate.
+
+A March C- self-test controller, rt_bist, is delivered as synthesisable SystemVerilog (section 8).
+
+## 2. Ports
+
+The top cell rt16x16 has the ports in the next table. Every input is sampled at the rising edge of CLK.
+
+| Pin | Direction | Width | Function |
+|---|---|---|---|
+| CLK | input | 1 | clock; access while high, precharge while low |
+| CE | input | 1 | access enable, high for a read or a write |
+| WE | input | 1 | high for a write, low for a read |
+| A0..A3 | input | 4 | word address |
+| D0..D15 | input | 16 | write data |
+| Q0..Q15 | output | 16 | read data, held from one read until the next |
+| VDD | supply | 1 | 1.62 to 1.98 V |
+| VSS | supply | 1 | ground |
+
+Q changes only in a read cycle. A write or an idle cycle (CE low) leaves every Q bit where it was. Q is unknown after power-up until the first read.
+
+## 3. Timing
+
+A read is shown below. The figures are those of the typical corner, from the clock edge at the macro's pin.
+
+```
+            ____________________                      ______
+ CLK  _____|                    |____________________|
+           :
+ CE,WE,A  =X======= held through the edge =========X=====
+           :
+ PCH_B ____:__/~~~~~~~~~~~~~~~~~~~~~\___ precharge ____/~~
+           :   0.4 ns
+ WL    ____:_________/~~~~~\_________________________________
+           :         1.4 ns (50%)
+ SE    ____:______________/~~~~\_________________________
+           :              WL + 0.21 ns
+ Q     ====:=================X=====  new word held until the next read
+           :                 access time 1.8 ns at tt, 2.6 ns at ss
+```
+
+The order of events in a read is as follows:
+1. The clock buffer and registers take the inputs, and the precharge turns off.
+2. After a matched copy of the register and predecoder delay, WLEN rises, and the selected wordline and the replica wordline follow.
+3. The replica bitline falls to the SE buffer's threshold, and SE rises; the isolation devices cut the amplifiers off their bitlines and the latches resolve.
+4. DONE, from the replica trip, ends the wordline, and the output latches drive Q.
+5. When CLK falls, WLEN and WEN fall first and the precharge turns on after them.
+
+In a write, WEN is WLEN and WE, so the write drivers act only after the registers hold the new WE and D, and DONE is ignored, so the wordline stays high until CLK falls. The benches run a 7 ns clock with a 50% duty cycle. Setup and hold at the inputs are those of the kit's register and were not characterised on the macro.
+
+## 4. Operating conditions
+
+The macro is signed off at the five corners of the next table, which reach every process corner of the kit and both ends of the supply and temperature ranges. In this kit sf is fast NMOS with slow PMOS and fs is slow NMOS with fast PMOS.
+
+| Corner | Process | VDD (V) | Temperature (C) | Wire capacitance |
+|---|---|---|---|---|
+| tt | typical | 1.80 | 27 | typical |
+| ss | slow | 1.62 | 85 | high |
+| ff | fast | 1.98 | 0 | low |
+| sf | fast N, slow P | 1.62 | 85 | typical |
+| fs | slow N, fast P | 1.62 | 0 | typical |
+
+The crossings that the corners leave out (ss at 0 C, ff at 1.62 V and 85 C, sf at 0 C, fs at 85 C, and wire capacitance against transistors) were run once outside CI and are recorded in the design note "rt16x16 crossing runs".
+
+## 5. Electrical characteristics
+
+Every figure in the next table comes from the sign-off run of the clean-clone CI (README, section 6). Its source is one of three: extracted (the whole macro on transistors, with the precharge, replica column, SE buffer and sense amplifier simulated from their extracted layouts and the other leaves from their schematics with estimated wire loads), schematic (the cell alone from its schematic), or model (section 6).
+
+| Parameter | Conditions | Value | Limit | Source |
+|---|---|---|---|---|
+| Access time, CLK to the last Q bit at VDD/2 | 10 fF on each Q, worst corner (ss) | 2.57 ns | at most 5 ns (stretch 3.5 ns) | extracted |
+| Access time | tt, ff, sf, fs | 1.79, 1.34, 2.17, 2.15 ns | | extracted |
+| Bitline differential at SE, least over 16 columns and 3 reads | ss, its worst corner | 206 mV | at least 60 mV | extracted |
+| Bitline differential at SE | tt, ff, sf, fs | 247, 269, 233, 214 mV | | extracted |
+| Bitline differential at SE, 10 mismatch samples | tt, worst sample (8) | 221 mV | at least 60 mV | extracted |
+| Largest over smallest differential | five corners | 1.31 (ff over ss) | at most 2.2 | extracted |
+| Sense-amplifier offset, sigma of 30 mismatch samples | tt, drawn amplifier on a column's load | 6.98 mV | at most 8 mV | extracted |
+| Bitcell read static noise margin | sf, worst corner, no mismatch | 373 mV | at least 140 mV | schematic |
+| Read energy per access, charge from VDD times VDD | tt, 7 ns cycle | 7.19 pJ (not met) | at most 4 pJ | extracted |
+| Standby current, clock stopped | ff, 85 C | 7.93 uA (stretch not met) | at most 1 uA (stretch) | extracted |
+| Function, checkerboard and inverse, 32 writes and 32 reads | five corners and 3 mismatch samples | 0 errors | 0 | extracted |
+| Model's differential against the transistors | worst corner (ss) | 8.5% | at most 15% | model |
+| Read failure probability per bit | fs, worst corner | 10^-132.8 | | model |
+
+The rows of the design's own budgets are given in the next table, from the same run.
+
+| Row | Value, worst corner | Bound | Source |
+|---|---|---|---|
+| Selected wordline to SE | 305 ps (ss); 206 ps at tt | at most 350 ps | extracted |
+| Lowest bitline level in a read | 1044 mV (sf) | at least 500 mV | extracted |
+| Cell write through a full column | 0.671 ns (ss) | at most 1.0 ns | extracted (drawn precharge, schematic column) |
+| RWL against the selected wordline at 50% | -19.5 ps (ff); -28.9 to -19.5 ps over the corners | -50 to 0 ps | extracted (registers, control, decoder and the drawn replica path) |
+| Sense-node droop after 20 us idle | 0.91 mV (fs) | at most 100 mV | extracted |
+| Q movement over 20 us idle | 0.39 mV (sf) | at most 100 mV | extracted |
+
+## 6. Read margin and failure probability
+
+The differential at sense enable at each corner is compared with the read-path model in the next table (model bench of the same run). The model solves the discharge of the replica and read bitlines in time from block runs at the corner (design note "rt16x16 read-path model").
+
+| Corner | Transistors (mV) | Model (mV) | Error (%) | First-order relation (mV) | log10 P_fail per bit |
+|---|---|---|---|---|---|
+| tt | 246.8 | 245.1 | 0.7 | 317.5 | -168.5 |
+| ss | 206.6 | 224.1 | 8.5 | 275.1 | -139.2 |
+| ff | 268.9 | 253.7 | 5.7 | 348.7 | -189.5 |
+| sf | 233.2 | 241.5 | 3.6 | 311.7 | -164.0 |
+| fs | 213.7 | 221.0 | 3.4 | 280.2 | -132.8 |
+
+The read failure probability per bit combines the spread of the read cell's current, the spread of the mean of the 16 replica cells' current and the amplifier's offset. It lies below 10^-128 at every corner, far below anything that a transient run could show, because the offset (7.5 to 7.7 mV sigma) is about 1/28 of the differential. Defects, supply noise and the SE buffer's own mismatch are not in the model.
+
+## 7. Curves
+
+The curves below are made by doc/plots.py (`make plots`) from the build folder of the sign-off run of section 5.
+
+The differential at SE over the corners, transistors against the model:
+
+![Differential at SE over the corners](plot_dv_se.png)
+
+The access time over the corners, slowest read of rw at each:
+
+![Access time over the corners](plot_access_time.png)
+
+The offset of the 30 mismatch samples of the drawn amplifier at tt:
+
+![Offset histogram](plot_offset.png)
+
+The read butterfly of the bitcell at sf, its worst corner (schematic, no mismatch):
+
+![Read butterfly at sf](plot_butterfly.png)
+
+## 8. Self-test controller
+
+rt_bist (rtl/rt_bist.sv) runs March C- over the 16 words: up w0, up r0 w1, up r1 w0, down r0 w1, down r1 w0 and up r0, once for each data background 0x0000, 0x5555, 0x3333, 0x0F0F and 0x00FF, with its inverse as the "1". A test takes 803 clock cycles from start to done. Q is compared one cycle after each read, and the first failing word is kept. Its ports are given in the next table.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | clock, asynchronous reset (low) |
+| start | input | starts a test from idle |
+| busy, done, fail | output | test running, test finished, a read differed |
+| fail_address[3:0] | output | word of the first failure |
+| mem_ce, mem_we | output | to CE and WE of the macro |
+| mem_address[3:0] | output | to A |
+| mem_data[15:0] | output | to D |
+| mem_q[15:0] | input | from Q |
+
+The results of its benches and flow, from the same run, are given in the next table.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| Bench failures (35 cases) | 0 runs | 0 | RTL in Icarus |
+| Output bits unknown after reset and through one test | 0 bits | 0 | RTL and Yosys netlist in Icarus |
+| Worst setup slack, slow corner, 5% derate | 1.439 ns | at least 0 | OpenROAD, final database with its parasitics |
+| Worst hold slack, fast corner, 5% derate | 0.180 ns | at least 0 | OpenROAD, final database with its parasitics |
+| Routing and antenna violations | 0 | 0 | OpenROAD, detailed route and check_antennas |
+| Cells, die | 416 cells and 585 fill cells on 87.0 by 87.0 um | | OpenROAD |
+
+The bench runs the controller around a behavioural rt16x16 (benches/bist/rt16x16_behav.sv) whose Q changes only in reads, 2.6 ns after the edge. It has 35 cases: the fault-free memory, 8 stuck-at cells (4 at 0 and 4 at 1), 8 transition faults (4 that cannot rise and 4 that cannot fall), 12 coupling faults between neighbouring words (the victim above or below, both aggressor transitions, forced to 0, to 1 or flipped) and 6 address pairs that alias. A case counts as a failure unless the fault-free memory passes and each fault is reported with a word that it touches. The reset test holds reset with every input unknown and then runs a whole test with Q unknown until the first read, on the RTL and on the netlist that Yosys maps to the kit's cells, and counts every output bit that is ever unknown at a clock edge.
+
+The flow (flow/run.sh) takes the controller through OpenROAD-flow-scripts for sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of the kit, a 10 ns clock, 3 ns of each period for the macro's side of every port, and a derate of 5% (late 1.05, early 0.95). Setup is judged at the slow corner and hold at the fast corner, on the final database with its extracted parasitics. The flow's own LVS step was not run, because it fails as installed.
+
+## 9. Layout
+
+The drawn core is laid out by short Magic scripts under layout/ at the kit's logic rules, checked with Magic's full rules and the kit's KLayout deck, and matched against its schematic with Netgen. Each block's size is given in the next table.
+
+| Block | Width (um) | Height (um) | Notes |
+|---|---|---|---|
+| rt_precharge | 1.60 | 3.16 | two precharge and one equalize PMOS |
+| rt_replica_column | 3.34 | 86.90 | 16 cells at 2.14 um pitch with a metal2 RWL strap |
+| rt_se_buffer | 10.70 | 11.46 | threshold inverter, set stack, SE driver and DONE gate |
+| rt_sense | 3.86 | 13.11 | cross-coupled pair and isolation pair in ABBA rows with dummies |
+
+The array, decoder, control and output blocks are not drawn, and no floorplan of the whole macro is given.
+
+![rt_replica_column](layout_rt_replica_column.png)
+![rt_sense](layout_rt_sense.png)
+![rt_se_buffer](layout_rt_se_buffer.png)
+![rt_precharge](layout_rt_precharge.png)
+
+## 10. Open items
+
+The items in the next table are not met or not built, and stand in signoff/pending.
+
+| Item | Figure | Reason |
+|---|---|---|
+| Read energy | 7.19 pJ at tt against 4 pJ | six recorded attempts and the analysis in the design note "rt16x16 read energy" show the 4 pJ out of reach in this architecture (the amplifiers, SE, Q loads and control alone draw about 6 pJ) |
+| Standby current (stretch) | 7.93 uA at ff and 85 C against 1 uA | not worked on: the leakage was not broken down by block, and no power gating is built |
+| Wordline end after SE | about 170 ps at tt against a budget of about 50 ps | a wordline driver switched off directly by DONE is not built (design note "rt16x16 read path", section 3) |

@@ -1,0 +1,80 @@
+# rt16x16 read-path model
+
+## 1. Relation
+
+The replica bitline fires SE when it has fallen from VDD to the SE buffer's threshold, and the read bitline falls from the same wordline edge until SE. To first order, with step wordlines and constant currents and capacitances,
+
+    dV_SE = (C_RBL / C_BL) (VDD - Vtrip) / k + (I_cell / C_BL) t_SE
+
+The transistors of this macro depart from that form in three ways that each move dV_SE by more than the model's 15% allowance. The wordlines take about 150 ps to rise, so both the replica and the read cell reach full current only late in the read. RWL pushes charge onto RBL through the channels and overlaps of 32 access devices of L = 0.8 um, which lifts RBL about 0.2 V above VDD before it falls. The selected wordline does the same to both bitlines of the pair, more to the read side, whose access device forms a channel, than to the other. The model (model/rt_model.py) therefore solves the discharge of each bitline in time:
+
+    C_RBL(V) dV_RBL/dt = -I_RBL(V_RWL(t), V_RBL) + C_c,RBL(V_RWL) dV_RWL/dt
+    C_BL(V)  dV_BL/dt  = -I_cell(V_WL(t), V_BL)  + C_c,read(V_WL)  dV_WL/dt
+    t_SENSE            = t(V_RBL = Vtrip) + t_SE
+    dV_SE              = V_BLB(t_SENSE) - V_BL(t_SENSE),   V_BLB = VDD + Q_c,ref(V_WL) / C_BL
+
+Here I_RBL is the current of all k replica cells together, the coupling capacitances C_c are the charge that a rising wordline pushes onto a bitline per volt of its rise, and Q_c,ref is that charge integrated for the bitline that carries no current. With step wordlines, no coupling and constant tables the equations reduce to the first-order relation, which tests/test_model.py checks.
+
+## 2. Parameters
+
+Each parameter comes from a block run at the corner, made by the command bench model (model/model_bench.py) through the sign-off tool's corner header and cell netlists. The drawn precharge, replica column, SE buffer and amplifier enter as their extracted layouts, the other leaves as schematics. The runs are listed in the next table.
+
+| Parameter | Run (model/decks/, or benches/) | How |
+|---|---|---|
+| I_cell(V_WL, V_BL) | cell_current | DC sweep of both bitline and wordline on one cell holding 0 |
+| I_RBL(V_RWL, V_RBL) | replica_current | the same on the replica column, with its precharge |
+| C_BL(V) | bitline_cap | a 50 uA current drawn from BL of rt_column (16 cells, wire, precharge, write driver, amplifier with its isolation devices on), Q(V) from the charge drawn |
+| C_RBL(V) | replica_cap | the same on RBL with its precharge, the replica column, the SE buffer's input and the replica amplifier |
+| C_c,RBL, C_c,read, C_c,ref | replica_coupling, cell_coupling | bitline held at VDD, wordline ramped over 100 ps and over 400 ps; the difference of the two currents over the difference of the slopes |
+| V_WL(t), V_RWL(t) | benches/wordline_skew.sp | the macro's registers, rt_control, rt_decoder and the replica path, in a read of row 5 that follows an idle cycle at address 0 |
+| Vtrip | se_threshold | DC sweep of RBL into the SE buffer with RDEN low, RBL where the first stage crosses VDD/2 |
+| t_SE | se_delay | RBL replayed from the model's own solution into the SE buffer with its 17 amplifiers and the DONE load, RBL at Vtrip to SE at VDD/2 |
+| sigma of I_cell | cell_mismatch | 100 cells in one run, each its own mismatch draw (seed 101) |
+| sigma of the offset | offset_mc | 30 amplifiers in one run on bitline pairs of C_BL, each searched by bisection to 0.16 mV (seed 202) |
+
+The transistors' figure, dv_sim, is the least dV_SE of 32 column reads in one run of the whole macro that reads word 5 and then word 10, made by the same generator and measurement as the rw bench. That run is the model's own, because benches share no results.
+
+## 3. Agreement
+
+The model's figures at each corner are given in the next table, from the model bench of the clean-clone CI run (section 5 of the README). The first-order column evaluates the relation of section 1 with the same block figures, I_cell at full wordline and a bitline at VDD.
+
+| Corner | dv_model (mV) | dv_sim (mV) | error (%) | first order (mV) | WL to SE, model (ps) | WL to SE, macro (ps) |
+|---|---|---|---|---|---|---|
+| tt | 245.1 | 246.8 | 0.7 | 317.5 | 213 | 206 |
+| ss | 224.1 | 206.6 | 8.5 | 275.1 | 312 | 306 |
+| ff | 253.7 | 268.9 | 5.7 | 348.7 | 154 | 146 |
+| sf | 241.5 | 233.2 | 3.6 | 311.7 | 263 | 258 |
+| fs | 221.0 | 213.7 | 3.4 | 280.2 | 258 | 251 |
+
+The row model_agreement (at most 15%) holds with 8.5% at ss, its worst corner. The first-order relation would miss it by 29% at tt. The model's time from wordline to SE runs 5 to 8 ps longer than the macro's at every corner. Each step of the model was added because a comparison showed the effect, as follows:
+
+1. Step wordlines and DC currents gave 290 mV at tt, but a wordline-to-SE time of 153 ps against the macro's 218 ps. The wordline edge was added.
+2. The macro's own figure then moved by 11% with its time step (design failure note 13). With that mended, the model read 6 to 12% low at four corners and its wordline-to-SE time ran 8 to 30 ps short.
+3. The wordline bench had its load cells at their metastable point (design failure note 14). Mended, the wordlines matched the macro's within 10 ps, and the short time remained.
+4. A replay of the model's RBL against the wordline bench's own showed RBL lifted to 2.02 V at tt as RWL rose, which delayed the trip by 16 ps. The RWL coupling was added, and the model then read 4 to 19% high.
+5. The same coupling on the read bitline, and the smaller one on the other bitline of the pair, gave the figures above.
+
+What the model still leaves out is the kick of SE on the reference bitline (about 18 mV at fs, which raises dv_sim), the early conduction of the isolation devices as the pull-ups release, and the bitline's own fall coupling back onto the wordline.
+
+## 4. Read failure per bit
+
+A bit is read wrongly when its differential at SE, less the spreads, falls below the amplifier's offset. Three spreads are combined in quadrature: the read cell's current, which scales the read bitline's fall; the mean current of the k replica cells, whose spread is 1/sqrt(k) of one cell's and which moves the trip; and the amplifier's offset. The first two enter through the model's sensitivities, found by moving each current by 1% and solving again:
+
+    sigma_dV^2 = (S_cell sigma_I/I)^2 + (S_replica sigma_I/I / sqrt(k))^2 + sigma_os^2
+    P_fail     = Phi(-dV_SE / sigma_dV)
+
+The figures of the same run are given in the next table. P_fail is printed as its base-10 logarithm, because it lies far below what a double can hold near 1 and far below what any transient run could reach.
+
+| Corner | sigma_I/I (%) | sigma_os (mV) | sigma_dV (mV) | dV_SE / sigma_dV | log10 P_fail |
+|---|---|---|---|---|---|
+| tt | 1.86 | 7.64 | 8.85 | 27.7 | -168.5 |
+| ss | 2.05 | 7.67 | 8.91 | 25.2 | -139.2 |
+| ff | 1.65 | 7.56 | 8.63 | 29.4 | -189.5 |
+| sf | 1.96 | 7.51 | 8.84 | 27.3 | -164.0 |
+| fs | 2.30 | 7.52 | 9.00 | 24.6 | -132.8 |
+
+Note that the amplifier's offset is most of sigma_dV at every corner, and that the model's offset sigma from lumped bitlines (7.6 mV at tt) is close to the offset bench's 6.98 mV on the column's own load. The Gaussian tails are taken as they are, so these figures say that mismatch of the kind the kit models cannot fail a read of this design. Defects, supply noise and the SE buffer's own mismatch are not in the model.
+
+## 5. Running it
+
+`make model CORNER=ss` runs the command bench at one corner. It prints every parameter, dv_model, dv_sim, dv_error and p_fail_log10, and exits non-zero when any run fails or prints no figure. One corner takes about 3.5 minutes of CPU, of which the macro read is 1.5 and the offset search 1.
