@@ -26,6 +26,7 @@ CURRENT_RAMP    = 20e-12
 BITLINE_CURRENT = 50e-6
 BITLINE_STOP    = "3.2n"
 REPLICA_CURRENT = 100e-6
+REPLICA_STOP    = "3.2n"
 
 # RWL ramps of the coupling run, 0 to VDD (s)
 COUPLING_RAMPS = (100e-12, 400e-12)
@@ -33,7 +34,6 @@ COUPLING_RAMPS = (100e-12, 400e-12)
 # wordline levels of the replica column's current table, which is its
 # slowest block run
 REPLICA_WL_STEPS = 36
-REPLICA_STOP    = "3.2n"
 
 # the replica bitline's fall, as the model gives it, replayed into the SE buffer
 SE_RAMP_START = 2e-9
@@ -156,7 +156,8 @@ def offset_search():
 
 
 def read_deck(header, netlist):
-    """One timed read of the whole macro, measured as the rw bench measures."""
+    """Timed reads of words a and b of the whole macro, stored at power-up,
+    measured as the rw bench measures."""
     cycles = write_decks.model_cycles()
     first, second = write_decks.RW_WORDS
     stored = {first: write_decks.RW_DATA, second: write_decks.RW_DATA ^ write_decks.FULL}
@@ -265,13 +266,13 @@ def measure(folder, header, netlist, vdd):
               folder, "replica_cap")
     found["level_rbl"], found["charge_rbl"] = charge_table(folder / "replica.txt", REPLICA_CURRENT)
 
-    # wordline waveforms from one WLEN edge
+    # wordline waveforms of a read that follows another address
     log = spice.run(bench_deck("wordline_skew", header, netlist), folder, "wordline_skew")
     found["t_skew"] = spice.one(spice.figures(log), "t_skew_ps") * 1e-12
     time, found["wordline"], _, found["replica_wl"] = spice.table(folder / "wordlines.txt", columns=4)
     found["time"] = time
 
-    # SE buffer threshold, then its delay on a ramp of the replica's slope there
+    # SE buffer threshold, then its delay on the model's own RBL fall
     log = spice.run(spice.fill(template("se_threshold"), common), folder, "se_threshold")
     found["vtrip"] = spice.one(spice.figures(log), "vtrip_mv") / 1e3
     path = read_path(found, vdd, t_se=0.0)
@@ -300,9 +301,10 @@ def measure(folder, header, netlist, vdd):
     figures = spice.figures(log)
     found["dv_columns"] = np.array(figures.get("dv_se", [])) / 1e3
     found["t_wl_se"] = np.array(figures.get("t_wl_se", [])) * 1e-12
-    expected = write_decks.BITS * sum(cycle.get("timed", False) for cycle in write_decks.model_cycles())
-    if len(found["dv_columns"]) != expected:
-        raise spice.SimulationError(f"model_read: {len(found['dv_columns'])} of {expected} column reads")
+    reads = sum(cycle.get("timed", False) for cycle in write_decks.model_cycles())
+    if len(found["dv_columns"]) != write_decks.BITS * reads or len(found["t_wl_se"]) != reads:
+        raise spice.SimulationError(f"model_read: {len(found['dv_columns'])} column reads and "
+                                    f"{len(found['t_wl_se'])} wordline times for {reads} reads")
     return found
 
 

@@ -46,7 +46,7 @@ A read is shown below. The figures are those of the typical corner, from the clo
  CE,WE,A  =X======= held through the edge =========X=====
            :
  PCH_B ____:__/~~~~~~~~~~~~~~~~~~~~~\___ precharge ____/~~
-           :   0.4 ns
+           :
  WL    ____:_________/~~~~~\_________________________________
            :         1.4 ns (50%)
  SE    ____:______________/~~~~\_________________________
