@@ -11,7 +11,6 @@ FIRST_EDGE_NS = 5.0
 EDGE_NS = 0.1
 STEP_PS = 10
 TMAX_PS = 50
-FUNC_TMAX_PS = 200
 MOVE_SHARE = 0.1
 GRID_PS = 20
 GRID_WINDOW_NS = (0.9, 2.5)
@@ -180,11 +179,11 @@ def compose(name, values):
     return f"compose {name} values " + " ".join(str(value) for value in values)
 
 
-def transient(cycles, saved, tmax=TMAX_PS):
+def transient(cycles, saved):
     stop = edge(len(cycles))
     return [".control",
             f"save {' '.join(saved)}",
-            f"tran {STEP_PS}p {stop:.3f}n 0 {tmax}p",
+            f"tran {STEP_PS}p {stop:.3f}n 0 {TMAX_PS}p",
             "rusage time",
             "linearize",
             "let vh = v(vdd_macro)[0] / 2"]
@@ -259,12 +258,9 @@ def func_control(cycles):
     reads = [number for number, cycle in enumerate(cycles) if cycle["op"] == "read"]
     quiet = [number for number, cycle in enumerate(cycles) if cycle["op"] != "read" and number > reads[0]]
     timed = [number for number in reads if cycles[number]["timed"]]
-    # func judges levels at strobes and any Q movement, so its steps may grow to
-    # 200 ps between edges. That took 37% off its run at tt with the same
-    # errors, and its tacc_worst then reads about 40 ps long; access time is
-    # the rw bench's.
-    lines = transient(cycles, ["v(clk)", "v(vdd_macro)"] + [f"v(q{bit})" for bit in range(BITS)],
-                      tmax=FUNC_TMAX_PS)
+    # The 50 ps step limit stays: at 200 ps, func read a whole word wrong at sf
+    # and one bit in a mismatch sample (design failure note 15).
+    lines = transient(cycles, ["v(clk)", "v(vdd_macro)"] + [f"v(q{bit})" for bit in range(BITS)])
     lines += ["", "* wrong bits at the strobe, just before the next rising edge",
               compose("strobe", [index(edge(number + 1) - 0.2) for number in reads]),
               compose("expect", [cycles[number]["expect"] for number in reads]),

@@ -80,7 +80,7 @@ The crossings that the corners leave out (ss at 0 C, ff at 1.62 V and 85 C, sf a
 
 ## 5. Electrical characteristics
 
-Every figure in the next table comes from the sign-off run of the clean-clone CI (README, section 6). Its source is one of three: extracted (the whole macro on transistors, with the precharge, replica column, SE buffer and sense amplifier simulated from their extracted layouts and the other leaves from their schematics with estimated wire loads), schematic (the cell alone from its schematic), or model (section 6).
+Every figure in the next table comes from the sign-off run of the clean-clone CI that the README names (section 3). Its source is one of three: extracted (the whole macro on transistors, with the precharge, replica column, SE buffer and sense amplifier simulated from their extracted layouts and the other leaves from their schematics with estimated wire loads), schematic (the cell alone from its schematic), or model (section 6).
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|

@@ -113,3 +113,11 @@ Symptom: the first wordline_skew bench put RWL 4 ps ahead of the selected wordli
 Cause: the 16 bitcells that load the wordline had no initial state. With both bitlines at VDD and the wordline low, the operating point left each cell at its metastable point, so neither access device formed a channel until the wordline passed mid-supply, and the wordline carried far less gate charge than in the array. The address was also held still, while in the macro the predecoders switch as WLEN rises.
 
 Fix: each load cell starts from a stored 0, and the bench now clocks the macro's own input registers and rt_control through an idle cycle at address 0 into a read of row 5. RWL leads the wordline by 20 ps at tt and by 17 to 26 ps over the corners, and the wordline's shape at fs lies within 10 ps of the macro's from 0.2 to 1.5 V.
+
+## 15. Wrong reads in func with a 200 ps step limit
+
+Symptom: to cut CI time, func was run with its steps allowed to grow to 200 ps between edges. At tt alone it gave no error in 578 s of analysis against 922 s, but the next clean-clone CI run gave 16 wrong bits at sf (one whole word read wrong, with no Q edge in its window) and one wrong bit in mismatch sample 2, where the 50 ps limit had given none in two runs.
+
+Cause: not found. The step limit changes the simulation only, and the same design reads every word at every corner and sample with 50 ps steps, so the wrong reads are taken as the solver's, stepping through the replica trip, SE and the latch decision too coarsely. The run was not repeated with the failing read's nodes saved.
+
+Fix: func keeps the 50 ps limit, and CI's CPU time stays as the README gives it.
