@@ -41,7 +41,7 @@ Q changes only in a read cycle and is unknown after power-up until the first rea
 
 ## 3. Results
 
-The figures below come from the sign-off run that CI makes, `signoff run signoff/rt16x16.toml` (kind models, sky130), as run by `bash .ci/run` on a clean clone of this design with an empty HOME, at the five corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 0 C), sf (fast N, slow P, 1.62 V, 85 C) and fs (slow N, fast P, 1.62 V, 0 C). Mismatch samples are fixed-seed draws at tt. The drawn core (precharge, replica column, SE buffer and sense amplifier) is simulated from its layout, extracted with capacitance, and the other leaf cells from their schematics with estimated wire loads, so the source of every figure below is "extracted core" in that sense. The kit cells run from the kit's layout, extracted.
+The figures below come from the sign-off run that CI makes, `signoff run signoff/rt16x16.toml` (kind models, sky130), as run by `bash .ci/run` on a clean clone of commit 44df91c with an empty HOME (an earlier clean-clone run of commit 5a878f8, which differs in documents, comments and one added check of the model bench's output, gave the same figures), at the five corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 0 C), sf (fast N, slow P, 1.62 V, 85 C) and fs (slow N, fast P, 1.62 V, 0 C). Mismatch samples are fixed-seed draws at tt. The drawn core (precharge, replica column, SE buffer and sense amplifier) is simulated from its layout, extracted with capacitance, and the other leaf cells from their schematics with estimated wire loads, so the source of every figure below is "extracted core" in that sense. The kit cells run from the kit's layout, extracted.
 
 | Row | Limit | Result | Margin | Where |
 |---|---|---|---|---|
@@ -109,16 +109,18 @@ Two commands set everything up and run it on a fresh machine:
 
 ## 6. Notes on CI
 
-CI runs `bash .ci/run` in a clean clone. It checks that ngspice, xschem, Magic, Netgen, KLayout and signoff are on the machine, installs pytest, numpy and scipy with pip (`make setup`), runs the tests under tests/, netlists the leaf cells with xschem, draws the core with Magic, checks that the committed whole-macro decks are what benches/write_decks.py writes, runs `signoff run` on every configuration in signoff/, and prints the open items and its own wall and CPU time. It fails on SIGNOFF FAIL or ERROR, on a failed test and on a stale deck.
+CI runs `bash .ci/run` in a clean clone. It checks that ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and signoff are on the machine, installs pytest, numpy and scipy with pip (`make setup`), runs the tests under tests/, netlists the leaf cells with xschem, draws the core with Magic, checks that the committed whole-macro decks are what benches/write_decks.py writes, runs `signoff run` on every configuration in signoff/, and prints the open items and its own wall and CPU time. It fails on SIGNOFF FAIL or ERROR, on a failed test and on a stale deck.
 
-The times below were measured on this project's 8-core machine with `bash .ci/run` on a clean clone and an empty HOME, in three runs (the first is the run of section 3; the second and third, the third on the final commit, gave the same figures). The same work took up to a third longer in the third run, so the times vary with the machine's state. Every transient runs with KLU, and the whole-macro benches run a 7 ns clock.
+The times below were measured on this project's 8-core machine with `bash .ci/run` on a clean clone and an empty HOME. Every transient runs with KLU, and the whole-macro benches run a 7 ns clock.
 
 | Item | Time |
 |---|---|
-| One func run (64 accesses, 474 ns of transient), ngspice analysis time | 749 to 824 s (first run), 988 to 1,108 s (third run) |
-| One rw run, ngspice analysis time | 109 to 180 s (first run), 128 to 241 s (third run) |
-| rt16x16 sign-off (8 func, 20 rw including the planted fault's 5, 30 offset, 5 each of snm, sense_idle and bitcell_write, 1 standby), wall | 20.0, 20.3 and 25.8 min of spec, 2.7, 3.2 and 3.1 min of the fault |
-| Whole CI (`make test`), wall | 1,463, 1,532 and 1,830 s (24.4, 25.5 and 30.5 min) |
-| Whole CI, CPU (user and system of every process) | 170.6, 175.0 and 215.1 min |
+| One func run (64 accesses, 474 ns of transient), ngspice analysis time | 788 to 882 s |
+| One rw run (with its 20 ps time points through the three timed reads), ngspice analysis time | 154 to 202 s |
+| One model run (15 block runs and one macro read of 26 ns), ngspice analysis time | 87 to 161 s, about 3.5 min of wall time |
+| The controller's flow (4 cores) and its benches | 116 s wall and 108 s user time, and a few seconds |
+| rt16x16 sign-off (8 func, 20 rw with the R1 fault's 5, 5 model, 30 offset, 5 each of snm, sense_idle, bitcell_write and wordline_skew and 5 more of it for the planted driver fault, 1 standby, bist and flow with the logic fault's bist), wall | 25.1 min of spec and 9.7 min of faults (second run); 26.2 and 8.1 min (first run) |
+| Whole CI (`make test`), wall | 2,154 and 2,192 s (35.9 and 36.5 min) |
+| Whole CI, CPU (user and system of every process) | 226.4 and 215.4 min |
 
-The sign-off runs as many ngspice processes at once as the machine has cores, each on one thread and each whole-macro run holding about 2.4 GB. On a 2-core machine the same work would take 85 to 108 minutes (171 to 215 CPU minutes over two cores), under CI's limit of 120 minutes but with little room on a slow day. That is an estimate from the CPU times above, and it was not run. The CPU time is over the aim of 150 minutes: the eight func runs alone take about 105 CPU minutes, since the re-timed design with its extracted core needs about 1.7 s of analysis per nanosecond of transient, where the first macro's README gave 0.5 s.
+The sign-off runs as many ngspice processes at once as the machine has cores, each on one thread and each whole-macro run holding about 2.4 GB. On a 2-core machine the same work would take 108 to 113 minutes (215 to 226 CPU minutes over two cores), under CI's limit of 120 minutes with little room. That is an estimate from the CPU times above, and it was not run. The wall time on 8 cores is over the aim of 30 minutes and the CPU time over the aim of 150 minutes: the eight func runs alone take about 110 CPU minutes. Letting func take steps of up to 200 ps cut its run by 37% at tt but read a word wrong at sf (design failure note 15), so func keeps its 50 ps limit.
