@@ -79,7 +79,7 @@ The sign-off's last line for the macro is SIGNOFF OPEN: every failed item stands
 
 The sign-off tool `signoff` must be installed (it is on the project's machines at /usr/local/bin/signoff); only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failed item stands in signoff/pending. The other tools are ngspice and xschem with the SKY130 PDK under $PDK_ROOT, Magic, Netgen and KLayout for the drawn core, Icarus Verilog and Yosys for the controller's benches, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME for its flow, and Python 3 with pytest, numpy and scipy (matplotlib for the plots only).
 
-Two commands set everything up and run it on a fresh machine:
+The commands below set everything up and run it on a fresh machine:
 
 | Command | What it does |
 |---|---|
@@ -120,7 +120,7 @@ The times below were measured on this project's 8-core machine with `bash .ci/ru
 | One model run (15 block runs and one macro read of 26 ns), ngspice analysis time | 87 to 161 s, about 3.5 min of wall time |
 | The controller's flow (4 cores) and its benches | 116 s wall and 108 s user time, and a few seconds |
 | rt16x16 sign-off (8 func, 20 rw with the R1 fault's 5, 5 model, 30 offset, 5 each of snm, sense_idle, bitcell_write and wordline_skew and 5 more of it for the planted driver fault, 1 standby, bist and flow with the logic fault's bist), wall | 25.1 min of spec and 9.7 min of faults (second run); 26.2 and 8.1 min (first run) |
-| Whole CI (`make test`), wall | 2,154 and 2,192 s (35.9 and 36.5 min) |
-| Whole CI, CPU (user and system of every process) | 226.4 and 215.4 min |
+| Whole CI (`make test`), wall | 2,154, 2,192 and 2,190 s (35.9, 36.5 and 36.5 min; the third on 9a27f51, which only reorders two bench entries) |
+| Whole CI, CPU (user and system of every process) | 226.4, 215.4 and 226.4 min |
 
 The sign-off runs as many ngspice processes at once as the machine has cores, each on one thread and each whole-macro run holding about 2.4 GB. On a 2-core machine the same work would take 108 to 113 minutes (215 to 226 CPU minutes over two cores), under CI's limit of 120 minutes with little room. That is an estimate from the CPU times above, and it was not run. The wall time on 8 cores is over the aim of 30 minutes and the CPU time over the aim of 150 minutes: the eight func runs alone take about 110 CPU minutes. Letting func take steps of up to 200 ps cut its run by 37% at tt but read a word wrong at sf (design failure note 15), so func keeps its 50 ps limit.
