@@ -4,7 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := rt_bitcell rt_precharge rt_predecoder rt_row_driver rt_replica_column \
+CELLS    := rt_bitcell rt_precharge rt_predecoder rt_row_driver rt_replica_driver rt_replica_column \
             rt_se_buffer rt_sense rt_output_latch rt_write_driver rt_control
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 DECKS    := benches/func.sp benches/rw.sp benches/standby.sp

@@ -3,10 +3,30 @@ offset: rt_sense input offset by bisection
 * offset.sp: sense amplifier offset of one mismatch sample
 * ------------------------------------------------------------------------------
 
-* dv is BL minus BLB at sense enable; the search moves it
-.param dv = 0
-.param drop_bl  = {max(-dv, 0)}
-.param drop_blb = {max(dv, 0)}
+* dv is BL minus BLB where SEI crosses VDD/2; the search moves it. Both
+* bitlines fall at the column's slope for ramp before SEI, so both sense nodes
+* lag them alike, and the lower one starts earlier by dv over the slope. The
+* lag itself is held by the sense_margin rows of the macro.
+.param dv        = 0
+.param ramp      = 0.15n
+.param q_start   = 0
+.param calibrate = 0
+.param t_cal     = 2n
+
+* a read cell's current into this column falls at about 1.5 V/ns at tt
+.param icell     = 33u
+
+* set by the calibration run
+.param tsei      = 3.06n
+.param slope_bl  = 1.5e9
+.param slope_blb = 1.5e9
+.param lead_bl   = 0
+.param lead_blb  = 0
+
+* sinks start so that BL minus BLB is dv at SEI
+.param start_bl  = {calibrate ? t_cal : tsei - ramp - max(-dv, 0)/slope_bl - lead_bl}
+.param start_blb = {calibrate ? t_cal : tsei - ramp - max(dv, 0)/slope_blb - lead_blb}
+.param stop      = {calibrate ? t_cal + 0.1n : tsei + 0.2n}
 
 * ------------------------------------------------------------------------------
 * Column cells from their schematic netlists
@@ -64,63 +84,111 @@ xwd  0 0 bl blb vdd 0 rt_write_driver
 .ic v(xc0.q)=0 v(xc1.q)={vdd} v(xc2.q)=0 v(xc3.q)={vdd} v(xc4.q)=0 v(xc5.q)={vdd} v(xc6.q)=0 v(xc7.q)={vdd}
 + v(xc8.q)=0 v(xc9.q)={vdd} v(xc10.q)=0 v(xc11.q)={vdd} v(xc12.q)=0 v(xc13.q)={vdd} v(xc14.q)=0 v(xc15.q)={vdd}
 
-* The differential is set through 50 kOhm after the precharge turns off. The
-* source settles the bitline within the 7 ns before SE (5 time constants) but
-* restores less than a tenth of the kickback while the latch resolves.
-vbl  bls  0 pwl(0 {vdd} 1.5n {vdd} 2.5n {vdd-drop_bl})
-vblb blbs 0 pwl(0 {vdd} 1.5n {vdd} 2.5n {vdd-drop_blb})
-rbl  bls  bl  50k
-rblb blbs blb 50k
+* A constant sink on each bitline in place of a read cell discharges it into
+* its own load, so the sense nodes lag both behind the isolation devices as
+* in a read. The first run of each sample measures the slope and the lead of
+* the turn-on edge on both bitlines, and the search starts the sink from them.
+ibl  bl  0 pwl(0 0 {start_bl}  0 {start_bl + 1p}  {icell}
++               {stop} {icell} {stop + 1p} 0)
+iblb blb 0 pwl(0 0 {start_blb} 0 {start_blb + 1p} {icell}
++               {stop} {icell} {stop + 1p} 0)
 
 * ------------------------------------------------------------------------------
 * Control through kit buffers
 * ------------------------------------------------------------------------------
 
-* precharge off at 1 ns, ISO low at 1.2 ns, SE at 9 ns
+* precharge off at 1 ns, SEI up at 3 ns, SE 25 ps after it, WEB held high
 vpch pchin 0 pwl(0 0 1n 0 1.1n {vdd})
-viso isoin 0 pwl(0 {vdd} 1.2n {vdd} 1.3n 0)
-vse  sein  0 pwl(0 0 9n 0 9.1n {vdd})
+vsei seiin 0 pwl(0 0 3n 0 3.1n {vdd})
+vse  sein  0 pwl(0 0 3.025n 0 3.125n {vdd})
 xbpch pchin 0 0 vdd vdd pch_b sky130_fd_sc_hd__buf_2
-xbiso isoin 0 0 vdd vdd iso   sky130_fd_sc_hd__buf_2
+xbsei seiin 0 0 vdd vdd sei   sky130_fd_sc_hd__buf_2
 xbse  sein  0 0 vdd vdd se    sky130_fd_sc_hd__buf_2
+xbweb vdd   0 0 vdd vdd web   sky130_fd_sc_hd__buf_2
+
+* this amplifier's share of the central footer
+xfoot tail se 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
 
-xsa bl blb se iso sao saob vdd 0 rt_sense
+xsa bl blb sei web tail sao saob vdd 0 rt_sense
 xol sao saob q vdd 0 rt_output_latch
 cq  q 0 10f
+
+* Each sample is searched after a read of 0 and after a read of 1, so a load
+* that followed the stored Q would show as two different flips, and vos is
+* the middle of the two. The latch's DC solution is its metastable point, so
+* Q is set by .ic.
+.ic v(q)={vdd*q_start} v(xol.qb)={vdd*(1-q_start)}
 
 .control
 * ngspice defaults to two OpenMP threads; one per run is the house limit
 set num_threads=1
 
-* bracket check: Q must be low at the low end and high at the high end
-set low = -0.06
-set high = 0.06
-let bracket = 1
-foreach end $low $high
-  alterparam dv = $end
-  reset
-  tran 5p 10.5n 0 20p
-  let level = v(q)[length(v(q))-1] / vecmax(v(vdd))
-  set q_end = $&level
-  destroy all
-  if ($q_end gt 0.5) ne ($end eq $high)
-    let bracket = 0
-  end
-end
+* calibration: SEI time, then slope and lead of each bitline from 10 to 50 mV
+alterparam calibrate = 1
+reset
+tran 1p 3.5n 0 10p
+let vhalf = vecmax(v(vdd))/2
+meas tran t_sei when v(sei)=$&vhalf rise=1
+meas tran v_bl  find v(bl)  at=1.9n
+meas tran v_blb find v(blb) at=1.9n
+let lvl = v_bl - 0.01
+meas tran t1_bl when v(bl)=$&lvl fall=1
+let lvl = v_bl - 0.05
+meas tran t2_bl when v(bl)=$&lvl fall=1
+let lvl = v_blb - 0.01
+meas tran t1_blb when v(blb)=$&lvl fall=1
+let lvl = v_blb - 0.05
+meas tran t2_blb when v(blb)=$&lvl fall=1
 
-* bisection to 0.12 mV
-if bracket
+* leads from the sink's turn-on at t_cal
+let s_bl  = 0.04/(t2_bl - t1_bl)
+let s_blb = 0.04/(t2_blb - t1_blb)
+let l_bl  = t1_bl - 0.01/s_bl - 2n
+let l_blb = t1_blb - 0.01/s_blb - 2n
+set t_sei = $&t_sei
+set s_bl  = $&s_bl
+set s_blb = $&s_blb
+set l_bl  = $&l_bl
+set l_blb = $&l_blb
+destroy all
+alterparam calibrate = 0
+alterparam tsei      = $t_sei
+alterparam slope_bl  = $s_bl
+alterparam slope_blb = $s_blb
+alterparam lead_bl   = $l_bl
+alterparam lead_blb  = $l_blb
+
+let bracket = 1
+foreach state 0 1
+  alterparam q_start = $state
+
+  * bracket check: Q must be low at the low end and high at the high end
+  set low = -0.15
+  set high = 0.15
+  foreach end $low $high
+    alterparam dv = $end
+    reset
+    tran 1p 4n 0 10p
+    let level = v(q)[length(v(q))-1] / vecmax(v(vdd))
+    set q_end = $&level
+    destroy all
+    if ($q_end gt 0.5) ne ($end eq $high)
+      let bracket = 0
+    end
+  end
+
+  * bisection to 0.15 mV
   let step = 0
-  while step lt 10
+  while (step lt 11) and bracket
     let middle = ($low + $high)/2
     set middle = $&middle
     alterparam dv = $middle
     reset
-    tran 5p 10.5n 0 20p
+    tran 1p 4n 0 10p
     let level = v(q)[length(v(q))-1] / vecmax(v(vdd))
     set q_mid = $&level
     destroy all
@@ -133,10 +201,19 @@ if bracket
     end
     let step = step + 1
   end
-  let vos = ($low + $high)/2*1e3
+  let flip = ($low + $high)/2*1e3
+  set flip_$state = $&flip
+end
+
+if bracket
+  let vos_after_0 = $flip_0
+  let vos_after_1 = $flip_1
+  let vos = (vos_after_0 + vos_after_1)/2
+  echo "vos_after_0 = $&vos_after_0"
+  echo "vos_after_1 = $&vos_after_1"
   echo "vos = $&vos"
 else
-  echo "offset search: the amplifier does not flip within +-60 mV, no figure"
+  echo "offset search: the amplifier does not flip within +-150 mV, no figure"
 end
 .endc
 

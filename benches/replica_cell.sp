@@ -12,7 +12,11 @@ vss vss 0 0
 
 * xschem writes each leaf with its .subckt line commented out, so the body is
 * wrapped here. The column itself comes from sign-off, extracted or schematic.
-.subckt rt_row_driver PA PB WLEN WL VDD VSS
+.subckt rt_predecoder A0 A1 EN_B DONE P0 P1 P2 P3 PR VDD VSS
+.include build/spice/rt_predecoder.spice
+.ends
+
+.subckt rt_row_driver PA PB WL VDD VSS
 .include build/spice/rt_row_driver.spice
 .ends
 
@@ -20,7 +24,7 @@ vss vss 0 0
 .include build/spice/rt_precharge.spice
 .ends
 
-.subckt rt_sense BL BLB SE ISO SAO SAOB VDD VSS
+.subckt rt_sense BL BLB SEI WEB TAIL SAO SAOB VDD VSS
 .include build/spice/rt_sense.spice
 .ends
 
@@ -28,7 +32,7 @@ vss vss 0 0
 .include build/spice/rt_output_latch.spice
 .ends
 
-.subckt rt_se_buffer RBL RDEN PCH_B SE DONE VDD VSS
+.subckt rt_se_buffer RBL RWL RDEN PCH_B WEB SE SEI TAIL DONE VDD VSS
 .include build/spice/rt_se_buffer.spice
 .ends
 
@@ -38,37 +42,40 @@ vss vss 0 0
 
 * precharge released at 1 ns, wordline enable from 2 ns
 vpch  pch_in  0 pwl(0 0 1n 0 1.1n {vdd})
-vwlen wlen_in 0 pwl(0 0 2n 0 2.1n {vdd})
+vwlen wlen_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 
-xbpch  pch_in  0 0 vdd vdd pch_b sky130_fd_sc_hd__buf_2
-xbwlen wlen_in 0 0 vdd vdd wlen  sky130_fd_sc_hd__buf_2
+xbpch  pch_in  0 0 vdd vdd pch_b  sky130_fd_sc_hd__buf_2
+xbwlen wlen_in 0 0 vdd vdd wlen_b sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Column under test
 * ------------------------------------------------------------------------------
 
-* two replica row drivers, always selected as in the decoder
-xrow  vdd vdd wlen rwl vdd vss rt_row_driver
-xrow2 vdd vdd wlen rwl vdd vss rt_row_driver
-xcol rbl rblb rwl vdd vss rt_replica_column
+* PR from the high predecoder, DONE low, into the one replica row driver
+xpre  vss vss wlen_b vss p0 p1 p2 p3 pr vdd vss rt_predecoder
+cpr   pr 0 10f
+xrow  vdd pr rwl vdd vss rt_row_driver
+xcol  rbl vdd rwl vdd vss rt_replica_column
 
 * ------------------------------------------------------------------------------
 * Bitline loads
 * ------------------------------------------------------------------------------
 
-xpch rbl rblb pch_b vdd rt_precharge
+* RBLB is tied to VDD as in the macro
+xpch rbl vdd pch_b vdd rt_precharge
 
-* amplifier open to the bitlines as in a read (ISO low, SE low), its latch
-xsa  rbl rblb vss vss sao saob vdd vss rt_sense
+* amplifier open to the bitline as in a read (SEI low, WEB high), its tail
+* left open as in the macro, and its latch
+xsa  rbl vdd sei vdd rtail sao saob vdd vss rt_sense
 xol  sao saob rq vdd vss rt_output_latch
 
-* SE buffer input, held off by RDEN so that SE stays low
-xse  rbl vss pch_b se done vdd vss rt_se_buffer
+* SE buffer input and M17, held off by RDEN so that SEI stays low
+xse  rbl rwl vss pch_b vdd se sei tail done vdd vss rt_se_buffer
 
 * The column's bitline wire is in its own extraction, as in the macro.
 
 .control
-save v(vdd) v(pch_b) v(wlen) v(rwl) v(rbl) v(rblb) v(sao)
+save v(vdd) v(pch_b) v(wlen_b) v(rwl) v(rbl) v(sao)
 tran 1p 4n
 
 let vhalf = vecmax(v(vdd)) / 2

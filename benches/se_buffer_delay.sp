@@ -1,6 +1,6 @@
-se_buffer_delay: rt_se_buffer threshold and delay into 17 sense amplifiers
+se_buffer_delay: rt_se_buffer threshold and delays under the macro's load
 * ------------------------------------------------------------------------------
-* se_buffer_delay.sp: replica bitline threshold and SE delay
+* se_buffer_delay.sp: replica bitline threshold, SE, SEI and DONE delays
 * ------------------------------------------------------------------------------
 
 * supply
@@ -13,7 +13,7 @@ vsup vdd 0 {vdd}
 * xschem writes each leaf with its .subckt line commented out, so the body is
 * wrapped here. A configuration that lists rt_sense uses its own copy, and the
 * drawn buffer's configuration takes the load from this one.
-.subckt rt_sense BL BLB SE ISO SAO SAOB VDD VSS
+.subckt rt_sense BL BLB SEI WEB TAIL SAO SAOB VDD VSS
 .include build/spice/rt_sense.spice
 .ends
 
@@ -21,53 +21,58 @@ vsup vdd 0 {vdd}
 * Stimulus
 * ------------------------------------------------------------------------------
 
-* replica bitline, falling at 1 V/ns from 2 ns, restored at 6.2 ns
-vrbl rbl 0 pwl(0 {vdd} 2n {vdd} {2n + vdd*1n} 0 6.2n 0 6.4n {vdd})
+* RWL up from 1.9 ns and down at 4.5 ns, where M17 restores RBL. RBL falls at
+* 1 V/ns from 2 ns and is back at VDD well before the precharge, so the keeper
+* has to hold X low until PCH_B and RDEN fall.
+vrwl rwl 0 pwl(0 0 1.9n 0 2n {vdd} 4.5n {vdd} 4.6n 0)
+vrbl rbl 0 pwl(0 {vdd} 2n {vdd} {2n + vdd*1n} 0 4.5n 0 4.7n {vdd})
 
-* PCH_B and RDEN through kit buffers
+* PCH_B and RDEN through kit buffers, RDEN falling after PCH_B as in rt_control
 vpch pchin 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)
 vrd  rdin  0 pwl(0 0 1.2n 0 1.3n {vdd} 6.1n {vdd} 6.2n 0)
 xbpch pchin 0 0 vdd vdd pch_b sky130_fd_sc_hd__buf_2
 xbrd  rdin  0 0 vdd vdd rden  sky130_fd_sc_hd__buf_2
 
-* device under test
-xse rbl rden pch_b se done vdd 0 rt_se_buffer
+* a read, so WEB is high
+vweb web 0 {vdd}
+
+* device under test; SE drives only the footer inside it
+xse rbl rwl rden pch_b web se sei tail done vdd 0 rt_se_buffer
 
 * ------------------------------------------------------------------------------
-* SE load: 16 data columns, the replica column and 20 fF of wire
+* SEI and TAIL load: 16 data amplifiers, the replica amplifier and the wire
 * ------------------------------------------------------------------------------
 
-* The bitlines differ by 100 mV, so every amplifier resolves the same way.
-viso iso  0 pwl(0 {vdd} 1.2n {vdd} 1.3n 0 6.2n 0 6.3n {vdd})
+* The bitlines differ by 100 mV, so every amplifier resolves the same way. The
+* macro leaves the replica amplifier's tail open; it is on TAIL here, which
+* makes the footer's load one amplifier heavier.
 vblb blbl 0 {vdd - 0.1}
-x1  vdd blbl se iso sao1  saob1  vdd 0 rt_sense
-x2  vdd blbl se iso sao2  saob2  vdd 0 rt_sense
-x3  vdd blbl se iso sao3  saob3  vdd 0 rt_sense
-x4  vdd blbl se iso sao4  saob4  vdd 0 rt_sense
-x5  vdd blbl se iso sao5  saob5  vdd 0 rt_sense
-x6  vdd blbl se iso sao6  saob6  vdd 0 rt_sense
-x7  vdd blbl se iso sao7  saob7  vdd 0 rt_sense
-x8  vdd blbl se iso sao8  saob8  vdd 0 rt_sense
-x9  vdd blbl se iso sao9  saob9  vdd 0 rt_sense
-x10 vdd blbl se iso sao10 saob10 vdd 0 rt_sense
-x11 vdd blbl se iso sao11 saob11 vdd 0 rt_sense
-x12 vdd blbl se iso sao12 saob12 vdd 0 rt_sense
-x13 vdd blbl se iso sao13 saob13 vdd 0 rt_sense
-x14 vdd blbl se iso sao14 saob14 vdd 0 rt_sense
-x15 vdd blbl se iso sao15 saob15 vdd 0 rt_sense
-x16 vdd blbl se iso sao16 saob16 vdd 0 rt_sense
-x17 vdd blbl se iso sao17 saob17 vdd 0 rt_sense
-cse se 0 20f
+x1  vdd blbl sei web tail sao1  saob1  vdd 0 rt_sense
+x2  vdd blbl sei web tail sao2  saob2  vdd 0 rt_sense
+x3  vdd blbl sei web tail sao3  saob3  vdd 0 rt_sense
+x4  vdd blbl sei web tail sao4  saob4  vdd 0 rt_sense
+x5  vdd blbl sei web tail sao5  saob5  vdd 0 rt_sense
+x6  vdd blbl sei web tail sao6  saob6  vdd 0 rt_sense
+x7  vdd blbl sei web tail sao7  saob7  vdd 0 rt_sense
+x8  vdd blbl sei web tail sao8  saob8  vdd 0 rt_sense
+x9  vdd blbl sei web tail sao9  saob9  vdd 0 rt_sense
+x10 vdd blbl sei web tail sao10 saob10 vdd 0 rt_sense
+x11 vdd blbl sei web tail sao11 saob11 vdd 0 rt_sense
+x12 vdd blbl sei web tail sao12 saob12 vdd 0 rt_sense
+x13 vdd blbl sei web tail sao13 saob13 vdd 0 rt_sense
+x14 vdd blbl sei web tail sao14 saob14 vdd 0 rt_sense
+x15 vdd blbl sei web tail sao15 saob15 vdd 0 rt_sense
+x16 vdd blbl sei web tail sao16 saob16 vdd 0 rt_sense
+x17 vdd blbl sei web tail sao17 saob17 vdd 0 rt_sense
+csei  sei  0 20f
+ctail tail 0 20f
 
 * ------------------------------------------------------------------------------
-* DONE load: the WLEN NOR of rt_control and 5 fF of wire
+* DONE load: 5 NOR inputs of the high predecoder and their wire
 * ------------------------------------------------------------------------------
 
-* Its other input (WLEN_B) is low while a read ends, so the upper PMOS is on.
-xnp1 wmid 0    vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
-xnp2 wlen done wmid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2
-xnn1 wlen done 0    0   sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2
-cdone done 0 5f
+* four PB gates and the PR gate take 33 um of gate between them
+cdone done 0 45f
 
 .control
 * ngspice defaults to two OpenMP threads; one per run is the house limit
@@ -75,21 +80,24 @@ set num_threads=1
 tran 1p 8n
 let vhalf = vecmax(v(vdd))/2
 
-* threshold crossing, SE and DONE
+* threshold crossing, SE, SEI and DONE
 meas tran ttrip_s  when v(xse.trip)=$&vhalf rise=1
 meas tran vtrip    find v(rbl) when v(xse.trip)=$&vhalf rise=1
 meas tran tse_s    when v(se)=$&vhalf rise=1
+meas tran tsei_s   when v(sei)=$&vhalf rise=1
 meas tran tdone_s  when v(done)=$&vhalf rise=1
 
-* clear when PCH_B falls
+* clear from PCH_B falling, through RDEN's lag behind it
 meas tran tpch_s   when v(pch_b)=$&vhalf fall=1
 meas tran tclear_s when v(se)=$&vhalf fall=1
 
 * figures
 let tse = (tse_s - ttrip_s)*1e12
+let tsei = (tsei_s - ttrip_s)*1e12
 let tdone = (tdone_s - ttrip_s)*1e12
 let tclear = (tclear_s - tpch_s)*1e12
 echo "tse_ps = $&tse"
+echo "tsei_ps = $&tsei"
 echo "tdone_ps = $&tdone"
 echo "tclear_ps = $&tclear"
 .endc

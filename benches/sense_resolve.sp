@@ -18,20 +18,28 @@ rblb blbs blb 1k
 cbl  bl   0   60f
 cblb blb  0   60f
 
-* SE and ISO through kit buffers
-vse  sein  0 pwl(0 0 3n 0 3.1n {vdd} 5n {vdd} 5.1n 0
+* SEI up at 3, 8 and 13 ns, SE 25 ps after it, both down after 2 ns; WEB high
+vsei seiin 0 pwl(0 0 3n 0 3.1n {vdd} 5n {vdd} 5.1n 0
 +               8n 0 8.1n {vdd} 10n {vdd} 10.1n 0
 +               13n 0 13.1n {vdd} 15n {vdd} 15.1n 0)
-viso isoin 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 5.2n 0 5.3n {vdd}
-+               6n {vdd} 6.1n 0 10.2n 0 10.3n {vdd}
-+               11n {vdd} 11.1n 0 15.2n 0 15.3n {vdd})
+vse  sein  0 pwl(0 0 3.025n 0 3.125n {vdd} 5n {vdd} 5.1n 0
++               8.025n 0 8.125n {vdd} 10n {vdd} 10.1n 0
++               13.025n 0 13.125n {vdd} 15n {vdd} 15.1n 0)
+xbsei seiin 0 0 vdd vdd sei sky130_fd_sc_hd__buf_2
 xbse  sein  0 0 vdd vdd se  sky130_fd_sc_hd__buf_2
-xbiso isoin 0 0 vdd vdd iso sky130_fd_sc_hd__buf_2
+xbweb vdd   0 0 vdd vdd web sky130_fd_sc_hd__buf_2
+
+* this amplifier's share of the central footer
+xfoot tail se 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * device under test
-xsa bl blb se iso sao saob vdd 0 rt_sense
+xsa bl blb sei web tail sao saob vdd 0 rt_sense
 xol sao saob q vdd 0 rt_output_latch
 cq  q 0 10f
+
+* Q starts high, so that the first read moves it; the DC solution of the
+* idle latch is its metastable point
+.ic v(xol.n1)={vdd} v(xol.n2)=0
 
 .control
 * ngspice defaults to two OpenMP threads; one per run is the house limit
@@ -42,14 +50,14 @@ let vlow = vecmax(v(vdd))/10
 
 * read of 1, SAOB falls and Q rises
 meas tran tse1_s   when v(se)=$&vhalf rise=2
-meas tran tlow1_s  when v(saob)=$&vlow fall=1
-meas tran thalf1_s when v(saob)=$&vhalf fall=1
+meas tran tlow1_s  when v(saob)=$&vlow fall=1 td=6n
+meas tran thalf1_s when v(saob)=$&vhalf fall=1 td=6n
 meas tran tq1_s    when v(q)=$&vhalf rise=1 td=6n
 
 * read of 0, SAO falls and Q falls
 meas tran tse0_s   when v(se)=$&vhalf rise=3
-meas tran tlow0_s  when v(sao)=$&vlow fall=2
-meas tran thalf0_s when v(sao)=$&vhalf fall=2
+meas tran tlow0_s  when v(sao)=$&vlow fall=1 td=11n
+meas tran thalf0_s when v(sao)=$&vhalf fall=1 td=11n
 meas tran tq0_s    when v(q)=$&vhalf fall=1 td=11n
 
 * figures

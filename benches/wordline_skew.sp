@@ -12,8 +12,8 @@ vsup vdd 0 {vdd}
 * ------------------------------------------------------------------------------
 
 * An idle cycle at address 0, then a read of row 5 from the edge at 9 ns. The
-* predecoders switch while WLEN rises, as they do in every read that follows
-* another address, and that sets the lead of RWL.
+* low predecoder switches while WLEN_B falls, as it does in every read that
+* follows another address, and that sets the lead of RWL.
 vclk  clkin 0 pwl(0 0 1.95n 0 2.05n {vdd} 5.45n {vdd} 5.55n 0 8.95n 0 9.05n {vdd})
 vaddr ain   0 pwl(0 0 5.5n 0 5.6n {vdd})
 vce   cein  0 pwl(0 0 5.5n 0 5.6n {vdd})
@@ -29,8 +29,7 @@ xreg_a3 clki 0  0 0 vdd vdd a3  sky130_fd_sc_hd__dfxtp_1
 xreg_ce clki ce 0 0 vdd vdd cer sky130_fd_sc_hd__dfxtp_1
 xreg_we clki 0  0 0 vdd vdd wer sky130_fd_sc_hd__dfxtp_1
 
-* DONE stays low, so WLEN rises as in a read and stays up.
-xcontrol clki cer wer 0 rwl pch_b wlen wen rden iso vdd 0 rt_control
+xcontrol clki cer wer rwl pch_b wlen_b wen rden web vdd 0 rt_control
 
 * the macro's wire loads
 cclki clki  0 15f
@@ -40,17 +39,17 @@ car2  a2    0 5f
 car3  a3    0 5f
 cer   cer   0 5f
 cwer  wer   0 5f
-cpchb pch_b 0 30f
-cwlen wlen  0 20f
-cwen  wen   0 20f
-ciso  iso   0 20f
-crden rden  0 3f
+cpchb pch_b  0 30f
+cwlen wlen_b 0 10f
+cwen  wen    0 20f
+crden rden   0 3f
 
 * ------------------------------------------------------------------------------
 * Decoder and wordline loads
 * ------------------------------------------------------------------------------
 
-xdec a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+* DONE stays low, so the wordlines rise as in a read and stay up.
+xdec a0 a1 a2 a3 wlen_b 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl vdd 0 rt_decoder
 
 * WL5 load: cell 5 of the 16 data columns, bitlines held at VDD
@@ -77,15 +76,15 @@ xc15 vdd vdd wl5 vdd 0 rt_bitcell
 .ic v(xc0.q)=0 v(xc1.q)=0 v(xc2.q)=0 v(xc3.q)=0 v(xc4.q)=0 v(xc5.q)=0 v(xc6.q)=0 v(xc7.q)=0
 + v(xc8.q)=0 v(xc9.q)=0 v(xc10.q)=0 v(xc11.q)=0 v(xc12.q)=0 v(xc13.q)=0 v(xc14.q)=0 v(xc15.q)=0
 
-* RWL load: the replica column on its own RBL, as in the macro. RBL falls
-* about ten times faster than a read bitline and pulls RWL back through the
-* access devices, so it is not held. DONE of the SE buffer goes nowhere, so
-* the wordlines stay up.
-xrpch rbl rblb pch_b vdd                        rt_precharge
-xrep  rbl rblb rwl vdd 0                        rt_replica_column
-xse   rbl rden pch_b se done vdd 0              rt_se_buffer
-xrsa  rbl rblb se iso rsao rsaob vdd 0          rt_sense
-xrlat rsao rsaob rq vdd 0                       rt_output_latch
+* RWL load: the replica column on its own RBL, RBLB tied to VDD as in the
+* macro. RBL falls about ten times faster than a read bitline and pulls RWL
+* back through the access devices, so it is not held. DONE of the SE buffer
+* goes nowhere, and its SEI and TAIL carry only the replica amplifier.
+xrpch rbl vdd pch_b vdd                                 rt_precharge
+xrep  rbl vdd rwl vdd 0                                 rt_replica_column
+xse   rbl rwl rden pch_b web se sei tail done vdd 0     rt_se_buffer
+xrsa  rbl vdd sei web rtail rsao rsaob vdd 0            rt_sense
+xrlat rsao rsaob rq vdd 0                               rt_output_latch
 
 .control
 set num_threads=1

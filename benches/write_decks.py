@@ -7,6 +7,7 @@ import argparse
 from pathlib import Path
 
 PERIOD_NS = 7.0
+FUNC_PERIOD_NS = 5.0
 FIRST_EDGE_NS = 5.0
 EDGE_NS = 0.1
 STEP_PS = 10
@@ -57,12 +58,13 @@ def func_cycles():
 
 def rw_cycles():
     """Word b gets the inverse of X and word a gets X. The untimed read of b
-    follows the write of opposite data to a and sets Q, so every bit switches
-    in each timed read of a, b, a."""
+    sets Q, so every bit switches in each timed read of a, b, a. A write of X
+    to a follows the first timed read, so a read is followed by a write and
+    the timed read of b follows a write of opposite data."""
     first, second = RW_WORDS
     return [idle(), write(second, RW_DATA ^ FULL), write(first, RW_DATA),
-            read(second, RW_DATA ^ FULL), read(first, RW_DATA, timed=True),
-            read(second, RW_DATA ^ FULL, timed=True), read(first, RW_DATA, timed=True), idle()]
+            read(second, RW_DATA ^ FULL), read(first, RW_DATA, timed=True), write(first, RW_DATA),
+            read(second, RW_DATA ^ FULL, timed=True), read(first, RW_DATA, timed=True)]
 
 
 def model_cycles():
@@ -179,8 +181,8 @@ def compose(name, values):
     return f"compose {name} values " + " ".join(str(value) for value in values)
 
 
-def transient(cycles, saved):
-    stop = edge(len(cycles))
+def transient(cycles, saved, tail_ns=0.0):
+    stop = edge(len(cycles)) + tail_ns
     return [".control",
             f"save {' '.join(saved)}",
             f"tran {STEP_PS}p {stop:.3f}n 0 {TMAX_PS}p",
@@ -312,57 +314,94 @@ def func_control(cycles):
     return lines
 
 
-def rising(vector, index):
+def rising(vector, index, start="1"):
     """Lines that leave in INDEX the first sample of VECTOR at or above vh,
-    searched from sample 1 to the end of the window."""
-    return [f"  let {index} = 1",
-            f"  let level = {vector}[1]",
+    searched from sample START to the end of the window. The timed reads start
+    at the CLK crossing j, so an SE or wordline still high from the cycle
+    before is not taken for this read's edge."""
+    return [f"  let {index} = {start}",
+            f"  let level = {vector}[{index}]",
             f"  while (level lt vh) and ({index} lt span)",
             f"    let {index} = {index} + 1",
             f"    let level = {vector}[{index}]",
             "  end"]
 
 
+def falling(vector, index, start):
+    """As rising, for the first sample below vh from sample START."""
+    return [f"  let {index} = {start}",
+            f"  let level = {vector}[{index}]",
+            f"  while (level ge vh) and ({index} lt span)",
+            f"    let {index} = {index} + 1",
+            f"    let level = {vector}[{index}]",
+            "  end"]
+
+
+def at_se(name, positive, negative):
+    """Per column, the difference of two nodes at the SE crossing, signed by
+    the expected bit, in mV."""
+    return [f"    let split = v(xdut.xcol{{$b}}.{positive})[kc, kend] - v(xdut.xcol{{$b}}.{negative})[kc, kend]",
+            "    let dv = split[ks - 1] + share * (split[ks] - split[ks - 1])",
+            f"    let {name} = (2 * bit - 1) * dv * 1000",
+            f'    echo "{name} = $&{name}"']
+
+
 def rw_control(cycles):
     timed = [number for number, cycle in enumerate(cycles) if cycle.get("timed")]
     rows = sorted({cycles[number]["address"] for number in timed})
-    saved = ["v(clk)", "v(vdd_macro)", "i(vdd_macro)", "v(xdut.se)"]
+    written = [number for number, cycle in enumerate(cycles)
+               if cycle["op"] == "write" and number and cycles[number - 1]["op"] == "read"]
+    saved = ["v(clk)", "v(vdd_macro)", "i(vdd_macro)", "v(xdut.se)", "v(xdut.rbl)"]
     saved += [f"v(xdut.wl{row})" for row in rows]
     saved += [f"v(q{bit})" for bit in range(BITS)]
     saved += [f"v(xdut.xcol{bit}.bl) v(xdut.xcol{bit}.blb)" for bit in range(BITS)]
+    saved += [f"v(xdut.xcol{bit}.sao) v(xdut.xcol{bit}.saob)" for bit in range(BITS)]
     selected = " + ".join(f"(row eq {row}) * v(xdut.wl{row})[kc, kend]" for row in rows)
-    lines = transient(cycles, saved)
+    # The last timed read closes the deck, so the run goes on just past its
+    # cycle for the energy window that starts at the CLK crossing.
+    lines = transient(cycles, saved, tail_ns=0.5)
     lines += ["", "* access time, differential at SE and read energy of each timed read",
               compose("timed_row", [cycles[number]["address"] for number in timed])]
     lines += timed_reads(cycles, timed)
     lines += ['  echo "tacc = $&tacc"',
               "",
-              "  * SE crossing, then each column signed by its expected bit",
+              "  * SE crossing, then each column signed by its expected bit: the",
+              "  * bitlines, and the sense nodes that the isolation devices froze",
               "  let sw = v(xdut.se)[kc, kend]"]
-    lines += rising("sw", "ks")
+    lines += rising("sw", "ks", "j")
     lines += ["  let share = (vh - sw[ks - 1]) / (sw[ks] - sw[ks - 1])",
               f"  foreach b {BIT_LIST}",
-              "    let bit = floor(word / 2^$b) - 2 * floor(word / 2^($b + 1))",
-              "    let split = v(xdut.xcol{$b}.bl)[kc, kend] - v(xdut.xcol{$b}.blb)[kc, kend]",
-              "    let dv = split[ks - 1] + share * (split[ks] - split[ks - 1])",
-              "    let dv_se = (2 * bit - 1) * dv * 1000",
-              '    echo "dv_se = $&dv_se"',
-              "  end",
+              "    let bit = floor(word / 2^$b) - 2 * floor(word / 2^($b + 1))"]
+    lines += at_se("dv_se", "bl", "blb") + at_se("dv_sense", "sao", "saob")
+    lines += ["  end",
               "",
               "  * selected wordline to SE, both rising through VDD/2",
               "  let row = timed_row[r]",
               f"  let ww = {selected}"]
-    lines += rising("ww", "kw")
+    lines += rising("ww", "kw", "j")
     lines += ["  let tw_wl = tw[kw - 1] + (vh - ww[kw - 1]) / (ww[kw] - ww[kw - 1]) * (tw[kw] - tw[kw - 1])",
               "  let tw_se = tw[ks - 1] + share * (tw[ks] - tw[ks - 1])",
               "  let t_wl_se = (tw_se - tw_wl) * 1e12",
               '  echo "t_wl_se = $&t_wl_se"',
               "",
-              "  * lowest level of any bitline in the cycle",
+              "  * SE to the selected wordline falling through VDD/2"]
+    lines += falling("ww", "kf", "kw")
+    lines += ["  let tw_end = tw[kf - 1] + (vh - ww[kf - 1]) / (ww[kf] - ww[kf - 1]) * (tw[kf] - tw[kf - 1])",
+              "  let t_wl_end = (tw_end - tw_se) * 1e12",
+              '  echo "t_wl_end = $&t_wl_end"',
+              "",
+              "  * replica bitline excursions above VDD and below ground in the cycle",
+              "  let rw_window = v(xdut.rbl)[kc + j, kend]",
+              "  let rbl_over = (vecmax(rw_window) - 2 * vh) * 1000",
+              "  let rbl_under = vecmin(rw_window) * 1000",
+              '  echo "rbl_over = $&rbl_over"',
+              '  echo "rbl_under = $&rbl_under"',
+              "",
+              "  * lowest level of any bitline from this cycle's CLK crossing on",
               "  let lowest = 2 * vh",
               f"  foreach b {BIT_LIST}",
               "    foreach side bl blb",
-              "      let level = vecmin(v(xdut.xcol{$b}.{$side})[kc, kend])",
+              "      let level = vecmin(v(xdut.xcol{$b}.{$side})[kc + j, kend])",
               "      if level lt lowest",
               "        let lowest = level",
               "      end",
@@ -377,6 +416,19 @@ def rw_control(cycles):
               '  echo "e_read = $&e_read"',
               "  let r = r + 1",
               "end",
+              "",
+              "* largest Q movement in a write that follows a read",
+              "let q_write = 0"]
+    for number in written:
+        lines += [f"foreach b {BIT_LIST}",
+                  f"  let window = v(q$b)[{index(edge(number))}, {index(edge(number + 1))}]",
+                  "  let swing = vecmax(window) - vecmin(window)",
+                  "  if swing gt q_write",
+                  "    let q_write = swing",
+                  "  end",
+                  "end"]
+    lines += ["let q_write_mv = q_write * 1000",
+              'echo "q_write_mv = $&q_write_mv"',
               ".endc"]
     return lines
 
@@ -410,10 +462,18 @@ HEADER = """\
 """
 
 
-def deck(name, title, about, cycles, control, grid=False):
-    text = [title, HEADER.format(name=name, about=about).rstrip("\n"), ""]
-    text += macro() + [""] + drivers(cycles) + [""] + initial_state() + [""]
-    text += (time_grid(cycles) + [""] if grid else []) + control(cycles) + [".end"]
+def deck(name, title, about, cycles, control, grid=False, period=None):
+    """Every edge and window of the deck follows PERIOD_NS, which PERIOD
+    replaces while this deck is written."""
+    global PERIOD_NS
+    saved = PERIOD_NS
+    PERIOD_NS = period or saved
+    try:
+        text = [title, HEADER.format(name=name, about=about).rstrip("\n"), ""]
+        text += macro() + [""] + drivers(cycles) + [""] + initial_state() + [""]
+        text += (time_grid(cycles) + [""] if grid else []) + control(cycles) + [".end"]
+    finally:
+        PERIOD_NS = saved
     return "\n".join(text) + "\n"
 
 
@@ -422,8 +482,11 @@ def main():
     parser.add_argument("--out", default=Path(__file__).parent, type=Path)
     folder = parser.parse_args().out
     decks = {
+        # func checks function only, so it runs the shortest clock that every
+        # corner allows; rw keeps the longer clock of its timed figures.
         "func": deck("func", "rt16x16 function: checkerboard, read and invert, inverse",
-                     "whole-macro function, 32 writes and 32 reads", func_cycles(), func_control),
+                     "whole-macro function, 32 writes and 32 reads", func_cycles(), func_control,
+                     period=FUNC_PERIOD_NS),
         "rw": deck("rw", "rt16x16 write then timed reads",
                    "access time, differential at SE, read energy", rw_cycles(), rw_control, grid=True),
         "standby": deck("standby", "rt16x16 standby current with the clock stopped",

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# rt_se_buffer.tcl: replica threshold and sense-enable driver
+# rt_se_buffer.tcl: replica trip, sense enable, isolation and footer
 # ------------------------------------------------------------------------------
 
 drc off
@@ -12,66 +12,82 @@ load rt_se_buffer
 # ------------------------------------------------------------------------------
 
 # W is a device's total width, spread over nf fingers
-set thresh_p_w      10.00   ;# M1
+set restore_w       2.00    ;# M17, restores RBL as RWL falls
+set restore_l       0.15
+set restore_nf      1
+set thresh_p_w      10.00   ;# M1, ratio 24 to M2 puts Vtrip near 0.82 V at tt
 set thresh_p_l      0.15
 set thresh_p_nf     2
-set thresh_n_w      0.42    ;# M2
+set thresh_n_w      0.42    ;# M2, minimum, light load on RBL
 set thresh_n_l      0.15
 set thresh_n_nf     1
-set set_trip_w      10.00   ;# M3
+set set_trip_w      10.00   ;# M3, late input next to X
 set set_trip_l      0.15
 set set_trip_nf     4
-set set_read_w      10.00   ;# M4
+set set_read_w      10.00   ;# M4, matches M3
 set set_read_l      0.15
 set set_read_nf     4
-set clear_w         4.00    ;# M5
+set clear_w         4.00    ;# M5, clears X in the precharge
 set clear_l         0.15
 set clear_nf        1
-set keep_p_w        0.42    ;# M6
+set clear_read_w    4.00    ;# M18, as M5, off until RDEN falls
+set clear_read_l    0.15
+set clear_read_nf   1
+set keep_p_w        0.42    ;# M6, weak, the set stack overrides it
 set keep_p_l        0.50
 set keep_p_nf       1
-set keep_n_w        0.42    ;# M7
+set keep_n_w        0.42    ;# M7, holds X low after RDEN falls
 set keep_n_l        0.15
 set keep_n_nf       1
-set release_w       0.42    ;# M8
+set release_w       0.42    ;# M8, lets go while clearing
 set release_l       0.15
 set release_nf      1
-set drive_p_w       16.00   ;# M9
-set drive_p_l       0.15
-set drive_p_nf      4
-set drive_n_w       4.00    ;# M10
-set drive_n_l       0.15
-set drive_n_nf      2
-set done_p_w        4.00    ;# M11
+set done_p_w        10.00   ;# M19, 5 NOR gates of the predecoder
 set done_p_l        0.15
 set done_p_nf       2
-set done_n_w        2.00    ;# M12
+set done_n_w        2.00    ;# M20, clears DONE in the precharge
 set done_n_l        0.15
 set done_n_nf       1
-set snap_w          1.00    ;# M13
-set snap_l          0.15
-set snap_nf         1
-set nand_p_w        1.00    ;# M14 M15
-set nand_p_l        0.15
-set nand_p_nf       1
-set nand_n_w        2.00    ;# M16 M17
-set nand_n_l        0.15
-set nand_n_nf       1
+set isolate_p_w     12.00   ;# M11, SEI into 34 isolation gates
+set isolate_p_l     0.15
+set isolate_p_nf    2
+set write_p_w       2.00    ;# M12, holds SEI high in writes
+set write_p_l       0.15
+set write_p_nf      1
+set isolate_n_w     4.00    ;# M13, SEI falls in the precharge
+set isolate_n_l     0.15
+set isolate_n_nf    1
+set write_n_w       4.00    ;# M14, as M13
+set write_n_l       0.15
+set write_n_nf      1
+set enable_p_w      2.00    ;# M9, slower than M11, so SEI leads SE
+set enable_p_l      0.15
+set enable_p_nf     1
+set enable_n_w      1.00    ;# M10, half of M9
+set enable_n_l      0.15
+set enable_n_nf     1
+set footer_w        16.00   ;# M15, footer of all 17 amplifiers
+set footer_l        0.15
+set footer_nf       4
 
 # Multi-finger devices alternate their drains and sources, so each needs an
-# even count, and M10 sits under the first M9 fingers with two to spare.
-foreach nf [list $thresh_p_nf $set_trip_nf $set_read_nf $drive_p_nf $drive_n_nf $done_p_nf] {
+# even count. The driver group is drawn for exactly two fingers of M11 and M19.
+foreach nf [list $thresh_p_nf $set_trip_nf $set_read_nf $footer_nf] {
     if {$nf % 2} {
-        error "rt_se_buffer: M1, M3, M4, M9, M10 and M11 need an even finger count"
+        error "rt_se_buffer: M1, M3, M4 and M15 need an even finger count"
     }
 }
-foreach nf [list $thresh_n_nf $clear_nf $keep_p_nf $keep_n_nf $release_nf $done_n_nf $snap_nf $nand_p_nf $nand_n_nf] {
+if {$done_p_nf != 2 || $isolate_p_nf != 2} {
+    error "rt_se_buffer: M11 and M19 are drawn as two fingers"
+}
+foreach nf [list $restore_nf $thresh_n_nf $clear_nf $clear_read_nf $keep_p_nf $keep_n_nf $release_nf \
+                 $done_n_nf $write_p_nf $isolate_n_nf $write_n_nf $enable_p_nf $enable_n_nf] {
     if {$nf != 1} {
-        error "rt_se_buffer: M2, M5 to M8 and M12 to M17 are drawn as one finger"
+        error "rt_se_buffer: M2, M5 to M10, M12 to M14, M17, M18 and M20 are drawn as one finger"
     }
 }
-if {$drive_n_nf > $drive_p_nf - 2} {
-    error "rt_se_buffer: M10 needs at least two fewer fingers than M9"
+if {$set_read_nf < 4} {
+    error "rt_se_buffer: M5 and M6 sit over the second and third M4 fingers"
 }
 
 # device: type, finger width, length, gate net
@@ -81,18 +97,20 @@ array set device [list \
     M3  [list n [expr {$set_trip_w / $set_trip_nf}] $set_trip_l TRIP] \
     M4  [list n [expr {$set_read_w / $set_read_nf}] $set_read_l RDEN] \
     M5  [list p $clear_w $clear_l PCH_B] \
-    M6  [list p $keep_p_w $keep_p_l SE] \
-    M7  [list n $keep_n_w $keep_n_l SE] \
+    M6  [list p $keep_p_w $keep_p_l DONE] \
+    M7  [list n $keep_n_w $keep_n_l DONE] \
     M8  [list n $release_w $release_l PCH_B] \
-    M9  [list p [expr {$drive_p_w / $drive_p_nf}] $drive_p_l X] \
-    M10 [list n [expr {$drive_n_w / $drive_n_nf}] $drive_n_l X] \
-    M11 [list p [expr {$done_p_w / $done_p_nf}] $done_p_l DONE_B] \
-    M12 [list n $done_n_w $done_n_l DONE_B] \
-    M13 [list p $snap_w $snap_l X] \
-    M14 [list p $nand_p_w $nand_p_l TRIP] \
-    M15 [list p $nand_p_w $nand_p_l RDEN] \
-    M16 [list n $nand_n_w $nand_n_l TRIP] \
-    M17 [list n $nand_n_w $nand_n_l RDEN]]
+    M9  [list p $enable_p_w $enable_p_l X] \
+    M10 [list n $enable_n_w $enable_n_l X] \
+    M11 [list p [expr {$isolate_p_w / $isolate_p_nf}] $isolate_p_l X] \
+    M12 [list p $write_p_w $write_p_l WEB] \
+    M13 [list n $isolate_n_w $isolate_n_l X] \
+    M14 [list n $write_n_w $write_n_l WEB] \
+    M15 [list n [expr {$footer_w / $footer_nf}] $footer_l SE] \
+    M17 [list p $restore_w $restore_l RWL] \
+    M18 [list p $clear_read_w $clear_read_l RDEN] \
+    M19 [list p [expr {$done_p_w / $done_p_nf}] $done_p_l X] \
+    M20 [list n $done_n_w $done_n_l X]]
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -108,14 +126,19 @@ proc riser {x y1 y2} {
     rect locali [expr {$x - 0.085}] [expr {min($y1, $y2)}] [expr {$x + 0.085}] [expr {max($y1, $y2) + 0.17}]
 }
 
+# gate poly of slot name at length l from y1 to y2
+proc stem {name l y1 y2} {
+    rect poly [expr {$::gx($name) - $l / 2}] $y1 [expr {$::gx($name) + $l / 2}] $y2
+}
+
 # ------------------------------------------------------------------------------
 # Columns
 # ------------------------------------------------------------------------------
 
 # The cell is one sequence of diffusion columns and gate slots shared by the
 # PMOS row (top) and the NMOS row (bottom). A column holds the net of each row,
-# a slot the device of each row; "-" is empty and NK or NDONE is diffusion
-# left without a contact.
+# a slot the device of each row; "-" is empty, and CLR, NK and NSEI are
+# diffusion left without a contact.
 set slots {}
 proc column {name p n} {
     lappend ::slots [list c $name $p $n]
@@ -127,11 +150,18 @@ proc gap {} {
     lappend ::slots [list g gap - -]
 }
 
+# RBL restore
+column rwl.vdd VDD -
+gate   rwl     M17 -
+column rbl     RBL -
+gap
+
 # threshold inverter, M2 under the last M1 finger
-column rbl - -
+column thresh.start VDD -
 for {set i 0} {$i < $thresh_p_nf} {incr i} {
-    gate thresh.$i M1 [expr {$i == $thresh_p_nf - 1 ? "M2" : "-"}]
-    if {$i == $thresh_p_nf - 1} {
+    set last [expr {$i == $thresh_p_nf - 1}]
+    gate thresh.$i M1 [expr {$last ? "M2" : "-"}]
+    if {$last} {
         column thresh.$i VDD VSS
     } elseif {$i % 2 == 0} {
         column thresh.$i TRIP [expr {$i == $thresh_p_nf - 2 ? "TRIP" : "-"}]
@@ -139,51 +169,47 @@ for {set i 0} {$i < $thresh_p_nf} {incr i} {
         column thresh.$i VDD -
     }
 }
-lset slots 0 2 VDD
 
-# RDEN half of the set stack
+# RDEN half of the set stack, with M18, M5 and M6 over its first fingers
+set over {M18 M5 M6}
 for {set i 0} {$i < $set_read_nf} {incr i} {
-    gate read.$i - M4
-    column read.$i - [expr {$i % 2 ? "VSS" : "NS"}]
+    gate read.$i [expr {$i < 3 ? [lindex $over $i] : "-"}] M4
+    set p [expr {$i < 3 ? [lindex {CLR X VDD} $i] : "-"}]
+    column read.$i $p [expr {$i % 2 ? "VSS" : "NS"}]
 }
 gap
 
-# TRIP half of the set stack, X shared with the keeper; the snap M13 over its
-# last finger shares VDD with M6 and TRIP with the stack's gate contact
+# TRIP half of the set stack, then the keeper's NMOS on X
 column set.start - X
 for {set i 0} {$i < $set_trip_nf} {incr i} {
-    gate set.$i [expr {$i == $set_trip_nf - 1 ? "M13" : "-"}] M3
+    gate set.$i - M3
     column set.$i - [expr {$i % 2 ? "X" : "NS"}]
 }
-lset slots end-2 2 TRIP
-lset slots end 2 VDD
+gate   keep.done - M7
+column keep.nk   - NK
+gate   keep.pch  - M8
+column keep.vss  - VSS
+gap
 
-# keeper and clear
-gate keep.se M6 M7
-column keep.x X NK
-gate keep.pch M5 M8
-column keep.vss VDD VSS
+# SE, DONE and SEI drivers, all but M12 and M14 on X
+column drive.se    SE   SE
+gate   drive.se    M9   M10
+column drive.vdd   VDD  VSS
+gate   drive.done  M19  M20
+column drive.done  DONE DONE
+gate   drive.done2 M19  -
+column drive.mid   VDD  -
+gate   drive.sei   M11  -
+column drive.sei   SEI  SEI
+gate   drive.sei2  M11  M13
+column drive.nsei  VDD  NSEI
+gate   drive.web   M12  M14
+column drive.vss   SEI  VSS
 
-# SE driver, M10 under the first M9 fingers
-for {set i 0} {$i < $drive_p_nf} {incr i} {
-    set nmos [expr {$i < $drive_n_nf}]
-    gate drive.$i M9 [expr {$nmos ? "M10" : "-"}]
-    if {$nmos} {
-        set n [expr {$i % 2 ? "VSS" : "SE"}]
-    } else {
-        set n [expr {$i == $drive_p_nf - 1 ? "DONE_B" : "-"}]
-    }
-    column drive.$i [expr {$i % 2 ? "VDD" : "SE"}] $n
-}
-
-# DONE gate and inverter
-gate nand.trip M14 M16
-column nand.db DONE_B NDONE
-gate nand.read M15 M17
-column nand.vss VDD VSS
-for {set i 0} {$i < $done_p_nf} {incr i} {
-    gate done.$i M11 [expr {$i < $done_n_nf ? "M12" : "-"}]
-    column done.$i [expr {$i % 2 ? "VDD" : "DONE"}] [expr {$i < $done_n_nf ? "DONE" : "-"}]
+# footer, sharing VSS with M14
+for {set i 0} {$i < $footer_nf} {incr i} {
+    gate foot.$i - M15
+    column foot.$i - [expr {$i % 2 ? "VSS" : "TAIL"}]
 }
 
 # ------------------------------------------------------------------------------
@@ -262,11 +288,18 @@ set y_p_top     [expr {$y_p + $p_h}]
 set y_vdd       [expr {$y_p_top + 0.27}]
 set height      [grid [expr {$y_vdd + $rail + 0.18}]]
 
-# RBL contact under M1, DONE_B bar under M11 and the DONE gate
+# RBL contact under M1, RWL contact under M17, straps inside the rows
 set y_rbl       [expr {$y_p_top - [width M1] - 0.45}]
-set t6          [expr {$y_p_top - max([width M11], [width M14]) - 0.45}]
-if {$t6 < $t5 + 0.42} {
-    error "rt_se_buffer: M11 and M14 leave no room for the DONE_B track"
+set y_rwl       [expr {$y_p_top - [width M17] - 0.45}]
+set y_ns        [expr {$y_n + 0.10}]
+set y_x         [expr {$y_n + 0.60}]
+set y_sei       [expr {$y_p_top - 0.30}]
+set y_tail      [expr {$y_n_top - 0.30}]
+if {$y_rwl < $y_rbl + 0.62} {
+    error "rt_se_buffer: M17 leaves no room for its gate contact over the RBL bar"
+}
+if {$y_x + 0.23 > $y_n + [width M3] - 0.06} {
+    error "rt_se_buffer: M3 is too narrow for the X strap"
 }
 
 # diffusion extent of a slot's device in a row
@@ -322,7 +355,7 @@ for {set k 0} {$k < $count} {incr k 2} {
     lassign [lindex $slots $k] type name p n
     set x $col_at($k)
     foreach row {p n} net [list $p $n] {
-        if {$net in {- NK NDONE}} { continue }
+        if {$net in {- CLR NK NSEI}} { continue }
         set y1 1e9
         set y2 -1e9
         foreach other [list [expr {$k - 1}] [expr {$k + 1}]] {
@@ -343,21 +376,35 @@ for {set k 0} {$k < $count} {incr k 2} {
     }
 }
 
+# drain columns whose PMOS and NMOS meet straight through the band in li
+foreach name {drive.se drive.done drive.sei} {
+    rect locali [expr {$col($name) - 0.085}] [lindex $extent(n,$name) 1] \
+                [expr {$col($name) + 0.085}] [lindex $extent(p,$name) 0]
+}
+
 # ------------------------------------------------------------------------------
-# RBL
+# RBL and RWL
 # ------------------------------------------------------------------------------
 
-# M1 gates joined by a bar under the row, contacted at the left edge; the
+# M1 gates joined by a bar under the row, contacted under the M17 drain; the
 # last finger runs straight down into M2
 set last thresh.[expr {$thresh_p_nf - 1}]
 rect poly [expr {$col(rbl) - 0.135}] [expr {$y_rbl - 0.08}] [expr {$gx($last) + [length M1] / 2}] [expr {$y_rbl + 0.25}]
 for {set i 0} {$i < $thresh_p_nf - 1} {incr i} {
-    rect poly [expr {$gx(thresh.$i) - [length M1] / 2}] $y_rbl [expr {$gx(thresh.$i) + [length M1] / 2}] [expr {$y_p_top - [width M1]}]
+    stem thresh.$i [length M1] $y_rbl [expr {$y_p_top - [width M1]}]
 }
-rect poly [expr {$gx($last) - [length M2] / 2}] [expr {$y_n + [width M2]}] [expr {$gx($last) + [length M2] / 2}] [expr {$y_p_top - [width M1]}]
+stem $last [length M2] [expr {$y_n + [width M2]}] [expr {$y_p_top - [width M1]}]
 polycontact $col(rbl) $y_rbl
+riser $col(rbl) $y_rbl [expr {$y_p_top - [width M17] - 0.17}]
 mcon $col(rbl) $y_rbl
 rect metal1 0 [expr {$y_rbl - 0.03}] $col(rbl) [expr {$y_rbl + 0.20}]
+
+# M17 gate jogs left under its own source, clear of the RBL riser
+stem rwl [length M17] [expr {$y_rwl - 0.08}] [expr {$y_p_top - [width M17]}]
+rect poly [expr {$col(rwl.vdd) - 0.135}] [expr {$y_rwl - 0.08}] [expr {$gx(rwl) + [length M17] / 2}] [expr {$y_rwl + 0.25}]
+polycontact $col(rwl.vdd) $y_rwl
+mcon $col(rwl.vdd) $y_rwl
+rect metal1 0 [expr {$y_rwl - 0.03}] $col(rwl.vdd) [expr {$y_rwl + 0.20}]
 
 # ------------------------------------------------------------------------------
 # TRIP
@@ -373,198 +420,187 @@ if {$thresh_p_nf > 2} {
     }
     track $y $col(thresh.0) $col($trip)
 }
+mcon $col($trip) $t1
 
-# M3 gates on a bar over the row, contacted between the X columns; the last
-# contact column also takes the M13 drain
-rect poly [expr {$gx(set.0) - [length M3] / 2}] [expr {$t1 - 0.08}] [expr {$gx(set.[expr {$set_trip_nf - 1}]) + [length M3] / 2}] [expr {$t1 + 0.25}]
+# M3 gates on a bar over the row, contacted on the NS columns under the track
+set last set.[expr {$set_trip_nf - 1}]
+rect poly [expr {$gx(set.0) - [length M3] / 2}] [expr {$t1 - 0.08}] [expr {$gx($last) + [length M3] / 2}] [expr {$t1 + 0.25}]
 for {set i 0} {$i < $set_trip_nf} {incr i} {
-    rect poly [expr {$gx(set.$i) - [length M3] / 2}] $y_n_top [expr {$gx(set.$i) + [length M3] / 2}] $t1
+    stem set.$i [length M3] [expr {$y_n + [width M3]}] $t1
 }
 for {set i 0} {$i < $set_trip_nf} {incr i 2} {
     polycontact $col(set.$i) $t1
-    riser $col(set.$i) $t1 $t4
-    mcon $col(set.$i) $t4
+    mcon $col(set.$i) $t1
 }
-set snap set.[expr {$set_trip_nf - 2}]
-riser $col($snap) $t4 [expr {[lindex $extent(p,$snap) 0] - 0.17}]
-
-# DONE gate's TRIP input, straight through the band
-rect poly [expr {$gx(nand.trip) - [length M16] / 2}] [expr {$y_n + [width M16]}] [expr {$gx(nand.trip) + [length M16] / 2}] [expr {$y_p_top - [width M14]}]
-polycontact $gx(nand.trip) $t4
-mcon $gx(nand.trip) $t4
-
-mcon $col($trip) $t4
-track $t4 $col($trip) $gx(nand.trip)
+track $t1 $col($trip) $col(set.[expr {$set_trip_nf - 2}])
 
 # ------------------------------------------------------------------------------
 # RDEN
 # ------------------------------------------------------------------------------
 
-# M4 gates on a bar over the row, contacted on the NS columns
-rect poly [expr {$gx(read.0) - [length M4] / 2}] [expr {$t1 - 0.08}] [expr {$gx(read.[expr {$set_read_nf - 1}]) + [length M4] / 2}] [expr {$t1 + 0.25}]
+# M4 gates on a bar over the row, contacted on the NS columns past the first,
+# whose cut would crowd the M5 gate contact; M18 runs straight down into the
+# first finger
+set last read.[expr {$set_read_nf - 1}]
+rect poly [expr {$gx(read.0) - [length M4] / 2}] [expr {$t1 - 0.08}] [expr {$gx($last) + [length M4] / 2}] [expr {$t1 + 0.25}]
 for {set i 0} {$i < $set_read_nf} {incr i} {
-    rect poly [expr {$gx(read.$i) - [length M4] / 2}] $y_n_top [expr {$gx(read.$i) + [length M4] / 2}] $t1
+    stem read.$i [length M4] [expr {$y_n + [width M4]}] $t1
 }
-for {set i 0} {$i < $set_read_nf} {incr i 2} {
+stem read.0 [length M18] $t1 [expr {$y_p_top - [width M18]}]
+for {set i 2} {$i < $set_read_nf} {incr i 2} {
     polycontact $col(read.$i) $t1
-    riser $col(read.$i) $t1 $t3
-    mcon $col(read.$i) $t3
+    riser $col(read.$i) $t1 $t2
+    mcon $col(read.$i) $t2
 }
-
-# DONE gate's RDEN input, contacted one level down, clear of the TRIP pad
-rect poly [expr {$gx(nand.read) - [length M17] / 2}] [expr {$y_n + [width M17]}] [expr {$gx(nand.read) + [length M17] / 2}] [expr {$y_p_top - [width M15]}]
-polycontact $gx(nand.read) $t2
-riser $gx(nand.read) $t2 $t3
-mcon $gx(nand.read) $t3
-
-rect metal1 0 [expr {$t3 - 0.03}] [expr {$gx(nand.read) + 0.145}] [expr {$t3 + 0.20}]
+rect metal1 0 [expr {$t2 - 0.03}] [expr {$col(read.[expr {$set_read_nf - 2}]) + 0.145}] [expr {$t2 + 0.20}]
 
 # ------------------------------------------------------------------------------
 # NS
 # ------------------------------------------------------------------------------
 
-set y [expr {$y_n + 0.10}]
 set ns {}
 for {set i 0} {$i < $set_read_nf} {incr i 2} { lappend ns $col(read.$i) }
 for {set i 0} {$i < $set_trip_nf} {incr i 2} { lappend ns $col(set.$i) }
-foreach x $ns { mcon $x $y }
-track $y [lindex $ns 0] [lindex $ns end]
+foreach x $ns { mcon $x $y_ns }
+track $y_ns [lindex $ns 0] [lindex $ns end]
+
+# ------------------------------------------------------------------------------
+# PCH_B
+# ------------------------------------------------------------------------------
+
+# M5 gate down to t3, between the RDEN and X levels. M8 is contacted a level
+# lower and rises in li, so that its cut keeps clear of the M7 cut beside it.
+stem read.1 [length M5] $t3 [expr {$y_p_top - [width M5]}]
+polycontact $gx(read.1) $t3
+mcon $gx(read.1) $t3
+stem keep.pch [length M8] [expr {$y_n + [width M8]}] $t2
+polycontact $gx(keep.pch) $t2
+riser $gx(keep.pch) $t2 $t3
+mcon $gx(keep.pch) $t3
+rect metal1 0 [expr {$t3 - 0.03}] [expr {$gx(keep.pch) + 0.145}] [expr {$t3 + 0.20}]
 
 # ------------------------------------------------------------------------------
 # X
 # ------------------------------------------------------------------------------
 
-# M3 and M7 drains up, M5 and M6 drain down, to one track
+# M5 and M6 drain down to t5
+riser $col(read.1) $t5 [expr {[lindex $extent(p,read.1) 0] - 0.17}]
+mcon $col(read.1) $t5
+
+# M3 and M7 drains joined in the row, up to t5 on the first two
 set x_cols [list $col(set.start)]
 for {set i 1} {$i < $set_trip_nf} {incr i 2} { lappend x_cols $col(set.$i) }
-foreach x $x_cols {
-    riser $x $y_n_top $t5
+foreach x $x_cols { mcon $x $y_x }
+track $y_x [lindex $x_cols 0] [lindex $x_cols end]
+foreach x [lrange $x_cols 0 1] {
+    riser $x [expr {$y_n + [width M3]}] $t5
     mcon $x $t5
 }
-riser $col(keep.x) $t5 [expr {[lindex $extent(p,keep.x) 0] - 0.17}]
-mcon $col(keep.x) $t5
 
-# M13 gate down to the track, contacted over the shared X column beside it
-set last set.[expr {$set_trip_nf - 1}]
-rect poly [expr {$gx($last) - [length M13] / 2}] $t5 [expr {$gx($last) + [length M13] / 2}] [expr {$y_p_top - [width M13]}]
-rect poly [expr {$gx($last) - [length M13] / 2}] [expr {$t5 - 0.08}] $col($last) [expr {$t5 + 0.25}]
-polycontact $col($last) $t5
+# Driver gates on a bar at t5, contacted on the two supply columns between
+# them; M19 and M11 come down from the PMOS row alone.
+rect poly [expr {$gx(drive.se) - [length M9] / 2}] [expr {$t5 - 0.08}] [expr {$gx(drive.sei2) + [length M11] / 2}] [expr {$t5 + 0.25}]
+stem drive.se    [length M10] [expr {$y_n + [width M10]}] [expr {$y_p_top - [width M9]}]
+stem drive.done  [length M20] [expr {$y_n + [width M20]}] [expr {$y_p_top - [width M19]}]
+stem drive.done2 [length M19] $t5 [expr {$y_p_top - [width M19]}]
+stem drive.sei   [length M11] $t5 [expr {$y_p_top - [width M11]}]
+stem drive.sei2  [length M13] [expr {$y_n + [width M13]}] [expr {$y_p_top - [width M11]}]
+foreach name {drive.vdd drive.mid} {
+    polycontact $col($name) $t5
+    mcon $col($name) $t5
+}
 
-# M9 gates on a bar under the row, the M10 fingers straight through
-set last drive.[expr {$drive_p_nf - 1}]
-rect poly [expr {$gx(drive.0) - [length M9] / 2}] [expr {$t5 - 0.08}] [expr {$gx($last) + [length M9] / 2}] [expr {$t5 + 0.25}]
-for {set i 0} {$i < $drive_p_nf} {incr i} {
-    rect poly [expr {$gx(drive.$i) - [length M9] / 2}] $t5 [expr {$gx(drive.$i) + [length M9] / 2}] [expr {$y_p_top - [width M9]}]
-}
-for {set i 0} {$i < $drive_n_nf} {incr i} {
-    rect poly [expr {$gx(drive.$i) - [length M10] / 2}] [expr {$y_n + [width M10]}] [expr {$gx(drive.$i) + [length M10] / 2}] $t5
-}
-for {set i 0} {$i < $drive_p_nf - 1} {incr i} {
-    polycontact $col(drive.$i) $t5
-    mcon $col(drive.$i) $t5
-}
-rect locali [expr {$col(drive.0) - 0.085}] [expr {$t5 - 0.08}] [expr {$col(drive.[expr {$drive_p_nf - 2}]) + 0.085}] [expr {$t5 + 0.25}]
-
-track $t5 [lindex $x_cols 0] $col(drive.[expr {$drive_p_nf - 2}])
+track $t5 $col(read.1) $col(drive.mid)
 
 # ------------------------------------------------------------------------------
-# Keeper and clear
+# DONE
 # ------------------------------------------------------------------------------
 
-# M6 is long, so its gate narrows to M7's under the PMOS row
-rect poly [expr {$gx(keep.se) - [length M7] / 2}] [expr {$y_n + [width M7]}] [expr {$gx(keep.se) + [length M7] / 2}] [expr {$y_p_top - [width M6]}]
-polycontact $gx(keep.se) $t1
-mcon $gx(keep.se) $t1
+# M6 gate down and M7 gate up to t4, out on the right edge
+stem read.2 [length M6] $t4 [expr {$y_p_top - [width M6]}]
+polycontact $gx(read.2) $t4
+mcon $gx(read.2) $t4
+stem keep.done [length M7] [expr {$y_n + [width M7]}] $t4
+polycontact $gx(keep.done) $t4
+mcon $gx(keep.done) $t4
+mcon $col(drive.done) $t4
+rect metal1 [expr {$gx(read.2) - 0.145}] [expr {$t4 - 0.03}] $width [expr {$t4 + 0.20}]
 
-rect poly [expr {$gx(keep.pch) - [length M8] / 2}] [expr {$y_n + [width M8]}] [expr {$gx(keep.pch) + [length M8] / 2}] [expr {$y_p_top - [width M5]}]
-polycontact $gx(keep.pch) $t2
-mcon $gx(keep.pch) $t2
-rect metal1 0 [expr {$t2 - 0.03}] [expr {$gx(keep.pch) + 0.145}] [expr {$t2 + 0.20}]
+# ------------------------------------------------------------------------------
+# SEI
+# ------------------------------------------------------------------------------
+
+# M12 drain joined to the M11 drains by a strap inside the PMOS row
+mcon $col(drive.sei) $y_sei
+mcon $col(drive.vss) $y_sei
+track $y_sei $col(drive.sei) $col(drive.vss)
+mcon $col(drive.sei) $t2
+rect metal1 [expr {$col(drive.sei) - 0.145}] [expr {$t2 - 0.03}] $width [expr {$t2 + 0.20}]
+
+# ------------------------------------------------------------------------------
+# WEB
+# ------------------------------------------------------------------------------
+
+# M12 and M14 on one straight gate, reached over the cell in metal2
+stem drive.web [length M14] [expr {$y_n + [width M14]}] [expr {$y_p_top - [width M12]}]
+polycontact $gx(drive.web) $t1
+mcon $gx(drive.web) $t1
+via $gx(drive.web) [expr {$t1 + 0.085}]
+rect metal2 0 [expr {$t1 - 0.055}] $gx(drive.web) [expr {$t1 + 0.225}]
 
 # ------------------------------------------------------------------------------
 # SE
 # ------------------------------------------------------------------------------
 
-# Every drain column of M9 and M10 carries metal1 and a via column, and a
-# metal2 plate over M9 joins them. The keeper's gate comes in on t1.
-set y_top [expr {$y_p_top - 0.06}]
-set y_bot [expr {$y_p + 0.06}]
-for {set i 0} {$i < $drive_p_nf} {incr i 2} {
-    set x $col(drive.$i)
-    rect viali  [expr {$x - 0.085}] $y_bot [expr {$x + 0.085}] $y_top
-    rect metal1 [expr {$x - 0.13}] [expr {$y_bot - 0.06}] [expr {$x + 0.13}] [expr {$y_top + 0.06}]
-    rect via1   [expr {$x - 0.13}] [expr {$y_bot + 0.03}] [expr {$x + 0.13}] [expr {$y_top - 0.03}]
+# M15 gates on a bar at t3, contacted on the footer's own columns
+mcon $col(drive.se) $t3
+set last foot.[expr {$footer_nf - 1}]
+rect poly [expr {$gx(foot.0) - [length M15] / 2}] [expr {$t3 - 0.08}] [expr {$gx($last) + [length M15] / 2}] [expr {$t3 + 0.25}]
+for {set i 0} {$i < $footer_nf} {incr i} {
+    stem foot.$i [length M15] [expr {$y_n + [width M15]}] $t3
 }
-rect metal2 [expr {$col(drive.0) - 0.13}] $y_p [expr {$col(drive.[expr {$drive_p_nf - 2}]) + 0.13}] $height
+for {set i 0} {$i < $footer_nf - 1} {incr i} {
+    polycontact $col(foot.$i) $t3
+    mcon $col(foot.$i) $t3
+}
+rect metal1 [expr {$col(drive.se) - 0.145}] [expr {$t3 - 0.03}] $width [expr {$t3 + 0.20}]
 
-for {set i 0} {$i < $drive_n_nf} {incr i 2} {
-    set x $col(drive.$i)
-    lassign $extent(n,drive.$i) y1 y2
+# ------------------------------------------------------------------------------
+# TAIL
+# ------------------------------------------------------------------------------
+
+# Footer drains carry metal1 over their full height, joined at the top of the
+# row; its sources strap down to the VSS rail under that bar.
+for {set i 0} {$i < $footer_nf} {incr i 2} {
+    set x $col(foot.$i)
+    lassign $extent(n,foot.$i) y1 y2
     rect viali  [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
-    rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$t1 + 0.20}]
-    rect via1   [expr {$x - 0.13}] [expr {$y1 + 0.03}] [expr {$x + 0.13}] [expr {$y2 - 0.03}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] $y_p
+    rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y2 + 0.06}]
 }
-track $t1 $gx(keep.se) $col(drive.0)
+rect metal1 [expr {$col(foot.0) - 0.13}] [expr {$y_tail - 0.03}] $width [expr {$y_tail + 0.20}]
 
-# supply columns of M5 and M9 strapped in metal1 to the VDD rail
-set supply [list keep.vss]
-for {set i 1} {$i < $drive_p_nf} {incr i 2} { lappend supply drive.$i }
-foreach name $supply {
+set y_strap [expr {$y_tail - 0.03 - 0.14}]
+set sources [list drive.vss]
+for {set i 1} {$i < $footer_nf} {incr i 2} { lappend sources foot.$i }
+foreach name $sources {
     set x $col($name)
-    lassign $extent(p,$name) y1 y2
-    rect viali  [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
-    rect metal1 [expr {$x - 0.115}] [expr {$y1 - 0.06}] [expr {$x + 0.115}] $y_vdd
+    rect viali  [expr {$x - 0.085}] [lindex $extent(n,$name) 0] [expr {$x + 0.085}] [expr {$y_strap - 0.06}]
+    rect metal1 [expr {$x - 0.115}] $y_vss [expr {$x + 0.115}] $y_strap
 }
-
-# ------------------------------------------------------------------------------
-# DONE_B and DONE
-# ------------------------------------------------------------------------------
-
-# M16 drain up to t1, across in metal1 and up in metal2 to t6, where the M14
-# and M15 drain comes down and the M11 bar is contacted past its last finger
-set db drive.[expr {$drive_p_nf - 1}]
-riser $col($db) [lindex $extent(n,$db) 1] $t1
-mcon $col($db) $t1
-track $t1 $col($db) $col(nand.db)
-via $col(nand.db) [expr {$t1 + 0.085}]
-rect metal2 [expr {$col(nand.db) - 0.13}] [expr {$t1 + 0.085}] [expr {$col(nand.db) + 0.13}] [expr {$t6 + 0.085}]
-via $col(nand.db) [expr {$t6 + 0.085}]
-riser $col(nand.db) $t6 [expr {[lindex $extent(p,nand.db) 0] - 0.17}]
-mcon $col(nand.db) $t6
-
-set last done.[expr {$done_p_nf - 1}]
-rect poly [expr {$gx(done.0) - [length M11] / 2}] [expr {$t6 - 0.08}] [expr {$col($last) + 0.135}] [expr {$t6 + 0.25}]
-for {set i 0} {$i < $done_p_nf} {incr i} {
-    rect poly [expr {$gx(done.$i) - [length M11] / 2}] $t6 [expr {$gx(done.$i) + [length M11] / 2}] [expr {$y_p_top - [width M11]}]
-}
-rect poly [expr {$gx(done.0) - [length M12] / 2}] [expr {$y_n + [width M12]}] [expr {$gx(done.0) + [length M12] / 2}] $t6
-polycontact $col($last) $t6
-mcon $col($last) $t6
-track $t6 $col(nand.db) $col($last)
-
-# DONE drains joined straight up in li, out to the right edge on t3
-set x $col(done.0)
-rect locali [expr {$x - 0.085}] [lindex $extent(n,done.0) 1] [expr {$x + 0.085}] [lindex $extent(p,done.0) 0]
-for {set i 2} {$i < $done_p_nf} {incr i 2} {
-    mcon $col(done.$i) [expr {$y_p_top - 0.3}]
-}
-if {$done_p_nf > 2} {
-    track [expr {$y_p_top - 0.3}] $col(done.0) $col(done.[expr {$done_p_nf - 2}])
-    mcon $col(done.0) [expr {$y_p_top - 0.3}]
-}
-mcon $x $t3
-rect metal1 [expr {$x - 0.145}] [expr {$t3 - 0.03}] $width [expr {$t3 + 0.20}]
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
 pin RBL   metal1 0 [expr {$y_rbl - 0.03}] 0.30 [expr {$y_rbl + 0.20}]
-pin RDEN  metal1 0 [expr {$t3 - 0.03}] 0.30 [expr {$t3 + 0.20}]
-pin PCH_B metal1 0 [expr {$t2 - 0.03}] 0.30 [expr {$t2 + 0.20}]
-pin SE    metal2 [expr {$col(drive.0) - 0.13}] [expr {$height - 0.40}] [expr {$col(drive.[expr {$drive_p_nf - 2}]) + 0.13}] $height
-pin DONE  metal1 [expr {$width - 0.30}] [expr {$t3 - 0.03}] $width [expr {$t3 + 0.20}]
+pin RWL   metal1 0 [expr {$y_rwl - 0.03}] 0.30 [expr {$y_rwl + 0.20}]
+pin RDEN  metal1 0 [expr {$t2 - 0.03}] 0.30 [expr {$t2 + 0.20}]
+pin PCH_B metal1 0 [expr {$t3 - 0.03}] 0.30 [expr {$t3 + 0.20}]
+pin WEB   metal2 0 [expr {$t1 - 0.055}] 0.30 [expr {$t1 + 0.225}]
+pin SE    metal1 [expr {$width - 0.30}] [expr {$t3 - 0.03}] $width [expr {$t3 + 0.20}]
+pin SEI   metal1 [expr {$width - 0.30}] [expr {$t2 - 0.03}] $width [expr {$t2 + 0.20}]
+pin TAIL  metal1 [expr {$width - 0.30}] [expr {$y_tail - 0.03}] $width [expr {$y_tail + 0.20}]
+pin DONE  metal1 [expr {$width - 0.30}] [expr {$t4 - 0.03}] $width [expr {$t4 + 0.20}]
 pin VDD   metal1 0 [expr {$y_vdd - 0.07}] $width [expr {$y_vdd + $rail + 0.07}]
 pin VSS   metal1 0 [expr {$y_vss - 0.07}] $width [expr {$y_vss + $rail + 0.07}]
 

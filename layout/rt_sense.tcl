@@ -13,39 +13,34 @@ load rt_sense
 
 # W is a device's total width, spread over nf fingers. Lengths are kept to
 # multiples of 0.01 um so that both edges of a centred gate stay on grid.
-set latch_n_w   4.00    ;# M1 M2
+set latch_n_w   6.00    ;# M1 M2
 set latch_n_l   0.25
 set latch_n_nf  2
 set latch_p_w   2.00    ;# M3 M4
 set latch_p_l   0.25
 set latch_p_nf  2
-set foot_w      2.00    ;# M5
-set foot_l      0.15
-set foot_nf     2
-set iso_w       1.00    ;# M6 M7 M8 M9
+set iso_w       1.50    ;# M6 M8
 set iso_l       0.15
 set iso_nf      1
-set pull_w      1.00    ;# M10 M11
+set pull_w      0.42    ;# M10 M11
 set pull_l      0.15
 set pull_nf     1
-set inv_p_w     0.84    ;# M12
-set inv_n_w     0.42    ;# M13
-set inv_l       0.15
-set inv_nf      1
 
 # The SAOB drain shared by the two B fingers is drawn longer than the other
 # drains. It makes up for the two outer SAO drains of each latch row and for
 # the li of their columns, so that the extracted cell shows no offset without
-# mismatch at tt. Set it again that way after a resize.
+# mismatch at tt, taken midway between the searches after a 0 and after a 1.
+# Set it again that way after a resize: the offset moves about 2.6 mV for
+# each 10 nm here.
 set saob_drain  0.82
 
 # The latch rows share their gate columns and interleave the pair, so both
 # rows need the same even finger count. The other devices are drawn single.
-if {$latch_n_nf != $latch_p_nf || $latch_n_nf % 2 || $foot_nf != $latch_n_nf} {
-    error "rt_sense: latch and footer finger counts must be equal and even"
+if {$latch_n_nf != $latch_p_nf || $latch_n_nf % 2} {
+    error "rt_sense: latch finger counts must be equal and even"
 }
-if {$iso_nf != 1 || $pull_nf != 1 || $inv_nf != 1} {
-    error "rt_sense: isolation, pull-up and inverter devices are drawn as one finger"
+if {$iso_nf != 1 || $pull_nf != 1} {
+    error "rt_sense: isolation and pull-up devices are drawn as one finger"
 }
 
 # ------------------------------------------------------------------------------
@@ -127,25 +122,16 @@ for {set j 0} {$j <= $fingers} {incr j} {
 }
 set dummy_x     [expr {$latch_end + 0.075 + $latch_l / 2}]
 
-# isolation row from the centre out: VDD, ISOB gate, SAO, SE gate, MIDL,
-# ISO gate, BL
-set x_isob      [expr {0.14 + $pull_l / 2}]
+# isolation row from the centre out: VDD, WEB gate, SAO, SEI gate, BL. The
+# SAO diffusion widens from the pull-up's width to the isolation device's
+# 0.075 um clear of the WEB gate (poly.4) and 0.25 um short of the SEI gate
+# (poly.7), which sets the SEI gate further out than its contact needs.
+set x_web       [expr {0.14 + $pull_l / 2}]
 set x_sao       [expr {0.14 + $pull_l + 0.14}]
-set x_se        [expr {$x_sao + 0.14 + $iso_l / 2}]
-set x_iso       [expr {$x_se + $iso_l / 2 + 0.21 + $iso_l / 2}]
-set x_bl        [expr {$x_iso + $iso_l / 2 + 0.14}]
+set x_jog       [expr {$x_web + $pull_l / 2 + 0.075}]
+set x_sei       [expr {max($x_sao + 0.14, $x_jog + 0.25) + $iso_l / 2}]
+set x_bl        [expr {$x_sei + $iso_l / 2 + 0.14}]
 set iso_end     [expr {$x_bl + 0.125}]
-
-# footer gates over the TAIL columns, midway between SAO and SAOB gates
-set foot_x      {}
-for {set k 0} {$k < $foot_nf} {incr k} {
-    lappend foot_x [lindex $drain_x [expr {2 * $k + 1}]]
-}
-set f_end       [expr {[lindex $foot_x end] + $foot_l / 2 + 0.275}]
-
-# inverter
-set x_inv       [expr {$inv_l / 2 + 0.14}]
-set inv_end     [expr {$x_inv + 0.125}]
 
 set half        [expr {ceil(($dummy_x + $latch_l / 2 + 0.115) * 100.0) / 100.0}]
 set half        [expr {max($half, $iso_end + 0.25)}]
@@ -158,7 +144,6 @@ set width       [expr {2 * $half}]
 # last diffusion contact, so rows are spaced for both.
 set n_fw        [expr {$latch_n_w / $latch_n_nf}]
 set p_fw        [expr {$latch_p_w / $latch_p_nf}]
-set f_fw        [expr {$foot_w / $foot_nf}]
 set p1_h        [expr {max($iso_w, $pull_w)}]
 
 set y_vdd       0.18
@@ -169,21 +154,14 @@ set y_band_a    [expr {$y_band_b + 0.54}]
 set y_n1        [expr {$y_band_a + 0.17 + 0.27}]
 set y_n1_top    [expr {$y_n1 + $n_fw}]
 set y_tail      [expr {$y_n1_top + 0.19}]
-set y_foot      [expr {$y_n1_top + 0.55}]
-set y_foot_top  [expr {$y_foot + $f_fw}]
-set y_se_pc     [expr {$y_foot_top + 0.27}]
-set y_se        [expr {$y_se_pc - 0.085}]
-set y_vss       [expr {$y_se_pc + 0.41}]
-set y_m13       [expr {$y_vss + $rail + 0.27}]
-set y_m13_top   [expr {$y_m13 + $inv_n_w}]
-set y_well      [expr {$y_m13_top + 0.34}]
-set y_m12       [expr {$y_well + 0.18}]
-set y_m12_top   [expr {$y_m12 + $inv_p_w}]
-set y_iso_pc    [expr {$y_m12_top + 0.27}]
-set y_iso       [expr {$y_iso_pc - 0.085}]
-set y_isob_bar  [expr {$y_iso_pc + 0.46}]
-set y_isob_pc   [expr {$y_isob_bar + 0.08}]
-set y_p1        [expr {$y_isob_pc + 0.17 + 0.27}]
+set y_dummy_pc  [expr {$y_n1_top + 0.27}]
+set y_vss       [expr {$y_dummy_pc + 0.17 + 0.24}]
+set y_sei_pc    [expr {$y_vss + $rail + 0.24}]
+set y_sei       [expr {$y_sei_pc - 0.085}]
+set y_web_pc    [expr {$y_sei_pc + $rail + 0.14}]
+set y_web       [expr {$y_web_pc - 0.085}]
+set y_p1        [expr {$y_web_pc + 0.17 + 0.27}]
+set y_well      [expr {$y_p1 - 0.18}]
 set y_p1_mid    [expr {$y_p1 + $p1_h / 2}]
 set y_p1_top    [expr {$y_p1 + $p1_h}]
 set y_strap     [expr {$y_p1_top + 0.27}]
@@ -214,15 +192,10 @@ foreach y [list $y_vdd $y_strap] {
 }
 rect locali [expr {-$dummy_x - 0.085}] [expr {$y_vdd + 0.085}] [expr {$dummy_x + 0.085}] [expr {$y_vdd + 0.255}]
 
-# VSS rail, its taps split where the SE columns pass
-set tap_in  [expr {$x_se - $iso_l / 2 - 0.15}]
-set tap_out [expr {$x_se + $iso_l / 2 + 0.15}]
-rect psubdiff [expr {-$tap_in}] $y_vss $tap_in [expr {$y_vss + $rail}]
-pair psubdiff $tap_out $y_vss $tap [expr {$y_vss + $rail}]
-taprow psubdiffcont [expr {-$tap_in + 0.12}] [expr {$y_vss + 0.085}] [expr {$tap_in - 0.12}] [expr {$y_vss + 0.255}]
-taprow psubdiffcont [expr {$tap_out + 0.12}] [expr {$y_vss + 0.085}] [expr {$tap - 0.12}] [expr {$y_vss + 0.255}]
-taprow psubdiffcont [expr {-$tap + 0.12}] [expr {$y_vss + 0.085}] [expr {-$tap_out - 0.12}] [expr {$y_vss + 0.255}]
-pair locali [expr {$tap_out + 0.12}] [expr {$y_vss + 0.085}] [expr {$dummy_x + 0.085}] [expr {$y_vss + 0.255}]
+# VSS rail over the NMOS row
+rect psubdiff [expr {-$tap}] $y_vss $tap [expr {$y_vss + $rail}]
+taprow psubdiffcont [expr {-$tap + 0.12}] [expr {$y_vss + 0.085}] [expr {$tap - 0.12}] [expr {$y_vss + 0.255}]
+rect locali [expr {-$dummy_x - 0.085}] [expr {$y_vss + 0.085}] [expr {$dummy_x + 0.085}] [expr {$y_vss + 0.255}]
 rect metal1 [expr {-$half}] $y_vss $half [expr {$y_vss + $rail}]
 
 # ------------------------------------------------------------------------------
@@ -245,9 +218,9 @@ for {set i 0} {$i < $fingers} {incr i} {
 # dummy gates beside the row ends, tied off to VSS and VDD
 foreach side {-1 1} {
     set x [expr {$side * $dummy_x}]
-    rect poly [expr {$x - $latch_l / 2}] [expr {$y_n1 - 0.13}] [expr {$x + $latch_l / 2}] [expr {$y_n1_top + 0.27}]
-    polycontact $x [expr {$y_n1_top + 0.27}]
-    rect locali [expr {$x - 0.085}] [expr {$y_n1_top + 0.27}] [expr {$x + 0.085}] [expr {$y_vss + 0.255}]
+    rect poly [expr {$x - $latch_l / 2}] [expr {$y_n1 - 0.13}] [expr {$x + $latch_l / 2}] $y_dummy_pc
+    polycontact $x $y_dummy_pc
+    rect locali [expr {$x - 0.085}] $y_dummy_pc [expr {$x + 0.085}] [expr {$y_vss + 0.255}]
     rect poly [expr {$x - $latch_l / 2}] [expr {$y_p2 - 0.44}] [expr {$x + $latch_l / 2}] [expr {$y_p2_top + 0.13}]
     polycontact $x [expr {$y_p2 - 0.44}]
     rect locali [expr {$x - 0.085}] [expr {$y_vdd + 0.085}] [expr {$x + 0.085}] [expr {$y_p2 - 0.44}]
@@ -299,100 +272,47 @@ for {set j 0} {$j <= $fingers} {incr j 2} {
 }
 
 # ------------------------------------------------------------------------------
-# Footer
+# TAIL
 # ------------------------------------------------------------------------------
 
-# M5 fingers alternate TAIL and VSS, with TAIL at both ends
-rect ndiff [expr {-$f_end}] $y_foot $f_end $y_foot_top
-foreach x $foot_x {
-    rect poly [expr {$x - $foot_l / 2}] [expr {$y_foot - 0.13}] [expr {$x + $foot_l / 2}] [expr {$y_se_pc + 0.25}]
-}
-set tail_x 0
-for {set j 0} {$j <= $foot_nf} {incr j} {
-    if {$j == 0} {
-        set x [expr {[lindex $foot_x 0] - $foot_l / 2 - 0.15}]
-    } elseif {$j == $foot_nf} {
-        set x [expr {[lindex $foot_x end] + $foot_l / 2 + 0.15}]
-    } else {
-        set x [expr {([lindex $foot_x [expr {$j - 1}]] + [lindex $foot_x $j]) / 2}]
-    }
-    lassign [column ndiffc $x [expr {$y_foot + 0.06}] [expr {$y_foot_top - 0.06}]] f1 f2
-    if {$j % 2 == 0} {
-        rect locali [expr {$x - 0.085}] $y_tail [expr {$x + 0.085}] $f2
-        set tail_x [expr {max($tail_x, abs($x) + 0.085)}]
-    } else {
-        rect locali [expr {$x - 0.085}] $f1 [expr {$x + 0.085}] [expr {$y_vss + 0.255}]
-    }
-}
-
-# TAIL joined between the footer and the NMOS row
+# The footer is shared by all amplifiers of the macro, so TAIL leaves the
+# cell on a rail that abuts its neighbours'
+set tail_x [expr {[xd [expr {$fingers - 1}]] + 0.085}]
 rect locali [expr {-$tail_x}] $y_tail $tail_x [expr {$y_tail + 0.17}]
-
-# SE bar over the footer joins its gates to the isolation row's SE columns
-set se_x [expr {max($x_se + $iso_l / 2, [lindex $foot_x end] + $foot_l / 2)}]
-rect poly [expr {-$se_x}] [expr {$y_se_pc - 0.08}] $se_x [expr {$y_se_pc + 0.25}]
-foreach x $foot_x {
-    polycontact $x $y_se_pc
-    mcon $x $y_se_pc
+for {set j 1} {$j < $fingers} {incr j 2} {
+    mcon [xd $j] $y_tail
 }
-rect metal1 [expr {-$half}] $y_se $half [expr {$y_se + $rail}]
-
-# ------------------------------------------------------------------------------
-# ISO inverter
-# ------------------------------------------------------------------------------
-
-# M13 over the VSS rail, M12 above it in the upper well, one gate column
-rect ndiff [expr {-$inv_end}] $y_m13 $inv_end $y_m13_top
-rect pdiff [expr {-$inv_end}] $y_m12 $inv_end $y_m12_top
-rect poly  [expr {-$inv_l / 2}] [expr {$y_m13 - 0.13}] [expr {$inv_l / 2}] [expr {$y_iso_pc + 0.25}]
-foreach x [list -$x_inv $x_inv] {
-    column ndiffc $x [expr {$y_m13 + 0.06}] [expr {$y_m13_top - 0.06}]
-    column pdiffc $x [expr {$y_m12 + 0.06}] [expr {$y_m12_top - 0.06}]
-}
-
-# sources: M13 down to the VSS rail, M12 to the VDD column in metal2
-rect locali [expr {-$x_inv - 0.085}] [expr {$y_vss + 0.085}] [expr {-$x_inv + 0.085}] [expr {$y_m13 + 0.1}]
-set y [expr {($y_m12 + $y_m12_top) / 2}]
-mcon -$x_inv [expr {$y - 0.085}]
-via 0 $y
-rect metal1 [expr {-$x_inv - 0.115}] [expr {$y - 0.16}] 0 [expr {$y + 0.16}]
-
-# ISOB up the right of the centre line to the pull-up gates
-rect locali [expr {$x_inv - 0.085}] [expr {$y_m13 + 0.06}] [expr {$x_inv + 0.085}] [expr {$y_isob_pc + 0.25}]
-
-# ISO rail: the inverter gate and the outer isolation gates
-set x_iso_pc [expr {$x_iso - $iso_l / 2 + 0.135}]
-polycontact -$x_inv $y_iso_pc
-mcon -$x_inv $y_iso_pc
-rect poly [expr {-$x_inv}] [expr {$y_iso_pc - 0.08}] 0 [expr {$y_iso_pc + 0.25}]
-foreach side {-1 1} {
-    polycontact [expr {$side * $x_iso_pc}] $y_iso_pc
-    mcon [expr {$side * $x_iso_pc}] $y_iso_pc
-}
-rect metal1 [expr {-$half}] $y_iso $half [expr {$y_iso + $rail}]
+rect metal1 [expr {-$half}] [expr {$y_tail - 0.085}] $half [expr {$y_tail + 0.255}]
 
 # ------------------------------------------------------------------------------
 # Isolation and pull-up row
 # ------------------------------------------------------------------------------
 
-# BL, M6, MIDL, M7, SAO, M10, VDD and the mirror image: one strip about the
-# centre line, each diffusion as high as the gate beside it
+# BL, M6, SAO, M10, VDD and the mirror image: one strip about the centre
+# line, as high as the pull-up from VDD to just past the WEB gates
 proc strip {x1 x2 h} {
     global y_p1_mid
     pair pdiff $x1 [expr {$y_p1_mid - $h / 2}] $x2 [expr {$y_p1_mid + $h / 2}]
 }
-strip 0                              [expr {$x_isob + $pull_l / 2}] $pull_w
-strip [expr {$x_isob + $pull_l / 2}] $x_sao                         $pull_w
-strip $x_sao                         $x_se                          $iso_w
-strip $x_se                          $iso_end                       $iso_w
+strip 0      $x_jog   $pull_w
+strip $x_jog $iso_end $iso_w
 
-# ISOB gates joined under the row, SE and ISO columns down to their rails
+# WEB gates joined under the row and contacted on the centre line
 set top [expr {$y_p1_mid + $p1_h / 2 + 0.13}]
-pair poly [expr {$x_isob - $pull_l / 2}] $y_isob_bar [expr {$x_isob + $pull_l / 2}] $top
-rect poly [expr {-$x_isob - $pull_l / 2}] $y_isob_bar [expr {$x_inv + 0.135}] [expr {$y_isob_bar + 0.33}]
-rect polycont [expr {$x_inv - 0.085}] $y_isob_pc [expr {$x_inv + 0.085}] [expr {$y_isob_pc + 0.17}]
-pair poly [expr {$x_se - $iso_l / 2}] [expr {$y_se_pc - 0.08}] [expr {$x_se + $iso_l / 2}] $top
-pair poly [expr {$x_iso - $iso_l / 2}] [expr {$y_iso_pc - 0.08}] [expr {$x_iso + $iso_l / 2}] $top
+set y_web_bar [expr {$y_web_pc - 0.08}]
+pair poly [expr {$x_web - $pull_l / 2}] $y_web_bar [expr {$x_web + $pull_l / 2}] $top
+rect poly [expr {-$x_web - $pull_l / 2}] $y_web_bar [expr {$x_web + $pull_l / 2}] [expr {$y_web_bar + 0.33}]
+polycontact 0 $y_web_pc
+mcon 0 $y_web_pc
+rect metal1 [expr {-$half}] $y_web $half [expr {$y_web + $rail}]
+
+# SEI gates down to their rail below the WEB rail
+pair poly [expr {$x_sei - $iso_l / 2}] [expr {$y_sei_pc - 0.08}] [expr {$x_sei + $iso_l / 2}] $top
+foreach side {-1 1} {
+    polycontact [expr {$side * $x_sei}] $y_sei_pc
+    mcon [expr {$side * $x_sei}] $y_sei_pc
+}
+rect metal1 [expr {-$half}] $y_sei $half [expr {$y_sei + $rail}]
 
 # contacts: VDD up to the strap, SAO and BL to metal2
 set h [expr {min($iso_w, $pull_w)}]
@@ -400,12 +320,12 @@ set c1 [expr {$y_p1_mid - $h / 2 + 0.06}]
 set c2 [expr {$y_p1_mid + $h / 2 - 0.06}]
 column pdiffc 0 $c1 $c2
 rect locali -0.085 $c1 0.085 [expr {$y_strap + 0.255}]
-foreach x [list $x_sao $x_bl] {
-    foreach side {-1 1} {
-        set xs [expr {$side * $x}]
-        column pdiffc $xs $c1 $c2
-        mcon $xs [expr {$y_p1_mid - 0.085}]
-        via  $xs $y_p1_mid
+foreach side {-1 1} {
+    column pdiffc [expr {$side * $x_sao}] $c1 $c2
+    column pdiffc [expr {$side * $x_bl}] [expr {$y_p1 + 0.06}] [expr {$y_p1_top - 0.06}]
+    foreach x [list $x_sao $x_bl] {
+        mcon [expr {$side * $x}] [expr {$y_p1_mid - 0.085}]
+        via  [expr {$side * $x}] $y_p1_mid
     }
 }
 
@@ -413,7 +333,7 @@ foreach x [list $x_sao $x_bl] {
 # Metal2
 # ------------------------------------------------------------------------------
 
-# VDD between SAO and SAOB joins the bottom rail, M12 and the top strap
+# VDD between SAO and SAOB joins the bottom rail and the top strap
 rect metal2 -0.13 [expr {$y_vdd + $rail / 2 - 0.16}] 0.13 [expr {$y_strap + $rail / 2 + 0.16}]
 via 0 [expr {$y_vdd + $rail / 2}]
 via 0 [expr {$y_strap + $rail / 2}]
@@ -432,8 +352,9 @@ pair metal2 [expr {$x_bl - 0.13}] $y_p1_mid [expr {$x_bl + 0.13}] $height
 
 pin BL   metal2 [expr {-$x_bl - 0.13}] [expr {$height - 0.26}] [expr {-$x_bl + 0.13}] $height
 pin BLB  metal2 [expr {$x_bl - 0.13}]  [expr {$height - 0.26}] [expr {$x_bl + 0.13}]  $height
-pin SE   metal1 [expr {-$half}] $y_se  $half [expr {$y_se + $rail}]
-pin ISO  metal1 [expr {-$half}] $y_iso $half [expr {$y_iso + $rail}]
+pin SEI  metal1 [expr {-$half}] $y_sei $half [expr {$y_sei + $rail}]
+pin WEB  metal1 [expr {-$half}] $y_web $half [expr {$y_web + $rail}]
+pin TAIL metal1 [expr {-$half}] [expr {$y_tail - 0.085}] $half [expr {$y_tail + 0.255}]
 pin SAO  metal2 [expr {-$x_sao - 0.13}] 0 [expr {-$x_sao + 0.13}] 0.26
 pin SAOB metal2 [expr {$x_sao - 0.13}]  0 [expr {$x_sao + 0.13}]  0.26
 pin VDD  metal1 [expr {-$half}] $y_vdd $half [expr {$y_vdd + $rail}]

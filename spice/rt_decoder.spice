@@ -2,36 +2,38 @@
 * rt_decoder.spice: row decoder, 16 wordlines and the replica wordline
 * ------------------------------------------------------------------------------
 
-.subckt rt_decoder A0 A1 A2 A3 WLEN
+.subckt rt_decoder A0 A1 A2 A3 WLEN_B DONE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS
 
 * predecoders, low and high address pairs
-xpredecode_low  A0 A1 PA0 PA1 PA2 PA3 VDD VSS rt_predecoder
-xpredecode_high A2 A3 PB0 PB1 PB2 PB3 VDD VSS rt_predecoder
+* WLEN_B gates only the four PB lines and the replica line, so the wordline's
+* start and end load 5 NOR gates instead of 17 row drivers.
+xpredecode_low  A0 A1 VSS    VSS  PA0 PA1 PA2 PA3 PA_UNUSED VDD VSS rt_predecoder
+xpredecode_high A2 A3 WLEN_B DONE PB0 PB1 PB2 PB3 PR        VDD VSS rt_predecoder
 
 * row drivers, row = 4 * high + low
-xrow0  PA0 PB0 WLEN WL0  VDD VSS rt_row_driver
-xrow1  PA1 PB0 WLEN WL1  VDD VSS rt_row_driver
-xrow2  PA2 PB0 WLEN WL2  VDD VSS rt_row_driver
-xrow3  PA3 PB0 WLEN WL3  VDD VSS rt_row_driver
-xrow4  PA0 PB1 WLEN WL4  VDD VSS rt_row_driver
-xrow5  PA1 PB1 WLEN WL5  VDD VSS rt_row_driver
-xrow6  PA2 PB1 WLEN WL6  VDD VSS rt_row_driver
-xrow7  PA3 PB1 WLEN WL7  VDD VSS rt_row_driver
-xrow8  PA0 PB2 WLEN WL8  VDD VSS rt_row_driver
-xrow9  PA1 PB2 WLEN WL9  VDD VSS rt_row_driver
-xrow10 PA2 PB2 WLEN WL10 VDD VSS rt_row_driver
-xrow11 PA3 PB2 WLEN WL11 VDD VSS rt_row_driver
-xrow12 PA0 PB3 WLEN WL12 VDD VSS rt_row_driver
-xrow13 PA1 PB3 WLEN WL13 VDD VSS rt_row_driver
-xrow14 PA2 PB3 WLEN WL14 VDD VSS rt_row_driver
-xrow15 PA3 PB3 WLEN WL15 VDD VSS rt_row_driver
+xrow0  PA0 PB0 WL0  VDD VSS rt_row_driver
+xrow1  PA1 PB0 WL1  VDD VSS rt_row_driver
+xrow2  PA2 PB0 WL2  VDD VSS rt_row_driver
+xrow3  PA3 PB0 WL3  VDD VSS rt_row_driver
+xrow4  PA0 PB1 WL4  VDD VSS rt_row_driver
+xrow5  PA1 PB1 WL5  VDD VSS rt_row_driver
+xrow6  PA2 PB1 WL6  VDD VSS rt_row_driver
+xrow7  PA3 PB1 WL7  VDD VSS rt_row_driver
+xrow8  PA0 PB2 WL8  VDD VSS rt_row_driver
+xrow9  PA1 PB2 WL9  VDD VSS rt_row_driver
+xrow10 PA2 PB2 WL10 VDD VSS rt_row_driver
+xrow11 PA3 PB2 WL11 VDD VSS rt_row_driver
+xrow12 PA0 PB3 WL12 VDD VSS rt_row_driver
+xrow13 PA1 PB3 WL13 VDD VSS rt_row_driver
+xrow14 PA2 PB3 WL14 VDD VSS rt_row_driver
+xrow15 PA3 PB3 WL15 VDD VSS rt_row_driver
 
-* Two replica row drivers in parallel, always selected. RWL carries the
-* drawn column's strap, about three times the wire of a wordline, so it needs
-* twice the drive to rise with the wordlines.
-xrow_replica  VDD VDD WLEN RWL VDD VSS rt_row_driver
-xrow_replica2 VDD VDD WLEN RWL VDD VSS rt_row_driver
+* The replica wordline has a driver of its own. RWL carries the drawn
+* column's strap, about three times the wire of a wordline, so it needs a
+* stronger rise to lead the wordline, and a slow fall keeps the 16 access
+* devices from coupling RBL far below ground.
+xrow_replica  PR RWL VDD VSS rt_replica_driver
 
 * estimated wire loads, predecoder group: lines along 16 rows of 5.4 um
 cpa0_wire PA0 VSS 15f
@@ -42,6 +44,7 @@ cpb0_wire PB0 VSS 15f
 cpb1_wire PB1 VSS 15f
 cpb2_wire PB2 VSS 15f
 cpb3_wire PB3 VSS 15f
+cpr_wire  PR  VSS 10f
 
 * estimated wire loads, row driver group: wordlines across 17 columns of 2.14 um
 * The replica column stands beside its row driver, and the RWL strap down the

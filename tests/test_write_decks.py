@@ -24,6 +24,9 @@ SPLIT_END_NS   = 5.0
 SLOWEST_BIT    = 12
 BIT_SPREAD_NS  = 0.03
 GLITCH_V       = 0.5
+SENSE_SHARE    = 0.6
+RBL_OVER_V     = 0.12
+RBL_UNDER_V    = -0.25
 FIGURE         = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -167,10 +170,13 @@ efollow x 0 a 0 1
 """
 
 COLUMN = f"""\
-* mock column, bitlines copied from the top and a constant supply load
+* mock column, bitlines copied from the top, sense nodes that follow them
+* with SENSE_SHARE of their swing, and a constant supply load
 .subckt mock_column bl_in blb_in vdd vss
-ebl   bl  vss bl_in  vss 1
-eblb  blb vss blb_in vss 1
+ebl   bl   vss bl_in  vss 1
+eblb  blb  vss blb_in vss 1
+bsao  sao  vss v = {1 - SENSE_SHARE:g} * v(vdd, vss) + {SENSE_SHARE:g} * v(bl, vss)
+bsaob saob vss v = {1 - SENSE_SHARE:g} * v(vdd, vss) + {SENSE_SHARE:g} * v(blb, vss)
 iload vdd vss {I_COLUMN:g}
 .ends
 """
@@ -217,14 +223,18 @@ def q_points(cycles, bit, delays, wrong, glitches):
 
 def mock_macro(cycles, delays=None, wrong=(), glitches=(), flipped=(), charges=None,
                missing_q=(), with_se=True, wordline_delays=None, with_wordlines=True,
-               deepest_first=False):
+               deepest_first=False, wordline_ends=None, replica_dips=None):
     """delays: {cycle: access time in ns of the slowest bit}. wrong: (cycle,
     bit) read inverted. glitches: (cycle, bit) that moves by GLITCH_V
     mid-cycle. flipped: columns whose split has the wrong sign. charges:
     {cycle: pC drawn three quarters of a period after its edge}. wordline_delays: {cycle: ns from
-    the edge to the selected wordline}. deepest_first: column 0 swings most."""
+    the edge to the selected wordline}. wordline_ends: {cycle: ns from the edge to
+    its fall}. replica_dips: {cycle: lowest RBL in V}. deepest_first: column 0
+    swings most."""
     delays = delays or {}
     wordline_delays = wordline_delays or {}
+    wordline_ends = wordline_ends or {}
+    replica_dips = replica_dips or {}
     reads = reads_of(cycles)
     lines = [BUFFER, COLUMN, "* mock macro",
              ".subckt rt16x16 clk ce we a0 a1 a2 a3",
@@ -251,9 +261,18 @@ def mock_macro(cycles, delays=None, wrong=(), glitches=(), flipped=(), charges=N
             transitions = []
             for number in (number for number in reads if cycles[number]["address"] == row):
                 delay = wordline_delays.get(number, WL_DELAY_NS)
-                transitions += [(wd.edge(number) + delay, VDD),
-                                (wd.edge(number) + wd.PERIOD_NS * 0.6, 0.0)]
+                end = wordline_ends.get(number, wd.PERIOD_NS * 0.6)
+                transitions += [(wd.edge(number) + delay, VDD), (wd.edge(number) + end, 0.0)]
             lines.append(f"vwl{row} wl{row} vss {pwl(ramps(transitions, 0.0))}")
+
+    # replica bitline, above VDD as its wordline rises and below ground as it falls
+    points = [(0.0, VDD)]
+    for number in reads:
+        start = wd.edge(number)
+        points += [(start + 0.7, VDD), (start + 0.8, VDD + RBL_OVER_V), (start + 0.9, VDD),
+                   (start + 1.5, 0.0), (start + 2.0, replica_dips.get(number, RBL_UNDER_V)),
+                   (start + 2.5, VDD)]
+    lines.append(f"vrbl rbl vss {pwl(points)}")
 
     # bitlines, falling on the side of the cell node that stores 0
     for column in range(wd.BITS):
@@ -328,7 +347,7 @@ def test_func_missing_q(tmp_path):
 # rw and standby
 # ------------------------------------------------------------------------------
 
-RW_DELAYS = {4: 1.3, 5: 1.9, 6: 1.6}
+RW_DELAYS = {4: 1.3, 6: 1.9, 7: 1.6}
 FLIPPED = 5
 
 
@@ -341,6 +360,7 @@ def test_rw_figures(tmp_path):
     assert found["tacc"] == [pytest.approx(delay, abs=0.005) for delay in RW_DELAYS.values()]
     column = [split_of(column) * 1000 * (-1 if column == FLIPPED else 1) for column in range(wd.BITS)]
     assert found["dv_se"] == [pytest.approx(value, abs=0.5) for value in column * 3]
+    assert found["dv_sense"] == [pytest.approx(value * SENSE_SHARE, abs=0.5) for value in column * 3]
     energy = wd.BITS * I_COLUMN * wd.PERIOD_NS * 1e-9 * VDD * 1e12
     assert found["e_read"] == [pytest.approx(energy, rel=0.01)] * 3
 
@@ -352,7 +372,7 @@ def lowest_bitline_mv():
 
 @pytest.mark.parametrize("deepest_first", [False, True])
 def test_rw_wordline_and_bitline(tmp_path, deepest_first):
-    wordline_delays = {4: 0.55, 5: 0.85, 6: 0.7}
+    wordline_delays = {4: 0.55, 6: 0.85, 7: 0.7}
     log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control,
                                           wordline_delays=wordline_delays,
                                           deepest_first=deepest_first))
@@ -363,13 +383,38 @@ def test_rw_wordline_and_bitline(tmp_path, deepest_first):
     assert found["bl_low"] == [pytest.approx(lowest_bitline_mv(), abs=2)] * 3
 
 
+@pytest.mark.parametrize("ends", [{4: 1.2, 6: 1.5, 7: 1.1}, {4: 1.5, 6: 1.1, 7: 1.2}])
+def test_rw_wordline_end(tmp_path, ends):
+    log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, wordline_ends=ends))
+    assert_clean(tmp_path, log)
+    assert figures(log)["t_wl_end"] == [pytest.approx((end - SE_DELAY_NS) * 1000, abs=2)
+                                        for end in ends.values()]
+
+
+def test_rw_replica_bitline(tmp_path):
+    log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, replica_dips={6: -0.4}))
+    assert_clean(tmp_path, log)
+    found = figures(log)
+    assert found["rbl_over"] == [pytest.approx(RBL_OVER_V * 1000, abs=2)] * 3
+    assert found["rbl_under"] == [pytest.approx(value, abs=2) for value in (RBL_UNDER_V * 1000, -400, RBL_UNDER_V * 1000)]
+
+
+@pytest.mark.parametrize("cycle, moved", [(5, GLITCH_V * 1000), (2, 0.0), (1, 0.0)])
+def test_rw_q_in_write_after_read(tmp_path, cycle, moved):
+    """Only the write that follows a read is watched; Q is unknown before the
+    first read, so the earlier writes would count a power-up level."""
+    log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, glitches=[(cycle, 9)]))
+    assert_clean(tmp_path, log)
+    assert figures(log)["q_write_mv"] == [pytest.approx(moved, abs=5)]
+
+
 def test_rw_without_wordlines(tmp_path):
     log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, with_wordlines=False))
     assert error_lines(log) or len(figures(log).get("t_wl_se", [])) < 3
 
 
 def test_rw_energy_window(tmp_path):
-    charges = {3: 2.0, 4: 5.0, 5: 1.0, 6: 4.0}
+    charges = {3: 2.0, 4: 5.0, 5: 1.0, 6: 4.0, 7: 3.0}
     log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, charges=charges))
     assert_clean(tmp_path, log)
     base = wd.BITS * I_COLUMN * wd.PERIOD_NS * 1e-9 * 1e12
@@ -385,7 +430,7 @@ def test_rw_without_se(tmp_path):
 def test_rw_bit_already_set(tmp_path):
     """A bit that reached its level before the clock (a wrong earlier read)
     gives no access time inside the cycle, so the whole window is printed."""
-    log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, delays={4: -2.0, 5: 1.9, 6: 1.6}))
+    log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, delays={4: -2.0, 6: 1.9, 7: 1.6}))
     assert_clean(tmp_path, log)
     assert figures(log)["tacc"] == [pytest.approx(value, abs=0.02) for value in (wd.PERIOD_NS - 0.01, 1.9, 1.6)]
 

@@ -11,13 +11,12 @@ T {Ports} -200 -390 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -180 -340 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -180 -310 0 0 {name=p2 lab=CE}
 C {devices/ipin.sym} -180 -280 0 0 {name=p3 lab=WE}
-C {devices/ipin.sym} -180 -250 0 0 {name=p4 lab=DONE}
 C {devices/ipin.sym} -180 -220 0 0 {name=p12 lab=RWL}
 C {devices/opin.sym} -60 -340 0 0 {name=p5 lab=PCH_B}
-C {devices/opin.sym} -60 -310 0 0 {name=p6 lab=WLEN}
+C {devices/opin.sym} -60 -310 0 0 {name=p6 lab=WLEN_B}
 C {devices/opin.sym} -60 -280 0 0 {name=p7 lab=WEN}
 C {devices/opin.sym} -60 -250 0 0 {name=p8 lab=RDEN}
-C {devices/opin.sym} -60 -220 0 0 {name=p9 lab=ISO}
+C {devices/opin.sym} -60 -220 0 0 {name=p9 lab=WEB}
 C {devices/iopin.sym} -180 -190 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -180 -160 0 0 {name=p11 lab=VSS}
 
@@ -217,68 +216,80 @@ T {bin minimum, fall not timed} 780 650 0 0 0.2 0.2 {}
 
 T {------------------------------------------------------------} -200 860 0 0 0.3 0.3 {}
 T {Wordline enable} -200 880 0 0 0.3 0.3 {}
-T {WLEN ends in a NOR with DONE, so a read's DONE removes WLEN in one stage. The DONE PMOS is placed next to WLEN, so only WLEN itself is discharged.} -200 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 980 0 0 {name=MP21 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -20 980 0 0 {name=l750 lab=address_ready}
-C {devices/lab_pin.sym} 20 950 0 1 {name=l751 lab=VDD}
-C {devices/lab_pin.sym} 20 980 0 1 {name=l752 lab=VDD}
-C {devices/lab_pin.sym} 20 1010 0 1 {name=l753 lab=wlen_b}
-T {minimum, rise not timed} -20 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 980 0 0 {name=MP22 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 180 980 0 0 {name=l754 lab=CE}
-C {devices/lab_pin.sym} 220 950 0 1 {name=l755 lab=VDD}
-C {devices/lab_pin.sym} 220 980 0 1 {name=l756 lab=VDD}
-C {devices/lab_pin.sym} 220 1010 0 1 {name=l757 lab=wlen_b}
-T {as MP21} 180 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 980 0 0 {name=MP23 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 380 980 0 0 {name=l758 lab=CLK}
-C {devices/lab_pin.sym} 420 950 0 1 {name=l759 lab=VDD}
-C {devices/lab_pin.sym} 420 980 0 1 {name=l760 lab=VDD}
-C {devices/lab_pin.sym} 420 1010 0 1 {name=l761 lab=wlen_b}
-T {CLK falling ends WLEN} 380 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MN21 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -20 1120 0 0 {name=l762 lab=address_ready}
-C {devices/lab_pin.sym} 20 1090 0 1 {name=l763 lab=wlen_b}
-C {devices/lab_pin.sym} 20 1120 0 1 {name=l764 lab=VSS}
-C {devices/lab_pin.sym} 20 1150 0 1 {name=l765 lab=wlen_upper}
-T {late address_ready nearest the output} -20 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1260 0 0 {name=MN22 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -20 1260 0 0 {name=l766 lab=CE}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l767 lab=wlen_upper}
-C {devices/lab_pin.sym} 20 1260 0 1 {name=l768 lab=VSS}
-C {devices/lab_pin.sym} 20 1290 0 1 {name=l769 lab=wlen_lower}
-T {three in series, wlen_b into 8 um} -20 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MN23 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l770 lab=CLK}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l771 lab=wlen_lower}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=l772 lab=VSS}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l773 lab=VSS}
-T {as MN22} -20 1450 0 0 0.2 0.2 {}
+T {WLEN_B is a NAND3 of CLK, CE and address_ready. It gates the four PB lines and the replica line in the high predecoder, where DONE ends a read.} -200 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MP21 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l2001 lab=VDD}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l2002 lab=address_ready}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l2003 lab=WLEN_B}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l2004 lab=VDD}
+T {minimum, rise not timed} 60 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1140 0 0 {name=MP22 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 1110 0 1 {name=l2005 lab=VDD}
+C {devices/lab_pin.sym} 180 1140 0 0 {name=l2006 lab=CE}
+C {devices/lab_pin.sym} 220 1170 0 1 {name=l2007 lab=WLEN_B}
+C {devices/lab_pin.sym} 220 1140 0 1 {name=l2008 lab=VDD}
+T {as MP21} 260 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MP23 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 970 0 1 {name=l2009 lab=VDD}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l2010 lab=CLK}
+C {devices/lab_pin.sym} 420 1030 0 1 {name=l2011 lab=WLEN_B}
+C {devices/lab_pin.sym} 420 1000 0 1 {name=l2012 lab=VDD}
+T {CLK falling ends a write} 460 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MN21 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 970 0 1 {name=l2017 lab=WLEN_B}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l2018 lab=address_ready}
+C {devices/lab_pin.sym} 820 1030 0 1 {name=l2019 lab=enable1}
+C {devices/lab_pin.sym} 820 1000 0 1 {name=l2020 lab=VSS}
+T {late address_ready nearest the output} 860 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1140 0 0 {name=MN22 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 1110 0 1 {name=l2021 lab=enable1}
+C {devices/lab_pin.sym} 980 1140 0 0 {name=l2022 lab=CE}
+C {devices/lab_pin.sym} 1020 1170 0 1 {name=l2023 lab=enable2}
+C {devices/lab_pin.sym} 1020 1140 0 1 {name=l2024 lab=VSS}
+T {three in series into 5 NOR gates} 1060 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MN23 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 970 0 1 {name=l2025 lab=enable2}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l2026 lab=CLK}
+C {devices/lab_pin.sym} 1220 1030 0 1 {name=l2027 lab=VSS}
+C {devices/lab_pin.sym} 1220 1000 0 1 {name=l2028 lab=VSS}
+T {as MN22} 1260 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1000 0 0 {name=MP25 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 970 0 1 {name=l2033 lab=VDD}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l2034 lab=WLEN_B}
+C {devices/lab_pin.sym} 1620 1030 0 1 {name=l2035 lab=WLEN}
+C {devices/lab_pin.sym} 1620 1000 0 1 {name=l2036 lab=VDD}
+T {WEN gate only} 1660 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1140 0 0 {name=MN25 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1110 0 1 {name=l2037 lab=WLEN}
+C {devices/lab_pin.sym} 1780 1140 0 0 {name=l2038 lab=WLEN_B}
+C {devices/lab_pin.sym} 1820 1170 0 1 {name=l2039 lab=VSS}
+C {devices/lab_pin.sym} 1820 1140 0 1 {name=l2040 lab=VSS}
+T {half of MP25} 1860 1130 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 700 980 0 0 {name=MP24 L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 680 980 0 0 {name=l774 lab=wlen_b}
-C {devices/lab_pin.sym} 720 950 0 1 {name=l775 lab=VDD}
-C {devices/lab_pin.sym} 720 980 0 1 {name=l776 lab=VDD}
-C {devices/lab_pin.sym} 720 1010 0 1 {name=l777 lab=wlen_mid}
-T {WLEN rise into 17 row drivers and 20 fF} 680 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1120 0 0 {name=MP25 L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 680 1120 0 0 {name=l778 lab=DONE}
-C {devices/lab_pin.sym} 720 1090 0 1 {name=l779 lab=wlen_mid}
-C {devices/lab_pin.sym} 720 1120 0 1 {name=l780 lab=VDD}
-C {devices/lab_pin.sym} 720 1150 0 1 {name=l781 lab=WLEN}
-T {smaller than MP24, light load on DONE} 680 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1260 0 0 {name=MN24 L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 1260 0 0 {name=l782 lab=DONE}
-C {devices/lab_pin.sym} 1020 1230 0 1 {name=l783 lab=WLEN}
-C {devices/lab_pin.sym} 1020 1260 0 1 {name=l784 lab=VSS}
-C {devices/lab_pin.sym} 1020 1290 0 1 {name=l785 lab=VSS}
-T {DONE to WLEN fall under 100 ps} 980 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1260 0 0 {name=MN25 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1280 1260 0 0 {name=l786 lab=wlen_b}
-C {devices/lab_pin.sym} 1320 1230 0 1 {name=l787 lab=WLEN}
-C {devices/lab_pin.sym} 1320 1260 0 1 {name=l788 lab=VSS}
-C {devices/lab_pin.sym} 1320 1290 0 1 {name=l789 lab=VSS}
-T {fall on CLK, the replica wordline waits} 1280 1310 0 0 0.2 0.2 {}
 
 T {------------------------------------------------------------} -200 1540 0 0 0.3 0.3 {}
 T {Write enable} -200 1560 0 0 0.3 0.3 {}
@@ -321,20 +332,20 @@ C {devices/lab_pin.sym} 420 1810 0 1 {name=l823 lab=VSS}
 T {half of MP32} 380 1830 0 0 0.2 0.2 {}
 
 T {------------------------------------------------------------} 800 1540 0 0 0.3 0.3 {}
-T {Read enable and isolation} 800 1560 0 0 0.3 0.3 {}
+T {Read enable and write phase} 800 1560 0 0 0.3 0.3 {}
 T {RDEN also waits for address_ready. CE and WE change one clock-to-Q after PCH_B rises, and without this term a read followed by a write would pulse ISO low.} 800 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1640 0 0 {name=MP40 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1640 0 0 {name=MP40 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 1640 0 0 {name=l830 lab=WE}
 C {devices/lab_pin.sym} 820 1610 0 1 {name=l831 lab=VDD}
 C {devices/lab_pin.sym} 820 1640 0 1 {name=l832 lab=VDD}
-C {devices/lab_pin.sym} 820 1670 0 1 {name=l833 lab=we_b}
-T {minimum} 780 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1780 0 0 {name=MN40 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 1670 0 1 {name=l833 lab=WEB}
+T {SEI NAND and RDEN gates} 780 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1780 0 0 {name=MN40 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 1780 0 0 {name=l834 lab=WE}
-C {devices/lab_pin.sym} 820 1750 0 1 {name=l835 lab=we_b}
+C {devices/lab_pin.sym} 820 1750 0 1 {name=l835 lab=WEB}
 C {devices/lab_pin.sym} 820 1780 0 1 {name=l836 lab=VSS}
 C {devices/lab_pin.sym} 820 1810 0 1 {name=l837 lab=VSS}
-T {minimum} 780 1830 0 0 0.2 0.2 {}
+T {SEI NAND and RDEN gates} 780 1830 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1640 0 0 {name=MP41 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 1640 0 0 {name=l838 lab=address_ready}
@@ -342,14 +353,14 @@ C {devices/lab_pin.sym} 1020 1610 0 1 {name=l839 lab=VDD}
 C {devices/lab_pin.sym} 1020 1640 0 1 {name=l840 lab=VDD}
 C {devices/lab_pin.sym} 1020 1670 0 1 {name=l841 lab=rden_b}
 T {RDEN fall is not timed} 980 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1640 0 0 {name=MP42 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1640 0 0 {name=MP42 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1180 1640 0 0 {name=l842 lab=PCH_B}
 C {devices/lab_pin.sym} 1220 1610 0 1 {name=l843 lab=VDD}
 C {devices/lab_pin.sym} 1220 1640 0 1 {name=l844 lab=VDD}
 C {devices/lab_pin.sym} 1220 1670 0 1 {name=l845 lab=rden_b}
-T {as MP41} 1180 1710 0 0 0.2 0.2 {}
+T {PCH_B falling clears RDEN, and so X and SE, in the precharge} 1180 1710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1640 0 0 {name=MP43 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1380 1640 0 0 {name=l846 lab=we_b}
+C {devices/lab_pin.sym} 1380 1640 0 0 {name=l846 lab=WEB}
 C {devices/lab_pin.sym} 1420 1610 0 1 {name=l847 lab=VDD}
 C {devices/lab_pin.sym} 1420 1640 0 1 {name=l848 lab=VDD}
 C {devices/lab_pin.sym} 1420 1670 0 1 {name=l849 lab=rden_b}
@@ -373,7 +384,7 @@ C {devices/lab_pin.sym} 1020 1920 0 1 {name=l860 lab=VSS}
 C {devices/lab_pin.sym} 1020 1950 0 1 {name=l861 lab=read_middle}
 T {as MN41} 980 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2060 0 0 {name=MN43 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 2060 0 0 {name=l862 lab=we_b}
+C {devices/lab_pin.sym} 980 2060 0 0 {name=l862 lab=WEB}
 C {devices/lab_pin.sym} 1020 2030 0 1 {name=l863 lab=read_middle}
 C {devices/lab_pin.sym} 1020 2060 0 1 {name=l864 lab=VSS}
 C {devices/lab_pin.sym} 1020 2090 0 1 {name=l865 lab=read_lower}
@@ -390,7 +401,7 @@ C {devices/lab_pin.sym} 1780 1640 0 0 {name=l870 lab=rden_b}
 C {devices/lab_pin.sym} 1820 1610 0 1 {name=l871 lab=VDD}
 C {devices/lab_pin.sym} 1820 1640 0 1 {name=l872 lab=VDD}
 C {devices/lab_pin.sym} 1820 1670 0 1 {name=l873 lab=RDEN}
-T {SE buffer enable and the ISO driver} 1780 1690 0 0 0.2 0.2 {}
+T {set stack and clear of the SE buffer} 1780 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1780 0 0 {name=MN45 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1780 1780 0 0 {name=l874 lab=rden_b}
 C {devices/lab_pin.sym} 1820 1750 0 1 {name=l875 lab=RDEN}
@@ -398,18 +409,6 @@ C {devices/lab_pin.sym} 1820 1780 0 1 {name=l876 lab=VSS}
 C {devices/lab_pin.sym} 1820 1810 0 1 {name=l877 lab=VSS}
 T {half of MP45} 1780 1830 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1640 0 0 {name=MP46 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2080 1640 0 0 {name=l878 lab=RDEN}
-C {devices/lab_pin.sym} 2120 1610 0 1 {name=l879 lab=VDD}
-C {devices/lab_pin.sym} 2120 1640 0 1 {name=l880 lab=VDD}
-C {devices/lab_pin.sym} 2120 1670 0 1 {name=l881 lab=ISO}
-T {ISO rise after PCH_B falls, not timed} 2080 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1780 0 0 {name=MN46 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2080 1780 0 0 {name=l882 lab=RDEN}
-C {devices/lab_pin.sym} 2120 1750 0 1 {name=l883 lab=ISO}
-C {devices/lab_pin.sym} 2120 1780 0 1 {name=l884 lab=VSS}
-C {devices/lab_pin.sym} 2120 1810 0 1 {name=l885 lab=VSS}
-T {ISO low with the wordline, 32 sense gates} 2080 1830 0 0 0.2 0.2 {}
 
 T {------------------------------------------------------------} -200 2340 0 0 0.3 0.3 {}
 T {Precharge release} -200 2360 0 0 0.3 0.3 {}

@@ -9,8 +9,9 @@ se_threshold: SE buffer threshold on the replica bitline
 vsup vdd 0 {vdd}
 vrbl rbl 0 {vdd}
 
-* RDEN low, so the latch cannot set and the first stage is a plain inverter
-xse rbl 0 vdd se done vdd 0 rt_se_buffer
+* RDEN and PCH_B low, so X is held clear and the first stage is a plain
+* inverter; RWL high keeps M17 off
+xse rbl vdd 0 0 vdd se sei tail done vdd 0 rt_se_buffer
 
 .control
 set num_threads=1

@@ -2,24 +2,26 @@
 
 rt16x16 is a 16-word by 16-bit single-port synchronous SRAM macro for the SKY130 process at 1.8 V. It holds the routing table of the event processors of a 1,024-pixel cell-interface chip: each detected spike reads one word, whose bits D[9:0] name the destination pixel and D[15:10] the delay and duration code. Its main figure is the read access time from the rising clock to valid data at an output latch driving 10 fF.
 
-Sense enable is self-timed by a replica bitline. A replica column with the same precharge, amplifier load and wire as a data column is discharged by all 16 of its cells at once. At tt it falls to the SE buffer's threshold in 108 ps after its wordline, about 11 V/ns, while the read cell's bitline falls by 67 mV in that time (design note "rt16x16 read path", section 4). The SE buffer fires when the replica bitline crosses its threshold, so the bitline differential at sensing follows the cell current over process, supply and temperature instead of an inverter chain padded for the slow corner.
+Sense enable is self-timed by a replica bitline. A replica column with the same precharge, amplifier load and wire as a data column is discharged by all 16 of its cells at once, and an SE buffer with a high threshold fires when the replica bitline crosses it, so the bitline differential at sensing follows the cell current over process, supply and temperature instead of an inverter chain padded for the slow corner. The trip first raises SEI, which closes one isolation PMOS on each side of every sense amplifier, then turns on one central footer under the amplifiers' shared tail, and raises DONE, which ends the wordline through the gated predecode lines (design notes "rt16x16 sense path" and "rt16x16 decode and control").
 
 ## 1. Block diagram
 
 The signal flow of one read is shown below.
 
 ```
- CLK --> clkbuf --> rt_control --> PCH_B ------------------------------> rt_precharge x17
-   |                  |  ^ DONE
-   |                  +--> WLEN --> rt_row_driver x16 --> WL[15:0] --> 16 x 16 rt_bitcell
-   |                  |        +--> rt_row_driver (replica) --> RWL --> rt_replica_column --> RBL
-   |                  +--> WEN = WLEN and WE                                                  |
-   v                                                                                          v
- dfxtp registers (A, CE, WE; D clock-gated in writes) --> rt_predecoder x2          rt_se_buffer
-                         |                                                                    | SE
-                         +--> rt_write_driver x16 --> BL, BLB --> rt_sense x16 <---------------+
-                                                                      |
-                                                       rt_output_latch x16 --> Q[15:0] (10 fF)
+ CLK --> clkbuf --> rt_control --> PCH_B ----------------------------------> rt_precharge x17
+   |                  |--> WLEN_B --+
+   |                  |--> WEN = WLEN and WE                          rt_write_driver x16
+   |                  |--> RDEN, WEB                                             |
+   v                                v                                            v
+ dfxtp registers --> rt_predecoder (PA) --> rt_row_driver x16 --> WL[15:0] --> 16 x 16 rt_bitcell
+ (A, CE, WE; D    --> rt_predecoder (PB and PR, gated by WLEN_B and DONE)           | BL, BLB
+  clock-gated)                          --> rt_row_driver x2 --> RWL --> rt_replica_column
+                                                                             | RBL
+                                        DONE <-- rt_se_buffer <--------------+
+                                                 |  SEI, TAIL (central footer on SE)
+                                                 v
+                                           rt_sense x16 --> rt_output_latch x16 --> Q[15:0] (10 fF)
 ```
 
 ## 2. Ports

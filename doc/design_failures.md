@@ -118,6 +118,22 @@ Fix: each load cell starts from a stored 0, and the bench now clocks the macro's
 
 Symptom: to cut CI time, func was run with its steps allowed to grow to 200 ps between edges. At tt alone it gave no error in 578 s of analysis against 922 s, but the next clean-clone CI run gave 16 wrong bits at sf (one whole word read wrong, with no Q edge in its window) and one wrong bit in mismatch sample 2, where the 50 ps limit had given none in two runs.
 
-Cause: not found. The step limit changes the simulation only, and the same design reads every word at every corner and sample with 50 ps steps, so the wrong reads are taken as the solver's, stepping through the replica trip, SE and the latch decision too coarsely. The run was not repeated with the failing read's nodes saved.
+Cause: a step through the latch decision, not a race. The failing read was rerun on the design of that run (commit 375f8f7) at sf with the nodes of the read path saved, once with the 200 ps limit and once with 5 ps time points through that read. The two runs agree sample for sample up to the wordline rise, and the order and timing of PCH_B, RDEN, WLEN, ISO, RWL, the wordlines, RBL, DONE and SE are the same in both within 50 ps, with no pair of events closer than 18 ps (DONE and SE, parallel outputs of the trip). The 200 ps run then takes one 117 ps step from SE at 0.37 V, where every latch had the right sign (SAO minus SAOB at -27.7 mV), to a point where all 16 latches have the wrong sign (+98.5 mV), while the bitlines are 318 mV apart in the right direction. The latch regenerates with a time constant of about 30 ps, and the trapezoidal rule reverses the sign of a growing mode over a step longer than twice that: it predicts about -3.4 times the starting differential, close to what the run shows. The run with 5 ps points reads the word correctly. A third run with the 200 ps limit and 20 ps points from 0.9 to 2.5 ns after every read edge gave no error at sf.
 
-Fix: func keeps the 50 ps limit, and CI's CPU time stays as the README gives it.
+Fix: func keeps the 50 ps limit, which holds every step through the latch decision below twice its time constant. Its clock was shortened instead (design note "rt16x16 read path", section 6).
+
+## 16. Sense nodes held back by a tail at VDD
+
+Symptom: the first run of the shared-tail amplifier at tt gave a bitline differential of 331 to 339 mV at SE but only 36 to 43 mV between the sense nodes.
+
+Cause: a small PMOS held the shared tail at VDD between reads, so that a sense node floating in a write could not drift. With the tail at VDD each latch NMOS is a source follower from the tail into its sense node, and it pulled the falling sense node back up as it tried to follow its bitline.
+
+Fix: the tail pull-up was removed, so the tail rests one threshold below VDD, charged through the latch NMOS. The sense nodes are held at VDD in writes by two 0.42 um PMOS gated by WEB instead. The sense-node differential at tt rose to 147 to 153 mV.
+
+## 17. SE still high at the next read at ss
+
+Symptom: the first five-corner rw run of the new read path printed a wordline-to-SE time of -3,394 ps for two of the three timed reads at ss.
+
+Cause: X, and so SE, is cleared only once RDEN has fallen, so the clear never fights the set stack. RDEN falls through a 0.42 um PMOS gated by PCH_B, and at ss SE fell 5.4 ns after the clock edge, past the start of the next read's measurement window, where the search took the old SE for the new one.
+
+Fix: that PMOS (rt_control MP42) was widened to 1 um, and the rw searches for SE and the wordline now start at the read's own CLK crossing. The lowest bitline and the replica bitline excursions are taken from the same point, because a window that began in the write before the read counted the write's own bitline at 0 V.

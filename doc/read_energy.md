@@ -36,6 +36,37 @@ Each attempt is listed with what was changed and the figure that it gave. Attemp
 
 With the precharge, the replica column, the SE buffer and the sense amplifier drawn and extracted, and the replica wordline driven by two row drivers, the figure is 7.15 pJ (`signoff sim signoff/rt16x16.toml rw --corner tt,ss,ff --samples 0` on that design), and the sign-off run gives the figure in the README (read_energy). The best figure on the schematic is that of attempt 6.
 
-## 3. Why the limit is out of reach in this architecture
+## 3. The leaner read path
 
-Attempt 4 removed most of the bitline swing, which was the only large group that did not also carry a function. What is left is spread over every group, and four of them are fixed by the specification, the kit or another row: the Q loads (0.26 pJ), the kit registers and clock (0.65 pJ), the sense amplifiers, whose gate area the 8 mV offset limit bounds (about 1.4 pJ on the drawn cell), and the two wordlines, whose gate area sets the cell current (about 0.9 pJ with the decoder). With the extracted core these sum to about 3.2 pJ, so 4 pJ would leave 0.8 pJ for rt_control, the SE net, the precharge and the output latch stages, which draw 3.9 pJ now. That needs architectural changes beyond sizing: one line for isolation and sense enable in place of ISO plus the SE-gated isolation devices, a wordline driver that DONE switches off directly, and control lines shortened by a folded floor plan. None of them was built, so the row stays pending with its best figure.
+Attempts 1 to 6 sized one architecture. The read path was then rebuilt around the changes that section 4 of the first analysis named, as described in the design notes "rt16x16 sense path" and "rt16x16 decode and control":
+
+- one isolation line SEI in place of ISO and the SE-gated series devices, one isolation PMOS a side and no ISO inverter in the amplifier;
+- the amplifiers' tails joined on one rail with one central footer, so SE drives a single gate;
+- the wordline ended by DONE through the four gated PB lines of the predecoder, so neither the enable nor the end loads 17 row drivers;
+- the SE buffer's clear of X gated by RDEN, so it no longer fights the set stack (0.41 pJ of crowbar in the split of the earlier design);
+- RBL restored as RWL falls, which also leaves TRIP low before the precharge.
+
+The attempts on this architecture are listed below. Each figure is the range over the three timed reads at tt from `signoff sim signoff/rt16x16.toml rw --corner tt --samples 0` on that design, with every leaf from its schematic.
+
+| Attempt | Change | e_read (pJ) |
+|---|---|---|
+| 7 | First cut of the leaner read path, with a NAND set-reset output latch on the sense nodes | 5.68 to 5.82 |
+| 8 | DONE gates the PB lines directly, DONE and SEI drivers widened, SEI ahead of SE | 5.68 to 5.86 |
+| 9 | SE one stage from X, replica wordline from one row driver | 5.29 to 5.54 |
+
+The split of attempt 8, over one clock period of the first timed read at tt with each group on its own supply source (sum 5.62 pJ), is listed below.
+
+| Group | Energy (pJ) | What sets it |
+|---|---|---|
+| Clock buffer, 6 registers, clock gate | 0.74 | kit cells clocked in every cycle |
+| rt_control and its loads | 0.67 | PCH_B into 17 precharge cells (about 0.3 pJ), the address-ready copy, WLEN_B, RDEN, WEN |
+| Decoder, wordline and replica wordline | 1.02 | 32 access gates of L = 0.8 um on each of WL and RWL (about 0.34 pJ each), the RWL strap, the PB and DONE lines |
+| SE buffer and its lines | 0.84 | SEI into 34 isolation gates, DONE into 5 NOR gates, X, the footer gate |
+| Precharge (bitlines, sense nodes, tail) | 1.50 | the low sense node of each amplifier, about 20 fF restored from 0 V through its bitline (about 1 pJ), and 0.5 to 0.7 V of bitline swing |
+| Sense amplifiers | 0.33 | latch PMOS restoring the high node |
+| Output latches and Q | 0.51 | 0.26 pJ of it charges the 10 fF loads of the 8 rising bits |
+| Total | 5.62 | |
+
+## 4. Why the limit is out of reach
+
+The groups that no lever of this architecture moves add up as follows at tt: the kit registers and clock 0.74 pJ, the two wordlines' gate charge about 0.7 pJ (set by the access device that sets the cell current), the Q loads 0.26 pJ, and the sense nodes, each about 20 fF swinging rail to rail in every read (17 x 20 fF x 1.8 V x 1.8 V = 1.1 pJ), whose capacitance is mostly the latch NMOS gate that the 8 mV offset limit sizes. That is 2.8 pJ before PCH_B (0.3 pJ), the SE buffer's lines (0.8 pJ), the bitline swing (0.5 pJ) and the decoder and control stages (0.5 pJ), about 4.9 pJ, against the 5.3 to 5.6 pJ measured. The remaining levers are a register set clocked from negative latches (about 0.3 pJ), a replica column of 8 cells at L = 0.4 um on a lighter RWL (about 0.25 pJ, with a redrawn replica column) and a shorter wordline end (about 0.15 pJ), which together still leave about 4.5 pJ. A sense node that does not swing rail to rail, which this latch cannot give, is the change that could bring the read under 4 pJ. The row therefore stays pending with its best figure and these attempts.

@@ -2,19 +2,21 @@
 
 ## 1. Design
 
-Each data column ends in one rt_sense, a latch-type sense amplifier, and one rt_output_latch that holds Q between reads. One rt_se_buffer watches the replica bitline and fires SE into all 16 amplifiers.
+Each data column ends in one rt_sense, a latch-type sense amplifier, and one rt_output_latch that holds Q between reads. One rt_se_buffer watches the replica bitline and drives three lines into the 17 amplifiers: the isolation line SEI, the shared tail TAIL through one central footer, and DONE into the predecoder.
 
-In rt_sense, the sense nodes SAO and SAOB are the drains of a cross-coupled pair of inverters whose NMOS sources share a tail. An NMOS footer gated by SE connects the tail to VSS. Each sense node reaches its bitline through two PMOS devices in series, one gated by ISO on the bitline side and one gated by SE on the sense-node side. Series devices were chosen over a local NOR because SE turns the inner device off directly, so the bitlines are cut off as the footer turns on, with no gate delay between the two. While ISO is high, two 1 um PMOS pull-ups (driven by a local inverter of ISO) hold both sense nodes at VDD. Without them, the nodes would float between reads, leakage could tip the latch, and the output latch would take that as data.
+In rt_sense, the sense nodes SAO and SAOB are the drains of a cross-coupled pair of inverters whose NMOS sources sit on TAIL, a rail shared by all amplifiers. Each sense node reaches its bitline through one PMOS gated by SEI. Two 0.42 um PMOS gated by WEB hold both sense nodes at VDD in writes. The amplifier has no footer, no ISO line and no local inverter of its own, so each read switches only SEI and the tail in every column.
 
 A read proceeds as follows:
-1. ISO falls at the start of the access phase. The pull-ups release and the sense nodes follow the precharged bitlines.
-2. The bitline differential develops while SE is low.
-3. SE rises. The isolation devices turn off, the footer discharges the tail and the latch resolves. SAOB falls for a 1 and SAO falls for a 0.
-4. PCH_B falls, which clears SE. ISO rises and the pull-ups restore both sense nodes.
+1. In the precharge phase SEI is low, so the sense nodes are restored to VDD through the precharging bitlines, and TAIL rests one threshold below VDD.
+2. The wordline rises, and SAO and SAOB follow BL and BLB through the isolation devices while the differential develops.
+3. The replica bitline trips the SE buffer. SEI rises first and freezes the sense nodes, and about 25 ps later SE turns on the central footer, which pulls TAIL low so that every latch resolves. SAOB falls for a 1 and SAO falls for a 0.
+4. In the next precharge phase RDEN falls, X is cleared, SE and SEI fall, and the low sense node is restored through its bitline.
 
-rt_output_latch has the function of a NAND set-reset latch on the sense nodes: SAOB low sets Q = 1, SAO low sets Q = 0 and both high hold. It is built as two input inverters that drive a NOR latch. A NAND latch wired straight to SAO and SAOB loaded the two nodes differently according to the stored state, because both sense nodes dip to about 1.0 V while the amplifier resolves and the NAND devices begin to switch. That shifted the offset by about 6 mV between Q = 0 and Q = 1. The inverters present the same load in both states, and their threshold lies below the dip.
+In a write, WEB is low. SEI stays high from the start of the access phase through the precharge that follows, so the bitline driven to 0 V never reaches a sense node, and the WEB pull-ups hold both sense nodes at VDD. Without them a sense node isolated through a long write cycle could drift and tip its latch.
 
-rt_se_buffer compares RBL with the threshold of an inverter whose output is TRIP. Its PMOS is 24 times as wide as its NMOS, so it trips near 0.8 V at tt, early in the replica fall. TRIP and RDEN pull a node X low through a two-device stack, and X drives SE through an inverter. DONE comes from a NAND of its own on TRIP and RDEN and an inverter, so the wordline's end starts from the trip and does not wait behind the SE load. While PCH_B is low, a PMOS holds X high, so SE is low, and DONE is low because RDEN is. A keeper on X holds the set state after RDEN falls, and its NMOS leg is cut off by PCH_B, so clearing X does not fight it. TRIP would otherwise ramp with RBL, so a PMOS gated by X pulls TRIP up once X starts to fall. It is off while X is high and does not move the threshold.
+rt_output_latch has the function of a NAND set-reset latch on the sense nodes: SAOB low sets Q = 1, SAO low sets Q = 0 and both high hold. It is built as two input inverters that drive a NOR latch. The inverters present the same load in both states of Q. A NAND latch of minimum devices wired straight to SAO and SAOB was tried with the new amplifier and moved the flip point by about 46 mV between a stored 0 and 1 in the offset bench, because both sense nodes dip to about 1 V while the latch resolves and the NAND gates begin to switch and kick back.
+
+rt_se_buffer compares RBL with the threshold of an inverter whose output is TRIP. Its PMOS is 24 times as wide as its NMOS, so it trips near 0.8 V at tt, early in the replica fall. TRIP and RDEN pull the node X low through a two-device stack, and a keeper holds X low until the precharge. X drives three stages in parallel: the SEI NAND (with WEB), the DONE inverter and the SE inverter, which is sized so that SEI leads SE. DONE ends the wordline through the gated PB lines of the predecoder. X is cleared in the precharge through two PMOS in series, gated by PCH_B and RDEN, so the clear never fights the set stack. A PMOS gated by RWL restores RBL to VDD as the replica wordline falls, which holds the replica bitline within the rails and leaves TRIP low before the precharge. DONE is held from X and not from TRIP, so a restored RBL cannot restart the wordline.
 
 ## 2. Ports
 
@@ -22,11 +24,11 @@ The ports are listed below in netlist order.
 
 | Cell | Ports |
 |---|---|
-| rt_sense | BL BLB SE ISO SAO SAOB VDD VSS |
+| rt_sense | BL BLB SEI WEB TAIL SAO SAOB VDD VSS |
 | rt_output_latch | SAO SAOB Q VDD VSS |
-| rt_se_buffer | RBL RDEN PCH_B SE DONE VDD VSS |
+| rt_se_buffer | RBL RWL RDEN PCH_B WEB SE SEI TAIL DONE VDD VSS |
 
-Inner nets that benches probe are xse.trip (the threshold stage output) and xsa.tail.
+Inner nets that benches probe are xse.trip and xse.x, the threshold stage output and the set node.
 
 ## 3. Device sizes
 
@@ -34,31 +36,25 @@ All devices are nfet_01v8 or pfet_01v8 with the junction areas of the kit's xsch
 
 | Cell | Device | W | L | Reason |
 |---|---|---|---|---|
-| rt_sense | M1, M2 latch NMOS | 4 (nf=2) | 0.25 | 1 um2 of gate for an offset sigma near 7 mV on the drawn cell, at L = 0.25 for speed |
-| rt_sense | M3, M4 latch PMOS | 2 (nf=2) | 0.25 | half the NMOS area |
-| rt_sense | M5 footer | 2 (nf=2) | 0.15 | small, because SE fans out to 17 amplifiers |
-| rt_sense | M6, M8 isolation, ISO | 1 | 0.15 | light load on the bitline |
-| rt_sense | M7, M9 isolation, SE | 1 | 0.15 | same as M6 |
-| rt_sense | M10, M11 idle pull-ups | 1 | 0.15 | restore the sense node well within the precharge |
-| rt_sense | M12, M13 ISO inverter | 0.84, 0.42 | 0.15 | drives two small gates |
+| rt_sense | M1, M2 latch NMOS | 6 (nf=2) | 0.25 | 1.5 um2 of gate, offset under bitline ramps under 8 mV on the drawn cell |
+| rt_sense | M3, M4 latch PMOS | 2 (nf=2) | 0.25 | holds the high node through the decision |
+| rt_sense | M6, M8 isolation, SEI | 1.5 | 0.15 | sense-node lag and its mismatch against the SEI load |
+| rt_sense | M10, M11 write hold, WEB | 0.42 | 0.15 | minimum, holds an isolated node |
 | rt_output_latch | M1, M3 input inverter PMOS | 0.6 | 0.15 | drives the NOR pull-up |
 | rt_output_latch | M2, M4 input inverter NMOS | 0.42 | 0.15 | holds R and S low while idle |
-| rt_output_latch | M5, M6 Q pull-up stack | 1.5 | 0.15 | two in series raise 10 fF, with access time to spare |
-| rt_output_latch | M7, M8 Q pull-down | 0.5 | 0.15 | clears Q in one stage |
-| rt_output_latch | M9, M10 QB pull-up stack | 0.6 | 0.15 | QB rise is not timed |
-| rt_output_latch | M11, M12 QB pull-down | 1.0 | 0.15 | drops QB fast to set Q |
+| rt_output_latch | M5, M6 Q pull-up stack | 1.5 | 0.15 | two in series raise 10 fF |
+| rt_output_latch | M7, M8, M11, M12 pull-downs | 0.5, 1.0 | 0.15 | clear Q or QB in one stage |
 | rt_se_buffer | M1, M2 threshold inverter | 10 (nf=2), 0.42 | 0.15 | ratio 24 puts Vtrip near 0.8 V at tt |
-| rt_se_buffer | M3, M4 set stack | 10 (nf=4) | 0.15 | discharges about 40 fF on X |
-| rt_se_buffer | M5 clear | 4 | 0.15 | raises X within the precharge |
-| rt_se_buffer | M6 keeper PMOS | 0.42 | 0.5 | weak, the set stack overrides it |
-| rt_se_buffer | M7, M8 keeper NMOS | 0.42 | 0.15 | holds X low after RDEN falls |
-| rt_se_buffer | M9, M10 SE driver | 16 (nf=4), 4 (nf=2) | 0.15 | 17 amplifiers of 4 um gate and their SE rails |
-| rt_se_buffer | M11, M12 DONE driver | 4 (nf=2), 2 | 0.15 | the DONE NOR in rt_control, 10 um of gate |
-| rt_se_buffer | M14, M15 DONE NAND PMOS | 1 | 0.15 | clear DONE_B within the precharge |
-| rt_se_buffer | M16, M17 DONE NAND NMOS | 2 | 0.15 | TRIP and RDEN in series, light load on TRIP |
-| rt_se_buffer | M13 threshold snap | 1 | 0.15 | pulls TRIP up once X falls |
+| rt_se_buffer | M17 RBL restore | 2 | 0.15 | RBL back toward VDD as RWL falls |
+| rt_se_buffer | M3, M4 set stack | 10 (nf=4) | 0.15 | X into three drivers |
+| rt_se_buffer | M5, M18 clear | 4 | 0.15 | raises X in the precharge, after RDEN |
+| rt_se_buffer | M6, M7, M8 keeper | 0.42 | 0.5, 0.15 | weak, the set stack overrides it |
+| rt_se_buffer | M19, M20 DONE driver | 10 (nf=2), 2 | 0.15 | 5 NOR gates of the predecoder |
+| rt_se_buffer | M11 to M14 SEI NAND | 12 (nf=2), 2; 4, 4 | 0.15 | SEI rise into 34 isolation gates |
+| rt_se_buffer | M9, M10 SE driver | 2, 1 | 0.15 | slower than the SEI NAND, so SEI leads SE |
+| rt_se_buffer | M15 central footer | 16 (nf=4) | 0.15 | tail of 17 amplifiers |
 
-Each sense amplifier loads SE with the 2 um footer and two 1 um PMOS gates. It loads each bitline, and therefore the replica bitline, with one 1 um by 0.15 um isolation device (M6 or M8) and, while ISO is low, the sense node behind it.
+Each amplifier loads its bitlines with one 1.5 um isolation device and, while SEI is low, the sense node behind it. The replica amplifier has the same load on RBL, with its RBLB input on VDD and its tail left open, so it never resolves.
 
 ## 4. Results
 
