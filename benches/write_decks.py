@@ -314,27 +314,27 @@ def func_control(cycles):
     return lines
 
 
-def rising(vector, index, start="1"):
-    """Lines that leave in INDEX the first sample of VECTOR at or above vh,
-    searched from sample START to the end of the window. The timed reads start
-    at the CLK crossing j, so an SE or wordline still high from the cycle
-    before is not taken for this read's edge."""
+def search(vector, index, start, holds):
+    """Lines that leave in INDEX the first sample of VECTOR, from sample
+    START to the end of the window, at which `level HOLDS vh` is false."""
     return [f"  let {index} = {start}",
             f"  let level = {vector}[{index}]",
-            f"  while (level lt vh) and ({index} lt span)",
+            f"  while (level {holds} vh) and ({index} lt span)",
             f"    let {index} = {index} + 1",
             f"    let level = {vector}[{index}]",
             "  end"]
+
+
+def rising(vector, index, start="1"):
+    """The first sample at or above vh. The timed reads search from the CLK
+    crossing j, so an SE or wordline still high from the cycle before is not
+    taken for this read's edge."""
+    return search(vector, index, start, "lt")
 
 
 def falling(vector, index, start):
-    """As rising, for the first sample below vh from sample START."""
-    return [f"  let {index} = {start}",
-            f"  let level = {vector}[{index}]",
-            f"  while (level ge vh) and ({index} lt span)",
-            f"    let {index} = {index} + 1",
-            f"    let level = {vector}[{index}]",
-            "  end"]
+    """The first sample below vh."""
+    return search(vector, index, start, "ge")
 
 
 def at_se(name, positive, negative):

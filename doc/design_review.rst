@@ -198,7 +198,7 @@ The model was built against one read of the whole macro at each corner, and ever
      - serious
      - A replica wordline that rises after the selected wordline adds bitline swing that no replica cell tracks, and no row bounded it. One replica row driver left out moved RWL 22 to 33 ps behind the wordline.
      - New row replica_wordline_skew: RWL at 50% no later than the selected wordline and at most 50 ps ahead, in a read that follows another address.
-     - replica_wordline_skew (wordline_skew.t_skew_ps) at every corner, and the planted fault tests/faults/replica_single_driver.patch. Run in CI.
+     - replica_wordline_skew (wordline_skew.t_skew_ps) at every corner. The planted fault is now tests/faults/replica_fast_driver.patch, since the replica wordline has a driver of its own (section 6). Run in CI.
    * - X3
      - minor
      - The first wordline bench left its load cells at their metastable point and held the address still, and gave RWL 4 ps ahead where the macro showed 22 ps (design failure note 14).
@@ -214,3 +214,48 @@ The model was built against one read of the whole macro at each corner, and ever
      - The controller compared Q with a plain inequality, which an unknown Q passes in simulation.
      - The compare uses the case inequality, and the bench also counts an unknown Q after a read as a failure.
      - bist (bist_bench) around the behavioural memory. Run in CI.
+
+6. Cases from the review of the drawn core
+==========================================
+
+The macro with its core drawn was reviewed by running it, with the replica bitlines, sense nodes and control saved at ff. The read path that followed (design note "rt16x16 read energy", section 3) answers these cases, and each is held by a row in CI or by a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 26 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - Y1
+     - serious
+     - RBL rose to 2.23 V and fell to -0.575 V at ff in every read, RBLB reached 2.55 V in writes, and thin-oxide devices saw up to 2.55 V.
+     - RBLB tied to VDD at the replica precharge, column and amplifier. A 2 um PMOS gated by RWL restores RBL as RWL falls, and rt_replica_driver lets RWL fall slowly. DONE is held from X, so the restored RBL cannot restart the wordline.
+     - replica_bitline_high (rw.rbl_over, at most 300 mV) and replica_bitline_low (rw.rbl_under, at least -300 mV) at every corner. Run in CI.
+   * - Y2
+     - serious
+     - The sense nodes lagged the bitlines through two series PMOS, and the latch resolved while still tied to them. bl_diff and a settled offset bench could not show it.
+     - One 1.5 um isolation PMOS a side, gated by SEI, which rises before the central footer's SE, so the sense nodes are frozen before the latch resolves. The offset bench ramps both bitlines at the column's slope, so both sense nodes lag as in a read, and the lower one leads by the searched differential.
+     - sense_margin and sense_margin_mismatch (rw.dv_sense, at least 40 mV, five times the offset limit) at every corner and in 10 mismatch samples; sa_offset on the ramp bench. Run in CI.
+   * - Y3
+     - serious
+     - The sign-off took 340 CPU minutes on a clean clone.
+     - func on a 5 ns clock, a shorter rw (no closing idle cycle), the design benches of the old decoder removed.
+     - CI's wall and CPU time in the README.
+   * - Y4
+     - serious
+     - With steps up to 200 ps, func read a word wrong at sf.
+     - Rerun with the failing read's nodes saved: one 117 ps step through the latch decision reversed the sign of the regenerating latch (time constant about 30 ps), not a race (design failure note 15). func keeps the 50 ps limit.
+     - func at every corner and in 3 mismatch samples. Run in CI.
+   * - Y5
+     - minor
+     - SE fell before ISO rose, so a low sense node reconnected to a bitline under precharge.
+     - ISO is gone. SE and SEI fall together from X once RDEN has fallen, and the sense nodes are meant to be restored through their bitlines in the precharge.
+     - sense_idle rows and func (Q checked through every write and idle cycle). Run in CI.
+   * - Y6
+     - minor
+     - The fix for ISO pulsing low in a write depended on a 36 to 44 ps gap, and rw had no read followed by a write.
+     - ISO is gone. In a write SEI is held high from WEB, the complement of the registered WE, so no RDEN pulse can reach the amplifiers. rw now writes word a right after its first timed read and then reads word b.
+     - q_hold_in_write (rw.q_write_mv, at most 100 mV) at every corner. Run in CI.

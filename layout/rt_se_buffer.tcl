@@ -51,7 +51,7 @@ set done_n_nf       1
 set isolate_p_w     12.00   ;# M11, SEI into 34 isolation gates
 set isolate_p_l     0.15
 set isolate_p_nf    2
-set write_p_w       2.00    ;# M12, holds SEI high in writes
+set write_p_w       6.00    ;# M12, holds SEI high in writes
 set write_p_l       0.15
 set write_p_nf      1
 set isolate_n_w     4.00    ;# M13, SEI falls in the precharge

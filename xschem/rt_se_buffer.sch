@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1480 -200 0 0 {name=l50 lab=X}
 C {devices/lab_pin.sym} 1520 -170 0 1 {name=l51 lab=SEI}
 C {devices/lab_pin.sym} 1520 -200 0 1 {name=l52 lab=VDD}
 T {SEI rise into 34 isolation gates} 1560 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=M12 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 1520 -130 0 1 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 1480 -100 0 0 {name=l54 lab=WEB}
 C {devices/lab_pin.sym} 1520 -70 0 1 {name=l55 lab=SEI}
 C {devices/lab_pin.sym} 1520 -100 0 1 {name=l56 lab=VDD}
-T {isolates in writes} 1560 -110 0 0 0.2 0.2 {}
+T {isolates before the write drivers pull a bitline} 1560 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M13 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

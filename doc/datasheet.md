@@ -6,14 +6,14 @@
 
 rt16x16 holds the routing table of the event processors of a 1,024-pixel cell-interface chip. Each detected spike reads one 16-bit word: a 10-bit destination pixel (D[9:0]) and a 6-bit delay and duration code (D[15:10]). Inputs are registered on the rising clock edge, a read or a write completes while the clock is high, and the bitlines are precharged while it is low.
 
-Sense enable is timed by a replica bitline. A replica column of 16 bitcells, with the precharge, amplifier load and wiring of a data column, is discharged by all of its cells when the replica wordline rises with the selected wordline. An SE buffer with a high threshold fires the 16 latch-type sense amplifiers when the replica bitline crosses it, so the bitline differential at sensing follows the cell current over process, supply and temperature. The replica trip also ends the wordline.
+Sense enable is timed by a replica bitline. A replica column of 16 bitcells, with the precharge, amplifier load and wiring of a data column, is discharged by all of its cells when the replica wordline rises with the selected wordline. An SE buffer with a high threshold raises the isolation line SEI of the 16 latch-type sense amplifiers when the replica bitline crosses it and then turns on their shared footer, so the bitline differential at sensing follows the cell current over process, supply and temperature. The replica trip also ends the wordline through the gated predecode lines.
 
 The macro contains the following blocks:
 - a 16 by 16 array of 6T bitcells at logic rules (access 0.42/0.8 um, pull-down 0.84/0.15 um, pull-up 0.42/1.6 um);
 - a precharge and equalize cell on each bitline pair and on the replica pair;
-- two 2-to-4 predecoders and 16 NAND3 row drivers, and two row drivers in parallel on the replica wordline;
-- the replica column with its SE buffer;
-- on each column a sense amplifier with PMOS input isolation, an output latch driving Q and a write driver;
+- two 2-to-4 predecoders, the high one gated by the wordline enable and DONE, 16 NAND2 row drivers and a replica wordline driver;
+- the replica column with its SE buffer, which drives SEI, DONE and the central footer of the amplifiers' shared tail;
+- on each column a sense amplifier with one PMOS isolation device a side on SEI, an output latch driving Q and a write driver;
 - the control (clock phases, a matched decode delay for the wordline enable, write and read enables) and kit registers (sky130_fd_sc_hd__dfxtp_1) on every input, the 16 data registers behind a kit clock gate.
 
 A March C- self-test controller, rt_bist, is delivered as synthesisable SystemVerilog (section 8).
@@ -57,12 +57,12 @@ A read is shown below. The figures are those of the typical corner, from the clo
 
 The order of events in a read is as follows:
 1. The clock buffer and registers take the inputs, and the precharge turns off.
-2. After a matched copy of the register and predecoder delay, WLEN rises, and the selected wordline and the replica wordline follow.
-3. The replica bitline falls to the SE buffer's threshold, and SE rises; the isolation devices cut the amplifiers off their bitlines and the latches resolve.
-4. DONE, from the replica trip, ends the wordline, and the output latches drive Q.
-5. When CLK falls, WLEN and WEN fall first and the precharge turns on after them.
+2. After a matched copy of the register and predecoder delay, WLEN_B falls, and the selected wordline and the replica wordline follow through the gated PB and PR lines.
+3. The replica bitline falls to the SE buffer's threshold. SEI rises and the isolation devices freeze the sense nodes, then SE turns on the central footer and the latches resolve.
+4. DONE, from the replica trip, pulls the PB and PR lines low, which ends the wordline, and the output latches drive Q.
+5. When CLK falls, WLEN_B and WEN end the access and the precharge turns on after them. The precharge restores the bitlines and, through the isolation devices, the sense nodes.
 
-In a write, WEN is WLEN and WE, so the write drivers act only after the registers hold the new WE and D, and DONE is ignored, so the wordline stays high until CLK falls. The benches run a 7 ns clock with a 50% duty cycle. Setup and hold at the inputs are those of the kit's register and were not characterised on the macro.
+In a write, WEN is WLEN and WE, so the write drivers act only after the registers hold the new WE and D. DONE stays low, so the wordline stays high until CLK falls, and SEI is held high from the registered WE, so the bitline driven to 0 V never reaches a sense node. The rw bench runs a 7 ns clock and func a 5 ns clock, each with a 50% duty cycle. Setup and hold at the inputs are those of the kit's register and were not characterised on the macro.
 
 ## 4. Operating conditions
 
@@ -181,8 +181,8 @@ The drawn core is laid out by short Magic scripts under layout/ at the kit's log
 |---|---|---|---|
 | rt_precharge | 1.60 | 3.16 | two precharge and one equalize PMOS |
 | rt_replica_column | 3.34 | 86.90 | 16 cells at 2.14 um pitch with a metal2 RWL strap |
-| rt_se_buffer | 10.70 | 11.46 | threshold inverter, set stack, SE driver and DONE gate |
-| rt_sense | 3.86 | 13.11 | cross-coupled pair and isolation pair in ABBA rows with dummies |
+| rt_se_buffer | 13.11 | 13.96 | threshold inverter, RBL restore, set stack and clear, DONE, SEI and SE drivers, central footer |
+| rt_sense | 3.86 | 10.92 | cross-coupled pairs in ABBA rows with dummies, SEI isolation and WEB hold devices, TAIL, SEI and WEB rails |
 
 The array, decoder, control and output blocks are not drawn, and no floorplan of the whole macro is given.
 
@@ -199,4 +199,3 @@ The items in the next table are not met or not built, and stand in signoff/pendi
 |---|---|---|
 | Read energy | 7.19 pJ at tt against 4 pJ | six recorded attempts and the analysis in the design note "rt16x16 read energy" show the 4 pJ out of reach in this architecture (the amplifiers, SE, Q loads and control alone draw about 6 pJ) |
 | Standby current (stretch) | 7.93 uA at ff and 85 C against 1 uA | not worked on: the leakage was not broken down by block, and no power gating is built |
-| Wordline end after SE | about 170 ps at tt against a budget of about 50 ps | a wordline driver switched off directly by DONE is not built (design note "rt16x16 read path", section 3) |

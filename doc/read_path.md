@@ -42,10 +42,22 @@ Trial 4 shows the drawn replica column's own wire: the RWL strap down the 86 um 
 
 ## 3. Wordline end
 
-After SE the isolation devices cut the sense nodes off the bitline, which then falls faster. The wordline falls about 170 ps after SE at tt, against a budget of about 50 ps. DONE is taken from its own NAND of TRIP and RDEN, but the path from DONE through the WLEN NOR and the row driver still takes about 170 ps, because the row driver's select node is raised by one 2 um PMOS and its wordline carries 32 long access gates. The lowest bitline level is 1.13 V at tt in the sign-off run, so the bitlines swing about 0.7 V instead of the 1.8 V of the first macro. The row bitline_low holds it at 500 mV or more at every corner. A faster end needs a wordline driver that is switched off directly by DONE, which was not built.
+DONE gates the four PB lines and the replica line PR in the high predecoder, so the wordline falls four light stages after the replica trip: X, DONE, the PB line, the row driver's NAND2 and its inverter. SE is one stage after X, so the wordline falls about 120 ps after SE at tt and 170 ps at ss in the rw runs of the leaner read path (section 5), against the earlier 170 ps at tt through a NOR in rt_control and a line across 17 row drivers. The budget of about 50 ps would need the end gated inside every row driver, which puts DONE on 17 gates again. The row wordline_end holds the time at 200 ps at every corner, and bitline_low holds the lowest bitline at 500 mV.
 
 ## 4. Replica bitline
 
-With 16 replica cells RBL falls far faster than a data bitline. In a rerun of the rw deck of the sign-off run at tt (the README's run, drawn core extracted) with RWL, RBL and the SE buffer's nodes saved, RWL crosses VDD/2 22 ps ahead of the selected wordline, and RBL falls from 1.93 V to the 0.77 V threshold in 108 ps after it, about 11 V/ns. The read cell's bitline falls by 67 mV in that time and then at about 1.5 V/ns until SE, where the differential is 275 mV. RWL's rising edge first couples RBL up to 1.97 V through the access devices' overlap.
+RBLB is tied to VDD at the replica precharge, the replica column and the replica amplifier, because its access devices are load only and a floating RBLB was coupled to 2.55 V by RWL. RWL is driven by rt_replica_driver, whose narrow NMOS lets it fall slowly, and a 2 um PMOS in rt_se_buffer, gated by RWL, restores RBL toward VDD as RWL falls. RBL therefore no longer sits below ground until the precharge, and TRIP is low before PCH_B falls, so the clear of X never fights the set stack. DONE is held from X, so a restored RBL cannot start the wordline again. The rows replica_bitline_high and replica_bitline_low hold RBL within 0.3 V of the rails at every corner.
 
-When RWL falls, RBL is at 0 V and the channel charge and overlap of the 16 long access devices couple it below ground. In the same reruns the undershoot is -0.53 V at tt and -0.57 V at ff, where it is largest. RBL stays there until the precharge restores it in the low clock phase. At that level the drain junctions of the replica access devices are forward-biased only into the nanoampere range, the undershoot reaches no data bitline, and the SE buffer holds SE through its keeper whatever RBL does until PCH_B falls. The function bench reads and writes correctly at every corner with it, so it was kept.
+## 5. Leaner read path
+
+The read path was rebuilt for read energy (design note "rt16x16 read energy", section 3). The runs below are `signoff sim signoff/rt16x16.toml rw --corner tt,ss,ff,sf,fs --samples 0` on attempt 9 of that note, with every leaf from its schematic.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| dv_se (mV) | 359 to 360 | 257 to 259 | 451 to 454 | 319 to 325 | 290 to 291 |
+| dv_sense (mV) | 147 to 153 | 113 to 120 | 160 to 168 | 123 to 131 | 131 to 136 |
+| t_wl_se (ps) | 253 to 255 | 338 to 340 | 196 to 198 | 302 to 308 | 295 to 296 |
+| t_wl_end (ps) | 121 | 174 | 87 | 142 | 151 |
+| e_read (pJ) | 5.29 to 5.54 | 4.28 to 4.48 | 6.47 to 6.82 | 4.25 to 4.49 | 4.24 to 4.44 |
+
+The replica wordline was then given a driver of its own (section 4), which moved RWL from about 15 ps behind the wordline to 6 to 28 ps ahead of it in the wordline_skew bench, and the sense amplifier's latch NMOS was widened to 6 um and its isolation devices to 1.5 um for the offset under bitline ramps. The figures of the final design are those of the sign-off run in the README.
