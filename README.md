@@ -43,39 +43,42 @@ Q changes only in a read cycle and is unknown after power-up until the first rea
 
 ## 3. Results
 
-The figures below come from the sign-off run that CI makes, `signoff run signoff/rt16x16.toml` (kind models, sky130), as run by `bash .ci/run` on a clean clone of commit 44df91c with an empty HOME (an earlier clean-clone run of commit 5a878f8, which differs in documents, comments and one added check of the model bench's output, gave the same figures), at the five corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 0 C), sf (fast N, slow P, 1.62 V, 85 C) and fs (slow N, fast P, 1.62 V, 0 C). Mismatch samples are fixed-seed draws at tt. The drawn core (precharge, replica column, SE buffer and sense amplifier) is simulated from its layout, extracted with capacitance, and the other leaf cells from their schematics with estimated wire loads, so the source of every figure below is "extracted core" in that sense. The kit cells run from the kit's layout, extracted.
+The figures below come from `signoff run signoff/rt16x16.toml` as run by `bash .ci/run` on a clean clone of commit 7019c8a with an empty HOME, at the five corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 0 C), sf (fast N, slow P, 1.62 V, 85 C) and fs (slow N, fast P, 1.62 V, 0 C). The commit after it only lists q_write_mv as printed in mV (the run failed the row q_hold_in_write for its small value alone, 0.017 mV), puts model_agreement in signoff/pending and changes documents; that commit's own clean-clone run is CI's. Mismatch samples are fixed-seed draws at tt. The precharge, replica column, SE buffer and sense amplifier are simulated from their extracted layouts, the other leaf cells from their schematics with estimated wire loads, and the kit cells from the kit's layout, extracted.
 
-| Row | Limit | Result | Margin | Where |
-|---|---|---|---|---|
-| Function, checkerboard and inverse, 32 writes and 32 reads | 0 errors | 0 | | all five corners and 3 mismatch samples |
-| Access time, CLK to the last Q bit at VDD/2, 10 fF load | at most 5 ns (stretch 3.5 ns) | 2.57 ns worst | 2.43 ns (0.93 ns to the stretch) | ss |
-| Access time at typical | | 1.79 ns | | tt |
-| Bitline differential at SE | at least 60 mV | 206 mV least | 146 mV | ss |
-| Bitline differential at SE, 10 mismatch samples | at least 60 mV | 221 mV least | 161 mV | tt sample 8 |
-| Largest over smallest differential | at most 2.2 | 1.31 | 0.89 | ff over ss |
-| Sense-amplifier offset sigma, 30 samples, drawn amplifier | at most 8 mV | 6.98 mV | 1.02 mV | tt |
-| Bitcell read SNM (schematic) | at least 140 mV | 373 mV | 233 mV | sf |
-| Read energy per access | at most 4 pJ | 7.19 pJ, not met | | tt |
-| Standby current (stretch) | at most 1 uA | 7.93 uA, not met | | ff, 85 C |
-| Model's differential at SE against the transistors | at most 15% | 8.5% worst | 6.5% | ss |
-| March C- bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | Icarus |
-| Controller's setup and hold slack, 5% derate | at least 0 | 1.439 ns, 0.180 ns | | slow, fast Liberty |
-| Controller's routing and antenna violations | 0 | 0 | | OpenROAD |
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Function, checkerboard and inverse, 32 writes and 32 reads | 0 errors | 0 | all five corners and 3 mismatch samples |
+| Access time, CLK to the last Q bit at VDD/2, 10 fF load | at most 5 ns (stretch 3.5 ns) | 2.67 ns worst, 1.85 ns at tt | ss |
+| Bitline differential at SE | at least 60 mV | 192 mV least | ss |
+| Bitline differential at SE, 10 mismatch samples | at least 60 mV | 214 mV least | tt sample 6 |
+| Largest over smallest differential | at most 2.2 | 1.70 | ff over ss |
+| Sense-amplifier offset sigma, 30 samples, drawn amplifier, bitline ramps | at most 8 mV | 7.92 mV | tt |
+| Bitcell read SNM (schematic) | at least 140 mV | 373 mV | sf |
+| Read energy per access | at most 4 pJ | 6.45 to 6.93 pJ, not met | tt |
+| Standby current (stretch) | at most 1 uA | 7.24 uA, not met | ff, 85 C |
+| Model's differential at SE against the transistors | at most 15% | 16.8% at ss, not met; 0.04 to 8.4% elsewhere | ss |
+| March C- bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
+| Controller's setup and hold slack, 5% derate | at least 0 | 1.439 ns, 0.180 ns | slow, fast Liberty |
+| Controller's routing and antenna violations | 0 | 0 | OpenROAD |
 
-The rows of the design's own budgets are held at every corner as well. They are listed below.
+The rows of the design's own budgets, at every corner, are listed below.
 
-| Row | Bound | Result | Margin | Where |
-|---|---|---|---|---|
-| Wordline to SE | at most 350 ps | 305 ps worst, 206 ps at tt | 45 ps | ss |
-| Lowest bitline level in a read | at least 500 mV | 1044 mV least | 544 mV | sf |
-| RWL against the selected wordline at 50% | -50 to 0 ps | -28.9 to -19.5 ps | 19.5 ps | ff |
-| Cell write time through a column | at most 1.0 ns | 0.671 ns worst | 0.33 ns | ss |
-| Sense-node droop after 20 us idle | at most 100 mV | 0.91 mV | 99 mV | fs |
-| Q movement over 20 us idle | at most 100 mV | 0.39 mV | 99 mV | sf |
+| Row | Bound | Result | Where |
+|---|---|---|---|
+| Wordline to SE | at most 350 ps | 335 ps worst, 185 to 255 ps elsewhere | ss |
+| SE to the wordline's fall (wordline_end) | at most 200 ps | 173 ps worst, 86 ps least | ss, ff |
+| Lowest bitline level in a read | at least 500 mV | 1064 mV least | sf |
+| Sense-node differential at SE | at least 40 mV | 87.7 mV least | ss |
+| Sense-node differential at SE, 10 mismatch samples | at least 40 mV | 81.8 mV least | tt sample 6 |
+| Highest RBL above VDD, lowest RBL | at most 300 mV, at least -300 mV | 102 mV, -151 mV | tt, ss |
+| RWL against the selected wordline at 50% | -50 to 0 ps | -28.1 to -5.7 ps | ff |
+| Cell write time through a column | at most 1.0 ns | 0.671 ns worst | ss |
+| Sense-node droop, Q movement over 20 us idle | at most 100 mV | 0.23 mV, 0.39 mV | ff |
+| Q movement in a write that follows a read | at most 100 mV | 0.017 mV | |
 
-The differential at SE at each corner is 247 mV (tt), 206 mV (ss), 269 mV (ff), 233 mV (sf) and 214 mV (fs), inside the design's window of 200 to 400 mV at tt (design note "rt16x16 read path"). The read-path model gives 245, 224, 254, 242 and 221 mV from its block runs at the same corners, and a read failure probability per bit below 10^-132 at every corner (design note "rt16x16 read-path model"). The datasheet (doc/datasheet.md) marks each figure as model, schematic or extracted. The crossings outside CI and the passives crossing are in the design note "rt16x16 crossing runs"; they ran before the rw bench forced its 20 ps time points, so their differentials read about 11% high. The four drawn cells each pass their own configuration (signoff/rt_precharge.toml, rt_replica_column.toml, rt_se_buffer.toml, rt_sense.toml) with SIGNOFF PASS in the same CI run.
+The differential at SE is 262 mV (tt), 192 mV (ss), 322 mV (ff), 242 mV (sf) and 213 mV (fs). The read path, its attempts on read energy and the analysis of why 4 pJ is out of reach are in the design notes "rt16x16 read path", "rt16x16 sense path", "rt16x16 decode and control" and "rt16x16 read energy". The crossings outside CI were not rerun on this read path; the design note "rt16x16 crossing runs" holds the runs of the earlier one.
 
-The sign-off's last line for the macro is SIGNOFF OPEN: every failed item stands in signoff/pending, the read energy among them, whose six attempts and the analysis of why it is out of reach in this architecture are in the design note "rt16x16 read energy", sections 2 and 3. Four faults are planted, each a patch under tests/faults/ applied to a copy: WEN timed by CLK (review finding R1), caught by access_time at every corner; a missing contact in the precharge layout, caught by LVS; a dropped replica row driver, which moves the model's wordline skew and differential and is caught by replica_wordline_skew at every corner; and a March element that reads the wrong polarity, caught by the controller's bench.
+Three faults are planted, each a patch under tests/faults/ applied to a copy: WEN timed by CLK (review finding R1), caught by access_time; a replica wordline driver with twice its PMOS, caught by replica_wordline_skew; and a March element that reads the wrong polarity, caught by the controller's bench. The layout fault of the precharge is caught by its own configuration's LVS.
 
 ## 4. Getting started
 

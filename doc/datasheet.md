@@ -84,29 +84,29 @@ Every figure in the next table comes from the sign-off run of the clean-clone CI
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Access time, CLK to the last Q bit at VDD/2 | 10 fF on each Q, worst corner (ss) | 2.57 ns | at most 5 ns (stretch 3.5 ns) | extracted |
-| Access time | tt, ff, sf, fs | 1.79, 1.34, 2.17, 2.15 ns | | extracted |
-| Bitline differential at SE, least over 16 columns and 3 reads | ss, its worst corner | 206 mV | at least 60 mV | extracted |
-| Bitline differential at SE | tt, ff, sf, fs | 247, 269, 233, 214 mV | | extracted |
-| Bitline differential at SE, 10 mismatch samples | tt, worst sample (8) | 221 mV | at least 60 mV | extracted |
-| Largest over smallest differential | five corners | 1.31 (ff over ss) | at most 2.2 | extracted |
-| Sense-amplifier offset, sigma of 30 mismatch samples | tt, drawn amplifier on a column's load | 6.98 mV | at most 8 mV | extracted |
+| Access time, CLK to the last Q bit at VDD/2 | 10 fF on each Q, worst corner (ss) | 2.67 ns | at most 5 ns (stretch 3.5 ns) | extracted |
+| Access time | tt, ff, sf, fs | 1.85, 1.38, 2.27, 2.22 ns | | extracted |
+| Bitline differential at SE, least over 16 columns and 3 reads | ss, its worst corner | 192 mV | at least 60 mV | extracted |
+| Bitline differential at SE | tt, ff, sf, fs | 262, 322, 242, 213 mV | | extracted |
+| Bitline differential at SE, 10 mismatch samples | tt, worst sample (6) | 214 mV | at least 60 mV | extracted |
+| Largest over smallest differential | five corners | 1.70 (ff over ss) | at most 2.2 | extracted |
+| Sense-amplifier offset, sigma of 30 mismatch samples | tt, drawn amplifier, both bitlines ramped at the column's slope | 7.92 mV | at most 8 mV | extracted |
 | Bitcell read static noise margin | sf, worst corner, no mismatch | 373 mV | at least 140 mV | schematic |
-| Read energy per access, charge from VDD times VDD | tt, 7 ns cycle | 7.19 pJ (not met) | at most 4 pJ | extracted |
-| Standby current, clock stopped | ff, 85 C | 7.93 uA (stretch not met) | at most 1 uA (stretch) | extracted |
+| Read energy per access, charge from VDD times VDD | tt, 7 ns cycle | 6.93 pJ (not met) | at most 4 pJ | extracted |
+| Standby current, clock stopped | ff, 85 C | 7.24 uA (stretch not met) | at most 1 uA (stretch) | extracted |
 | Function, checkerboard and inverse, 32 writes and 32 reads | five corners and 3 mismatch samples | 0 errors | 0 | extracted |
-| Model's differential against the transistors | worst corner (ss) | 8.5% | at most 15% | model |
+| Model's differential against the transistors | worst corner (ss) | 16.8% (not met; 8.4% worst elsewhere) | at most 15% | model |
 | Read failure probability per bit | fs, worst corner | 10^-132.8 | | model |
 
 The rows of the design's own budgets are given in the next table, from the same run.
 
 | Row | Value, worst corner | Bound | Source |
 |---|---|---|---|
-| Selected wordline to SE | 305 ps (ss); 206 ps at tt | at most 350 ps | extracted |
-| Lowest bitline level in a read | 1044 mV (sf) | at least 500 mV | extracted |
+| Selected wordline to SE | 335 ps (ss); 255 ps at tt | at most 350 ps | extracted |
+| Lowest bitline level in a read | 1064 mV (sf) | at least 500 mV | extracted |
 | Cell write through a full column | 0.671 ns (ss) | at most 1.0 ns | extracted (drawn precharge, schematic column) |
-| RWL against the selected wordline at 50% | -19.5 ps (ff); -28.9 to -19.5 ps over the corners | -50 to 0 ps | extracted (registers, control, decoder and the drawn replica path) |
-| Sense-node droop after 20 us idle | 0.91 mV (fs) | at most 100 mV | extracted |
+| RWL against the selected wordline at 50% | -5.7 ps (ff); -28.1 to -5.7 ps over the corners | -50 to 0 ps | extracted (registers, control, decoder and the drawn replica path) |
+| Sense-node droop after 20 us idle | 0.23 mV (ff) | at most 100 mV | extracted |
 | Q movement over 20 us idle | 0.39 mV (sf) | at most 100 mV | extracted |
 
 ## 6. Read margin and failure probability
@@ -197,5 +197,6 @@ The items in the next table are not met or not built, and stand in signoff/pendi
 
 | Item | Figure | Reason |
 |---|---|---|
-| Read energy | 7.19 pJ at tt against 4 pJ | six recorded attempts and the analysis in the design note "rt16x16 read energy" show the 4 pJ out of reach in this architecture (the amplifiers, SE, Q loads and control alone draw about 6 pJ) |
+| Read energy | 6.93 pJ at tt against 4 pJ | ten recorded attempts on two architectures and the analysis in the design note "rt16x16 read energy" |
+| Model agreement | 16.8% at ss against 15% | the model's read of the new SE buffer at ss not investigated yet |
 | Standby current (stretch) | 7.93 uA at ff and 85 C against 1 uA | not worked on: the leakage was not broken down by block, and no power gating is built |

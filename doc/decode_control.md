@@ -45,7 +45,7 @@ All devices have L = 0.15 um. The sizes of the timed stages are listed below, in
 | rt_control | WLEN inverter | 0.5 | 1.0 | WEN gate only |
 | rt_control | WEN NAND2 and driver | 0.84 each; 1.0 | 0.42 each; 2.0 | 16 write driver tails and 20 fF |
 | rt_control | RDEN NAND4 and driver | 0.84 each; 0.5 | 0.42, 1.0 for PCH_B; 1.0 | PCH_B falling clears RDEN, then X and SE |
-| rt_control | WEB inverter | 0.5 | 1.0 | SEI NAND and 34 write-hold gates |
+| rt_control | WEB inverter | 2.0 | 4.0 | SEI NAND and 34 write-hold gates, ahead of WEN |
 | rt_control | PCH_B NOR3 and driver | 1.0 for CLK, 0.42; 2.0 | 1.5 each, series; 4.0 (nf = 2) | fast release, slow and safe restart |
 
 ## 4. Timing

@@ -137,3 +137,19 @@ Symptom: the first five-corner rw run of the new read path printed a wordline-to
 Cause: X, and so SE, is cleared only once RDEN has fallen, so the clear never fights the set stack. RDEN falls through a 0.42 um PMOS gated by PCH_B, and at ss SE fell 5.4 ns after the clock edge, past the start of the next read's measurement window, where the search took the old SE for the new one.
 
 Fix: that PMOS (rt_control MP42) was widened to 1 um, and the rw searches for SE and the wordline now start at the read's own CLK crossing. The lowest bitline and the replica bitline excursions are taken from the same point, because a window that began in the write before the read counted the write's own bitline at 0 V.
+
+## 18. Offset of 27 to 39 mV on the first ramp bench
+
+Symptom: the offset bench rebuilt to drive the amplifier with a bitline ramp gave a sigma of 27.4 mV on the drawn amplifier and 16.6 mV on its schematic, where a settled differential gave 7.05 mV on the same schematic.
+
+Cause: two effects. The bench ramped only the lower bitline and started it just before SEI, so for a small differential its sense node had barely begun to follow through the isolation device, and the sense-node differential grew with the square of the bitline differential near zero. A small offset at the sense nodes then showed as a large one at the bitlines. The NAND output latch tried with the new amplifier also moved the flip point by about 46 mV between a stored 0 and 1, because both sense nodes dip to about 1 V while the latch resolves and the NAND gates kick back.
+
+Fix: the bench ramps both bitlines at the column's slope for 150 ps before SEI, so both sense nodes lag alike, and the lower one starts earlier by the searched differential. The lag itself is held by the sense_margin rows of rw. The output latch with input inverters came back. The latch NMOS went from 4 to 6 um and the isolation devices from 1 to 1.5 um, which gave 7.57 and 8.04 mV on the schematic one at a time and 7.93 mV on the drawn cell together.
+
+## 19. Q moved in every write that followed a read
+
+Symptom: the first clean-clone CI run of the leaner read path counted 256 errors in func at tt, 16 bits in each of the 16 writes that follow a read, and rw read wrong at ss.
+
+Cause: the sense nodes are isolated in a write by SEI, which rises from WEB, the complement of the registered WE. WEB was driven by a 1 and 0.5 um inverter into the SEI NAND and the 34 write-hold devices, and SEI was pulled up in writes by a 2 um PMOS into the isolation line of 17 amplifiers. At tt WEB fell only 90 ps before WEN, and SEI rose 430 ps after WEB, so the write driver pulled a sense node to 75 mV through its isolation device and the output latch took it as data. In a read after a write, WEB rose late in the same way, so SEI was still high when the wordline rose, which made the read after a write at ss wrong.
+
+Fix: the WEB inverter is 4 and 2 um and the SEI pull-up in rt_se_buffer 6 um.

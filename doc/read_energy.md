@@ -53,6 +53,7 @@ The attempts on this architecture are listed below. Each figure is the range ove
 | 7 | First cut of the leaner read path, with a NAND set-reset output latch on the sense nodes | 5.68 to 5.82 |
 | 8 | DONE gates the PB lines directly, DONE and SEI drivers widened, SEI ahead of SE | 5.68 to 5.86 |
 | 9 | SE one stage from X, replica wordline from one row driver | 5.29 to 5.54 |
+| 10 | Final design (replica wordline driver of its own, output latch with input inverters, latch NMOS 6 um, isolation 1.5 um, WEB and SEI write drivers widened), precharge, replica column, SE buffer and sense amplifier extracted, in the clean-clone CI run of commit 7019c8a | 6.45 to 6.93 |
 
 The split of attempt 8, over one clock period of the first timed read at tt with each group on its own supply source (sum 5.62 pJ), is listed below.
 
@@ -69,4 +70,4 @@ The split of attempt 8, over one clock period of the first timed read at tt with
 
 ## 4. Why the limit is out of reach
 
-The groups that no lever of this architecture moves add up as follows at tt: the kit registers and clock 0.74 pJ, the two wordlines' gate charge about 0.7 pJ (set by the access device that sets the cell current), the Q loads 0.26 pJ, and the sense nodes, each about 20 fF swinging rail to rail in every read (17 x 20 fF x 1.8 V x 1.8 V = 1.1 pJ), whose capacitance is mostly the latch NMOS gate that the 8 mV offset limit sizes. That is 2.8 pJ before PCH_B (0.3 pJ), the SE buffer's lines (0.8 pJ), the bitline swing (0.5 pJ) and the decoder and control stages (0.5 pJ), about 4.9 pJ, against the 5.3 to 5.6 pJ measured. The remaining levers are a register set clocked from negative latches (about 0.3 pJ), a replica column of 8 cells at L = 0.4 um on a lighter RWL (about 0.25 pJ, with a redrawn replica column) and a shorter wordline end (about 0.15 pJ), which together still leave about 4.5 pJ. A sense node that does not swing rail to rail, which this latch cannot give, is the change that could bring the read under 4 pJ. The row therefore stays pending with its best figure and these attempts.
+The groups that no lever of this architecture moves add up as follows at tt: the kit registers and clock 0.74 pJ, the two wordlines' gate charge about 0.7 pJ (set by the access device that sets the cell current), the Q loads 0.26 pJ, and the sense nodes, each about 20 fF swinging rail to rail in every read (17 x 20 fF x 1.8 V x 1.8 V = 1.1 pJ), whose capacitance is mostly the latch NMOS gate that the 8 mV offset limit sizes. That is 2.8 pJ before PCH_B (0.3 pJ), the SE buffer's lines (0.8 pJ), the bitline swing (0.5 pJ) and the decoder and control stages (0.5 pJ), about 4.9 pJ, against the 5.3 to 5.6 pJ measured on the schematic. The drawn amplifier and SE buffer, the wider latch and isolation devices that the offset under bitline ramps needed, and the output latch with input inverters raise the final extracted figure to 6.45 to 6.93 pJ. The remaining levers are a register set clocked from negative latches (about 0.3 pJ), a replica column of 8 cells at L = 0.4 um on a lighter RWL (about 0.25 pJ, with a redrawn replica column) and a shorter wordline end (about 0.15 pJ), which together still leave about 4.5 pJ. A sense node that does not swing rail to rail, which this latch cannot give, is the change that could bring the read under 4 pJ. The row therefore stays pending with its best figure and these attempts.

@@ -50,7 +50,7 @@ All devices are nfet_01v8 or pfet_01v8 with the junction areas of the kit's xsch
 | rt_se_buffer | M5, M18 clear | 4 | 0.15 | raises X in the precharge, after RDEN |
 | rt_se_buffer | M6, M7, M8 keeper | 0.42 | 0.5, 0.15 | weak, the set stack overrides it |
 | rt_se_buffer | M19, M20 DONE driver | 10 (nf=2), 2 | 0.15 | 5 NOR gates of the predecoder |
-| rt_se_buffer | M11 to M14 SEI NAND | 12 (nf=2), 2; 4, 4 | 0.15 | SEI rise into 34 isolation gates |
+| rt_se_buffer | M11 to M14 SEI NAND | 12 (nf=2), 6; 4, 4 | 0.15 | SEI rise into 34 isolation gates, in a read from X and in a write from WEB ahead of WEN |
 | rt_se_buffer | M9, M10 SE driver | 2, 1 | 0.15 | slower than the SEI NAND, so SEI leads SE |
 | rt_se_buffer | M15 central footer | 16 (nf=4) | 0.15 | tail of 17 amplifiers |
 
@@ -58,37 +58,22 @@ Each amplifier loads its bitlines with one 1.5 um isolation device and, while SE
 
 ## 4. Results
 
-Every figure below is printed by a bench under benches/. The block benches were run with `signoff sim signoff/rt16x16.toml BENCH --corner tt,ss,ff,sf,fs --samples 0` for BENCH sense_resolve and se_buffer_delay on the re-timed design (schematic netlists). The offset sigma comes from 30 mismatch samples at tt of `signoff sim signoff/rt16x16.toml offset --corner tt`, with the bitlines carrying a column's own load, and the sign-off run in the README gives the figure of the extracted amplifier.
+The offset bench ramps both bitlines of a column's load at about 1.5 V/ns for 150 ps before SEI, the lower one starting earlier by the searched differential, and bisects the differential at SEI that flips Q, once after a read of 0 and once after a read of 1. The sigma over 30 mismatch samples at tt is listed below, from `signoff sim signoff/rt_sense.toml offset --corner tt` (with `--schematic` for the schematic rows) on each design.
 
-| Figure | Value | Unit |
-|---|---|---|
-| vos, sigma of 30 samples, latch 6/3 um (first macro) | 4.65 | mV |
-| vos, sigma of 30 samples, latch 4/2 um | 5.74 | mV |
-| vos, sigma of 30 samples, latch 3/1.5 um | 6.94 | mV |
-| vos, sigma of 30 samples, latch 3/1.5 um, drawn and extracted | 8.79 | mV |
-| vos, sigma of 30 samples, latch 4/2 um, drawn and extracted (chosen) | 6.89 | mV |
+| Amplifier | vos sigma (mV) |
+|---|---|
+| latch NMOS 4 um, PMOS 2 um, isolation 1 um, settled differential of the earlier bench, schematic | 7.05 |
+| the same on the ramp bench, schematic | 8.70 |
+| isolation 1.5 um, schematic | 8.04 |
+| latch NMOS 6 um, schematic | 7.57 |
+| latch NMOS 6 um and isolation 1.5 um, drawn and extracted (chosen) | 7.93 |
 
-The sense_resolve bench reads 0, 1 and 0 with a 60 mV input, and its worst polarity is listed below. resolve is from SE at 50% to the falling sense node at 10% of VDD, q is from SE at 50% to Q at 50%, and latch is from the falling sense node at 50% to Q at 50%.
-
-| Figure | tt | ss | ff | sf | fs | Unit |
-|---|---|---|---|---|---|---|
-| resolve_ps | 110 | 160 | 82 | 132 | 135 | ps |
-| q_ps | 273 | 384 | 204 | 341 | 320 | ps |
-| latch_ps | 221 | 304 | 167 | 280 | 252 | ps |
-
-The se_buffer_delay bench ramps RBL down at 1 V/ns into rt_se_buffer with SE loaded by 17 rt_sense and 20 fF, and DONE by 15 fF. vtrip is RBL when TRIP crosses VDD/2, and tse, tdone and tclear are measured from that instant (tclear from PCH_B falling) to SE or DONE at 50%.
-
-| Figure | tt | ss | ff | sf | fs | Unit |
-|---|---|---|---|---|---|---|
-| vtrip | 0.823 | 0.682 | 1.013 | 0.678 | 0.691 | V |
-| tse_ps | 111 | 158 | 59 | 132 | 152 | ps |
-| tdone_ps | 126 | 173 | 78 | 145 | 166 | ps |
-| tclear_ps | 319 | 387 | 272 | 359 | 343 | ps |
+The two searches after a read of 0 and of 1 agree within 0.02 mV, so the output latch loads the sense nodes alike in both states. The drawn cell's figure in the sign-off run is in the README (sa_offset).
 
 ## 5. Layout
 
 rt_sense and rt_se_buffer are drawn in Magic by layout/rt_sense.tcl and layout/rt_se_buffer.tcl, each with its own configuration (signoff/rt_sense.toml, signoff/rt_se_buffer.toml), zero DRC errors in Magic's full rules and the kit's KLayout deck, and an LVS match. The macro simulates both from their extracted layouts.
 
-rt_sense is 3.86 um wide and 12.4 um high. The cross-coupled NMOS pair is one row of four fingers in the order A B B A (A = M1, B = M2) sharing the tail, with a dummy poly finger tied to VSS at each end, and the PMOS pair is a row of the same form above it, tied to VDD. The isolation devices, the idle pull-ups and the ISO inverter sit mirror-symmetric about the cell's centre line, and SAO and SAOB run down the cell on metal2 either side of a VDD column, so each has the same neighbour. The shared SAOB drain of the ABBA row is drawn longer than the outer SAO drains (saob_drain in the script) to balance the two nodes' junction and wiring capacitance (4.47 and 4.25 fF of wiring). Its row sa_offset on the extracted cell gives 6.89 mV over 30 samples at tt (at most 8 mV).
+rt_sense is 3.86 um wide and 10.92 um high. The cross-coupled NMOS pair is one row of four fingers in the order A B B A (A = M1, B = M2) sharing the tail, with a dummy poly finger tied to VSS at each end, and the PMOS pair is a row of the same form above it. The isolation and write-hold devices sit mirror-symmetric about the cell's centre line, and TAIL, SEI and WEB run across the cell as metal1 rails, so neighbouring amplifiers join them by abutment. The shared SAOB drain of the ABBA row is drawn longer than the outer SAO drains (saob_drain in the script) to balance the two nodes' capacitance.
 
-rt_se_buffer is 10.7 um by 11.5 um, one PMOS row under VDD and one NMOS row over VSS, with the devices in signal order from RBL to SE and DONE. RBL enters at the left edge and meets only the threshold gates, and SE leaves on a metal2 plate over the driver drains. Its row se_delay holds tse_ps to 215 ps at tt, ss and ff on the extracted cell (112, 165 and 54 ps with the first threshold PMOS of 6 um, from the cell's own configuration). Pictures of both cells are in doc/layout_rt_sense.png and doc/layout_rt_se_buffer.png, made by `make pictures`.
+rt_se_buffer is 13.11 um by 13.96 um, one PMOS row under VDD and one NMOS row over VSS, with the devices in signal order from RBL to the SEI, SE, DONE and TAIL outputs at the right edge. Pictures of both cells are in doc/layout_rt_sense.png and doc/layout_rt_se_buffer.png, made by `make pictures`.
