@@ -208,7 +208,7 @@ The model was built against one read of the whole macro at each corner, and ever
      - serious
      - The first-order relation of the read path overestimates dV_SE by 29% at tt, mostly because RWL lifts RBL about 0.2 V above VDD through the 32 long access devices before it falls, and the wordline edge delays both cells' current.
      - The model solves both bitlines in time with the wordline waveforms, the measured current tables and the wordline coupling (design note "rt16x16 read-path model").
-     - model_agreement at every corner, 8.5% worst. Run in CI.
+     - model_agreement at every corner, 8.5% worst on the earlier read path; 16.8% at ss on the leaner one, pending. Run in CI.
    * - X5
      - minor
      - The controller compared Q with a plain inequality, which an unknown Q passes in simulation.
@@ -242,8 +242,8 @@ The macro with its core drawn was reviewed by running it, with the replica bitli
    * - Y3
      - serious
      - The sign-off took 340 CPU minutes on a clean clone.
-     - func on a 5 ns clock, a shorter rw (no closing idle cycle), the design benches of the old decoder removed.
-     - CI's wall and CPU time in the README.
+     - func on a 5 ns clock, rw with its closing idle cycle replaced by the write after a read, the design benches of the old decoder removed.
+     - CI's times in the README: about 170 CPU minutes estimated, over the aim of 150, not met; the whole CI's CPU time was not measured in a green run.
    * - Y4
      - serious
      - With steps up to 200 ps, func read a word wrong at sf.

@@ -116,16 +116,13 @@ The commands below set everything up and run it on a fresh machine:
 
 CI runs `bash .ci/run` in a clean clone. It checks that ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and signoff are on the machine, installs pytest, numpy and scipy with pip (`make setup`), runs the tests under tests/, netlists the leaf cells with xschem, draws the core with Magic, checks that the committed whole-macro decks are what benches/write_decks.py writes, runs `signoff run` on every configuration in signoff/, and prints the open items and its own wall and CPU time. It fails on SIGNOFF FAIL or ERROR, on a failed test and on a stale deck.
 
-The times below were measured on this project's 8-core machine with `bash .ci/run` on a clean clone and an empty HOME. Every transient runs with KLU, and the whole-macro benches run a 7 ns clock.
+The times below were measured on this project's 8-core machine with `bash .ci/run` on a clean clone of commit 7019c8a and an empty HOME. That run failed at the rt16x16 configuration (section 3), so .ci/run printed no total of its own; the figures are the ngspice analysis times of its runs and the spec check's wall time as signoff printed them. Every transient runs with KLU; rw runs a 7 ns clock and func a 5 ns clock.
 
 | Item | Time |
 |---|---|
-| One func run (64 accesses, 474 ns of transient), ngspice analysis time | 788 to 882 s |
-| One rw run (with its 20 ps time points through the three timed reads), ngspice analysis time | 154 to 202 s |
-| One model run (15 block runs and one macro read of 26 ns), ngspice analysis time | 87 to 161 s, about 3.5 min of wall time |
-| The controller's flow (4 cores) and its benches | 116 s wall and 108 s user time, and a few seconds |
-| rt16x16 sign-off (8 func, 20 rw with the R1 fault's 5, 5 model, 30 offset, 5 each of snm, sense_idle, bitcell_write and wordline_skew and 5 more of it for the planted driver fault, 1 standby, bist and flow with the logic fault's bist), wall | 25.1 min of spec and 9.7 min of faults (second run); 26.2 and 8.1 min (first run) |
-| Whole CI (`make test`), wall | 2,154, 2,192 and 2,190 s (35.9, 36.5 and 36.5 min; the third on 9a27f51, which only reorders two bench entries) |
-| Whole CI, CPU (user and system of every process) | 226.4, 215.4 and 226.4 min |
+| One func run (66 cycles, 340 ns of transient), ngspice analysis time | about 520 s |
+| One rw run (8 cycles, with its 20 ps time points through the three timed reads), ngspice analysis time | about 190 s |
+| rt16x16 spec check (8 func, 15 rw, 5 model, 30 offset and the other benches), wall | 1,354 s |
+| ngspice analysis time of the rt16x16 spec benches other than model and offset | 124 CPU minutes (func 69, rw 48) |
 
-The sign-off runs as many ngspice processes at once as the machine has cores, each on one thread and each whole-macro run holding about 2.4 GB. On a 2-core machine the same work would take 108 to 113 minutes (215 to 226 CPU minutes over two cores), under CI's limit of 120 minutes with little room. That is an estimate from the CPU times above, and it was not run. The wall time on 8 cores is over the aim of 30 minutes and the CPU time over the aim of 150 minutes: the eight func runs alone take about 110 CPU minutes. Letting func take steps of up to 200 ps cut its run by 37% at tt but read a word wrong at sf (design failure note 15), so func keeps its 50 ps limit.
+With the model (about 15 CPU minutes), the offset search, the three planted faults (about 15 CPU minutes), the four drawn cells' configurations and the controller's flow, the whole sign-off is estimated at about 170 CPU minutes, over the aim of 150 CPU minutes; on a 2-core machine that is about 85 minutes, under CI's limit of 120 minutes. This is an estimate from the times above, and the whole CI's CPU time was not measured in a green run. The earlier design took 340 CPU minutes in its review run; func on a 5 ns clock (from 7 ns) halved its runs, and the design benches of the old decoder were removed.
