@@ -3,10 +3,9 @@ offset: rt_sense input offset by bisection
 * offset.sp: sense amplifier offset of one mismatch sample
 * ------------------------------------------------------------------------------
 
-* dv is BL minus BLB where SEI crosses VDD/2; the search moves it. Both
-* bitlines fall at the column's slope for ramp before SEI, so both sense nodes
-* lag them alike, and the lower one starts earlier by dv over the slope. The
-* lag itself is held by the sense_margin rows of the macro.
+* dv is BL minus BLB where SE crosses VDD/2; the search moves it. Both
+* bitlines fall at the column's slope for ramp before SE and go on falling
+* through the decision, and the lower one starts earlier by dv over the slope.
 .param dv        = 0
 .param ramp      = 0.15n
 .param q_start   = 0
@@ -17,16 +16,16 @@ offset: rt_sense input offset by bisection
 .param icell     = 33u
 
 * set by the calibration run
-.param tsei      = 3.06n
+.param tse       = 3.06n
 .param slope_bl  = 1.5e9
 .param slope_blb = 1.5e9
 .param lead_bl   = 0
 .param lead_blb  = 0
 
-* sinks start so that BL minus BLB is dv at SEI
-.param start_bl  = {calibrate ? t_cal : tsei - ramp - max(-dv, 0)/slope_bl - lead_bl}
-.param start_blb = {calibrate ? t_cal : tsei - ramp - max(dv, 0)/slope_blb - lead_blb}
-.param stop      = {calibrate ? t_cal + 0.1n : tsei + 0.2n}
+* sinks start so that BL minus BLB is dv at SE
+.param start_bl  = {calibrate ? t_cal : tse - ramp - max(-dv, 0)/slope_bl - lead_bl}
+.param start_blb = {calibrate ? t_cal : tse - ramp - max(dv, 0)/slope_blb - lead_blb}
+.param stop      = {calibrate ? t_cal + 0.1n : tse + 0.2n}
 
 * ------------------------------------------------------------------------------
 * Column cells from their schematic netlists
@@ -85,8 +84,7 @@ xwd  0 0 bl blb vdd 0 rt_write_driver
 + v(xc8.q)=0 v(xc9.q)={vdd} v(xc10.q)=0 v(xc11.q)={vdd} v(xc12.q)=0 v(xc13.q)={vdd} v(xc14.q)=0 v(xc15.q)={vdd}
 
 * A constant sink on each bitline in place of a read cell discharges it into
-* its own load, so the sense nodes lag both behind the isolation devices as
-* in a read. The first run of each sample measures the slope and the lead of
+* its own load at a read's slope. The first run of each sample measures the slope and the lead of
 * the turn-on edge on both bitlines, and the search starts the sink from them.
 ibl  bl  0 pwl(0 0 {start_bl}  0 {start_bl + 1p}  {icell}
 +               {stop} {icell} {stop + 1p} 0)
@@ -97,23 +95,21 @@ iblb blb 0 pwl(0 0 {start_blb} 0 {start_blb + 1p} {icell}
 * Control through kit buffers
 * ------------------------------------------------------------------------------
 
-* precharge off at 1 ns, SEI up at 3 ns, SE 25 ps after it, WEB held high
+* precharge off at 1 ns, SE up at 3 ns
 vpch pchin 0 pwl(0 0 1n 0 1.1n {vdd})
-vsei seiin 0 pwl(0 0 3n 0 3.1n {vdd})
-vse  sein  0 pwl(0 0 3.025n 0 3.125n {vdd})
+vse  sein  0 pwl(0 0 3n 0 3.1n {vdd})
 xbpch pchin 0 0 vdd vdd pch_b sky130_fd_sc_hd__buf_2
-xbsei seiin 0 0 vdd vdd sei   sky130_fd_sc_hd__buf_2
 xbse  sein  0 0 vdd vdd se    sky130_fd_sc_hd__buf_2
-xbweb vdd   0 0 vdd vdd web   sky130_fd_sc_hd__buf_2
 
-* this amplifier's share of the central footer
-xfoot tail se 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* SE gates of the other 15 amplifiers and the wire across the row, so that
+* SE rises at about the slope of the macro's SE line
+cse se 0 60f
 
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
 
-xsa bl blb sei web tail sao saob vdd 0 rt_sense
+xsa bl blb se sao saob vdd 0 rt_sense
 xol sao saob q vdd 0 rt_output_latch
 cq  q 0 10f
 
@@ -127,12 +123,12 @@ cq  q 0 10f
 * ngspice defaults to two OpenMP threads; one per run is the house limit
 set num_threads=1
 
-* calibration: SEI time, then slope and lead of each bitline from 10 to 50 mV
+* calibration: SE time, then slope and lead of each bitline from 10 to 50 mV
 alterparam calibrate = 1
 reset
 tran 1p 3.5n 0 10p
 let vhalf = vecmax(v(vdd))/2
-meas tran t_sei when v(sei)=$&vhalf rise=1
+meas tran t_se when v(se)=$&vhalf rise=1
 meas tran v_bl  find v(bl)  at=1.9n
 meas tran v_blb find v(blb) at=1.9n
 let lvl = v_bl - 0.01
@@ -149,14 +145,14 @@ let s_bl  = 0.04/(t2_bl - t1_bl)
 let s_blb = 0.04/(t2_blb - t1_blb)
 let l_bl  = t1_bl - 0.01/s_bl - 2n
 let l_blb = t1_blb - 0.01/s_blb - 2n
-set t_sei = $&t_sei
+set t_se = $&t_se
 set s_bl  = $&s_bl
 set s_blb = $&s_blb
 set l_bl  = $&l_bl
 set l_blb = $&l_blb
 destroy all
 alterparam calibrate = 0
-alterparam tsei      = $t_sei
+alterparam tse       = $t_se
 alterparam slope_bl  = $s_bl
 alterparam slope_blb = $s_blb
 alterparam lead_bl   = $l_bl
@@ -211,7 +207,9 @@ if bracket
   let vos = (vos_after_0 + vos_after_1)/2
   echo "vos_after_0 = $&vos_after_0"
   echo "vos_after_1 = $&vos_after_1"
+  let vos_abs = abs(vos)
   echo "vos = $&vos"
+  echo "vos_abs = $&vos_abs"
 else
   echo "offset search: the amplifier does not flip within +-150 mV, no figure"
 end

@@ -21,7 +21,7 @@ vss vss 0 0
 .include build/spice/rt_write_driver.spice
 .ends
 
-.subckt rt_sense BL BLB SEI WEB TAIL SAO SAOB VDD VSS
+.subckt rt_sense BL BLB SE SAO SAOB VDD VSS
 .include build/spice/rt_sense.spice
 .ends
 
@@ -67,10 +67,9 @@ cblb blb 0 8f
 xpch bl blb pch_b vdd rt_precharge
 xwd  d wen bl blb vdd vss rt_write_driver
 
-* WEB stays low for the whole write cycle, so the amplifier is isolated and its
-* sense nodes held at VDD through the precharge too (SEI high, SE low)
-xsa   bl blb vdd vss tail sao saob vdd vss rt_sense
-xfoot tail vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* SE stays low in a write, so the amplifier loads the bitlines with its
+* input gates alone
+xsa   bl blb vss sao saob vdd vss rt_sense
 
 * ------------------------------------------------------------------------------
 * Loads of the row and control lines

@@ -24,15 +24,11 @@ vss vss 0 0
 .include build/spice/rt_precharge.spice
 .ends
 
-.subckt rt_sense BL BLB SEI WEB TAIL SAO SAOB VDD VSS
+.subckt rt_sense BL BLB SE SAO SAOB VDD VSS
 .include build/spice/rt_sense.spice
 .ends
 
-.subckt rt_output_latch SAO SAOB Q VDD VSS
-.include build/spice/rt_output_latch.spice
-.ends
-
-.subckt rt_se_buffer RBL RWL RDEN PCH_B WEB SE SEI TAIL DONE VDD VSS
+.subckt rt_se_buffer RBL RWL RDEN PCH_B SE DONE VDD VSS
 .include build/spice/rt_se_buffer.spice
 .ends
 
@@ -64,13 +60,11 @@ xcol  rbl vdd rwl vdd vss rt_replica_column
 * RBLB is tied to VDD as in the macro
 xpch rbl vdd pch_b vdd rt_precharge
 
-* amplifier open to the bitline as in a read (SEI low, WEB high), its tail
-* left open as in the macro, and its latch
-xsa  rbl vdd sei vdd rtail sao saob vdd vss rt_sense
-xol  sao saob rq vdd vss rt_output_latch
+* the replica amplifier's input gate, its SE on VSS as in the macro
+xsa  rbl vdd vss sao saob vdd vss rt_sense
 
-* SE buffer input and M17, held off by RDEN so that SEI stays low
-xse  rbl rwl vss pch_b vdd se sei tail done vdd vss rt_se_buffer
+* SE buffer input and M17, held off by RDEN so that SE stays low
+xse  rbl rwl vss pch_b se done vdd vss rt_se_buffer
 
 * The column's bitline wire is in its own extraction, as in the macro.
 

@@ -1,6 +1,6 @@
 se_buffer_delay: rt_se_buffer threshold and delays under the macro's load
 * ------------------------------------------------------------------------------
-* se_buffer_delay.sp: replica bitline threshold, SE, SEI and DONE delays
+* se_buffer_delay.sp: replica bitline threshold, SE and DONE delays
 * ------------------------------------------------------------------------------
 
 * supply
@@ -13,7 +13,7 @@ vsup vdd 0 {vdd}
 * xschem writes each leaf with its .subckt line commented out, so the body is
 * wrapped here. A configuration that lists rt_sense uses its own copy, and the
 * drawn buffer's configuration takes the load from this one.
-.subckt rt_sense BL BLB SEI WEB TAIL SAO SAOB VDD VSS
+.subckt rt_sense BL BLB SE SAO SAOB VDD VSS
 .include build/spice/rt_sense.spice
 .ends
 
@@ -33,39 +33,32 @@ vrd  rdin  0 pwl(0 0 1.2n 0 1.3n {vdd} 6.1n {vdd} 6.2n 0)
 xbpch pchin 0 0 vdd vdd pch_b sky130_fd_sc_hd__buf_2
 xbrd  rdin  0 0 vdd vdd rden  sky130_fd_sc_hd__buf_2
 
-* a read, so WEB is high
-vweb web 0 {vdd}
-
-* device under test; SE drives only the footer inside it
-xse rbl rwl rden pch_b web se sei tail done vdd 0 rt_se_buffer
+* device under test
+xse rbl rwl rden pch_b se done vdd 0 rt_se_buffer
 
 * ------------------------------------------------------------------------------
-* SEI and TAIL load: 16 data amplifiers, the replica amplifier and the wire
+* SE load: 16 data amplifiers and the wire across the row
 * ------------------------------------------------------------------------------
 
-* The bitlines differ by 100 mV, so every amplifier resolves the same way. The
-* macro leaves the replica amplifier's tail open; it is on TAIL here, which
-* makes the footer's load one amplifier heavier.
+* The bitlines differ by 100 mV, so every amplifier resolves the same way.
 vblb blbl 0 {vdd - 0.1}
-x1  vdd blbl sei web tail sao1  saob1  vdd 0 rt_sense
-x2  vdd blbl sei web tail sao2  saob2  vdd 0 rt_sense
-x3  vdd blbl sei web tail sao3  saob3  vdd 0 rt_sense
-x4  vdd blbl sei web tail sao4  saob4  vdd 0 rt_sense
-x5  vdd blbl sei web tail sao5  saob5  vdd 0 rt_sense
-x6  vdd blbl sei web tail sao6  saob6  vdd 0 rt_sense
-x7  vdd blbl sei web tail sao7  saob7  vdd 0 rt_sense
-x8  vdd blbl sei web tail sao8  saob8  vdd 0 rt_sense
-x9  vdd blbl sei web tail sao9  saob9  vdd 0 rt_sense
-x10 vdd blbl sei web tail sao10 saob10 vdd 0 rt_sense
-x11 vdd blbl sei web tail sao11 saob11 vdd 0 rt_sense
-x12 vdd blbl sei web tail sao12 saob12 vdd 0 rt_sense
-x13 vdd blbl sei web tail sao13 saob13 vdd 0 rt_sense
-x14 vdd blbl sei web tail sao14 saob14 vdd 0 rt_sense
-x15 vdd blbl sei web tail sao15 saob15 vdd 0 rt_sense
-x16 vdd blbl sei web tail sao16 saob16 vdd 0 rt_sense
-x17 vdd blbl sei web tail sao17 saob17 vdd 0 rt_sense
-csei  sei  0 20f
-ctail tail 0 20f
+x1   vdd blbl se sao1  saob1  vdd 0 rt_sense
+x2   vdd blbl se sao2  saob2  vdd 0 rt_sense
+x3   vdd blbl se sao3  saob3  vdd 0 rt_sense
+x4   vdd blbl se sao4  saob4  vdd 0 rt_sense
+x5   vdd blbl se sao5  saob5  vdd 0 rt_sense
+x6   vdd blbl se sao6  saob6  vdd 0 rt_sense
+x7   vdd blbl se sao7  saob7  vdd 0 rt_sense
+x8   vdd blbl se sao8  saob8  vdd 0 rt_sense
+x9   vdd blbl se sao9  saob9  vdd 0 rt_sense
+x10  vdd blbl se sao10 saob10 vdd 0 rt_sense
+x11  vdd blbl se sao11 saob11 vdd 0 rt_sense
+x12  vdd blbl se sao12 saob12 vdd 0 rt_sense
+x13  vdd blbl se sao13 saob13 vdd 0 rt_sense
+x14  vdd blbl se sao14 saob14 vdd 0 rt_sense
+x15  vdd blbl se sao15 saob15 vdd 0 rt_sense
+x16  vdd blbl se sao16 saob16 vdd 0 rt_sense
+cse se 0 20f
 
 * ------------------------------------------------------------------------------
 * DONE load: 5 NOR inputs of the high predecoder and their wire
@@ -80,11 +73,10 @@ set num_threads=1
 tran 1p 8n
 let vhalf = vecmax(v(vdd))/2
 
-* threshold crossing, SE, SEI and DONE
+* threshold crossing, SE and DONE
 meas tran ttrip_s  when v(xse.trip)=$&vhalf rise=1
 meas tran vtrip    find v(rbl) when v(xse.trip)=$&vhalf rise=1
 meas tran tse_s    when v(se)=$&vhalf rise=1
-meas tran tsei_s   when v(sei)=$&vhalf rise=1
 meas tran tdone_s  when v(done)=$&vhalf rise=1
 
 * clear from PCH_B falling, through RDEN's lag behind it
@@ -93,11 +85,9 @@ meas tran tclear_s when v(se)=$&vhalf fall=1
 
 * figures
 let tse = (tse_s - ttrip_s)*1e12
-let tsei = (tsei_s - ttrip_s)*1e12
 let tdone = (tdone_s - ttrip_s)*1e12
 let tclear = (tclear_s - tpch_s)*1e12
 echo "tse_ps = $&tse"
-echo "tsei_ps = $&tsei"
 echo "tdone_ps = $&tdone"
 echo "tclear_ps = $&tclear"
 .endc

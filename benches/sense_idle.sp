@@ -16,19 +16,13 @@ rblb blbs blb 1k
 cbl  bl   0   60f
 cblb blb  0   60f
 
-* SEI up at 4 ns, SE 25 ps after it, both down at 5 ns; from then on the
-* amplifier idles on the precharged bitlines with SEI and SE low, WEB high
-vsei seiin 0 pwl(0 0 4n 0 4.1n {vdd} 5n {vdd} 5.1n 0)
-vse  sein  0 pwl(0 0 4.025n 0 4.125n {vdd} 5n {vdd} 5.1n 0)
-xbsei seiin 0 0 vdd vdd sei sky130_fd_sc_hd__buf_2
+* SE up at 4 ns and down at 5 ns; from then on the amplifier idles on the
+* precharged bitlines with SE low
+vse  sein  0 pwl(0 0 4n 0 4.1n {vdd} 5n {vdd} 5.1n 0)
 xbse  sein  0 0 vdd vdd se  sky130_fd_sc_hd__buf_2
-xbweb vdd   0 0 vdd vdd web sky130_fd_sc_hd__buf_2
-
-* this amplifier's share of the central footer
-xfoot tail se 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * device under test
-xsa bl blb sei web tail sao saob vdd 0 rt_sense
+xsa bl blb se sao saob vdd 0 rt_sense
 xol sao saob q vdd 0 rt_output_latch
 cq  q 0 10f
 

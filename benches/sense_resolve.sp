@@ -9,7 +9,7 @@ sense_resolve: rt_sense and rt_output_latch with a 60 mV input
 vsup vdd 0 {vdd}
 
 * bitlines, reads of 0, 1 and 0
-* Each bitline is 60 fF behind 1 kOhm, so the sense nodes see a realistic source.
+* Each bitline is 60 fF behind 1 kOhm, so the input gates see a realistic source.
 vbl  bls  0 pwl(0 {vdd} 1.2n {vdd} 2.2n {vdd-dv} 5n {vdd-dv} 5.2n {vdd}
 +               11.2n {vdd} 12.2n {vdd-dv} 15n {vdd-dv} 15.2n {vdd})
 vblb blbs 0 pwl(0 {vdd} 6.2n {vdd} 7.2n {vdd-dv} 10n {vdd-dv} 10.2n {vdd})
@@ -18,22 +18,14 @@ rblb blbs blb 1k
 cbl  bl   0   60f
 cblb blb  0   60f
 
-* SEI up at 3, 8 and 13 ns, SE 25 ps after it, both down after 2 ns; WEB high
-vsei seiin 0 pwl(0 0 3n 0 3.1n {vdd} 5n {vdd} 5.1n 0
+* SE up at 3, 8 and 13 ns, down after 2 ns
+vse  sein  0 pwl(0 0 3n 0 3.1n {vdd} 5n {vdd} 5.1n 0
 +               8n 0 8.1n {vdd} 10n {vdd} 10.1n 0
 +               13n 0 13.1n {vdd} 15n {vdd} 15.1n 0)
-vse  sein  0 pwl(0 0 3.025n 0 3.125n {vdd} 5n {vdd} 5.1n 0
-+               8.025n 0 8.125n {vdd} 10n {vdd} 10.1n 0
-+               13.025n 0 13.125n {vdd} 15n {vdd} 15.1n 0)
-xbsei seiin 0 0 vdd vdd sei sky130_fd_sc_hd__buf_2
 xbse  sein  0 0 vdd vdd se  sky130_fd_sc_hd__buf_2
-xbweb vdd   0 0 vdd vdd web sky130_fd_sc_hd__buf_2
-
-* this amplifier's share of the central footer
-xfoot tail se 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * device under test
-xsa bl blb sei web tail sao saob vdd 0 rt_sense
+xsa bl blb se sao saob vdd 0 rt_sense
 xol sao saob q vdd 0 rt_output_latch
 cq  q 0 10f
 

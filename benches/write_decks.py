@@ -6,8 +6,7 @@
 import argparse
 from pathlib import Path
 
-PERIOD_NS = 7.0
-FUNC_PERIOD_NS = 5.0
+PERIOD_NS = 5.0
 FIRST_EDGE_NS = 5.0
 EDGE_NS = 0.1
 STEP_PS = 10
@@ -20,6 +19,8 @@ BITS = 16
 CHECKERBOARD = (0x5555, 0xAAAA)
 RW_WORDS = (0x5, 0xA)
 RW_DATA = 0x5AC3
+WEAK_COLUMN = 0
+WEAK_DELVTO = 0.32
 FULL = (1 << BITS) - 1
 BIT_LIST = " ".join(str(bit) for bit in range(BITS))
 
@@ -58,13 +59,15 @@ def func_cycles():
 
 def rw_cycles():
     """Word b gets the inverse of X and word a gets X. The untimed read of b
-    sets Q, so every bit switches in each timed read of a, b, a. A write of X
-    to a follows the first timed read, so a read is followed by a write and
-    the timed read of b follows a write of opposite data."""
+    sets Q, so every bit switches in each timed read of a, b, a, b. A write of
+    X to a follows the first timed read, so a read is followed by a write and
+    the timed read of b follows a write of opposite data. The third timed read
+    follows a read of its complement, and the last one follows an idle cycle."""
     first, second = RW_WORDS
     return [idle(), write(second, RW_DATA ^ FULL), write(first, RW_DATA),
             read(second, RW_DATA ^ FULL), read(first, RW_DATA, timed=True), write(first, RW_DATA),
-            read(second, RW_DATA ^ FULL, timed=True), read(first, RW_DATA, timed=True)]
+            read(second, RW_DATA ^ FULL, timed=True), read(first, RW_DATA, timed=True), idle(),
+            read(second, RW_DATA ^ FULL, timed=True)]
 
 
 def model_cycles():
@@ -72,6 +75,19 @@ def model_cycles():
     column is read on both of its bitlines."""
     first, second = RW_WORDS
     return [idle(), read(first, RW_DATA, timed=True), read(second, RW_DATA ^ FULL, timed=True)]
+
+
+def limit_cycles():
+    """A read of word b, then the timed read of word a, its complement in
+    every column, with both stored at power-up."""
+    first, second = RW_WORDS
+    return [idle(), read(second, RW_DATA ^ FULL), read(first, RW_DATA, timed=True)]
+
+
+def stored():
+    """Words a and b as rw writes them, for decks that start from them."""
+    first, second = RW_WORDS
+    return {first: RW_DATA, second: RW_DATA ^ FULL}
 
 
 def standby_cycles():
@@ -314,22 +330,22 @@ def func_control(cycles):
     return lines
 
 
-def search(vector, index, start, holds):
+def search(vector, index, start, holds, level="vh"):
     """Lines that leave in INDEX the first sample of VECTOR, from sample
-    START to the end of the window, at which `level HOLDS vh` is false."""
+    START to the end of the window, at which `sample HOLDS LEVEL` is false."""
     return [f"  let {index} = {start}",
             f"  let level = {vector}[{index}]",
-            f"  while (level {holds} vh) and ({index} lt span)",
+            f"  while (level {holds} {level}) and ({index} lt span)",
             f"    let {index} = {index} + 1",
             f"    let level = {vector}[{index}]",
             "  end"]
 
 
-def rising(vector, index, start="1"):
-    """The first sample at or above vh. The timed reads search from the CLK
+def rising(vector, index, start="1", level="vh"):
+    """The first sample at or above LEVEL. The timed reads search from the CLK
     crossing j, so an SE or wordline still high from the cycle before is not
     taken for this read's edge."""
-    return search(vector, index, start, "lt")
+    return search(vector, index, start, "lt", level)
 
 
 def falling(vector, index, start):
@@ -365,14 +381,14 @@ def rw_control(cycles):
     lines += timed_reads(cycles, timed)
     lines += ['  echo "tacc = $&tacc"',
               "",
-              "  * SE crossing, then each column signed by its expected bit: the",
-              "  * bitlines, and the sense nodes that the isolation devices froze",
+              "  * SE crossing, then the bitlines of each column signed by its",
+              "  * expected bit",
               "  let sw = v(xdut.se)[kc, kend]"]
     lines += rising("sw", "ks", "j")
     lines += ["  let share = (vh - sw[ks - 1]) / (sw[ks] - sw[ks - 1])",
               f"  foreach b {BIT_LIST}",
               "    let bit = floor(word / 2^$b) - 2 * floor(word / 2^($b + 1))"]
-    lines += at_se("dv_se", "bl", "blb") + at_se("dv_sense", "sao", "saob")
+    lines += at_se("dv_se", "bl", "blb")
     lines += ["  end",
               "",
               "  * selected wordline to SE, both rising through VDD/2",
@@ -383,6 +399,23 @@ def rw_control(cycles):
               "  let tw_se = tw[ks - 1] + share * (tw[ks] - tw[ks - 1])",
               "  let t_wl_se = (tw_se - tw_wl) * 1e12",
               '  echo "t_wl_se = $&t_wl_se"',
+              "",
+              "  * differential of either sign left on the bitlines and the sense",
+              "  * nodes of each column where the selected wordline passes VDD/10,",
+              "  * before its cell conducts"]
+    lines += rising("ww", "kl", "j", "vh / 5")
+    lines += ["  let share_wl = (vh / 5 - ww[kl - 1]) / (ww[kl] - ww[kl - 1])",
+              f"  foreach b {BIT_LIST}",
+              "    let dv_left = 0",
+              "    foreach side bl sao",
+              "      let split = v(xdut.xcol{$b}.{$side})[kc, kend] - v(xdut.xcol{$b}.{$side}b)[kc, kend]",
+              "      let left = abs(split[kl - 1] + share_wl * (split[kl] - split[kl - 1])) * 1000",
+              "      if left gt dv_left",
+              "        let dv_left = left",
+              "      end",
+              "    end",
+              '    echo "dv_left = $&dv_left"',
+              "  end",
               "",
               "  * SE to the selected wordline falling through VDD/2"]
     lines += falling("ww", "kf", "kw")
@@ -433,6 +466,40 @@ def rw_control(cycles):
     return lines
 
 
+def limit_control(cycles):
+    """Column WEAK_COLUMN of word a reads through an access device whose
+    threshold is raised by WEAK_DELVTO, so that its bitlines split by about
+    the specification's 60 mV at SE at ss. The bench counts that column's
+    bit wrong at the strobe and prints its differential at SE."""
+    first, _ = RW_WORDS
+    number = len(cycles) - 1
+    bit = RW_DATA >> WEAK_COLUMN & 1
+    device = "xm2" if bit else "xm1"
+    weak = f"xdut.xcol{WEAK_COLUMN}"
+    lines = [".control",
+             f"alter @m.{weak}.xcell{first}.{device}.msky130_fd_pr__nfet_01v8[delvto]={WEAK_DELVTO}"]
+    lines += transient(cycles, ["v(clk)", "v(vdd_macro)", "v(xdut.se)", f"v(q{WEAK_COLUMN})",
+                                f"v({weak}.bl)", f"v({weak}.blb)"])[1:]
+    lines += ["", "* the weak column's differential at SE, signed by its bit",
+              f"let k0 = {index(edge(number))}",
+              f"let k1 = {index(edge(number + 1))}",
+              "let span = k1 - k0",
+              "let sw = v(xdut.se)[k0, k1]",
+              f"let split = v({weak}.bl)[k0, k1] - v({weak}.blb)[k0, k1]"]
+    lines += [line[2:] for line in rising("sw", "ks")]
+    lines += ["let share = (vh - sw[ks - 1]) / (sw[ks] - sw[ks - 1])",
+              f"let dv_weak = {2 * bit - 1} * (split[ks - 1] + share * (split[ks] - split[ks - 1])) * 1000",
+              "",
+              "* its bit at the strobe, just before the next rising edge",
+              f"let level = v(q{WEAK_COLUMN})[{index(edge(number + 1) - 0.2)}]",
+              "let above = level gt vh",
+              f"let errors = above ne {bit}",
+              'echo "dv_weak = $&dv_weak"',
+              'echo "errors = $&errors"',
+              ".endc"]
+    return lines
+
+
 def standby_control(cycles):
     stop = edge(len(cycles)) + 100
     window = 20
@@ -462,18 +529,10 @@ HEADER = """\
 """
 
 
-def deck(name, title, about, cycles, control, grid=False, period=None):
-    """Every edge and window of the deck follows PERIOD_NS, which PERIOD
-    replaces while this deck is written."""
-    global PERIOD_NS
-    saved = PERIOD_NS
-    PERIOD_NS = period or saved
-    try:
-        text = [title, HEADER.format(name=name, about=about).rstrip("\n"), ""]
-        text += macro() + [""] + drivers(cycles) + [""] + initial_state() + [""]
-        text += (time_grid(cycles) + [""] if grid else []) + control(cycles) + [".end"]
-    finally:
-        PERIOD_NS = saved
+def deck(name, title, about, cycles, control, grid=False, contents=None):
+    text = [title, HEADER.format(name=name, about=about).rstrip("\n"), ""]
+    text += macro() + [""] + drivers(cycles) + [""] + initial_state(contents) + [""]
+    text += (time_grid(cycles) + [""] if grid else []) + control(cycles) + [".end"]
     return "\n".join(text) + "\n"
 
 
@@ -482,13 +541,13 @@ def main():
     parser.add_argument("--out", default=Path(__file__).parent, type=Path)
     folder = parser.parse_args().out
     decks = {
-        # func checks function only, so it runs the shortest clock that every
-        # corner allows; rw keeps the longer clock of its timed figures.
         "func": deck("func", "rt16x16 function: checkerboard, read and invert, inverse",
-                     "whole-macro function, 32 writes and 32 reads", func_cycles(), func_control,
-                     period=FUNC_PERIOD_NS),
+                     "whole-macro function, 32 writes and 32 reads", func_cycles(), func_control),
         "rw": deck("rw", "rt16x16 write then timed reads",
                    "access time, differential at SE, read energy", rw_cycles(), rw_control, grid=True),
+        "limit_read": deck("limit_read", "rt16x16 read of a weak cell after its complement",
+                           "a weak cell read right after a read of its complement", limit_cycles(),
+                           limit_control, grid=True, contents=stored()),
         "standby": deck("standby", "rt16x16 standby current with the clock stopped",
                         "supply current after the clock stops", standby_cycles(), standby_control),
     }

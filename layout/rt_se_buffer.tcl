@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# rt_se_buffer.tcl: replica trip, sense enable, isolation and footer
+# rt_se_buffer.tcl: replica trip, sense enable and wordline end
 # ------------------------------------------------------------------------------
 
 drc off
@@ -48,42 +48,27 @@ set done_p_nf       2
 set done_n_w        2.00    ;# M20, clears DONE in the precharge
 set done_n_l        0.15
 set done_n_nf       1
-set isolate_p_w     12.00   ;# M11, SEI into 34 isolation gates
-set isolate_p_l     0.15
-set isolate_p_nf    2
-set write_p_w       6.00    ;# M12, holds SEI high in writes
-set write_p_l       0.15
-set write_p_nf      1
-set isolate_n_w     4.00    ;# M13, SEI falls in the precharge
-set isolate_n_l     0.15
-set isolate_n_nf    1
-set write_n_w       4.00    ;# M14, as M13
-set write_n_l       0.15
-set write_n_nf      1
-set enable_p_w      2.00    ;# M9, slower than M11, so SEI leads SE
+set enable_p_w      6.00    ;# M9, SE rise into 16 footers and 32 restore gates
 set enable_p_l      0.15
-set enable_p_nf     1
-set enable_n_w      1.00    ;# M10, half of M9
+set enable_p_nf     2
+set enable_n_w      2.00    ;# M10, SE fall starts the restore
 set enable_n_l      0.15
 set enable_n_nf     1
-set footer_w        16.00   ;# M15, footer of all 17 amplifiers
-set footer_l        0.15
-set footer_nf       4
 
 # Multi-finger devices alternate their drains and sources, so each needs an
-# even count. The driver group is drawn for exactly two fingers of M11 and M19.
-foreach nf [list $thresh_p_nf $set_trip_nf $set_read_nf $footer_nf] {
+# even count. The driver group is drawn for exactly two fingers of M9 and M19.
+foreach nf [list $thresh_p_nf $set_trip_nf $set_read_nf] {
     if {$nf % 2} {
-        error "rt_se_buffer: M1, M3, M4 and M15 need an even finger count"
+        error "rt_se_buffer: M1, M3 and M4 need an even finger count"
     }
 }
-if {$done_p_nf != 2 || $isolate_p_nf != 2} {
-    error "rt_se_buffer: M11 and M19 are drawn as two fingers"
+if {$enable_p_nf != 2 || $done_p_nf != 2} {
+    error "rt_se_buffer: M9 and M19 are drawn as two fingers"
 }
 foreach nf [list $restore_nf $thresh_n_nf $clear_nf $clear_read_nf $keep_p_nf $keep_n_nf $release_nf \
-                 $done_n_nf $write_p_nf $isolate_n_nf $write_n_nf $enable_p_nf $enable_n_nf] {
+                 $enable_n_nf $done_n_nf] {
     if {$nf != 1} {
-        error "rt_se_buffer: M2, M5 to M10, M12 to M14, M17, M18 and M20 are drawn as one finger"
+        error "rt_se_buffer: M2, M5 to M8, M10, M17, M18 and M20 are drawn as one finger"
     }
 }
 if {$set_read_nf < 4} {
@@ -100,13 +85,8 @@ array set device [list \
     M6  [list p $keep_p_w $keep_p_l DONE] \
     M7  [list n $keep_n_w $keep_n_l DONE] \
     M8  [list n $release_w $release_l PCH_B] \
-    M9  [list p $enable_p_w $enable_p_l X] \
+    M9  [list p [expr {$enable_p_w / $enable_p_nf}] $enable_p_l X] \
     M10 [list n $enable_n_w $enable_n_l X] \
-    M11 [list p [expr {$isolate_p_w / $isolate_p_nf}] $isolate_p_l X] \
-    M12 [list p $write_p_w $write_p_l WEB] \
-    M13 [list n $isolate_n_w $isolate_n_l X] \
-    M14 [list n $write_n_w $write_n_l WEB] \
-    M15 [list n [expr {$footer_w / $footer_nf}] $footer_l SE] \
     M17 [list p $restore_w $restore_l RWL] \
     M18 [list p $clear_read_w $clear_read_l RDEN] \
     M19 [list p [expr {$done_p_w / $done_p_nf}] $done_p_l X] \
@@ -137,8 +117,8 @@ proc stem {name l y1 y2} {
 
 # The cell is one sequence of diffusion columns and gate slots shared by the
 # PMOS row (top) and the NMOS row (bottom). A column holds the net of each row,
-# a slot the device of each row; "-" is empty, and CLR, NK and NSEI are
-# diffusion left without a contact.
+# a slot the device of each row; "-" is empty, and CLR and NK are diffusion
+# left without a contact.
 set slots {}
 proc column {name p n} {
     lappend ::slots [list c $name $p $n]
@@ -188,29 +168,17 @@ for {set i 0} {$i < $set_trip_nf} {incr i} {
 gate   keep.done - M7
 column keep.nk   - NK
 gate   keep.pch  - M8
-column keep.vss  - VSS
-gap
 
-# SE, DONE and SEI drivers, all but M12 and M14 on X
+# SE and DONE drivers on X, the first M9 source over the M8 source
+column drive.start VDD  VSS
+gate   drive.se    M9   -
 column drive.se    SE   SE
-gate   drive.se    M9   M10
+gate   drive.se2   M9   M10
 column drive.vdd   VDD  VSS
 gate   drive.done  M19  M20
 column drive.done  DONE DONE
 gate   drive.done2 M19  -
 column drive.mid   VDD  -
-gate   drive.sei   M11  -
-column drive.sei   SEI  SEI
-gate   drive.sei2  M11  M13
-column drive.nsei  VDD  NSEI
-gate   drive.web   M12  M14
-column drive.vss   SEI  VSS
-
-# footer, sharing VSS with M14
-for {set i 0} {$i < $footer_nf} {incr i} {
-    gate foot.$i - M15
-    column foot.$i - [expr {$i % 2 ? "VSS" : "TAIL"}]
-}
 
 # ------------------------------------------------------------------------------
 # Floor plan
@@ -245,6 +213,17 @@ for {set k 1} {$k < $count} {incr k 2} {
         }
     }
     set slot_l($k) [expr {$name eq "gap" ? 0.25 : max([length $p], [length $n])}]
+
+    # A device in one row alone breaks the other row's diffusion under it, so
+    # that break is widened to the diffusion spacing.
+    foreach row {2 3} {
+        if {$name eq "gap" || [lindex $slots $k $row] ne "-"} { continue }
+        if {$k < 2 || $k + 2 >= $count} { continue }
+        if {[lindex $slots [expr {$k - 2}] $row] eq "-" || [lindex $slots [expr {$k + 2}] $row] eq "-"} { continue }
+        foreach dir {left right} {
+            set side($k,$dir) [expr {max($side($k,$dir), (0.27 + 0.25 - $slot_l($k)) / 2)}]
+        }
+    }
 }
 
 # n-well 0.18 um past the outer diffusion at both edges
@@ -293,8 +272,6 @@ set y_rbl       [expr {$y_p_top - [width M1] - 0.45}]
 set y_rwl       [expr {$y_p_top - [width M17] - 0.45}]
 set y_ns        [expr {$y_n + 0.10}]
 set y_x         [expr {$y_n + 0.60}]
-set y_sei       [expr {$y_p_top - 0.30}]
-set y_tail      [expr {$y_n_top - 0.30}]
 if {$y_rwl < $y_rbl + 0.62} {
     error "rt_se_buffer: M17 leaves no room for its gate contact over the RBL bar"
 }
@@ -355,7 +332,7 @@ for {set k 0} {$k < $count} {incr k 2} {
     lassign [lindex $slots $k] type name p n
     set x $col_at($k)
     foreach row {p n} net [list $p $n] {
-        if {$net in {- CLR NK NSEI}} { continue }
+        if {$net in {- CLR NK}} { continue }
         set y1 1e9
         set y2 -1e9
         foreach other [list [expr {$k - 1}] [expr {$k + 1}]] {
@@ -377,7 +354,7 @@ for {set k 0} {$k < $count} {incr k 2} {
 }
 
 # drain columns whose PMOS and NMOS meet straight through the band in li
-foreach name {drive.se drive.done drive.sei} {
+foreach name {drive.se drive.done} {
     rect locali [expr {$col($name) - 0.085}] [lindex $extent(n,$name) 1] \
                 [expr {$col($name) + 0.085}] [lindex $extent(p,$name) 0]
 }
@@ -498,13 +475,12 @@ foreach x [lrange $x_cols 0 1] {
 }
 
 # Driver gates on a bar at t5, contacted on the two supply columns between
-# them; M19 and M11 come down from the PMOS row alone.
-rect poly [expr {$gx(drive.se) - [length M9] / 2}] [expr {$t5 - 0.08}] [expr {$gx(drive.sei2) + [length M11] / 2}] [expr {$t5 + 0.25}]
-stem drive.se    [length M10] [expr {$y_n + [width M10]}] [expr {$y_p_top - [width M9]}]
+# them; the outer M9 and M19 fingers come down from the PMOS row alone.
+rect poly [expr {$gx(drive.se) - [length M9] / 2}] [expr {$t5 - 0.08}] $col(drive.mid) [expr {$t5 + 0.25}]
+stem drive.se    [length M9]  $t5 [expr {$y_p_top - [width M9]}]
+stem drive.se2   [length M10] [expr {$y_n + [width M10]}] [expr {$y_p_top - [width M9]}]
 stem drive.done  [length M20] [expr {$y_n + [width M20]}] [expr {$y_p_top - [width M19]}]
 stem drive.done2 [length M19] $t5 [expr {$y_p_top - [width M19]}]
-stem drive.sei   [length M11] $t5 [expr {$y_p_top - [width M11]}]
-stem drive.sei2  [length M13] [expr {$y_n + [width M13]}] [expr {$y_p_top - [width M11]}]
 foreach name {drive.vdd drive.mid} {
     polycontact $col($name) $t5
     mcon $col($name) $t5
@@ -527,66 +503,12 @@ mcon $col(drive.done) $t4
 rect metal1 [expr {$gx(read.2) - 0.145}] [expr {$t4 - 0.03}] $width [expr {$t4 + 0.20}]
 
 # ------------------------------------------------------------------------------
-# SEI
-# ------------------------------------------------------------------------------
-
-# M12 drain joined to the M11 drains by a strap inside the PMOS row
-mcon $col(drive.sei) $y_sei
-mcon $col(drive.vss) $y_sei
-track $y_sei $col(drive.sei) $col(drive.vss)
-mcon $col(drive.sei) $t2
-rect metal1 [expr {$col(drive.sei) - 0.145}] [expr {$t2 - 0.03}] $width [expr {$t2 + 0.20}]
-
-# ------------------------------------------------------------------------------
-# WEB
-# ------------------------------------------------------------------------------
-
-# M12 and M14 on one straight gate, reached over the cell in metal2
-stem drive.web [length M14] [expr {$y_n + [width M14]}] [expr {$y_p_top - [width M12]}]
-polycontact $gx(drive.web) $t1
-mcon $gx(drive.web) $t1
-via $gx(drive.web) [expr {$t1 + 0.085}]
-rect metal2 0 [expr {$t1 - 0.055}] $gx(drive.web) [expr {$t1 + 0.225}]
-
-# ------------------------------------------------------------------------------
 # SE
 # ------------------------------------------------------------------------------
 
-# M15 gates on a bar at t3, contacted on the footer's own columns
+# out on the right edge under DONE
 mcon $col(drive.se) $t3
-set last foot.[expr {$footer_nf - 1}]
-rect poly [expr {$gx(foot.0) - [length M15] / 2}] [expr {$t3 - 0.08}] [expr {$gx($last) + [length M15] / 2}] [expr {$t3 + 0.25}]
-for {set i 0} {$i < $footer_nf} {incr i} {
-    stem foot.$i [length M15] [expr {$y_n + [width M15]}] $t3
-}
-for {set i 0} {$i < $footer_nf - 1} {incr i} {
-    polycontact $col(foot.$i) $t3
-    mcon $col(foot.$i) $t3
-}
 rect metal1 [expr {$col(drive.se) - 0.145}] [expr {$t3 - 0.03}] $width [expr {$t3 + 0.20}]
-
-# ------------------------------------------------------------------------------
-# TAIL
-# ------------------------------------------------------------------------------
-
-# Footer drains carry metal1 over their full height, joined at the top of the
-# row; its sources strap down to the VSS rail under that bar.
-for {set i 0} {$i < $footer_nf} {incr i 2} {
-    set x $col(foot.$i)
-    lassign $extent(n,foot.$i) y1 y2
-    rect viali  [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
-    rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y2 + 0.06}]
-}
-rect metal1 [expr {$col(foot.0) - 0.13}] [expr {$y_tail - 0.03}] $width [expr {$y_tail + 0.20}]
-
-set y_strap [expr {$y_tail - 0.03 - 0.14}]
-set sources [list drive.vss]
-for {set i 1} {$i < $footer_nf} {incr i 2} { lappend sources foot.$i }
-foreach name $sources {
-    set x $col($name)
-    rect viali  [expr {$x - 0.085}] [lindex $extent(n,$name) 0] [expr {$x + 0.085}] [expr {$y_strap - 0.06}]
-    rect metal1 [expr {$x - 0.115}] $y_vss [expr {$x + 0.115}] $y_strap
-}
 
 # ------------------------------------------------------------------------------
 # Ports
@@ -596,10 +518,7 @@ pin RBL   metal1 0 [expr {$y_rbl - 0.03}] 0.30 [expr {$y_rbl + 0.20}]
 pin RWL   metal1 0 [expr {$y_rwl - 0.03}] 0.30 [expr {$y_rwl + 0.20}]
 pin RDEN  metal1 0 [expr {$t2 - 0.03}] 0.30 [expr {$t2 + 0.20}]
 pin PCH_B metal1 0 [expr {$t3 - 0.03}] 0.30 [expr {$t3 + 0.20}]
-pin WEB   metal2 0 [expr {$t1 - 0.055}] 0.30 [expr {$t1 + 0.225}]
 pin SE    metal1 [expr {$width - 0.30}] [expr {$t3 - 0.03}] $width [expr {$t3 + 0.20}]
-pin SEI   metal1 [expr {$width - 0.30}] [expr {$t2 - 0.03}] $width [expr {$t2 + 0.20}]
-pin TAIL  metal1 [expr {$width - 0.30}] [expr {$y_tail - 0.03}] $width [expr {$y_tail + 0.20}]
 pin DONE  metal1 [expr {$width - 0.30}] [expr {$t4 - 0.03}] $width [expr {$t4 + 0.20}]
 pin VDD   metal1 0 [expr {$y_vdd - 0.07}] $width [expr {$y_vdd + $rail + 0.07}]
 pin VSS   metal1 0 [expr {$y_vss - 0.07}] $width [expr {$y_vss + $rail + 0.07}]

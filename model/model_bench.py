@@ -102,9 +102,8 @@ def amplifier_samples(capacitance):
                   f"cblb{number} blb{number} 0 {capacitance:.4g}",
                   f"xpch{number} bl{number} blb{number} pch_b vdd rt_precharge",
                   f"xbse{number} sein 0 0 vdd vdd se{number} sky130_fd_sc_hd__buf_2",
-                  f"xsa{number} bl{number} blb{number} sei vdd tail{number} sao{number} saob{number} vdd 0 rt_sense",
-                  f"xfoot{number} tail{number} se{number} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1"
-                  " ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0",
+                  f"cse{number} se{number} 0 60f",
+                  f"xsa{number} bl{number} blb{number} se{number} sao{number} saob{number} vdd 0 rt_sense",
                   f"xol{number} sao{number} saob{number} q{number} vdd 0 rt_output_latch",
                   f"cq{number} q{number} 0 10f",
                   ""]

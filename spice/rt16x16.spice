@@ -54,50 +54,48 @@ xdecoder AR0 AR1 AR2 AR3 WLEN_B DONE
 * was coupled above VDD by RWL.
 xreplica_precharge RBL VDD PCH_B VDD                rt_precharge
 xreplica           RBL VDD RWL VDD VSS              rt_replica_column
-xse_buffer         RBL RWL RDEN PCH_B WEB SE SEI TAIL DONE VDD VSS rt_se_buffer
+xse_buffer         RBL RWL RDEN PCH_B SE DONE VDD VSS  rt_se_buffer
 
-* The replica bitline carries the same amplifier and latch load as a data
-* bitline. Its BLB input is on VDD and its tail is left open, so the replica
-* amplifier never resolves.
-xreplica_sense     RBL VDD SEI WEB RTAIL RSAO RSAOB VDD VSS rt_sense
-xreplica_latch     RSAO RSAOB RQ VDD VSS               rt_output_latch
+* The replica bitline carries the same amplifier gate as a data bitline. Its
+* SE is on VSS, so the replica amplifier never resolves.
+xreplica_sense     RBL VDD VSS RSAO RSAOB VDD VSS       rt_sense
 
 * ------------------------------------------------------------------------------
 * Data columns
 * ------------------------------------------------------------------------------
 
 xcol0  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR0 SEI WEB TAIL Q0 VDD VSS rt_column
++ PCH_B WEN DR0 SE Q0 VDD VSS rt_column
 xcol1  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR1 SEI WEB TAIL Q1 VDD VSS rt_column
++ PCH_B WEN DR1 SE Q1 VDD VSS rt_column
 xcol2  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR2 SEI WEB TAIL Q2 VDD VSS rt_column
++ PCH_B WEN DR2 SE Q2 VDD VSS rt_column
 xcol3  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR3 SEI WEB TAIL Q3 VDD VSS rt_column
++ PCH_B WEN DR3 SE Q3 VDD VSS rt_column
 xcol4  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR4 SEI WEB TAIL Q4 VDD VSS rt_column
++ PCH_B WEN DR4 SE Q4 VDD VSS rt_column
 xcol5  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR5 SEI WEB TAIL Q5 VDD VSS rt_column
++ PCH_B WEN DR5 SE Q5 VDD VSS rt_column
 xcol6  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR6 SEI WEB TAIL Q6 VDD VSS rt_column
++ PCH_B WEN DR6 SE Q6 VDD VSS rt_column
 xcol7  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR7 SEI WEB TAIL Q7 VDD VSS rt_column
++ PCH_B WEN DR7 SE Q7 VDD VSS rt_column
 xcol8  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR8 SEI WEB TAIL Q8 VDD VSS rt_column
++ PCH_B WEN DR8 SE Q8 VDD VSS rt_column
 xcol9  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR9 SEI WEB TAIL Q9 VDD VSS rt_column
++ PCH_B WEN DR9 SE Q9 VDD VSS rt_column
 xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR10 SEI WEB TAIL Q10 VDD VSS rt_column
++ PCH_B WEN DR10 SE Q10 VDD VSS rt_column
 xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR11 SEI WEB TAIL Q11 VDD VSS rt_column
++ PCH_B WEN DR11 SE Q11 VDD VSS rt_column
 xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR12 SEI WEB TAIL Q12 VDD VSS rt_column
++ PCH_B WEN DR12 SE Q12 VDD VSS rt_column
 xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR13 SEI WEB TAIL Q13 VDD VSS rt_column
++ PCH_B WEN DR13 SE Q13 VDD VSS rt_column
 xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR14 SEI WEB TAIL Q14 VDD VSS rt_column
++ PCH_B WEN DR14 SE Q14 VDD VSS rt_column
 xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN DR15 SEI WEB TAIL Q15 VDD VSS rt_column
++ PCH_B WEN DR15 SE Q15 VDD VSS rt_column
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -110,14 +108,11 @@ xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 cpchb_wire PCH_B VSS 30f
 cwlen_wire WLEN_B VSS 10f
 cwen_wire  WEN   VSS 20f
-csei_wire  SEI   VSS 20f
-cweb_wire  WEB   VSS 20f
-ctail_wire TAIL  VSS 20f
+cse_wire   SE    VSS 20f
 crden_wire RDEN  VSS 3f
 
-* The SE buffer is drawn and SE stays inside it on the central footer. SEI,
-* WEB and TAIL run across the row: SEI and TAIL on the rails of the
-* amplifiers, with the estimates below for the wire between them.
+* SE runs across the row of amplifiers to the footer of each, and WEB
+* stays inside rt_control.
 
 * registers group: clock and register outputs
 cclki_wire CLKI  VSS 15f

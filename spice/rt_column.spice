@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt rt_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WEN D SEI WEB TAIL Q VDD VSS
++ PCH_B WEN D SE Q VDD VSS
 
 * bitcells, word 0 nearest the periphery
 xcell0  BL BLB WL0  VDD VSS rt_bitcell
@@ -26,7 +26,7 @@ xcell15 BL BLB WL15 VDD VSS rt_bitcell
 * periphery
 xprecharge BL BLB PCH_B VDD                 rt_precharge
 xwrite     D WEN BL BLB VDD VSS             rt_write_driver
-xsense     BL BLB SEI WEB TAIL SAO SAOB VDD VSS rt_sense
+xsense     BL BLB SE SAO SAOB VDD VSS        rt_sense
 xlatch     SAO SAOB Q VDD VSS               rt_output_latch
 
 * estimated wire loads, bitcell group: 16 cells of 5.4 um on metal 2, as
@@ -34,8 +34,8 @@ xlatch     SAO SAOB Q VDD VSS               rt_output_latch
 cbl_wire  BL  VSS 11f
 cblb_wire BLB VSS 11f
 
-* estimated wire loads, sense group: SAO and SAOB down the amplifier to the
-* output latch, as extracted on the first drawn amplifier
+* estimated wire loads, sense group: SAO and SAOB from the amplifier to the
+* output latch, until the amplifier is drawn again
 csao_wire  SAO  VSS 4f
 csaob_wire SAOB VSS 4f
 

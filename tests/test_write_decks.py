@@ -19,8 +19,8 @@ I_COLUMN       = 100e-6
 DELAY_NS       = 1.5
 SE_DELAY_NS    = 1.0
 WL_DELAY_NS    = 0.8
-SPLIT_START_NS = 0.3
-SPLIT_END_NS   = 5.0
+SPLIT_START_NS = 0.85
+SPLIT_END_NS   = 2.8
 SLOWEST_BIT    = 12
 BIT_SPREAD_NS  = 0.03
 GLITCH_V       = 0.5
@@ -223,14 +223,16 @@ def q_points(cycles, bit, delays, wrong, glitches):
 
 def mock_macro(cycles, delays=None, wrong=(), glitches=(), flipped=(), charges=None,
                missing_q=(), with_se=True, wordline_delays=None, with_wordlines=True,
-               deepest_first=False, wordline_ends=None, replica_dips=None):
+               deepest_first=False, wordline_ends=None, replica_dips=None, leftover=None):
     """delays: {cycle: access time in ns of the slowest bit}. wrong: (cycle,
     bit) read inverted. glitches: (cycle, bit) that moves by GLITCH_V
     mid-cycle. flipped: columns whose split has the wrong sign. charges:
     {cycle: pC drawn three quarters of a period after its edge}. wordline_delays: {cycle: ns from
     the edge to the selected wordline}. wordline_ends: {cycle: ns from the edge to
     its fall}. replica_dips: {cycle: lowest RBL in V}. deepest_first: column 0
-    swings most."""
+    swings most. leftover: {cycle: V that BL stays below BLB until the split
+    starts}."""
+    leftover = leftover or {}
     delays = delays or {}
     wordline_delays = wordline_delays or {}
     wordline_ends = wordline_ends or {}
@@ -286,7 +288,12 @@ def mock_macro(cycles, delays=None, wrong=(), glitches=(), flipped=(), charges=N
             start = wd.edge(number)
             sides[falling] += [(start + SPLIT_START_NS, VDD), (start + SPLIT_END_NS, low),
                                (start + SPLIT_END_NS + 0.5, VDD)]
+        for number, volts in leftover.items():
+            start = wd.edge(number)
+            sides["bl"] += [(start - 0.3, VDD), (start - 0.2, VDD - volts),
+                            (start + SPLIT_START_NS - 0.02, VDD - volts), (start + SPLIT_START_NS, VDD)]
         for side, points in sides.items():
+            points = sorted(dict(points).items())
             lines.append(f"v{side}{column} {side}{column} vss {pwl(points)}")
         lines.append(f"xcol{column} bl{column} blb{column} vdd vss mock_column")
 
@@ -347,7 +354,7 @@ def test_func_missing_q(tmp_path):
 # rw and standby
 # ------------------------------------------------------------------------------
 
-RW_DELAYS = {4: 1.3, 6: 1.9, 7: 1.6}
+RW_DELAYS = {4: 1.3, 6: 1.9, 7: 1.6, 9: 1.4}
 FLIPPED = 5
 
 
@@ -359,10 +366,18 @@ def test_rw_figures(tmp_path):
     found = figures(log)
     assert found["tacc"] == [pytest.approx(delay, abs=0.005) for delay in RW_DELAYS.values()]
     column = [split_of(column) * 1000 * (-1 if column == FLIPPED else 1) for column in range(wd.BITS)]
-    assert found["dv_se"] == [pytest.approx(value, abs=0.5) for value in column * 3]
-    assert found["dv_sense"] == [pytest.approx(value * SENSE_SHARE, abs=0.5) for value in column * 3]
+    assert found["dv_se"] == [pytest.approx(value, abs=0.5) for value in column * 4]
+    assert found["dv_left"] == [pytest.approx(0, abs=0.5)] * (4 * wd.BITS)
     energy = wd.BITS * I_COLUMN * wd.PERIOD_NS * 1e-9 * VDD * 1e12
-    assert found["e_read"] == [pytest.approx(energy, rel=0.01)] * 3
+    assert found["e_read"] == [pytest.approx(energy, rel=0.01)] * 4
+
+
+@pytest.mark.parametrize("cycle, volts", [(6, 0.02), (9, 0.004)])
+def test_rw_leftover(tmp_path, cycle, volts):
+    log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, leftover={cycle: volts}))
+    assert_clean(tmp_path, log)
+    expected = [volts * 1000 if number == cycle else 0.0 for number in RW_DELAYS]
+    assert figures(log)["dv_left"] == [pytest.approx(value, abs=0.5) for value in expected for _ in range(wd.BITS)]
 
 
 def lowest_bitline_mv():
@@ -372,7 +387,7 @@ def lowest_bitline_mv():
 
 @pytest.mark.parametrize("deepest_first", [False, True])
 def test_rw_wordline_and_bitline(tmp_path, deepest_first):
-    wordline_delays = {4: 0.55, 6: 0.85, 7: 0.7}
+    wordline_delays = {4: 0.55, 6: 0.85, 7: 0.7, 9: 0.6}
     log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control,
                                           wordline_delays=wordline_delays,
                                           deepest_first=deepest_first))
@@ -380,10 +395,10 @@ def test_rw_wordline_and_bitline(tmp_path, deepest_first):
     found = figures(log)
     assert found["t_wl_se"] == [pytest.approx((SE_DELAY_NS - delay) * 1000, abs=2)
                                 for delay in wordline_delays.values()]
-    assert found["bl_low"] == [pytest.approx(lowest_bitline_mv(), abs=2)] * 3
+    assert found["bl_low"] == [pytest.approx(lowest_bitline_mv(), abs=2)] * 4
 
 
-@pytest.mark.parametrize("ends", [{4: 1.2, 6: 1.5, 7: 1.1}, {4: 1.5, 6: 1.1, 7: 1.2}])
+@pytest.mark.parametrize("ends", [{4: 1.2, 6: 1.5, 7: 1.1, 9: 1.3}, {4: 1.5, 6: 1.1, 7: 1.2, 9: 1.4}])
 def test_rw_wordline_end(tmp_path, ends):
     log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, wordline_ends=ends))
     assert_clean(tmp_path, log)
@@ -395,8 +410,9 @@ def test_rw_replica_bitline(tmp_path):
     log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, replica_dips={6: -0.4}))
     assert_clean(tmp_path, log)
     found = figures(log)
-    assert found["rbl_over"] == [pytest.approx(RBL_OVER_V * 1000, abs=2)] * 3
-    assert found["rbl_under"] == [pytest.approx(value, abs=2) for value in (RBL_UNDER_V * 1000, -400, RBL_UNDER_V * 1000)]
+    assert found["rbl_over"] == [pytest.approx(RBL_OVER_V * 1000, abs=2)] * 4
+    assert found["rbl_under"] == [pytest.approx(value, abs=2) for value in (RBL_UNDER_V * 1000, -400, RBL_UNDER_V * 1000,
+                                                                             RBL_UNDER_V * 1000)]
 
 
 @pytest.mark.parametrize("cycle, moved", [(5, GLITCH_V * 1000), (2, 0.0), (1, 0.0)])
@@ -410,11 +426,11 @@ def test_rw_q_in_write_after_read(tmp_path, cycle, moved):
 
 def test_rw_without_wordlines(tmp_path):
     log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, with_wordlines=False))
-    assert error_lines(log) or len(figures(log).get("t_wl_se", [])) < 3
+    assert error_lines(log) or len(figures(log).get("t_wl_se", [])) < 4
 
 
 def test_rw_energy_window(tmp_path):
-    charges = {3: 2.0, 4: 5.0, 5: 1.0, 6: 4.0, 7: 3.0}
+    charges = {3: 2.0, 4: 5.0, 5: 1.0, 6: 4.0, 7: 3.0, 8: 0.5, 9: 2.5}
     log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, charges=charges))
     assert_clean(tmp_path, log)
     base = wd.BITS * I_COLUMN * wd.PERIOD_NS * 1e-9 * 1e12
@@ -424,24 +440,51 @@ def test_rw_energy_window(tmp_path):
 
 def test_rw_without_se(tmp_path):
     log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, with_se=False))
-    assert error_lines(log) or len(figures(log).get("dv_se", [])) < 3 * wd.BITS
+    assert error_lines(log) or len(figures(log).get("dv_se", [])) < 4 * wd.BITS
 
 
 def test_rw_bit_already_set(tmp_path):
     """A bit that reached its level before the clock (a wrong earlier read)
     gives no access time inside the cycle, so the whole window is printed."""
-    log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, delays={4: -2.0, 6: 1.9, 7: 1.6}))
+    log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, delays={4: -2.0, 6: 1.9, 7: 1.6, 9: 1.4}))
     assert_clean(tmp_path, log)
-    assert figures(log)["tacc"] == [pytest.approx(value, abs=0.02) for value in (wd.PERIOD_NS - 0.01, 1.9, 1.6)]
+    assert figures(log)["tacc"] == [pytest.approx(value, abs=0.02) for value in (wd.PERIOD_NS - 0.01, 1.9, 1.6, 1.4)]
 
 
 def test_rw_missing_q(tmp_path):
     log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, missing_q=[6]))
     tacc = figures(log).get("tacc", [])
-    assert error_lines(log) or len(tacc) < 3 or max(tacc) > wd.PERIOD_NS * 0.99
+    assert error_lines(log) or len(tacc) < 4 or max(tacc) > wd.PERIOD_NS * 0.99
 
 
 def test_standby_current(tmp_path):
     log = run_ngspice(tmp_path, mock_deck(wd.standby_cycles(), wd.standby_control))
     assert_clean(tmp_path, log)
     assert figures(log)["i_standby"] == [pytest.approx(wd.BITS * I_COLUMN * 1e6, rel=0.01)]
+
+
+# ------------------------------------------------------------------------------
+# limit_read
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("wrong, errors", [((), 0), (((2, wd.WEAK_COLUMN),), 1), (((2, 3),), 0)])
+def test_limit_read(tmp_path, wrong, errors):
+    """Only the weak column's bit counts; the mock has no device to alter, so
+    the alter line is dropped here."""
+    cycles = wd.limit_cycles()
+    text = mock_deck(cycles, wd.limit_control, wrong=wrong)
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("alter")) + "\n"
+    log = run_ngspice(tmp_path, text)
+    assert_clean(tmp_path, log)
+    found = figures(log)
+    assert found["errors"] == [errors]
+    bit = wd.RW_DATA >> wd.WEAK_COLUMN & 1
+    assert found["dv_weak"] == [pytest.approx(split_of(wd.WEAK_COLUMN) * 1000 * (1 if bit else 1), abs=0.5)]
+
+
+def test_limit_read_without_se(tmp_path):
+    cycles = wd.limit_cycles()
+    text = mock_deck(cycles, wd.limit_control, with_se=False)
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("alter")) + "\n"
+    log = run_ngspice(tmp_path, text)
+    assert error_lines(log) or "dv_weak" not in figures(log)

@@ -333,19 +333,19 @@ T {half of MP32} 380 1830 0 0 0.2 0.2 {}
 
 T {------------------------------------------------------------} 800 1540 0 0 0.3 0.3 {}
 T {Read enable and write phase} 800 1560 0 0 0.3 0.3 {}
-T {RDEN also waits for address_ready. CE and WE change one clock-to-Q after PCH_B rises, and without this term a read followed by a write would pulse ISO low.} 800 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1640 0 0 {name=MP40 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {RDEN also waits for address_ready. CE and WE change one clock-to-Q after PCH_B rises, and without this term a read followed by a write would pulse RDEN high.} 800 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1640 0 0 {name=MP40 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 1640 0 0 {name=l830 lab=WE}
 C {devices/lab_pin.sym} 820 1610 0 1 {name=l831 lab=VDD}
 C {devices/lab_pin.sym} 820 1640 0 1 {name=l832 lab=VDD}
 C {devices/lab_pin.sym} 820 1670 0 1 {name=l833 lab=WEB}
-T {SEI NAND and RDEN gates} 780 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1780 0 0 {name=MN40 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {RDEN gates only} 780 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1780 0 0 {name=MN40 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 1780 0 0 {name=l834 lab=WE}
 C {devices/lab_pin.sym} 820 1750 0 1 {name=l835 lab=WEB}
 C {devices/lab_pin.sym} 820 1780 0 1 {name=l836 lab=VSS}
 C {devices/lab_pin.sym} 820 1810 0 1 {name=l837 lab=VSS}
-T {SEI NAND and RDEN gates} 780 1830 0 0 0.2 0.2 {}
+T {RDEN gates only} 780 1830 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1640 0 0 {name=MP41 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 1640 0 0 {name=l838 lab=address_ready}

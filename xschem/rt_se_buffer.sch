@@ -4,17 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {rt_se_buffer.sch: replica trip, sense enable, isolation and tail footer} -400 -560 0 0 0.4 0.4 {}
+T {rt_se_buffer.sch: replica trip, sense enable and wordline end} -400 -560 0 0 0.4 0.4 {}
 
 T {ports} -400 -480 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -380 -420 0 0 {name=p1 lab=RBL}
 C {devices/ipin.sym} -380 -390 0 0 {name=p2 lab=RWL}
 C {devices/ipin.sym} -380 -360 0 0 {name=p3 lab=RDEN}
 C {devices/ipin.sym} -380 -330 0 0 {name=p4 lab=PCH_B}
-C {devices/ipin.sym} -380 -300 0 0 {name=p5 lab=WEB}
 C {devices/opin.sym} -300 -420 0 0 {name=p6 lab=SE}
-C {devices/opin.sym} -300 -390 0 0 {name=p7 lab=SEI}
-C {devices/opin.sym} -300 -360 0 0 {name=p8 lab=TAIL}
 C {devices/opin.sym} -300 -330 0 0 {name=p9 lab=DONE}
 C {devices/iopin.sym} -380 -270 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -380 -240 0 0 {name=p11 lab=VSS}
@@ -115,7 +112,7 @@ C {devices/lab_pin.sym} 1020 -170 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l40 lab=VSS}
 T {lets go while clearing} 1060 -210 0 0 0.2 0.2 {}
 
-T {DONE and isolation drivers} 1500 -480 0 0 0.3 0.3 {}
+T {DONE driver} 1500 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=M19 L=0.15 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -134,45 +131,8 @@ C {devices/lab_pin.sym} 1480 -300 0 0 {name=l46 lab=X}
 C {devices/lab_pin.sym} 1520 -270 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1520 -300 0 1 {name=l48 lab=VSS}
 T {clears DONE in the precharge} 1560 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=M11 L=0.15 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 -230 0 1 {name=l49 lab=VDD}
-C {devices/lab_pin.sym} 1480 -200 0 0 {name=l50 lab=X}
-C {devices/lab_pin.sym} 1520 -170 0 1 {name=l51 lab=SEI}
-C {devices/lab_pin.sym} 1520 -200 0 1 {name=l52 lab=VDD}
-T {SEI rise into 34 isolation gates} 1560 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=M12 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 -130 0 1 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 1480 -100 0 0 {name=l54 lab=WEB}
-C {devices/lab_pin.sym} 1520 -70 0 1 {name=l55 lab=SEI}
-C {devices/lab_pin.sym} 1520 -100 0 1 {name=l56 lab=VDD}
-T {isolates before the write drivers pull a bitline} 1560 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M13 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l57 lab=SEI}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l58 lab=X}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l59 lab=NSEI}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l60 lab=VSS}
-T {SEI falls in the precharge} 1560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=M14 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 70 0 1 {name=l61 lab=NSEI}
-C {devices/lab_pin.sym} 1480 100 0 0 {name=l62 lab=WEB}
-C {devices/lab_pin.sym} 1520 130 0 1 {name=l63 lab=VSS}
-C {devices/lab_pin.sym} 1520 100 0 1 {name=l64 lab=VSS}
-T {as M13} 1560 90 0 0 0.2 0.2 {}
-
-T {SE driver and footer} 2000 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {SE driver} 2000 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=M9 L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -180,8 +140,8 @@ C {devices/lab_pin.sym} 2020 -430 0 1 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=l66 lab=X}
 C {devices/lab_pin.sym} 2020 -370 0 1 {name=l67 lab=SE}
 C {devices/lab_pin.sym} 2020 -400 0 1 {name=l68 lab=VDD}
-T {slower than M11, so SEI leads SE} 2060 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {SE rise into 16 footers and 32 restore gates} 2060 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -189,13 +149,4 @@ C {devices/lab_pin.sym} 2020 -330 0 1 {name=l69 lab=SE}
 C {devices/lab_pin.sym} 1980 -300 0 0 {name=l70 lab=X}
 C {devices/lab_pin.sym} 2020 -270 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 2020 -300 0 1 {name=l72 lab=VSS}
-T {half of M9} 2060 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=M15 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 -230 0 1 {name=l73 lab=TAIL}
-C {devices/lab_pin.sym} 1980 -200 0 0 {name=l74 lab=SE}
-C {devices/lab_pin.sym} 2020 -170 0 1 {name=l75 lab=VSS}
-C {devices/lab_pin.sym} 2020 -200 0 1 {name=l76 lab=VSS}
-T {footer of the 16 data amplifiers} 2060 -210 0 0 0.2 0.2 {}
+T {SE fall starts the restore} 2060 -310 0 0 0.2 0.2 {}

@@ -12,12 +12,12 @@ bitline_cap: charge of a data bitline against its level
 
 vsup vdd 0 {vdd}
 
-* Precharge off at 1 ns, isolation devices on as in a read (SEI low, WEB
-* high), the shared tail with no footer, no write
+* Precharge off at 1 ns, amplifier input gates on the bitlines with SE low,
+* no write
 vpch pchin 0 pwl(0 0 1n 0 1.1n {vdd})
 xbpch pchin 0 0 vdd vdd pch_b sky130_fd_sc_hd__buf_2
 
-xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pch_b 0 0 0 vdd tail q vdd 0 bl blb rt_column_probe
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pch_b 0 0 0 q vdd 0 bl blb rt_column_probe
 cq q 0 10f
 
 * Half the cells hold 1 and half 0, as in a checkerboard word pattern.

@@ -10,18 +10,16 @@ offset_mc: sense amplifier offsets over mismatch draws
 
 vsup vdd 0 {vdd}
 
-* precharge off at 1 ns, SEI high at 4.9 ns, SE at 5 ns, WEB high (a read)
+* precharge off at 1 ns, SE at 5 ns
 vpch pchin 0 pwl(0 0 1n 0 1.1n {vdd})
-vsei seiin 0 pwl(0 0 4.9n 0 5n {vdd})
 vse  sein  0 pwl(0 0 5n 0 5.1n {vdd})
 xbpch pchin 0 0 vdd vdd pch_b sky130_fd_sc_hd__buf_2
-xbsei seiin 0 0 vdd vdd sei   sky130_fd_sc_hd__buf_2
 
 * Each amplifier sees a bitline pair of the data column's capacitance, set
 * through 20 kOhm from 1.5 ns. The source settles the pair before SE and
 * restores a small part of the kickback while the latch resolves. Each has
-* its own SE buffer and a 1 um footer on its own tail, its share of the
-* macro's central footer, so the edge is alike for all.
+* its own SE buffer loaded as in the offset bench, so the edge is alike for
+* all.
 @AMPLIFIERS@
 
 .control

@@ -9,15 +9,14 @@ replica_cap: charge of the replica bitline against its level
 vsup vdd 0 {vdd}
 
 * RBL as in the macro: its precharge, the replica column with RBLB on VDD,
-* the SE buffer's input and M17, and the replica amplifier with its latch and
-* open tail. The column's RWL stays low, so a measuring current discharges RBL
+* the SE buffer's input and M17, and the replica amplifier with its SE on
+* VSS. The column's RWL stays low, so a measuring current discharges RBL
 * alone. M17's gate is held at VDD, as RWL holds it in a read, so that it does
 * not fight that current.
 xrpch  rbl vdd pch_b vdd                                 rt_precharge
 xrep   rbl vdd 0 vdd 0                                   rt_replica_column
-xse    rbl vdd 0 pch_b vdd se sei tail done vdd 0        rt_se_buffer
-xrsa   rbl vdd sei vdd rtail rsao rsaob vdd 0            rt_sense
-xrlat  rsao rsaob rq vdd 0                               rt_output_latch
+xse    rbl vdd 0 pch_b se done vdd 0                    rt_se_buffer
+xrsa   rbl vdd 0 rsao rsaob vdd 0                       rt_sense
 
 * precharge off at 1 ns
 vpch pchin 0 pwl(0 0 1n 0 1.1n {vdd})

@@ -11,7 +11,7 @@ vrbl rbl 0 {vdd}
 
 * RDEN and PCH_B low, so X is held clear and the first stage is a plain
 * inverter; RWL high keeps M17 off
-xse rbl vdd 0 0 vdd se sei tail done vdd 0 rt_se_buffer
+xse rbl vdd 0 0 se done vdd 0 rt_se_buffer
 
 .control
 set num_threads=1
