@@ -126,19 +126,19 @@ set num_threads=1
 * calibration: SE time, then slope and lead of each bitline from 10 to 50 mV
 alterparam calibrate = 1
 reset
-tran 1p 3.5n 0 10p
+tran 1p 4.5n 0 10p
 let vhalf = vecmax(v(vdd))/2
 meas tran t_se when v(se)=$&vhalf rise=1
 meas tran v_bl  find v(bl)  at=1.9n
 meas tran v_blb find v(blb) at=1.9n
 let lvl = v_bl - 0.01
-meas tran t1_bl when v(bl)=$&lvl fall=1
+meas tran t1_bl when v(bl)=$&lvl fall=1 td=1.9n
 let lvl = v_bl - 0.05
-meas tran t2_bl when v(bl)=$&lvl fall=1
+meas tran t2_bl when v(bl)=$&lvl fall=1 td=1.9n
 let lvl = v_blb - 0.01
-meas tran t1_blb when v(blb)=$&lvl fall=1
+meas tran t1_blb when v(blb)=$&lvl fall=1 td=1.9n
 let lvl = v_blb - 0.05
-meas tran t2_blb when v(blb)=$&lvl fall=1
+meas tran t2_blb when v(blb)=$&lvl fall=1 td=1.9n
 
 * leads from the sink's turn-on at t_cal
 let s_bl  = 0.04/(t2_bl - t1_bl)
@@ -168,7 +168,7 @@ foreach state 0 1
   foreach end $low $high
     alterparam dv = $end
     reset
-    tran 1p 4n 0 10p
+    tran 1p 5n 0 10p
     let level = v(q)[length(v(q))-1] / vecmax(v(vdd))
     set q_end = $&level
     destroy all
@@ -184,7 +184,7 @@ foreach state 0 1
     set middle = $&middle
     alterparam dv = $middle
     reset
-    tran 1p 4n 0 10p
+    tran 1p 5n 0 10p
     let level = v(q)[length(v(q))-1] / vecmax(v(vdd))
     set q_mid = $&level
     destroy all

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# rt_sense.tcl: latch sense amplifier with common-centroid pairs
+# rt_sense.tcl: gate-input latch sense amplifier, cross-quad input pair
 # ------------------------------------------------------------------------------
 
 drc off
@@ -11,37 +11,15 @@ load rt_sense
 # Sizes
 # ------------------------------------------------------------------------------
 
-# W is a device's total width, spread over nf fingers. Lengths are kept to
-# multiples of 0.01 um so that both edges of a centred gate stay on grid.
-set latch_n_w   6.00    ;# M1 M2
-set latch_n_l   0.25
-set latch_n_nf  2
-set latch_p_w   2.00    ;# M3 M4
-set latch_p_l   0.25
-set latch_p_nf  2
-set iso_w       1.50    ;# M6 M8
-set iso_l       0.15
-set iso_nf      1
-set pull_w      0.42    ;# M10 M11
-set pull_l      0.15
-set pull_nf     1
-
-# The SAOB drain shared by the two B fingers is drawn longer than the other
-# drains. It makes up for the two outer SAO drains of each latch row and for
-# the li of their columns, so that the extracted cell shows no offset without
-# mismatch at tt, taken midway between the searches after a 0 and after a 1.
-# Set it again that way after a resize: the offset moves about 2.6 mV for
-# each 10 nm here.
-set saob_drain  0.82
-
-# The latch rows share their gate columns and interleave the pair, so both
-# rows need the same even finger count. The other devices are drawn single.
-if {$latch_n_nf != $latch_p_nf || $latch_n_nf % 2} {
-    error "rt_sense: latch finger counts must be equal and even"
-}
-if {$iso_nf != 1 || $pull_nf != 1} {
-    error "rt_sense: isolation and pull-up devices are drawn as one finger"
-}
+# Every finger is drawn at the schematic's finger width. The input pair has
+# two fingers a side, the other devices one.
+set in_w        2.00    ;# M1 M2, per finger
+set in_l        0.50
+set latch_n_w   2.00    ;# M3 M4
+set latch_p_w   1.00    ;# M5 M6
+set reset_w     1.00    ;# M8 M9
+set foot_w      1.00    ;# M7
+set short_l     0.15
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -72,289 +50,282 @@ proc cuts {layer x1 y1 x2 y2 {pitch 0.34}} {
 proc column {layer x y1 y2} {
     lassign [cuts $layer [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2] x1 c1 x2 c2
     rect locali $x1 [expr {$c1 - 0.08}] $x2 [expr {$c2 + 0.08}]
-    list [expr {$c1 - 0.08}] [expr {$c2 + 0.08}]
 }
 
-# a row of tap contacts under li and metal1, li running 0.08 um past both ends
+# a row of diffusion contacts under li, li running 0.08 um past both ends
+proc row {layer x1 x2 y} {
+    lassign [cuts $layer $x1 $y $x2 [expr {$y + 0.17}]] c1 y1 c2 y2
+    rect locali [expr {$c1 - 0.08}] $y1 [expr {$c2 + 0.08}] $y2
+}
+
+# a row of tap contacts under li and metal1
 proc taprow {layer x1 y1 x2 y2} {
     lassign [cuts $layer $x1 $y1 $x2 $y2] c1 yy1 c2 yy2
     rect locali [expr {$c1 - 0.08}] $yy1 [expr {$c2 + 0.08}] $yy2
     cuts viali $x1 $y1 $x2 $y2 0.36
 }
 
+proc li {x y1 y2} {
+    rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
+# metal1 bus through the cuts of mcon at y
+proc bus {x1 x2 y} {
+    rect metal1 $x1 [expr {$y - 0.075}] $x2 [expr {$y + 0.245}]
+}
+
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
 
-# latch rows: A B B A for each pair of fingers, both rows on one set of gate
-# columns; drain and gate centres are listed from the left
-set rail        0.34
-set latch_l     [expr {max($latch_n_l, $latch_p_l)}]
-set fingers     [expr {2 * $latch_n_nf}]
-set lengths     {}
-for {set j 0} {$j <= $fingers} {incr j} {
-    if {$j == 0 || $j == $fingers} {
-        lappend lengths 0.275
-    } elseif {$j % 4 == 2} {
-        lappend lengths $saob_drain
-    } else {
-        lappend lengths 0.30
-    }
-}
-set latch_end   [expr {([tcl::mathop::+ {*}$lengths] + $fingers * $latch_l) / 2}]
-set drain_x     {}
-set gate_x      {}
-set x           [expr {-$latch_end}]
-for {set j 0} {$j <= $fingers} {incr j} {
-    set length [lindex $lengths $j]
-    if {$j == 0} {
-        lappend drain_x [expr {$x + $length - 0.15}]
-    } elseif {$j == $fingers} {
-        lappend drain_x [expr {$x + 0.15}]
-    } else {
-        lappend drain_x [expr {$x + $length / 2}]
-    }
-    set x [expr {$x + $length}]
-    if {$j < $fingers} {
-        lappend gate_x [expr {$x + $latch_l / 2}]
-        set x [expr {$x + $latch_l}]
-    }
-}
-set dummy_x     [expr {$latch_end + 0.075 + $latch_l / 2}]
+# Columns from the centre line out. The left half holds the A side (BLB, FA,
+# SAO) and the right half its mirror image (BL, FB, SAOB).
+set half        1.95
+set x_se        [expr {0.085 + 0.055 + $short_l / 2}]
+set x_jog       [expr {$x_se + $short_l / 2 + 0.075}]
+set x_sao       [expr {$x_jog + 0.04 + 0.085}]
+set x_latch     [expr {$x_sao + 0.085 + 0.055 + $short_l / 2}]
+set x_outer     [expr {$x_latch + $short_l / 2 + 0.055 + 0.085}]
+set latch_end   [expr {$x_outer + 0.145}]
+set x_se_pc     0.34
+set x_cross     [expr {$x_sao + 0.34}]
 
-# isolation row from the centre out: VDD, WEB gate, SAO, SEI gate, BL. The
-# SAO diffusion widens from the pull-up's width to the isolation device's
-# 0.075 um clear of the WEB gate (poly.4) and 0.25 um short of the SEI gate
-# (poly.7), which sets the SEI gate further out than its contact needs.
-set x_web       [expr {0.14 + $pull_l / 2}]
-set x_sao       [expr {0.14 + $pull_l + 0.14}]
-set x_jog       [expr {$x_web + $pull_l / 2 + 0.075}]
-set x_sei       [expr {max($x_sao + 0.14, $x_jog + 0.25) + $iso_l / 2}]
-set x_bl        [expr {$x_sei + $iso_l / 2 + 0.14}]
-set iso_end     [expr {$x_bl + 0.125}]
-
-set half        [expr {ceil(($dummy_x + $latch_l / 2 + 0.115) * 100.0) / 100.0}]
-set half        [expr {max($half, $iso_end + 0.25)}]
-set cx          $half
-set origin      $cx
-set width       [expr {2 * $half}]
+# Input rows: drain, gate, S, gate, drain. Both rows have the same diffusion,
+# and the lower row is contacted at its near drain column and the upper row
+# at its far one, so the four drain columns cross the band between the rows
+# side by side.
+set x_in        [expr {0.085 + 0.055 + $in_l / 2}]
+set x_near      [expr {$x_in + $in_l / 2 + 0.055 + 0.085}]
+set x_far       [expr {$x_near + 0.34}]
+set in_end      [expr {$x_far + 0.145}]
+set x_dummy     [expr {$in_end + 0.075 + $in_l / 2}]
+set x_bl        1.20
+set x_tie       1.70
+set x_foot      [expr {$foot_w / 2}]
+set x_foot_pc   0.80
 
 # Rows from the bottom edge up. A poly contact keeps 0.235 um from p-type
-# diffusion and taps (licon.9 with psdm.5a), and li runs 0.08 um past the
-# last diffusion contact, so rows are spaced for both.
-set n_fw        [expr {$latch_n_w / $latch_n_nf}]
-set p_fw        [expr {$latch_p_w / $latch_p_nf}]
-set p1_h        [expr {max($iso_w, $pull_w)}]
-
+# diffusion and taps, and a metal1 bus is 0.32 um high, so buses in one band
+# are 0.46 um apart.
+set rail        0.34
 set y_vdd       0.18
-set y_p2        [expr {$y_vdd + $rail + 0.68}]
-set y_p2_top    [expr {$y_p2 + $p_fw}]
-set y_band_b    [expr {$y_p2_top + 0.27}]
-set y_band_a    [expr {$y_band_b + 0.54}]
-set y_n1        [expr {$y_band_a + 0.17 + 0.27}]
-set y_n1_top    [expr {$y_n1 + $n_fw}]
-set y_tail      [expr {$y_n1_top + 0.19}]
-set y_dummy_pc  [expr {$y_n1_top + 0.27}]
-set y_vss       [expr {$y_dummy_pc + 0.17 + 0.24}]
-set y_sei_pc    [expr {$y_vss + $rail + 0.24}]
-set y_sei       [expr {$y_sei_pc - 0.085}]
-set y_web_pc    [expr {$y_sei_pc + $rail + 0.14}]
-set y_web       [expr {$y_web_pc - 0.085}]
-set y_p1        [expr {$y_web_pc + 0.17 + 0.27}]
-set y_well      [expr {$y_p1 - 0.18}]
-set y_p1_mid    [expr {$y_p1 + $p1_h / 2}]
-set y_p1_top    [expr {$y_p1 + $p1_h}]
-set y_strap     [expr {$y_p1_top + 0.27}]
-set height      [expr {$y_strap + $rail + 0.18}]
-
-proc xg {i} {
-    global gate_x
-    lindex $gate_x $i
-}
-proc xd {j} {
-    global drain_x
-    lindex $drain_x $j
-}
+set y_se        [expr {$y_vdd + $rail + 0.24}]
+set y_p         [expr {$y_se + 0.60}]
+set y_p_top     [expr {$y_p + $latch_p_w}]
+set y_sao       [expr {$y_p_top + 0.27}]
+set y_saob      [expr {$y_sao + 0.54}]
+set y_n         [expr {$y_saob + 0.44}]
+set y_n_top     [expr {$y_n + $latch_n_w}]
+set y_jog       [expr {$y_n_top + 0.20}]
+set y_in_pc     [expr {$y_n_top + 0.42}]
+set y_lower     [expr {$y_in_pc + 0.36}]
+set y_lower_top [expr {$y_lower + $in_w}]
+set y_upper     [expr {$y_lower_top + 0.50}]
+set y_upper_top [expr {$y_upper + $in_w}]
+set y_mid       [expr {($y_lower_top + $y_upper) / 2}]
+set y_fa        [expr {$y_mid - 0.23 - 0.085}]
+set y_fb        [expr {$y_mid + 0.23 - 0.085}]
+set y_bl        [expr {$y_upper_top + 0.22}]
+set y_blb       [expr {$y_bl + 0.46}]
+set y_foot      [expr {$y_blb + 0.70}]
+set y_gate      [expr {$y_foot + 0.285}]
+set y_foot_top  [expr {$y_foot + 0.72}]
+set y_vss       [expr {$y_foot_top + 0.27}]
+set height      [expr {$y_vss + $rail + 0.18}]
+set origin      $half
 
 # ------------------------------------------------------------------------------
-# Wells and taps
+# Wells and rails
 # ------------------------------------------------------------------------------
 
-rect nwell [expr {-$half}] 0 $half [expr {$y_p2_top + 0.18}]
-rect nwell [expr {-$half}] $y_well $half $height
+rect nwell [expr {-$half}] 0 $half [expr {$y_p_top + 0.18}]
 
-# VDD rail at the bottom, strap at the top
 set tap [expr {$half - 0.20}]
-foreach y [list $y_vdd $y_strap] {
-    rect nsubdiff [expr {-$tap}] $y $tap [expr {$y + $rail}]
-    taprow nsubdiffcont [expr {-$tap + 0.12}] [expr {$y + 0.085}] [expr {$tap - 0.12}] [expr {$y + 0.255}]
-    rect metal1 [expr {-$half}] $y $half [expr {$y + $rail}]
-}
-rect locali [expr {-$dummy_x - 0.085}] [expr {$y_vdd + 0.085}] [expr {$dummy_x + 0.085}] [expr {$y_vdd + 0.255}]
+rect nsubdiff [expr {-$tap}] $y_vdd $tap [expr {$y_vdd + $rail}]
+taprow nsubdiffcont [expr {-$tap + 0.12}] [expr {$y_vdd + 0.085}] [expr {$tap - 0.12}] [expr {$y_vdd + 0.255}]
+rect metal1 [expr {-$half}] $y_vdd $half [expr {$y_vdd + $rail}]
 
-# VSS rail over the NMOS row
 rect psubdiff [expr {-$tap}] $y_vss $tap [expr {$y_vss + $rail}]
 taprow psubdiffcont [expr {-$tap + 0.12}] [expr {$y_vss + 0.085}] [expr {$tap - 0.12}] [expr {$y_vss + 0.255}]
-rect locali [expr {-$dummy_x - 0.085}] [expr {$y_vss + 0.085}] [expr {$dummy_x + 0.085}] [expr {$y_vss + 0.255}]
 rect metal1 [expr {-$half}] $y_vss $half [expr {$y_vss + $rail}]
 
+rect metal1 [expr {-$half}] [expr {$y_se - 0.085}] $half [expr {$y_se + 0.255}]
+
 # ------------------------------------------------------------------------------
-# Latch rows
+# PMOS row
 # ------------------------------------------------------------------------------
 
-# NMOS M1 (A) and M2 (B) share TAIL, PMOS M3 (A) and M4 (B) share VDD, and
-# each gate column runs through both rows as in an inverter
-rect ndiff [expr {-$latch_end}] $y_n1 $latch_end $y_n1_top
-rect pdiff [expr {-$latch_end}] $y_p2 $latch_end $y_p2_top
+# VDD, M8, SAO, M5, VDD from the centre out and the mirror image. Where the
+# reset devices are narrower, the diffusion widens just past M8's gate.
+rect pdiff [expr {-$x_jog}] $y_p $x_jog [expr {$y_p + $reset_w}]
+pair pdiff $x_jog $y_p $latch_end $y_p_top
 
-set band_l [expr {min($latch_n_l, $latch_p_l)}]
-for {set i 0} {$i < $fingers} {incr i} {
-    set x [xg $i]
-    rect poly [expr {$x - $latch_n_l / 2}] [expr {$y_n1 - 0.13}] [expr {$x + $latch_n_l / 2}] [expr {$y_n1_top + 0.13}]
-    rect poly [expr {$x - $latch_p_l / 2}] [expr {$y_p2 - 0.13}] [expr {$x + $latch_p_l / 2}] [expr {$y_p2_top + 0.13}]
-    rect poly [expr {$x - $band_l / 2}] $y_p2 [expr {$x + $band_l / 2}] $y_n1_top
-}
-
-# dummy gates beside the row ends, tied off to VSS and VDD
+# M8 M9 gates down to the SE rail
+pair poly [expr {$x_se - $short_l / 2}] [expr {$y_se - 0.08}] [expr {$x_se + $short_l / 2}] [expr {$y_p + $reset_w + 0.13}]
 foreach side {-1 1} {
-    set x [expr {$side * $dummy_x}]
-    rect poly [expr {$x - $latch_l / 2}] [expr {$y_n1 - 0.13}] [expr {$x + $latch_l / 2}] $y_dummy_pc
-    polycontact $x $y_dummy_pc
-    rect locali [expr {$x - 0.085}] $y_dummy_pc [expr {$x + 0.085}] [expr {$y_vss + 0.255}]
-    rect poly [expr {$x - $latch_l / 2}] [expr {$y_p2 - 0.44}] [expr {$x + $latch_l / 2}] [expr {$y_p2_top + 0.13}]
-    polycontact $x [expr {$y_p2 - 0.44}]
-    rect locali [expr {$x - 0.085}] [expr {$y_vdd + 0.085}] [expr {$x + 0.085}] [expr {$y_p2 - 0.44}]
+    polycontact [expr {$side * $x_se_pc}] $y_se
+    mcon        [expr {$side * $x_se_pc}] $y_se
 }
 
-# drains on even columns run through the band, TAIL and VDD on odd ones
-for {set j 0} {$j <= $fingers} {incr j} {
-    set x  [xd $j]
-    lassign [column ndiffc $x [expr {$y_n1 + 0.06}] [expr {$y_n1_top - 0.06}]] n1 n2
-    lassign [column pdiffc $x [expr {$y_p2 + 0.06}] [expr {$y_p2_top - 0.06}]] p1 p2
-    if {$j % 2 == 0} {
-        rect locali [expr {$x - 0.085}] $p1 [expr {$x + 0.085}] $n2
-    } else {
-        rect locali [expr {$x - 0.085}] $n1 [expr {$x + 0.085}] [expr {$y_tail + 0.17}]
-        rect locali [expr {$x - 0.085}] [expr {$y_vdd + 0.085}] [expr {$x + 0.085}] $p2
-    }
+# latch gates run up through the NMOS row as in an inverter
+pair poly [expr {$x_latch - $short_l / 2}] [expr {$y_p - 0.13}] [expr {$x_latch + $short_l / 2}] [expr {$y_n_top + 0.13}]
+
+# VDD columns down to the rail, SAO and SAOB up to the NMOS row
+column pdiffc 0 [expr {$y_p + 0.06}] [expr {$y_p + $reset_w - 0.06}]
+li 0 [expr {$y_vdd + 0.085}] [expr {$y_p + 0.2}]
+foreach side {-1 1} {
+    set x [expr {$side * $x_outer}]
+    column pdiffc $x [expr {$y_p + 0.06}] [expr {$y_p_top - 0.06}]
+    li $x [expr {$y_vdd + 0.085}] [expr {$y_p + 0.5}]
+    set x [expr {$side * $x_sao}]
+    column pdiffc $x [expr {$y_p + 0.06}] [expr {$y_p_top - 0.06}]
+    li $x [expr {$y_p + 0.5}] [expr {$y_n + 0.5}]
+}
+
+# ------------------------------------------------------------------------------
+# Latch NMOS row
+# ------------------------------------------------------------------------------
+
+# SAO, M3, FA from the centre out and the mirror image
+pair ndiff [expr {$x_sao - 0.145}] $y_n $latch_end $y_n_top
+foreach side {-1 1} {
+    column ndiffc [expr {$side * $x_sao}] [expr {$y_n + 0.06}] [expr {$y_n_top - 0.06}]
+    column ndiffc [expr {$side * $x_outer}] [expr {$y_n + 0.06}] [expr {$y_n_top - 0.06}]
 }
 
 # ------------------------------------------------------------------------------
 # Cross-coupling
 # ------------------------------------------------------------------------------
 
-# The SAO bus (upper) takes the B gates and the outer drains, the SAOB bus
-# (lower) the A gates and the centre drain. A gate contact sits on its gate
-# unless that is within 0.34 um of the drain column, then just clear of it.
-# Both buses are drawn equally long.
-set bus_x [expr {[xd $fingers] + 0.145}]
-rect metal1 [expr {-$bus_x}] [expr {$y_band_a - 0.075}] $bus_x [expr {$y_band_a + 0.245}]
-rect metal1 [expr {-$bus_x}] [expr {$y_band_b - 0.075}] $bus_x [expr {$y_band_b + 0.245}]
+# SAO (lower bus) takes the right gate, SAOB (upper bus) the left one; both
+# buses are mirror images in x and leave on metal2 of the same length
+polycontact $x_cross $y_sao
+mcon        $x_cross $y_sao
+mcon        [expr {-$x_sao}] $y_sao
+bus         [expr {-$x_sao - 0.13}] [expr {$x_cross + 0.115}] $y_sao
+via         [expr {-$x_sao}] [expr {$y_sao + 0.085}]
 
-for {set i 0} {$i < $fingers} {incr i} {
-    set drain  [xd [expr {$i % 2 == 0 ? $i : $i + 1}]]
-    set offset [expr {max(0.34, abs([xg $i] - $drain))}]
-    set x      [expr {[xg $i] > $drain ? $drain + $offset : $drain - $offset}]
-    if {$i % 4 == 0 || $i % 4 == 3} {
-        polycontact $x $y_band_b
-        mcon $x $y_band_b
-    } else {
-        polycontact $x $y_band_a
-        mcon $x $y_band_a
-    }
-}
-for {set j 0} {$j <= $fingers} {incr j 2} {
-    if {$j % 4 == 0} {
-        mcon [xd $j] $y_band_a
-    } else {
-        mcon [xd $j] $y_band_b
-    }
-}
+polycontact [expr {-$x_cross}] $y_saob
+mcon        [expr {-$x_cross}] $y_saob
+mcon        $x_sao $y_saob
+bus         [expr {-$x_cross - 0.115}] [expr {$x_sao + 0.13}] $y_saob
+via         $x_sao [expr {$y_saob + 0.085}]
 
-# ------------------------------------------------------------------------------
-# TAIL
-# ------------------------------------------------------------------------------
+pair metal2 [expr {$x_sao - 0.13}] 0 [expr {$x_sao + 0.13}] [expr {$y_saob + 0.245}]
 
-# The footer is shared by all amplifiers of the macro, so TAIL leaves the
-# cell on a rail that abuts its neighbours'
-set tail_x [expr {[xd [expr {$fingers - 1}]] + 0.085}]
-rect locali [expr {-$tail_x}] $y_tail $tail_x [expr {$y_tail + 0.17}]
-for {set j 1} {$j < $fingers} {incr j 2} {
-    mcon [xd $j] $y_tail
-}
-rect metal1 [expr {-$half}] [expr {$y_tail - 0.085}] $half [expr {$y_tail + 0.255}]
-
-# ------------------------------------------------------------------------------
-# Isolation and pull-up row
-# ------------------------------------------------------------------------------
-
-# BL, M6, SAO, M10, VDD and the mirror image: one strip about the centre
-# line, as high as the pull-up from VDD to just past the WEB gates
-proc strip {x1 x2 h} {
-    global y_p1_mid
-    pair pdiff $x1 [expr {$y_p1_mid - $h / 2}] $x2 [expr {$y_p1_mid + $h / 2}]
-}
-strip 0      $x_jog   $pull_w
-strip $x_jog $iso_end $iso_w
-
-# WEB gates joined under the row and contacted on the centre line
-set top [expr {$y_p1_mid + $p1_h / 2 + 0.13}]
-set y_web_bar [expr {$y_web_pc - 0.08}]
-pair poly [expr {$x_web - $pull_l / 2}] $y_web_bar [expr {$x_web + $pull_l / 2}] $top
-rect poly [expr {-$x_web - $pull_l / 2}] $y_web_bar [expr {$x_web + $pull_l / 2}] [expr {$y_web_bar + 0.33}]
-polycontact 0 $y_web_pc
-mcon 0 $y_web_pc
-rect metal1 [expr {-$half}] $y_web $half [expr {$y_web + $rail}]
-
-# SEI gates down to their rail below the WEB rail
-pair poly [expr {$x_sei - $iso_l / 2}] [expr {$y_sei_pc - 0.08}] [expr {$x_sei + $iso_l / 2}] $top
+# The buses lie between two VDD shields, each 0.15 um from its bus, so that
+# SAO and SAOB see the same metal1 and neither sees the SE rail.
+set y_shield_p  [expr {$y_p_top - 0.20}]
+set y_shield_n  [expr {$y_saob + 0.47}]
 foreach side {-1 1} {
-    polycontact [expr {$side * $x_sei}] $y_sei_pc
-    mcon [expr {$side * $x_sei}] $y_sei_pc
+    mcon [expr {$side * $x_outer}] $y_shield_p
+    via  [expr {$side * $x_tie}] [expr {$y_shield_p + 0.085}]
+    via  [expr {$side * $x_tie}] [expr {$y_shield_n + 0.085}]
 }
-rect metal1 [expr {-$half}] $y_sei $half [expr {$y_sei + $rail}]
+bus  [expr {-$half}] $half $y_shield_p
+bus  [expr {-$half}] $half $y_shield_n
+pair metal2 [expr {$x_tie - 0.13}] [expr {$y_shield_p - 0.075}] [expr {$x_tie + 0.13}] [expr {$y_shield_n + 0.245}]
 
-# contacts: VDD up to the strap, SAO and BL to metal2
-set h [expr {min($iso_w, $pull_w)}]
-set c1 [expr {$y_p1_mid - $h / 2 + 0.06}]
-set c2 [expr {$y_p1_mid + $h / 2 - 0.06}]
-column pdiffc 0 $c1 $c2
-rect locali -0.085 $c1 0.085 [expr {$y_strap + 0.255}]
+# ------------------------------------------------------------------------------
+# Input pair
+# ------------------------------------------------------------------------------
+
+# Lower row M2 M1 and upper row M1 M2, so each side has one finger in each
+# row. Dummy gates at the row ends run through both rows.
+foreach y [list $y_lower $y_upper] {
+    rect ndiff [expr {-$in_end}] $y $in_end [expr {$y + $in_w}]
+    column ndiffc 0 [expr {$y + 0.06}] [expr {$y + $in_w - 0.06}]
+}
+pair poly [expr {$x_in - $in_l / 2}] [expr {$y_in_pc - 0.08}] [expr {$x_in + $in_l / 2}] [expr {$y_lower_top + 0.13}]
+pair poly [expr {$x_in - $in_l / 2}] [expr {$y_upper - 0.13}] [expr {$x_in + $in_l / 2}] [expr {$y_blb + 0.25}]
+pair poly [expr {$x_dummy - $in_l / 2}] [expr {$y_lower - 0.13}] [expr {$x_dummy + $in_l / 2}] [expr {$y_gate + 0.24}]
+
+# S from both rows up to the footer
+li 0 [expr {$y_lower + 0.5}] [expr {$y_foot + 0.2}]
+
+# FA from M3 down the outer column, over to the lower row's near drain, up
+# through the band to the FA bus and across to the upper row's far drain
 foreach side {-1 1} {
-    column pdiffc [expr {$side * $x_sao}] $c1 $c2
-    column pdiffc [expr {$side * $x_bl}] [expr {$y_p1 + 0.06}] [expr {$y_p1_top - 0.06}]
-    foreach x [list $x_sao $x_bl] {
-        mcon [expr {$side * $x}] [expr {$y_p1_mid - 0.085}]
-        via  [expr {$side * $x}] $y_p1_mid
-    }
+    set outer [expr {$side * $x_outer}]
+    set near  [expr {$side * $x_near}]
+    set far   [expr {$side * $x_far}]
+    li $outer [expr {$y_n + 0.5}] [expr {$y_jog + 0.17}]
+    rect locali [expr {min($outer, $near) - 0.085}] $y_jog [expr {max($outer, $near) + 0.085}] [expr {$y_jog + 0.17}]
+    column ndiffc $near [expr {$y_lower + 0.06}] [expr {$y_lower_top - 0.06}]
+    li $near $y_jog [expr {$y_fb + 0.23}]
+    column ndiffc $far [expr {$y_upper + 0.06}] [expr {$y_upper_top - 0.06}]
+    li $far [expr {$y_fa - 0.06}] [expr {$y_upper + 0.5}]
 }
+mcon [expr {-$x_near}] $y_fa
+mcon $x_far $y_fa
+bus  [expr {-$x_near - 0.115}] [expr {$x_far + 0.115}] $y_fa
+mcon $x_near $y_fb
+mcon [expr {-$x_far}] $y_fb
+bus  [expr {-$x_far - 0.115}] [expr {$x_near + 0.115}] $y_fb
+
+# BLB and BL down metal2 at the sides; below the rows each takes its own
+# side's gate, above them the other side's
+foreach side {-1 1} {
+    set x [expr {$side * $x_in}]
+    polycontact $x $y_in_pc
+    mcon        $x $y_in_pc
+    bus [expr {min($x, $side * $x_bl) - 0.13}] [expr {max($x, $side * $x_bl) + 0.13}] $y_in_pc
+    via [expr {$side * $x_bl}] [expr {$y_in_pc + 0.085}]
+}
+pair metal2 [expr {$x_bl - 0.13}] [expr {$y_in_pc - 0.075}] [expr {$x_bl + 0.13}] $height
+
+polycontact [expr {-$x_in}] $y_bl
+mcon        [expr {-$x_in}] $y_bl
+bus         [expr {-$x_in - 0.115}] [expr {$x_bl + 0.13}] $y_bl
+via         $x_bl [expr {$y_bl + 0.085}]
+
+polycontact $x_in $y_blb
+mcon        $x_in $y_blb
+bus         [expr {-$x_bl - 0.13}] [expr {$x_in + 0.115}] $y_blb
+via         [expr {-$x_bl}] [expr {$y_blb + 0.085}]
 
 # ------------------------------------------------------------------------------
-# Metal2
+# Footer and ties
 # ------------------------------------------------------------------------------
 
-# VDD between SAO and SAOB joins the bottom rail and the top strap
-rect metal2 -0.13 [expr {$y_vdd + $rail / 2 - 0.16}] 0.13 [expr {$y_strap + $rail / 2 + 0.16}]
-via 0 [expr {$y_vdd + $rail / 2}]
-via 0 [expr {$y_strap + $rail / 2}]
+# M7 lies across the centre line: S below its gate, VSS above
+rect ndiff [expr {-$x_foot}] $y_foot $x_foot $y_foot_top
+row ndiffc [expr {-$x_foot + 0.06}] [expr {$x_foot - 0.06}] [expr {$y_foot + 0.06}]
+row ndiffc [expr {-$x_foot + 0.06}] [expr {$x_foot - 0.06}] [expr {$y_foot_top - 0.23}]
+rect locali [expr {-$x_foot}] [expr {$y_foot_top - 0.31}] $x_foot [expr {$y_vss + 0.255}]
+rect poly [expr {-$x_foot_pc - 0.135}] $y_gate [expr {$x_foot_pc + 0.135}] [expr {$y_gate + $short_l}]
+foreach side {-1 1} {
+    polycontact [expr {$side * $x_foot_pc}] [expr {$y_gate - 0.01}]
+    mcon        [expr {$side * $x_foot_pc}] [expr {$y_gate - 0.01}]
+}
+bus [expr {-$x_foot_pc - 0.115}] [expr {$x_foot_pc + 0.115}] [expr {$y_gate - 0.01}]
 
-# SAO and SAOB to the bottom edge, through the cross-coupling buses
-pair metal2 [expr {$x_sao - 0.13}] 0 [expr {$x_sao + 0.13}] $y_p1_mid
-via -$x_sao [expr {$y_band_a + 0.085}]
-via  $x_sao [expr {$y_band_b + 0.085}]
+# SE from its rail to the footer on the centre line
+via 0 [expr {$y_se + 0.085}]
+via 0 [expr {$y_gate + 0.075}]
+rect metal2 -0.13 [expr {$y_se - 0.075}] 0.13 [expr {$y_gate + 0.235}]
 
-# BL and BLB from the top edge
-pair metal2 [expr {$x_bl - 0.13}] $y_p1_mid [expr {$x_bl + 0.13}] $height
+# Dummy gates tied to VSS. The ties also hold two VSS shields, 0.15 um
+# from the BL and BLB buses, which keep the footer's SE bar off BLB.
+set y_shield_bl  [expr {$y_bl - 0.47}]
+set y_shield_blb [expr {$y_blb + 0.47}]
+foreach side {-1 1} {
+    set x [expr {$side * $x_dummy}]
+    polycontact $x [expr {$y_gate - 0.01}]
+    li $x [expr {$y_shield_bl - 0.08}] [expr {$y_vss + 0.255}]
+    mcon $x $y_shield_bl
+    mcon $x $y_shield_blb
+}
+bus [expr {-$half}] $half $y_shield_bl
+bus [expr {-$half}] $half $y_shield_blb
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
-pin BL   metal2 [expr {-$x_bl - 0.13}] [expr {$height - 0.26}] [expr {-$x_bl + 0.13}] $height
-pin BLB  metal2 [expr {$x_bl - 0.13}]  [expr {$height - 0.26}] [expr {$x_bl + 0.13}]  $height
-pin SEI  metal1 [expr {-$half}] $y_sei $half [expr {$y_sei + $rail}]
-pin WEB  metal1 [expr {-$half}] $y_web $half [expr {$y_web + $rail}]
-pin TAIL metal1 [expr {-$half}] [expr {$y_tail - 0.085}] $half [expr {$y_tail + 0.255}]
+pin BL   metal2 [expr {$x_bl - 0.13}]  [expr {$height - 0.26}] [expr {$x_bl + 0.13}]  $height
+pin BLB  metal2 [expr {-$x_bl - 0.13}] [expr {$height - 0.26}] [expr {-$x_bl + 0.13}] $height
+pin SE   metal1 [expr {-$half}] [expr {$y_se - 0.085}] $half [expr {$y_se + 0.255}]
 pin SAO  metal2 [expr {-$x_sao - 0.13}] 0 [expr {-$x_sao + 0.13}] 0.26
 pin SAOB metal2 [expr {$x_sao - 0.13}]  0 [expr {$x_sao + 0.13}]  0.26
 pin VDD  metal1 [expr {-$half}] $y_vdd $half [expr {$y_vdd + $rail}]
@@ -364,5 +335,5 @@ pin VSS  metal1 [expr {-$half}] $y_vss $half [expr {$y_vss + $rail}]
 # Checks and output
 # ------------------------------------------------------------------------------
 
-puts "rt_sense: [format %.2f $width] x [format %.2f $height] um"
+puts "rt_sense: [format %.2f [expr {2 * $half}]] x [format %.2f $height] um"
 finish rt_sense

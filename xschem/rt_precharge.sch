@@ -28,11 +28,11 @@ C {devices/lab_pin.sym} 220 -90 0 1 {name=l7 lab=BLB}
 C {devices/lab_pin.sym} 220 -120 0 1 {name=l8 lab=VDD}
 
 T {equalize} -160 20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 50 120 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 50 120 0 0 {name=M3 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum, only trims the last few mV} -10 180 0 0 0.2 0.2 {}
+T {pulls a written bitline pair together for the next read} -10 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 70 90 0 1 {name=l9 lab=BL}
 C {devices/lab_pin.sym} 30 120 0 0 {name=l10 lab=PCH_B}
 C {devices/lab_pin.sym} 70 150 0 1 {name=l11 lab=BLB}

@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 520 -70 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l28 lab=VDD}
 T {mirror of M5} 560 -110 0 0 0.2 0.2 {}
 T {restore while SE is low} 1000 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 980 -400 0 0 {name=l30 lab=SE}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l32 lab=VDD}
 T {minimum, restores the node and through M3 the pair drain} 1060 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
