@@ -78,13 +78,12 @@ xc15 vdd vdd wl5 vdd 0 rt_bitcell
 
 * RWL load: the replica column on its own RBL, RBLB tied to VDD as in the
 * macro. RBL falls about ten times faster than a read bitline and pulls RWL
-* back through the access devices, so it is not held. DONE of the SE buffer
-* goes nowhere, and its SEI and TAIL carry only the replica amplifier.
+* back through the access devices, so it is not held. DONE and SE of the SE
+* buffer go nowhere, and the replica amplifier's SE is on VSS.
 xrpch rbl vdd pch_b vdd                                 rt_precharge
 xrep  rbl vdd rwl vdd 0                                 rt_replica_column
-xse   rbl rwl rden pch_b web se sei tail done vdd 0     rt_se_buffer
-xrsa  rbl vdd sei web rtail rsao rsaob vdd 0            rt_sense
-xrlat rsao rsaob rq vdd 0                               rt_output_latch
+xse   rbl rwl rden pch_b se done vdd 0                  rt_se_buffer
+xrsa  rbl vdd 0 rsao rsaob vdd 0                        rt_sense
 
 .control
 set num_threads=1

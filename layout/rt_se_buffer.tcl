@@ -48,27 +48,28 @@ set done_p_nf       2
 set done_n_w        2.00    ;# M20, clears DONE in the precharge
 set done_n_l        0.15
 set done_n_nf       1
-set enable_p_w      6.00    ;# M9, SE rise into 16 footers and 32 restore gates
+set enable_p_w      12.00   ;# M9, SE rise into 16 footers and 32 restore gates
 set enable_p_l      0.15
-set enable_p_nf     2
-set enable_n_w      2.00    ;# M10, SE fall starts the restore
+set enable_p_nf     4
+set enable_n_w      4.00    ;# M10, SE fall starts the restore
 set enable_n_l      0.15
-set enable_n_nf     1
+set enable_n_nf     2
 
 # Multi-finger devices alternate their drains and sources, so each needs an
-# even count. The driver group is drawn for exactly two fingers of M9 and M19.
+# even count. The driver group is drawn for four fingers of M9 over two of
+# M10, and two of M19.
 foreach nf [list $thresh_p_nf $set_trip_nf $set_read_nf] {
     if {$nf % 2} {
         error "rt_se_buffer: M1, M3 and M4 need an even finger count"
     }
 }
-if {$enable_p_nf != 2 || $done_p_nf != 2} {
-    error "rt_se_buffer: M9 and M19 are drawn as two fingers"
+if {$enable_p_nf != 4 || $enable_n_nf != 2 || $done_p_nf != 2} {
+    error "rt_se_buffer: M9, M10 and M19 are drawn as four, two and two fingers"
 }
 foreach nf [list $restore_nf $thresh_n_nf $clear_nf $clear_read_nf $keep_p_nf $keep_n_nf $release_nf \
-                 $enable_n_nf $done_n_nf] {
+                 $done_n_nf] {
     if {$nf != 1} {
-        error "rt_se_buffer: M2, M5 to M8, M10, M17, M18 and M20 are drawn as one finger"
+        error "rt_se_buffer: M2, M5 to M8, M17, M18 and M20 are drawn as one finger"
     }
 }
 if {$set_read_nf < 4} {
@@ -86,7 +87,7 @@ array set device [list \
     M7  [list n $keep_n_w $keep_n_l DONE] \
     M8  [list n $release_w $release_l PCH_B] \
     M9  [list p [expr {$enable_p_w / $enable_p_nf}] $enable_p_l X] \
-    M10 [list n $enable_n_w $enable_n_l X] \
+    M10 [list n [expr {$enable_n_w / $enable_n_nf}] $enable_n_l X] \
     M17 [list p $restore_w $restore_l RWL] \
     M18 [list p $clear_read_w $clear_read_l RDEN] \
     M19 [list p [expr {$done_p_w / $done_p_nf}] $done_p_l X] \
@@ -169,11 +170,16 @@ gate   keep.done - M7
 column keep.nk   - NK
 gate   keep.pch  - M8
 
-# SE and DONE drivers on X, the first M9 source over the M8 source
+# SE and DONE drivers on X, the first M9 source over the M8 source and M10
+# under the middle M9 fingers
 column drive.start VDD  VSS
 gate   drive.se    M9   -
 column drive.se    SE   SE
 gate   drive.se2   M9   M10
+column drive.sup   VDD  VSS
+gate   drive.se3   M9   M10
+column drive.se3   SE   SE
+gate   drive.se4   M9   -
 column drive.vdd   VDD  VSS
 gate   drive.done  M19  M20
 column drive.done  DONE DONE
@@ -354,7 +360,7 @@ for {set k 0} {$k < $count} {incr k 2} {
 }
 
 # drain columns whose PMOS and NMOS meet straight through the band in li
-foreach name {drive.se drive.done} {
+foreach name {drive.se drive.se3 drive.done} {
     rect locali [expr {$col($name) - 0.085}] [lindex $extent(n,$name) 1] \
                 [expr {$col($name) + 0.085}] [lindex $extent(p,$name) 0]
 }
@@ -474,14 +480,16 @@ foreach x [lrange $x_cols 0 1] {
     mcon $x $t5
 }
 
-# Driver gates on a bar at t5, contacted on the two supply columns between
-# them; the outer M9 and M19 fingers come down from the PMOS row alone.
+# Driver gates on a bar at t5, contacted on the supply columns between them;
+# the outer M9 and M19 fingers come down from the PMOS row alone.
 rect poly [expr {$gx(drive.se) - [length M9] / 2}] [expr {$t5 - 0.08}] $col(drive.mid) [expr {$t5 + 0.25}]
 stem drive.se    [length M9]  $t5 [expr {$y_p_top - [width M9]}]
 stem drive.se2   [length M10] [expr {$y_n + [width M10]}] [expr {$y_p_top - [width M9]}]
+stem drive.se3   [length M10] [expr {$y_n + [width M10]}] [expr {$y_p_top - [width M9]}]
+stem drive.se4   [length M9]  $t5 [expr {$y_p_top - [width M9]}]
 stem drive.done  [length M20] [expr {$y_n + [width M20]}] [expr {$y_p_top - [width M19]}]
 stem drive.done2 [length M19] $t5 [expr {$y_p_top - [width M19]}]
-foreach name {drive.vdd drive.mid} {
+foreach name {drive.sup drive.vdd drive.mid} {
     polycontact $col($name) $t5
     mcon $col($name) $t5
 }
@@ -508,6 +516,7 @@ rect metal1 [expr {$gx(read.2) - 0.145}] [expr {$t4 - 0.03}] $width [expr {$t4 +
 
 # out on the right edge under DONE
 mcon $col(drive.se) $t3
+mcon $col(drive.se3) $t3
 rect metal1 [expr {$col(drive.se) - 0.145}] [expr {$t3 - 0.03}] $width [expr {$t3 + 0.20}]
 
 # ------------------------------------------------------------------------------

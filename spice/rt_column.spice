@@ -34,9 +34,4 @@ xlatch     SAO SAOB Q VDD VSS               rt_output_latch
 cbl_wire  BL  VSS 11f
 cblb_wire BLB VSS 11f
 
-* estimated wire loads, sense group: SAO and SAOB from the amplifier to the
-* output latch, until the amplifier is drawn again
-csao_wire  SAO  VSS 4f
-csaob_wire SAOB VSS 4f
-
 .ends rt_column

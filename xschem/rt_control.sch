@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 180 1140 0 0 {name=l2006 lab=CE}
 C {devices/lab_pin.sym} 220 1170 0 1 {name=l2007 lab=WLEN_B}
 C {devices/lab_pin.sym} 220 1140 0 1 {name=l2008 lab=VDD}
 T {as MP21} 260 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MP23 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MP23 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 420 970 0 1 {name=l2009 lab=VDD}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l2010 lab=CLK}
 C {devices/lab_pin.sym} 420 1030 0 1 {name=l2011 lab=WLEN_B}
 C {devices/lab_pin.sym} 420 1000 0 1 {name=l2012 lab=VDD}
-T {CLK falling ends a write} 460 990 0 0 0.2 0.2 {}
+T {CLK falling ends a write, 5 NOR gates on WLEN_B} 460 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MN21 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -456,9 +456,9 @@ C {devices/lab_pin.sym} 1320 2430 0 1 {name=l925 lab=VDD}
 C {devices/lab_pin.sym} 1320 2460 0 1 {name=l926 lab=VDD}
 C {devices/lab_pin.sym} 1320 2490 0 1 {name=l927 lab=PCH_B}
 T {17 precharge cells, SE clear, 30 fF} 1280 2510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 2600 0 0 {name=MN53 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2600 0 0 {name=MN53 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 2600 0 0 {name=l928 lab=precharge}
 C {devices/lab_pin.sym} 1320 2570 0 1 {name=l929 lab=PCH_B}
 C {devices/lab_pin.sym} 1320 2600 0 1 {name=l930 lab=VSS}
 C {devices/lab_pin.sym} 1320 2630 0 1 {name=l931 lab=VSS}
-T {half of MP53} 1280 2650 0 0 0.2 0.2 {}
+T {starts the precharge of 17 columns} 1280 2650 0 0 0.2 0.2 {}

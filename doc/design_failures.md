@@ -153,3 +153,43 @@ Symptom: the first clean-clone CI run of the leaner read path counted 256 errors
 Cause: the sense nodes are isolated in a write by SEI, which rises from WEB, the complement of the registered WE. WEB was driven by a 1 and 0.5 um inverter into the SEI NAND and the 34 write-hold devices, and SEI was pulled up in writes by a 2 um PMOS into the isolation line of 17 amplifiers. At tt WEB fell only 90 ps before WEN, and SEI rose 430 ps after WEB, so the write driver pulled a sense node to 75 mV through its isolation device and the output latch took it as data. In a read after a write, WEB rose late in the same way, so SEI was still high when the wordline rose, which made the read after a write at ss wrong.
 
 Fix: the WEB inverter is 4 and 2 um and the SEI pull-up in rt_se_buffer 6 um.
+
+## 20. The first gate-input amplifier drew 137 fJ a column
+
+Symptom: the supply split of the first rw run of the gate-input amplifier at tt (schematic) gave 2.2 pJ to the 16 amplifiers, against about 78 fJ a column in the amplifier's own energy bench.
+
+Cause: while SE is low the footer is off and the input pair, with its gates on the precharged bitlines, charges the tail node S to about 1.05 V. S carries the channel capacitance of both input devices (2 um2 of gate each), so every restore draws about 40 fC from VDD through the pair. The energy bench let SE fall while its bitlines were still low and never restored them, so S charged only later and outside its window.
+
+Fix: the energy bench restores the bitlines before SE falls, as the macro does (131 fJ). The restore devices of the pair's drains were removed, since the drains follow the sense nodes up through the latch NMOS, and the footer went from 2 to 1 um (113 fJ, 5.09 mV sigma). Attempts 11 to 13 in the design note "rt16x16 read energy" give the figures.
+
+## 21. A read after a read began with 11 mV on the sense nodes at ss
+
+Symptom: restore_leftover read 11.0 to 11.7 mV at ss and 11.2 mV at sf for every timed read that followed another read, and 0.8 mV for the read after an idle cycle.
+
+Cause: SE falls about 4.1 ns after the clock edge at ss, and the low sense node was restored through a 0.42 um PMOS that also charges the pair drain and the tail through the latch NMOS. It reached VDD 1.6 ns later, after the next wordline had started.
+
+Fix: the two restore devices are 1 um. The read after a read then starts with at most 0.6 mV at ss.
+
+## 22. A read after a write began with 12 mV on the bitlines at ss
+
+Symptom: with the faster restore, restore_leftover still read 12.1 mV at ss for the read that follows a write of the opposite data, on the bitlines of every column.
+
+Cause: in the write the wordline fell 1.3 ns after CLK, because WLEN_B rose through a 0.84 um PMOS into the five NOR gates of the high predecoder, and PCH_B fell another 0.6 ns after WEN into the 17 precharge cells. The bitline written to 0 V then had 1.3 ns to recover before the next wordline, and the 0.42 um equalizer left about 12 mV between the pair.
+
+Fix: the WLEN_B pull-up in rt_control is 3 um and the PCH_B pull-down 4 um, and the equalizer is 2 um (its cell redrawn). The read after a write starts with 4.1 mV at ss on the schematic.
+
+## 23. SE rose in 250 ps on the drawn amplifiers
+
+Symptom: the first rw run with the drawn amplifier and SE buffer gave a wordline-to-SE time of 314 to 327 ps at tt and 451 ps at ss, where the schematic gave 155 ps and 259 ps, and the wordline fell only 38 ps after SE.
+
+Cause: SE now runs into the footer and the two 1 um restore devices of each of the 16 amplifiers, and the drawn cells add their SE wiring, about three times the load that the 6 um SE driver was sized for. DONE, driven straight from X, ended the wordline while SE was still rising.
+
+Fix: the SE driver is 12 and 4 um (its cell redrawn).
+
+## 24. The offset bench lost its calibration on the drawn amplifier
+
+Symptom: the offset search printed no figure for the drawn gate-input amplifier at tt, and none on the schematic at ss.
+
+Cause: the calibration measured the bitline slope from the first crossings after time zero, and on the extracted load the precharge release dips the bitlines through the same level at 1.1 ns, so the slope came out negative. At ss SE crossed VDD/2 after the 3.5 ns end of the calibration run.
+
+Fix: the slope crossings are searched from 1.9 ns, the calibration runs to 4.5 ns and each search to 5 ns.
