@@ -225,6 +225,7 @@ CROSSING = """\
   end
   let tclk = tw[j - 1] + (vh - cw[j - 1]) / (cw[j] - cw[j - 1]) * (tw[j] - tw[j - 1])
   let tlast = tclk
+  let missing = 0
   foreach b {bits}
     let bit = floor(word / 2^$b) - 2 * floor(word / 2^($b + 1))
     let qw = v(q$b)[kc, kend]
@@ -247,6 +248,7 @@ CROSSING = """\
       let k = k + 1
     end
     if found eq 0
+      let missing = missing + 1
       let tq = tw[span]
     else
       let tq = tw[k - 1] + (vh - qw[k - 1]) / (qw[k] - qw[k - 1]) * (tw[k] - tw[k - 1])
@@ -379,7 +381,13 @@ def rw_control(cycles):
     lines += ["", "* access time, differential at SE and read energy of each timed read",
               compose("timed_row", [cycles[number]["address"] for number in timed])]
     lines += timed_reads(cycles, timed)
-    lines += ['  echo "tacc = $&tacc"',
+    # A bit with no edge in its read has no access time, which the clock
+    # period would otherwise stand for, under the limit.
+    lines += ["  if missing gt 0",
+              '    echo "tacc = inf"',
+              "  else",
+              '    echo "tacc = $&tacc"',
+              "  end",
               "",
               "  * SE crossing, then the bitlines of each column signed by its",
               "  * expected bit",

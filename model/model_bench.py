@@ -117,7 +117,7 @@ def offset_search():
     lines = []
 
     def transient():
-        return ["reset", "tran 5p 6n 0 20p"]
+        return ["reset", "tran 5p 7n 0 20p"]
 
     def decide(number):
         return [f"let level = v(q{number})[length(v(q{number})) - 1] / vecmax(v(vdd))",

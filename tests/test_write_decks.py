@@ -445,16 +445,16 @@ def test_rw_without_se(tmp_path):
 
 def test_rw_bit_already_set(tmp_path):
     """A bit that reached its level before the clock (a wrong earlier read)
-    gives no access time inside the cycle, so the whole window is printed."""
+    gives no access time inside the cycle, so that read prints inf."""
     log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, delays={4: -2.0, 6: 1.9, 7: 1.6, 9: 1.4}))
     assert_clean(tmp_path, log)
-    assert figures(log)["tacc"] == [pytest.approx(value, abs=0.02) for value in (wd.PERIOD_NS - 0.01, 1.9, 1.6, 1.4)]
+    assert figures(log)["tacc"] == [float("inf")] + [pytest.approx(value, abs=0.02) for value in (1.9, 1.6, 1.4)]
 
 
 def test_rw_missing_q(tmp_path):
     log = run_ngspice(tmp_path, mock_deck(wd.rw_cycles(), wd.rw_control, missing_q=[6]))
     tacc = figures(log).get("tacc", [])
-    assert error_lines(log) or len(tacc) < 4 or max(tacc) > wd.PERIOD_NS * 0.99
+    assert error_lines(log) or len(tacc) < 4 or max(tacc) == float("inf")
 
 
 def test_standby_current(tmp_path):
