@@ -20,7 +20,7 @@ CHECKERBOARD = (0x5555, 0xAAAA)
 RW_WORDS = (0x5, 0xA)
 RW_DATA = 0x5AC3
 WEAK_COLUMN = 0
-WEAK_DELVTO = 0.32
+WEAK_DELVTO = 0.46
 FULL = (1 << BITS) - 1
 BIT_LIST = " ".join(str(bit) for bit in range(BITS))
 
@@ -72,9 +72,12 @@ def rw_cycles():
 
 def model_cycles():
     """Timed reads of words a and b, stored at power-up as in rw, so that each
-    column is read on both of its bitlines."""
+    column is read on both of its bitlines. An untimed read of b sets Q first,
+    so every bit switches and each timed read follows a read of its
+    complement."""
     first, second = RW_WORDS
-    return [idle(), read(first, RW_DATA, timed=True), read(second, RW_DATA ^ FULL, timed=True)]
+    return [idle(), read(second, RW_DATA ^ FULL), read(first, RW_DATA, timed=True),
+            read(second, RW_DATA ^ FULL, timed=True)]
 
 
 def limit_cycles():
@@ -279,7 +282,9 @@ def func_control(cycles):
     quiet = [number for number, cycle in enumerate(cycles) if cycle["op"] != "read" and number > reads[0]]
     timed = [number for number in reads if cycles[number]["timed"]]
     # The 50 ps step limit stays: at 200 ps, func read a whole word wrong at sf
-    # and one bit in a mismatch sample (design failure note 15).
+    # and one bit in a mismatch sample (design failure note 15). A 20 ps grid
+    # through every read with 200 ps steps elsewhere took 800 s a run, against
+    # 470 to 570 s with the 50 ps limit alone.
     lines = transient(cycles, ["v(clk)", "v(vdd_macro)"] + [f"v(q{bit})" for bit in range(BITS)])
     lines += ["", "* wrong bits at the strobe, just before the next rising edge",
               compose("strobe", [index(edge(number + 1) - 0.2) for number in reads]),

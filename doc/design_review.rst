@@ -238,7 +238,7 @@ The macro with its core drawn was reviewed by running it, with the replica bitli
      - serious
      - The sense nodes lagged the bitlines through two series PMOS, and the latch resolved while still tied to them. bl_diff and a settled offset bench could not show it.
      - One 1.5 um isolation PMOS a side, gated by SEI, which rises before the central footer's SE, so the sense nodes are frozen before the latch resolves. The offset bench ramps both bitlines at the column's slope, so both sense nodes lag as in a read, and the lower one leads by the searched differential.
-     - sense_margin and sense_margin_mismatch (rw.dv_sense, at least 40 mV, five times the offset limit) at every corner and in 10 mismatch samples; sa_offset on the ramp bench. Run in CI.
+     - The gate-input amplifier of section 7 has no isolation path: its decision inputs are the gates on BL and BLB, so the differential at its inputs is dv_se itself, held by bl_diff and bl_diff_mismatch at 60 mV (more than five offset limits) at every corner and in 10 mismatch samples. The rows sense_margin and sense_margin_mismatch, which measured the isolated sense nodes, were removed with those nodes. sa_offset on the ramp bench. Run in CI.
    * - Y3
      - serious
      - The sign-off took 340 CPU minutes on a clean clone.
@@ -252,10 +252,55 @@ The macro with its core drawn was reviewed by running it, with the replica bitli
    * - Y5
      - minor
      - SE fell before ISO rose, so a low sense node reconnected to a bitline under precharge.
-     - ISO is gone. SE and SEI fall together from X once RDEN has fallen, and the sense nodes are meant to be restored through their bitlines in the precharge.
+     - ISO and SEI are gone. The gate-input amplifier of section 7 restores its own sense nodes while SE is low, and no sense node reaches a bitline.
      - sense_idle rows and func (Q checked through every write and idle cycle). Run in CI.
    * - Y6
      - minor
      - The fix for ISO pulsing low in a write depended on a 36 to 44 ps gap, and rw had no read followed by a write.
-     - ISO is gone. In a write SEI is held high from WEB, the complement of the registered WE, so no RDEN pulse can reach the amplifiers. rw now writes word a right after its first timed read and then reads word b.
+     - ISO and SEI are gone. In a write SE stays low, so the sense nodes are held at VDD and no RDEN pulse can reach the amplifiers. rw writes word a right after its first timed read and then reads word b.
      - q_hold_in_write (rw.q_write_mv, at most 100 mV) at every corner. Run in CI.
+
+7. Cases from the review of the leaner read path
+================================================
+
+The leaner read path was reviewed by running it on func's 5 ns clock with reads of a word and its complement alternately. The amplifier was then replaced by a gate-input latch with its own footer and local restore (design note "rt16x16 sense path"). Each case below names the row or run that covers it. The figures are from the clean-clone CI run named in the README unless a design run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 26 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - Z1
+     - serious
+     - At ss on the 5 ns clock the low sense node was restored through its bitline, and the next read began with -21 mV on the bitlines and -26 mV on the sense nodes, of the wrong sign for a read of the complement, with the shared tail 0.3 V below its rest.
+     - The bitlines drive only the input gates, every amplifier has its own footer, and the sense nodes, the pair drains and the tail are restored inside the amplifier while SE is low (restore devices 1 um, design failure note 21). A read after a write needed the write wordline to end sooner and a 2 um equalizer (design failure note 22). rw runs the 5 ns clock and times a read after its complement.
+     - restore_leftover (rw.dv_left, the larger of BL-BLB and SAO-SAOB of either sign where the selected wordline passes VDD/10, at most 5 mV) at every corner: CI_Z1. read_at_limit (limit_read.errors, a cell weakened by a 0.46 V higher access threshold to 59.8 mV at SE at ss on the extracted core, read right after its complement, 0 errors) at every corner: CI_LIMIT.
+   * - Z2
+     - serious
+     - model_agreement failed at ss because rw compared the model with a read that carried the restore's history.
+     - The amplifier's history is gone (Z1). The model still misses: it matches the read that follows an idle cycle within 4%, but the read that follows its complement gets about 23% less differential. In a read after a read CE is already high, so WLEN_B falls as soon as address_ready rises and RWL leads the selected wordline by about 60 ps at ss, against about 30 ps after an idle cycle and 27.6 ps in the wordline_skew bench. One attempt started RWL from the gated PB lines and made it lag by 61 to 118 ps, and was not kept.
+     - model_agreement at every corner: CI_MODEL, not met, pending.
+   * - Z3
+     - minor
+     - SE and SEI crossed 50% within a few picoseconds, so the footer conducted while the isolation devices still did.
+     - SEI and the isolation devices are gone, so no edge is left for SE to follow.
+     - no row needed; func and rw at every corner. Run in CI.
+   * - Z4
+     - minor
+     - The drawn amplifier had 9.81 mV of offset without mismatch at tt, balanced by a tuned drain length.
+     - rt_sense is drawn again as a mirror image about its centre line, with a cross-quad input pair and shielded crossing buses, and no tuned length.
+     - sa_offset_nominal (offset.vos_abs, at most 2 mV) at every corner of rt16x16 and at tt, ss, ff of rt_sense's own configuration: CI_Z4.
+   * - Z5
+     - minor
+     - rw timed no read after an idle cycle, where the wordline-to-SE time at ss was 368 ps.
+     - rw ends with an idle cycle and a timed read.
+     - wordline_to_se at every corner: CI_Z5, not met at ss, pending.
+   * - Z6
+     - minor
+     - Sense nodes and bitlines rose 68 to 86 mV above VDD during the restore, and SEI's rise lifted both bitlines.
+     - SEI is gone and the sense nodes are restored by PMOS to VDD, not through the bitlines. The bitlines still rise about 80 mV above VDD as PCH_B rises, by gate coupling of the precharge devices.
+     - rw at every corner (bl_low, dv_left). Run in CI.

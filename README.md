@@ -2,7 +2,7 @@
 
 rt16x16 is a 16-word by 16-bit single-port synchronous SRAM macro for the SKY130 process at 1.8 V. It holds the routing table of the event processors of a 1,024-pixel cell-interface chip: each detected spike reads one word, whose bits D[9:0] name the destination pixel and D[15:10] the delay and duration code. Its main figure is the read access time from the rising clock to valid data at an output latch driving 10 fF.
 
-Sense enable is self-timed by a replica bitline. A replica column with the same precharge, amplifier load and wire as a data column is discharged by all 16 of its cells at once, and an SE buffer with a high threshold fires when the replica bitline crosses it, so the bitline differential at sensing follows the cell current over process, supply and temperature instead of an inverter chain padded for the slow corner. The trip first raises SEI, which closes one isolation PMOS on each side of every sense amplifier, then turns on one central footer under the amplifiers' shared tail, and raises DONE, which ends the wordline through the gated predecode lines (design notes "rt16x16 sense path" and "rt16x16 decode and control").
+Sense enable is self-timed by a replica bitline. A replica column with the same precharge, amplifier load and wire as a data column is discharged by all 16 of its cells at once, and an SE buffer with a high threshold fires when the replica bitline crosses it, so the bitline differential at sensing follows the cell current over process, supply and temperature instead of an inverter chain padded for the slow corner. The trip raises SE, which turns on the footer of every sense amplifier, and DONE, which ends the wordline through the gated predecode lines. Each amplifier takes BL and BLB on the gates of its input pair and restores its own nodes while SE is low, so no read leaves a history on the bitlines (design notes "rt16x16 sense path" and "rt16x16 decode and control").
 
 ## 1. Block diagram
 
@@ -19,7 +19,7 @@ The signal flow of one read is shown below.
   clock-gated)                          --> rt_row_driver x2 --> RWL --> rt_replica_column
                                                                              | RBL
                                         DONE <-- rt_se_buffer <--------------+
-                                                 |  SEI, TAIL (central footer on SE)
+                                                 |  SE (a footer in each amplifier)
                                                  v
                                            rt_sense x16 --> rt_output_latch x16 --> Q[15:0] (10 fF)
 ```

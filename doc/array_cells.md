@@ -32,7 +32,7 @@ All devices are nfet_01v8 or pfet_01v8 with the junction areas of the kit's xsch
 | rt_bitcell | M3, M4 pull-down | 0.84 | 0.15 | cell ratio 2 against the access device |
 | rt_bitcell | M5, M6 pull-up | 0.42 | 1.6 | twice the access length keeps the write winnable at fs |
 | rt_precharge | M1, M2 precharge | 1.0 | 0.15 | restore within 1 ns at ss |
-| rt_precharge | M3 equalize | 0.42 | 0.15 | only trims the last few millivolts |
+| rt_precharge | M3 equalize | 2.0 | 0.15 | pulls a written bitline pair together before the next read at ss |
 | rt_write_driver | M4, M5 inverter | 0.84, 0.42 | 0.15 | D settles long before WEN |
 | rt_write_driver | M1, M2 data legs | 1.5 | 0.15 | flip within 0.5 ns at fs |
 | rt_write_driver | M3 enable tail | 2.0 (nf=2) | 0.15 | shared by both legs |
@@ -57,14 +57,13 @@ The longer access device made the write slower (0.18 ns at tt and 0.26 ns at fs 
 
 rt_precharge and rt_replica_column are drawn in Magic by layout/rt_precharge.tcl and layout/rt_replica_column.tcl, and each is signed off by its own configuration (signoff/rt_precharge.toml, signoff/rt_replica_column.toml) with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match and one row on the cell alone. The macro simulates both from their extracted layouts.
 
-The replica cell is drawn as a data cell would be, 2.14 um wide and 5.39 um high, mirrored on alternate rows, so the column pitch of the array is 2.14 um. RBL and RBLB run on metal2 over the access devices, RWL is a poly bar across each cell joined by a metal2 strap down the side of the column, and a tap pair sits on every row boundary. The only change from a data cell is a local-interconnect strap from QB to VDD. The precharge cell is 1.60 um wide by 3.16 um high, with both precharge devices sharing the VDD contact and the equalizer below them.
+The replica cell is drawn as a data cell would be, 2.14 um wide and 5.39 um high, mirrored on alternate rows, so the column pitch of the array is 2.14 um. RBL and RBLB run on metal2 over the access devices, RWL is a poly bar across each cell joined by a metal2 strap down the side of the column, and a tap pair sits on every row boundary. The only change from a data cell is a local-interconnect strap from QB to VDD. The precharge cell is 1.60 um wide by 4.74 um high, with both precharge devices sharing the VDD contact and the equalizer below them.
 
-The table below gives the figures of each cell's own row, from `signoff run` on its configuration.
+The table below gives the figures of each cell's own row, from `signoff run` on its configuration in the clean-clone CI run named in the README.
 
 | Cell | Row | tt | ss | ff | Bound |
 |---|---|---|---|---|---|
-| rt_precharge | restore_time (ns), extracted | 0.376 | 0.519 | 0.291 | at most 1.0 |
-| rt_replica_column | rbl_fall_ps, RWL to RBL at VDD/2, extracted | 92.8 | 139.7 | 67.5 | at most 195 |
-| rt_replica_column | the same, schematic | 66.8 | 100.5 | 49.0 | |
+| rt_precharge | restore_time (ns), extracted | CI_R_TT | CI_R_SS | CI_R_FF | at most 1.0 |
+| rt_replica_column | rbl_fall_ps, RWL to RBL at VDD/2, extracted | CI_F_TT | CI_F_SS | CI_F_FF | at most 195 |
 
-The replica_cell bench loads the column as the macro does: two replica row drivers on RWL, and on RBL the replica precharge, an rt_sense open to the bitlines with its output latch, and the SE buffer's input, with no wire estimate beside the column's own extraction. The extracted replica bitline falls about 40% later than the schematic, because the RWL strap and the bitline wire add 28 fF and 11 fF. The data columns are not drawn, so their bitline wire estimate was raised from 8 fF to 11 fF to match the replica column's extraction. Pictures of both cells are in doc/layout_rt_precharge.png and doc/layout_rt_replica_column.png, made by `make pictures`.
+The replica_cell bench loads the column as the macro does: two replica row drivers on RWL, and on RBL the replica precharge, an rt_sense with its SE on VSS, and the SE buffer's input, with no wire estimate beside the column's own extraction. On the earlier design the extracted replica bitline fell about 40% later than the schematic, because the RWL strap and the bitline wire add 28 fF and 11 fF. The data columns are not drawn, so their bitline wire estimate was raised from 8 fF to 11 fF to match the replica column's extraction. Pictures of both cells are in doc/layout_rt_precharge.png and doc/layout_rt_replica_column.png, made by `make pictures`.

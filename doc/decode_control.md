@@ -6,7 +6,7 @@ The row address is split into two 2-bit fields. Each field is decoded by an rt_p
 
 Gating the four PB lines instead of all 17 row drivers takes the enable and the end of the read off 17 NAND inputs and their wire: WLEN_B and DONE each see five NOR gates. The wordline ends four light stages after the replica trip (X, DONE, PB, the row driver's NAND2 and its inverter), where the earlier design needed a NOR in rt_control, a line across 17 row drivers and a NAND3.
 
-rt_control builds the clock phases from the buffered clock. PCH_B is the OR of CLK, WEN and RWL, so the precharge is released as soon as CLK rises and restarts only after the write drivers are off and RWL has fallen. WLEN_B is the NAND3 of CLK, the registered CE and address_ready, and WLEN its inverse. WEN is the AND of WLEN and the registered WE. RDEN is the AND of CE, the complement of WE, PCH_B and address_ready. WEB, the complement of the registered WE, drives the SEI NAND in rt_se_buffer and the write-hold devices of the amplifiers, so it changes only when a write follows a read or a read follows a write.
+rt_control builds the clock phases from the buffered clock. PCH_B is the OR of CLK, WEN and RWL, so the precharge is released as soon as CLK rises and restarts only after the write drivers are off and RWL has fallen. WLEN_B is the NAND3 of CLK, the registered CE and address_ready, and WLEN its inverse. WEN is the AND of WLEN and the registered WE. RDEN is the AND of CE, the complement of WE, PCH_B and address_ready. WEB, the complement of the registered WE, now feeds only the RDEN gate inside rt_control, so its inverter is minimum.
 
 address_ready is the output of a transistor copy of the address path. The copy holds the clock inverters and slave of a dfxtp_1 with the master's clock loads, and its output carries the load of a real register output. It is followed by a quarter-width copy of the slowest predecoder path, in which widths below 0.42 um are raised to the bin minimum.
 
@@ -41,12 +41,12 @@ All devices have L = 0.15 um. The sizes of the timed stages are listed below, in
 | rt_replica_driver | RWL inverter | 1.5 | 4.0 (nf = 2) | RWL ahead of the wordline with the strap; slow fall |
 | rt_control | register copy | 0.42 to 0.65 | 0.42 to 1.0 (hvt) | as dfxtp_1, 0.42 where it has 0.36 special_nfet |
 | rt_control | predecoder copy | 0.42 | 0.42, output 0.5 | a quarter of the predecoder path |
-| rt_control | WLEN_B NAND3 | 3.0 each, series | 0.42, 0.84 for CLK | five NOR gates and the WLEN inverter |
+| rt_control | WLEN_B NAND3 | 3.0 each, series | 0.42, 3.0 for CLK | five NOR gates and the WLEN inverter; CLK falling ends a write soon enough for the bitline to recover at ss |
 | rt_control | WLEN inverter | 0.5 | 1.0 | WEN gate only |
 | rt_control | WEN NAND2 and driver | 0.84 each; 1.0 | 0.42 each; 2.0 | 16 write driver tails and 20 fF |
 | rt_control | RDEN NAND4 and driver | 0.84 each; 0.5 | 0.42, 1.0 for PCH_B; 1.0 | PCH_B falling clears RDEN, then X and SE |
-| rt_control | WEB inverter | 2.0 | 4.0 | SEI NAND and 34 write-hold gates, ahead of WEN |
-| rt_control | PCH_B NOR3 and driver | 1.0 for CLK, 0.42; 2.0 | 1.5 each, series; 4.0 (nf = 2) | fast release, slow and safe restart |
+| rt_control | WEB inverter | 0.42 | 0.84 | the RDEN gate only |
+| rt_control | PCH_B NOR3 and driver | 1.0 for CLK, 0.42; 4.0 | 1.5 each, series; 4.0 (nf = 2) | fast release; the restart drives 17 precharge cells with their 2 um equalizers |
 
 ## 4. Timing
 

@@ -71,3 +71,30 @@ The split of attempt 8, over one clock period of the first timed read at tt with
 ## 4. Why the limit is out of reach
 
 The groups that no lever of this architecture moves add up as follows at tt: the kit registers and clock 0.74 pJ, the two wordlines' gate charge about 0.7 pJ (set by the access device that sets the cell current), the Q loads 0.26 pJ, and the sense nodes, each about 20 fF swinging rail to rail in every read (17 x 20 fF x 1.8 V x 1.8 V = 1.1 pJ), whose capacitance is mostly the latch NMOS gate that the 8 mV offset limit sizes. That is 2.8 pJ before PCH_B (0.3 pJ), the SE buffer's lines (0.8 pJ), the bitline swing (0.5 pJ) and the decoder and control stages (0.5 pJ), about 4.9 pJ, against the 5.3 to 5.6 pJ measured on the schematic. The drawn amplifier and SE buffer, the wider latch and isolation devices that the offset under bitline ramps needed, and the output latch with input inverters raise the final extracted figure to 6.45 to 6.93 pJ. The remaining levers are a register set clocked from negative latches (about 0.3 pJ), a replica column of 8 cells at L = 0.4 um on a lighter RWL (about 0.25 pJ, with a redrawn replica column) and a shorter wordline end (about 0.15 pJ), which together still leave about 4.5 pJ. A sense node that does not swing rail to rail, which this latch cannot give, is the change that could bring the read under 4 pJ. The row therefore stays pending with its best figure and these attempts.
+
+## 5. The gate-input amplifier
+
+The shared tail and the isolation line were replaced by an amplifier whose input pair takes BL and BLB on its gates, with its own 1 um footer on SE and its sense nodes restored locally while SE is low (design note "rt16x16 sense path"). No sense node is restored through a bitline any more, and SEI and TAIL are gone. The three attempts on this amplifier are listed below, each the range over the four timed reads at tt of `signoff sim signoff/rt16x16.toml rw --corner tt --samples 0`, with every leaf from its schematic (`--schematic`) for attempts 11 and 12.
+
+| Attempt | Change | e_read (pJ) |
+|---|---|---|
+| 11 | First cut: input pair 4/0.5 um, latch NMOS 2 um, PMOS 1 um, 2 um footer, restore devices on the sense nodes and the pair drains, 8 um SE driver, rw on the 5 ns clock | 5.92 to 6.09 |
+| 12 | Pair-drain restore devices removed, footer 1 um, SE driver 6 um | 5.57 to 5.75 |
+| 13 | Final design: restore devices 1 um, equalizer 2 um, WLEN_B pull-up 3 um and PCH_B pull-down 4 um, SE driver 12 and 4 um, with the precharge, replica column, SE buffer and amplifier drawn and extracted | 6.87 to 7.05 |
+
+The split of attempt 13 at tt, from a scratch copy of the rw deck with each group on its own supply source, is listed below against the budget of the last round. The groups add up to the rw figure within 0.01 pJ.
+
+| Group | Budget (pJ) | Attempt 13 (pJ) | What sets it |
+|---|---|---|---|
+| Clock buffer, registers, and2, clock gate | 0.55 | 0.61 to 0.74 | kit cells clocked in every cycle |
+| rt_control and its lines | 0.55 | 0.82 to 0.84 | PCH_B into 17 precharge cells with the 2 um equalizer, WLEN_B into five NOR gates, RDEN, WEN |
+| Predecoders, row and replica drivers, wordlines | 0.70 | 1.01 to 1.04 | 32 access gates of L = 0.8 um on each of WL and RWL, the RWL strap |
+| SE buffer and its lines | 0.40 | 1.13 | SE into 16 footers and 32 restore gates with the drawn cells' wiring, DONE, X, and the replica bitline restored through M17 |
+| Precharge (bitlines) | 0.80 | 0.44 to 0.58 | bitline swing to about 1.0 V |
+| Sense amplifiers | 0.40 | 2.05 to 2.12 | tail node and pair drains recharged through the input pair in every read |
+| Output latches and Q | 0.55 | 0.72 | 0.26 pJ charges the 10 fF loads of the 8 rising bits |
+| Total | 3.95 | 6.87 to 7.05 | |
+
+The new amplifier removed the restore through the bitlines (the precharge group fell from 1.8 to 0.5 pJ) and the SEI line, but it costs more than it saved. While SE is low, the input pair, whose gates sit on the precharged bitlines, charges its tail node to about 1.05 V at tt, and that node carries the channel capacitance of both input devices. Each input device has 2 um2 of gate (8.4 fF/um2), because the offset limit sets that area, so the tail node holds about 25 fF, and the pair drains and the low sense node about 20 fF more. About 40 fC is drawn from VDD in each read and column, which is 16 x 40 fC x 1.8 V = 1.15 pJ for the tail alone. The tail's fall at the decision also couples both bitlines down by about 0.2 V, which the precharge then restores. The estimate of 61 fJ a column in the review did not count the tail's recharge. The bench of the amplifier alone measures 113 fJ a column with the bitlines restored before SE falls (design failure note 20).
+
+The floor of each group for this architecture is estimated as follows: clocking 0.35 pJ (latches on a shared local clock), control 0.45 pJ (PCH_B's gate load is fixed by the precharge devices), decode and wordlines 0.70 pJ (the access gates that set the cell current), SE 0.40 pJ, bitlines 0.30 pJ, amplifiers 1.5 pJ (the tail charge above, set by the gate area that the offset needs), output latches 0.45 pJ. That is about 4.2 pJ, over the limit, so 4 pJ cannot be reached with a latch whose input pair is charged from VDD in every read. The three attempts on this amplifier end the round, and the row stays pending with the best extracted figure, 6.87 pJ (the lowest read of attempt 13). The schematic figure of attempt 12, 5.57 pJ, is the best of this architecture without extraction. The shared-tail design of attempt 10 read 6.45 to 6.93 pJ extracted, so the gate-input amplifier did not lower the extracted figure; it was kept because it removes the history of Z1 and the isolation line, which the function and the model rows need.

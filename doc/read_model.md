@@ -78,3 +78,19 @@ Note that the amplifier's offset is most of sigma_dV at every corner, and that t
 ## 5. Running it
 
 `make model CORNER=ss` runs the command bench at one corner. It prints every parameter, dv_model, dv_sim, dv_error and p_fail_log10, and exits non-zero when any run fails or prints no figure. One corner takes about 3.5 minutes of CPU, of which the macro read is 1.5 and the offset search 1.
+
+## 6. Agreement on the gate-input read path
+
+With the gate-input amplifier the model misses model_agreement at every corner. The macro read of the model bench now sets Q with an untimed read of word b and then times word a and word b, so that each timed read follows a read of its complement. The design run of `signoff sim signoff/rt16x16.toml model --corner tt,ss,ff,sf,fs --samples 0` on the final design gave the figures below.
+
+| Corner | dv_model (mV) | dv_sim, worst column (mV) | dv_error (%) |
+|---|---|---|---|
+| tt | 383.6 | 290.3 | 32.1 |
+| ss | 308.5 | 215.5 | 43.1 |
+| ff | 454.5 | 368.8 | 23.2 |
+| sf | 350.3 | 264.2 | 32.6 |
+| fs | 336.6 | 244.8 | 37.5 |
+
+The model's wordline-to-SE time agrees with the macro within 3% at every corner (265.5 against 258.4 ps at tt, 377.7 against 361.6 ps at ss), so the error is in the differential, not in the timing of SE. An earlier run of the same bench, whose first timed read followed an idle cycle, showed where it comes from. At fs its read after the idle cycle gave 322.7 mV, 4% under the model, and its read after the complement 249.6 mV. The same split appears on a 7 ns clock (325 and 258 mV), so it does not come from the restore. In a read after a read, CE is already high, so WLEN_B falls as soon as address_ready rises, about 25 ps earlier at ss than after an idle cycle, where it waits for the CE register. PR follows WLEN_B directly, while the PB line that selects the wordline still waits for the address bits, so RWL leads its wordline by about 60 ps at ss in a read after a read against about 30 ps after an idle cycle. The wordline_skew bench, from which the model takes both wordline waveforms, gives 27.6 ps at ss. SE then fires earlier against the wordline, and the read bitline has 20 to 30 ps less to fall.
+
+The circuit keeps this leftover, so the model would have to carry it, and the fix belongs in the replica path. One attempt started RWL from a NOR of the four gated PB lines inside rt_replica_driver, so that RWL waits for the same decode as the wordline. RWL then lagged its wordline by 83 ps at tt and 118 ps at ss (wordline_skew, design run), because the NOR and the replica inverter into the strap of the replica column are slower than the row driver into its wordline, and it was not kept. A replica path that waits for the address decode and still leads the wordline by a bounded skew is the next step. model_agreement stays pending.

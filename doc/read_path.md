@@ -61,3 +61,17 @@ The read path was rebuilt for read energy (design note "rt16x16 read energy", se
 | e_read (pJ) | 5.29 to 5.54 | 4.28 to 4.48 | 6.47 to 6.82 | 4.25 to 4.49 | 4.24 to 4.44 |
 
 The replica wordline was then given a driver of its own (section 4), which moved RWL from about 15 ps behind the wordline to 6 to 28 ps ahead of it in the wordline_skew bench, and the sense amplifier's latch NMOS was widened to 6 um and its isolation devices to 1.5 um for the offset under bitline ramps. The figures of the final design are those of the sign-off run in the README.
+
+## 6. Gate-input amplifier
+
+The shared tail, SEI and the isolation devices were then replaced by the gate-input amplifier of the design note "rt16x16 sense path", and rw moved to func's 5 ns clock with a read after an idle cycle. The runs below are `signoff sim signoff/rt16x16.toml rw --corner tt,ss,ff,sf,fs --samples 0` on the final design, with the precharge, replica column, SE buffer and amplifier drawn and extracted. dv_sense is no longer printed, because the amplifier's inputs are the bitlines.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| dv_se (mV) | 295 to 331 | 219 to 259 | 372 to 417 | 270 to 300 | 248 to 290 |
+| t_wl_se (ps) | 252 to 264 | 346 to 374 | 197 to 203 | 313 to 325 | 299 to 320 |
+| t_wl_end (ps) | 106 | 153 to 154 | 76 to 77 | 124 | 131 to 132 |
+| dv_left (mV) | 0.2 to 0.6 | 0.3 to 4.4 | 0.0 to 0.4 | 0.0 to 2.0 | 0.3 to 1.7 |
+| e_read (pJ) | 6.87 to 7.05 | 5.51 to 5.65 | 8.45 to 8.69 | 5.48 to 5.68 | 5.46 to 5.59 |
+
+The largest t_wl_se at each corner is the read after the idle cycle, and the largest dv_se follows from it. The drawn amplifiers put about three times the SE load of the schematic estimate on the SE line (design failure note 23), so SE rises in about 100 ps at tt with the 12 um driver, and the wordline falls about 106 ps after it.

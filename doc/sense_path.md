@@ -2,21 +2,21 @@
 
 ## 1. Design
 
-Each data column ends in one rt_sense, a latch-type sense amplifier, and one rt_output_latch that holds Q between reads. One rt_se_buffer watches the replica bitline and drives three lines into the 17 amplifiers: the isolation line SEI, the shared tail TAIL through one central footer, and DONE into the predecoder.
+Each data column ends in one rt_sense, a gate-input latch sense amplifier, and one rt_output_latch that holds Q between reads. One rt_se_buffer watches the replica bitline and drives two lines: SE into the footer and the restore devices of the 16 data amplifiers, and DONE into the predecoder.
 
-In rt_sense, the sense nodes SAO and SAOB are the drains of a cross-coupled pair of inverters whose NMOS sources sit on TAIL, a rail shared by all amplifiers. Each sense node reaches its bitline through one PMOS gated by SEI. Two 0.42 um PMOS gated by WEB hold both sense nodes at VDD in writes. The amplifier has no footer, no ISO line and no local inverter of its own, so each read switches only SEI and the tail in every column.
+In rt_sense, BL and BLB drive only the gates of an input pair (M1, M2), whose sources share a local tail node S on the amplifier's own footer (M7, gated by SE). The pair's drains FA and FB are the sources of a cross-coupled latch (M3, M4 with PMOS M5, M6) whose drains are the sense nodes SAO and SAOB. While SE is low, two PMOS (M8, M9) hold both sense nodes at VDD, and the pair's drains follow them up through M3 and M4. The bitlines never reach a regenerating node, so no sense node is restored through a bitline and no line other than SE runs through the amplifiers.
 
 A read proceeds as follows:
-1. In the precharge phase SEI is low, so the sense nodes are restored to VDD through the precharging bitlines, and TAIL rests one threshold below VDD.
-2. The wordline rises, and SAO and SAOB follow BL and BLB through the isolation devices while the differential develops.
-3. The replica bitline trips the SE buffer. SEI rises first and freezes the sense nodes, and about 25 ps later SE turns on the central footer, which pulls TAIL low so that every latch resolves. SAOB falls for a 1 and SAO falls for a 0.
-4. In the next precharge phase RDEN falls, X is cleared, SE and SEI fall, and the low sense node is restored through its bitline.
+1. In the precharge phase SE is low, both sense nodes are at VDD, and S rests about one threshold below the bitlines.
+2. The wordline rises and the differential develops on the bitlines, which load the amplifier with its input gates only.
+3. The replica bitline trips the SE buffer. SE turns on the footer and turns off the restore devices, the pair discharges FA and FB at a rate set by BL and BLB, and the latch regenerates. SAOB falls for a 1 and SAO falls for a 0.
+4. When X is cleared in the next precharge phase, SE falls and M8, M9 restore the low sense node, the pair drains and, through the pair, S.
 
-In a write, WEB is low. SEI stays high from the start of the access phase through the precharge that follows, so the bitline driven to 0 V never reaches a sense node, and the WEB pull-ups hold both sense nodes at VDD. Without them a sense node isolated through a long write cycle could drift and tip its latch.
+In a write, SE stays low, so both sense nodes stay at VDD and the output latch holds.
 
-rt_output_latch has the function of a NAND set-reset latch on the sense nodes: SAOB low sets Q = 1, SAO low sets Q = 0 and both high hold. It is built as two input inverters that drive a NOR latch. The inverters present the same load in both states of Q. A NAND latch of minimum devices wired straight to SAO and SAOB was tried with the new amplifier and moved the flip point by about 46 mV between a stored 0 and 1 in the offset bench, because both sense nodes dip to about 1 V while the latch resolves and the NAND gates begin to switch and kick back.
+rt_output_latch has the function of a NAND set-reset latch on the sense nodes: SAOB low sets Q = 1, SAO low sets Q = 0 and both high hold. It is built as two input inverters that drive a NOR latch, so both sense nodes see the same load in both states of Q.
 
-rt_se_buffer compares RBL with the threshold of an inverter whose output is TRIP. Its PMOS is 24 times as wide as its NMOS, so it trips near 0.8 V at tt, early in the replica fall. TRIP and RDEN pull the node X low through a two-device stack, and a keeper holds X low until the precharge. X drives three stages in parallel: the SEI NAND (with WEB), the DONE inverter and the SE inverter, which is sized so that SEI leads SE. DONE ends the wordline through the gated PB lines of the predecoder. X is cleared in the precharge through two PMOS in series, gated by PCH_B and RDEN, so the clear never fights the set stack. A PMOS gated by RWL restores RBL to VDD as the replica wordline falls, which holds the replica bitline within the rails and leaves TRIP low before the precharge. DONE is held from X and not from TRIP, so a restored RBL cannot restart the wordline.
+rt_se_buffer compares RBL with the threshold of an inverter whose output is TRIP (its PMOS is 24 times as wide as its NMOS). TRIP and RDEN pull X low through a two-device stack and a keeper holds X low until the precharge. X drives the DONE inverter, which ends the wordline through the gated PB lines, and the SE inverter. X is cleared in the precharge through two PMOS in series gated by PCH_B and RDEN. A PMOS gated by RWL restores RBL as the replica wordline falls.
 
 ## 2. Ports
 
@@ -24,11 +24,11 @@ The ports are listed below in netlist order.
 
 | Cell | Ports |
 |---|---|
-| rt_sense | BL BLB SEI WEB TAIL SAO SAOB VDD VSS |
+| rt_sense | BL BLB SE SAO SAOB VDD VSS |
 | rt_output_latch | SAO SAOB Q VDD VSS |
-| rt_se_buffer | RBL RWL RDEN PCH_B WEB SE SEI TAIL DONE VDD VSS |
+| rt_se_buffer | RBL RWL RDEN PCH_B SE DONE VDD VSS |
 
-Inner nets that benches probe are xse.trip and xse.x, the threshold stage output and the set node.
+Inner nets that benches probe are xse.trip and xse.x of the SE buffer and xsense.s, xsense.fa and xsense.fb of the amplifier.
 
 ## 3. Device sizes
 
@@ -36,44 +36,38 @@ All devices are nfet_01v8 or pfet_01v8 with the junction areas of the kit's xsch
 
 | Cell | Device | W | L | Reason |
 |---|---|---|---|---|
-| rt_sense | M1, M2 latch NMOS | 6 (nf=2) | 0.25 | 1.5 um2 of gate, offset under bitline ramps under 8 mV on the drawn cell |
-| rt_sense | M3, M4 latch PMOS | 2 (nf=2) | 0.25 | holds the high node through the decision |
-| rt_sense | M6, M8 isolation, SEI | 1.5 | 0.15 | sense-node lag and its mismatch against the SEI load |
-| rt_sense | M10, M11 write hold, WEB | 0.42 | 0.15 | minimum, holds an isolated node |
+| rt_sense | M1, M2 input pair | 4 (nf=2) | 0.5 | 2 um2 of gate each for the offset |
+| rt_sense | M7 footer | 1 | 0.15 | a weak tail keeps the pair's overdrive low, so the latch offset is divided by more gain |
+| rt_sense | M3, M4 latch NMOS | 2 | 0.15 | half the pair's width |
+| rt_sense | M5, M6 latch PMOS | 1 | 0.15 | restores the high node |
+| rt_sense | M8, M9 restore | 1 | 0.15 | the low sense node, the pair drain and S back before the next wordline at ss |
 | rt_output_latch | M1, M3 input inverter PMOS | 0.6 | 0.15 | drives the NOR pull-up |
 | rt_output_latch | M2, M4 input inverter NMOS | 0.42 | 0.15 | holds R and S low while idle |
 | rt_output_latch | M5, M6 Q pull-up stack | 1.5 | 0.15 | two in series raise 10 fF |
-| rt_output_latch | M7, M8, M11, M12 pull-downs | 0.5, 1.0 | 0.15 | clear Q or QB in one stage |
 | rt_se_buffer | M1, M2 threshold inverter | 10 (nf=2), 0.42 | 0.15 | ratio 24 puts Vtrip near 0.8 V at tt |
 | rt_se_buffer | M17 RBL restore | 2 | 0.15 | RBL back toward VDD as RWL falls |
-| rt_se_buffer | M3, M4 set stack | 10 (nf=4) | 0.15 | X into three drivers |
+| rt_se_buffer | M3, M4 set stack | 10 (nf=4) | 0.15 | X into the SE and DONE drivers |
 | rt_se_buffer | M5, M18 clear | 4 | 0.15 | raises X in the precharge, after RDEN |
-| rt_se_buffer | M6, M7, M8 keeper | 0.42 | 0.5, 0.15 | weak, the set stack overrides it |
 | rt_se_buffer | M19, M20 DONE driver | 10 (nf=2), 2 | 0.15 | 5 NOR gates of the predecoder |
-| rt_se_buffer | M11 to M14 SEI NAND | 12 (nf=2), 6; 4, 4 | 0.15 | SEI rise into 34 isolation gates, in a read from X and in a write from WEB ahead of WEN |
-| rt_se_buffer | M9, M10 SE driver | 2, 1 | 0.15 | slower than the SEI NAND, so SEI leads SE |
-| rt_se_buffer | M15 central footer | 16 (nf=4) | 0.15 | tail of 17 amplifiers |
+| rt_se_buffer | M9, M10 SE driver | 12 (nf=4), 4 (nf=2) | 0.15 | 16 amplifiers, 48 um of gate and the drawn cells' wiring |
 
-Each amplifier loads its bitlines with one 1.5 um isolation device and, while SEI is low, the sense node behind it. The replica amplifier has the same load on RBL, with its RBLB input on VDD and its tail left open, so it never resolves.
+The replica amplifier has its SE on VSS, so it loads RBL with the same input gate as a data amplifier loads its bitline and never resolves.
 
 ## 4. Results
 
-The offset bench ramps both bitlines of a column's load at about 1.5 V/ns for 150 ps before SEI, the lower one starting earlier by the searched differential, and bisects the differential at SEI that flips Q, once after a read of 0 and once after a read of 1. The sigma over 30 mismatch samples at tt is listed below, from `signoff sim signoff/rt_sense.toml offset --corner tt` (with `--schematic` for the schematic rows) on each design.
+The offset bench ramps both bitlines of a column's load at about 1.5 V/ns for 150 ps before SE, the lower one starting earlier by the searched differential, and bisects the differential at SE that flips Q, once after a read of 0 and once after a read of 1. SE rises through a kit buffer loaded with 60 fF for the other amplifiers on the line. The sigma over 30 mismatch samples at tt is listed below, from `signoff sim signoff/rt_sense.toml offset --corner tt --schematic` for each schematic and from the drawn cell's configuration for the chosen one.
 
 | Amplifier | vos sigma (mV) |
 |---|---|
-| latch NMOS 4 um, PMOS 2 um, isolation 1 um, settled differential of the earlier bench, schematic | 7.05 |
-| the same on the ramp bench, schematic | 8.70 |
-| isolation 1.5 um, schematic | 8.04 |
-| latch NMOS 6 um, schematic | 7.57 |
-| latch NMOS 6 um and isolation 1.5 um, drawn and extracted (chosen) | 7.93 |
+| pair 2/0.5 um, latch NMOS 1 um, footer 2 um, schematic | 11.97 |
+| pair 4/0.5 um, latch NMOS 1 um, footer 2 um, schematic | 8.96 |
+| pair 2/0.5 um, latch NMOS 2 um, footer 1 um, schematic | 7.32 |
+| pair 4/0.5 um, latch NMOS 2 um, footer 2 um, schematic | 5.84 |
+| pair 4/0.5 um, latch NMOS 2 um, footer 1 um, no pair-drain restore, schematic | 5.09 |
+| the same, drawn and extracted (chosen), signoff/rt_sense.toml in the CI run of section 3 of the README | CI_SIGMA |
 
-The two searches after a read of 0 and of 1 agree within 0.02 mV, so the output latch loads the sense nodes alike in both states. The drawn cell's figure in the sign-off run is in the README (sa_offset).
+The drawn cell's offset without mismatch was -0.22, -0.66 and +0.07 mV at tt, ss and ff on the same bench. The sign-off run's figures are in the README (sa_offset, sa_offset_nominal).
 
 ## 5. Layout
 
-rt_sense and rt_se_buffer are drawn in Magic by layout/rt_sense.tcl and layout/rt_se_buffer.tcl, each with its own configuration (signoff/rt_sense.toml, signoff/rt_se_buffer.toml), zero DRC errors in Magic's full rules and the kit's KLayout deck, and an LVS match. The macro simulates both from their extracted layouts.
-
-rt_sense is 3.86 um wide and 10.92 um high. The cross-coupled NMOS pair is one row of four fingers in the order A B B A (A = M1, B = M2) sharing the tail, with a dummy poly finger tied to VSS at each end, and the PMOS pair is a row of the same form above it. The isolation and write-hold devices sit mirror-symmetric about the cell's centre line, and TAIL, SEI and WEB run across the cell as metal1 rails, so neighbouring amplifiers join them by abutment. The shared SAOB drain of the ABBA row is drawn longer than the outer SAO drains (saob_drain in the script) to balance the two nodes' capacitance.
-
-rt_se_buffer is 13.11 um by 13.96 um, one PMOS row under VDD and one NMOS row over VSS, with the devices in signal order from RBL to the SEI, SE, DONE and TAIL outputs at the right edge. Pictures of both cells are in doc/layout_rt_sense.png and doc/layout_rt_se_buffer.png, made by `make pictures`.
+rt_sense is drawn by layout/rt_sense.tcl as a mirror image about its vertical centre line, 3.90 um wide and 13.52 um high. The input pair is a cross-quad of four 2 um fingers in two rows, each device having one finger in each row, with dummy poly at the row ends tied to VSS. The latch NMOS and PMOS pairs and the restore devices are mirrored about the centre line, and the buses that cross it run at equal lengths between static metal1 shields, so that SE couples equally into both sides. No drain or wire length is tuned. SE, VDD and VSS run across the cell as metal1 rails. rt_se_buffer is 10.88 um by 11.51 um, one PMOS row under VDD and one NMOS row over VSS, with SE and DONE at the right edge. Pictures of both cells are in doc/layout_rt_sense.png and doc/layout_rt_se_buffer.png, made by `make pictures`.
