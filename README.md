@@ -43,20 +43,20 @@ Q changes only in a read cycle and is unknown after power-up until the first rea
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/rt16x16.toml` as run by `bash .ci/run` on a clean clone of commit 7019c8a with an empty HOME, at the five corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 0 C), sf (fast N, slow P, 1.62 V, 85 C) and fs (slow N, fast P, 1.62 V, 0 C). The commit after it only lists q_write_mv as printed in mV (the run failed the row q_hold_in_write for its small value alone, 0.017 mV), puts model_agreement in signoff/pending and changes documents; that commit's own clean-clone run is CI's. Mismatch samples are fixed-seed draws at tt. The precharge, replica column, SE buffer and sense amplifier are simulated from their extracted layouts, the other leaf cells from their schematics with estimated wire loads, and the kit cells from the kit's layout, extracted.
+The figures below come from `signoff run signoff/rt16x16.toml` as run by `bash .ci/run` on a clean clone of commit 397f875 with an empty HOME, at the five corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 0 C), sf (fast N, slow P, 1.62 V, 85 C) and fs (slow N, fast P, 1.62 V, 0 C). Mismatch samples are fixed-seed draws at tt. The precharge, replica column, SE buffer and sense amplifier are simulated from their extracted layouts, the other leaf cells from their schematics with estimated wire loads, and the kit cells from the kit's layout, extracted.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | Function, checkerboard and inverse, 32 writes and 32 reads | 0 errors | 0 | all five corners and 3 mismatch samples |
-| Access time, CLK to the last Q bit at VDD/2, 10 fF load | at most 5 ns (stretch 3.5 ns) | 2.67 ns worst, 1.85 ns at tt | ss |
-| Bitline differential at SE | at least 60 mV | 192 mV least | ss |
-| Bitline differential at SE, 10 mismatch samples | at least 60 mV | 214 mV least | tt sample 6 |
-| Largest over smallest differential | at most 2.2 | 1.70 | ff over ss |
-| Sense-amplifier offset sigma, 30 samples, drawn amplifier, bitline ramps | at most 8 mV | 7.92 mV | tt |
+| Access time, CLK to the last Q bit at VDD/2, 10 fF load | at most 5 ns (stretch 3.5 ns) | 2.76 ns worst, 1.90 ns at tt | ss |
+| Bitline differential at SE | at least 60 mV | 219 mV least | ss |
+| Bitline differential at SE, 10 mismatch samples | at least 60 mV | 230 mV least | tt sample 6 |
+| Largest over smallest differential | at most 2.2 | 1.90 | ff over ss |
+| Sense-amplifier offset sigma, 30 samples, drawn amplifier, bitline ramps | at most 8 mV | 5.01 mV | tt |
 | Bitcell read SNM (schematic) | at least 140 mV | 373 mV | sf |
-| Read energy per access | at most 4 pJ | 6.45 to 6.93 pJ, not met | tt |
-| Standby current (stretch) | at most 1 uA | 7.24 uA, not met | ff, 85 C |
-| Model's differential at SE against the transistors | at most 15% | 16.8% at ss, not met; 0.04 to 8.4% elsewhere | ss |
+| Read energy per access | at most 4 pJ | 6.87 to 7.05 pJ, not met | tt |
+| Standby current (stretch) | at most 1 uA | 6.91 uA, not met | ff, 85 C |
+| Model's differential at SE against the transistors | at most 15% | 23.2 to 43.1%, not met | every corner |
 | March C- bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
 | Controller's setup and hold slack, 5% derate | at least 0 | 1.439 ns, 0.180 ns | slow, fast Liberty |
 | Controller's routing and antenna violations | 0 | 0 | OpenROAD |
@@ -65,20 +65,21 @@ The rows of the design's own budgets, at every corner, are listed below.
 
 | Row | Bound | Result | Where |
 |---|---|---|---|
-| Wordline to SE | at most 350 ps | 335 ps worst, 185 to 255 ps elsewhere | ss |
-| SE to the wordline's fall (wordline_end) | at most 200 ps | 173 ps worst, 86 ps least | ss, ff |
-| Lowest bitline level in a read | at least 500 mV | 1064 mV least | sf |
-| Sense-node differential at SE | at least 40 mV | 87.7 mV least | ss |
-| Sense-node differential at SE, 10 mismatch samples | at least 40 mV | 81.8 mV least | tt sample 6 |
-| Highest RBL above VDD, lowest RBL | at most 300 mV, at least -300 mV | 102 mV, -151 mV | tt, ss |
-| RWL against the selected wordline at 50% | -50 to 0 ps | -28.1 to -5.7 ps | ff |
-| Cell write time through a column | at most 1.0 ns | 0.671 ns worst | ss |
-| Sense-node droop, Q movement over 20 us idle | at most 100 mV | 0.23 mV, 0.39 mV | ff |
-| Q movement in a write that follows a read | at most 100 mV | 0.017 mV | |
+| Wordline to SE | at most 350 ps | 374 ps after an idle cycle, 346 to 349 ps after a read or write, not met; 197 to 325 ps elsewhere | ss |
+| SE to the wordline's fall (wordline_end) | at most 200 ps | 154 ps worst, 76 ps least | ss, ff |
+| Lowest bitline level in a read | at least 500 mV | 874 mV least | sf |
+| Differential left where the next wordline starts (restore_leftover) | at most 5 mV | 4.40 mV worst, 0.61 mV at tt | ss |
+| Weak cell at 59.8 mV at SE at ss, read after its complement (read_at_limit) | 0 errors | 0 | every corner |
+| Amplifier offset without mismatch (sa_offset_nominal) | at most 2 mV | 0.66 mV worst | sf |
+| Highest RBL above VDD, lowest RBL | at most 300 mV, at least -300 mV | 120 mV, -144 mV | fs, ss |
+| RWL against the selected wordline at 50% | -50 to 0 ps | -27.6 to -6.0 ps | ss, ff |
+| Cell write time through a column | at most 1.0 ns | 0.676 ns worst | ss |
+| Sense-node droop, Q movement over 20 us idle | at most 100 mV | 0.92 mV, 0.81 mV | ss, tt |
+| Q movement in a write that follows a read | at most 100 mV | 2.2 mV | ss |
 
-The differential at SE is 262 mV (tt), 192 mV (ss), 322 mV (ff), 242 mV (sf) and 213 mV (fs). The read path, its attempts on read energy and the analysis of why 4 pJ is out of reach are in the design notes "rt16x16 read path", "rt16x16 sense path", "rt16x16 decode and control" and "rt16x16 read energy". The crossings outside CI were not rerun on this read path; the design note "rt16x16 crossing runs" holds the runs of the earlier one.
+The differential at SE is 295 to 331 mV at tt, 219 to 259 mV at ss, 372 to 417 mV at ff, 270 to 300 mV at sf and 248 to 290 mV at fs, over 16 columns and four timed reads. The drawn cells' own configurations give a sense-amplifier offset sigma of 4.83 mV and at most 0.37 mV without mismatch (rt_sense at tt, ss, ff), an SE delay of 161 ps at ss (rt_se_buffer), a restore time of 0.654 ns at ss (rt_precharge) and a replica bitline fall of 174 ps at ss (rt_replica_column), each ending in SIGNOFF PASS. The read path, its attempts on read energy and the analysis of why 4 pJ is out of reach are in the design notes "rt16x16 read path", "rt16x16 sense path", "rt16x16 decode and control" and "rt16x16 read energy"; the model's miss is analysed in "rt16x16 read-path model", section 6. The crossings outside CI were not rerun on this read path; the design note "rt16x16 crossing runs" holds the runs of an earlier one.
 
-Three faults are planted, each a patch under tests/faults/ applied to a copy: WEN timed by CLK (review finding R1), caught by access_time; a replica wordline driver with twice its PMOS, caught by replica_wordline_skew; and a March element that reads the wrong polarity, caught by the controller's bench. The layout fault of the precharge is caught by its own configuration's LVS.
+Three faults are planted, each a patch under tests/faults/ applied to a copy: WEN timed by CLK (review finding R1), caught by access_time, where a read whose Q never moves prints an infinite access time; a replica wordline driver with twice its PMOS, caught by replica_wordline_skew; and a March element that reads the wrong polarity, caught by the controller's bench. The layout fault of the precharge is caught by its own configuration's LVS.
 
 ## 4. Getting started
 
@@ -116,13 +117,13 @@ The commands below set everything up and run it on a fresh machine:
 
 CI runs `bash .ci/run` in a clean clone. It checks that ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and signoff are on the machine, installs pytest, numpy and scipy with pip (`make setup`), runs the tests under tests/, netlists the leaf cells with xschem, draws the core with Magic, checks that the committed whole-macro decks are what benches/write_decks.py writes, runs `signoff run` on every configuration in signoff/, and prints the open items and its own wall and CPU time. It fails on SIGNOFF FAIL or ERROR, on a failed test and on a stale deck.
 
-The times below were measured on this project's 8-core machine with `bash .ci/run` on a clean clone of commit 7019c8a and an empty HOME. That run failed at the rt16x16 configuration (section 3), so .ci/run printed no total of its own; the figures are the ngspice analysis times of its runs and the spec check's wall time as signoff printed them. Every transient runs with KLU; rw runs a 7 ns clock and func a 5 ns clock.
+The times below were measured on this project's 8-core machine with `bash .ci/run` on a clean clone of commit 397f875 and an empty HOME. Every transient runs with KLU, and rw and func both run a 5 ns clock.
 
 | Item | Time |
 |---|---|
-| One func run (66 cycles, 340 ns of transient), ngspice analysis time | about 520 s |
-| One rw run (8 cycles, with its 20 ps time points through the three timed reads), ngspice analysis time | about 190 s |
-| rt16x16 spec check (8 func, 15 rw, 5 model, 30 offset and the other benches), wall | 1,354 s |
-| ngspice analysis time of the rt16x16 spec benches other than model and offset | 124 CPU minutes (func 69, rw 48) |
+| One func run (66 cycles, 330 ns of transient), ngspice analysis time | 474 to 586 s |
+| One rw run (10 cycles, with its 20 ps time points through the four timed reads), ngspice analysis time | 135 to 238 s |
+| Whole CI, wall | 1,883 s |
+| Whole CI, CPU (user and system of every process, as .ci/run prints it) | 183.1 CPU minutes |
 
-With the model (about 15 CPU minutes), the offset search, the three planted faults (about 15 CPU minutes), the four drawn cells' configurations and the controller's flow, the whole sign-off is estimated at about 170 CPU minutes, over the aim of 150 CPU minutes; on a 2-core machine that is about 85 minutes, under CI's limit of 120 minutes. This is an estimate from the times above, and the whole CI's CPU time was not measured in a green run. The earlier design took 340 CPU minutes in its review run; func on a 5 ns clock (from 7 ns) halved its runs, and the design benches of the old decoder were removed.
+The CPU time is over the aim of 150 CPU minutes (listed in signoff/pending). An earlier clean-clone run of the same design (commit 83eff58, before the model read and the weak cell were changed) took 1,680 s and 167.2 CPU minutes; the later run shared the machine with other simulations for part of its time. On a 2-core machine of this kind the sign-off is estimated at about 92 minutes (the CPU time over two cores), under CI's limit of 120 minutes; that estimate was not run. func's eight runs take about 40% of it and rw's fifteen about 25%.

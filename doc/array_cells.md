@@ -63,7 +63,7 @@ The table below gives the figures of each cell's own row, from `signoff run` on 
 
 | Cell | Row | tt | ss | ff | Bound |
 |---|---|---|---|---|---|
-| rt_precharge | restore_time (ns), extracted | CI_R_TT | CI_R_SS | CI_R_FF | at most 1.0 |
-| rt_replica_column | rbl_fall_ps, RWL to RBL at VDD/2, extracted | CI_F_TT | CI_F_SS | CI_F_FF | at most 195 |
+| rt_precharge | restore_time (ns), extracted | 0.482 | 0.654 | 0.379 | at most 1.0 |
+| rt_replica_column | rbl_fall_ps, RWL to RBL at VDD/2, extracted | 115.9 | 173.6 | 82.4 | at most 195 |
 
 The replica_cell bench loads the column as the macro does: two replica row drivers on RWL, and on RBL the replica precharge, an rt_sense with its SE on VSS, and the SE buffer's input, with no wire estimate beside the column's own extraction. On the earlier design the extracted replica bitline fell about 40% later than the schematic, because the RWL strap and the bitline wire add 28 fF and 11 fF. The data columns are not drawn, so their bitline wire estimate was raised from 8 fF to 11 fF to match the replica column's extraction. Pictures of both cells are in doc/layout_rt_precharge.png and doc/layout_rt_replica_column.png, made by `make pictures`.

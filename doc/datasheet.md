@@ -6,14 +6,14 @@
 
 rt16x16 holds the routing table of the event processors of a 1,024-pixel cell-interface chip. Each detected spike reads one 16-bit word: a 10-bit destination pixel (D[9:0]) and a 6-bit delay and duration code (D[15:10]). Inputs are registered on the rising clock edge, a read or a write completes while the clock is high, and the bitlines are precharged while it is low.
 
-Sense enable is timed by a replica bitline. A replica column of 16 bitcells, with the precharge, amplifier load and wiring of a data column, is discharged by all of its cells when the replica wordline rises with the selected wordline. An SE buffer with a high threshold raises the isolation line SEI of the 16 latch-type sense amplifiers when the replica bitline crosses it and then turns on their shared footer, so the bitline differential at sensing follows the cell current over process, supply and temperature. The replica trip also ends the wordline through the gated predecode lines.
+Sense enable is timed by a replica bitline. A replica column of 16 bitcells, with the precharge, amplifier load and wiring of a data column, is discharged by all of its cells when the replica wordline rises with the selected wordline. An SE buffer with a high threshold raises SE when the replica bitline crosses it, which turns on the footer of each of the 16 sense amplifiers, so the bitline differential at sensing follows the cell current over process, supply and temperature. The replica trip also ends the wordline through the gated predecode lines.
 
 The macro contains the following blocks:
 - a 16 by 16 array of 6T bitcells at logic rules (access 0.42/0.8 um, pull-down 0.84/0.15 um, pull-up 0.42/1.6 um);
 - a precharge and equalize cell on each bitline pair and on the replica pair;
 - two 2-to-4 predecoders, the high one gated by the wordline enable and DONE, 16 NAND2 row drivers and a replica wordline driver;
-- the replica column with its SE buffer, which drives SEI, DONE and the central footer of the amplifiers' shared tail;
-- on each column a sense amplifier with one PMOS isolation device a side on SEI, an output latch driving Q and a write driver;
+- the replica column with its SE buffer, which drives SE and DONE;
+- on each column a latch sense amplifier whose input pair takes the bitlines on its gates, with its own footer and restore devices, an output latch driving Q and a write driver;
 - the control (clock phases, a matched decode delay for the wordline enable, write and read enables) and kit registers (sky130_fd_sc_hd__dfxtp_1) on every input, the 16 data registers behind a kit clock gate.
 
 A March C- self-test controller, rt_bist, is delivered as synthesisable SystemVerilog (section 8).
@@ -58,11 +58,11 @@ A read is shown below. The figures are those of the typical corner, from the clo
 The order of events in a read is as follows:
 1. The clock buffer and registers take the inputs, and the precharge turns off.
 2. After a matched copy of the register and predecoder delay, WLEN_B falls, and the selected wordline and the replica wordline follow through the gated PB and PR lines.
-3. The replica bitline falls to the SE buffer's threshold. SEI rises and the isolation devices freeze the sense nodes, then SE turns on the central footer and the latches resolve.
+3. The replica bitline falls to the SE buffer's threshold. SE turns on the footer of every amplifier, and each latch resolves from the differential on its input gates.
 4. DONE, from the replica trip, pulls the PB and PR lines low, which ends the wordline, and the output latches drive Q.
-5. When CLK falls, WLEN_B and WEN end the access and the precharge turns on after them. The precharge restores the bitlines and, through the isolation devices, the sense nodes.
+5. When CLK falls, WLEN_B and WEN end the access and the precharge turns on after them. The precharge restores the bitlines, and when SE falls each amplifier restores its own nodes.
 
-In a write, WEN is WLEN and WE, so the write drivers act only after the registers hold the new WE and D. DONE stays low, so the wordline stays high until CLK falls, and SEI is held high from the registered WE, so the bitline driven to 0 V never reaches a sense node. The rw bench runs a 7 ns clock and func a 5 ns clock, each with a 50% duty cycle. Setup and hold at the inputs are those of the kit's register and were not characterised on the macro.
+In a write, WEN is WLEN and WE, so the write drivers act only after the registers hold the new WE and D. DONE stays low, so the wordline stays high until CLK falls, and SE stays low, so the sense nodes are held at VDD. The rw and func benches run a 5 ns clock with a 50% duty cycle. Setup and hold at the inputs are those of the kit's register and were not characterised on the macro.
 
 ## 4. Operating conditions
 
@@ -84,30 +84,34 @@ Every figure in the next table comes from the sign-off run of the clean-clone CI
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Access time, CLK to the last Q bit at VDD/2 | 10 fF on each Q, worst corner (ss) | 2.67 ns | at most 5 ns (stretch 3.5 ns) | extracted |
-| Access time | tt, ff, sf, fs | 1.85, 1.38, 2.27, 2.22 ns | | extracted |
-| Bitline differential at SE, least over 16 columns and 3 reads | ss, its worst corner | 192 mV | at least 60 mV | extracted |
-| Bitline differential at SE | tt, ff, sf, fs | 262, 322, 242, 213 mV | | extracted |
-| Bitline differential at SE, 10 mismatch samples | tt, worst sample (6) | 214 mV | at least 60 mV | extracted |
-| Largest over smallest differential | five corners | 1.70 (ff over ss) | at most 2.2 | extracted |
-| Sense-amplifier offset, sigma of 30 mismatch samples | tt, drawn amplifier, both bitlines ramped at the column's slope | 7.92 mV | at most 8 mV | extracted |
+| Access time, CLK to the last Q bit at VDD/2 | 10 fF on each Q, worst corner (ss) | 2.76 ns | at most 5 ns (stretch 3.5 ns) | extracted |
+| Access time | tt, ff, sf, fs | 1.90, 1.42, 2.34, 2.28 ns | | extracted |
+| Bitline differential at SE, least over 16 columns and 4 reads | ss, its worst corner | 219 mV | at least 60 mV | extracted |
+| Bitline differential at SE, least | tt, ff, sf, fs | 295, 372, 270, 248 mV | | extracted |
+| Bitline differential at SE, 10 mismatch samples | tt, worst sample (6) | 230 mV | at least 60 mV | extracted |
+| Largest over smallest differential | five corners | 1.90 (ff over ss) | at most 2.2 | extracted |
+| Sense-amplifier offset, sigma of 30 mismatch samples | tt, drawn amplifier, both bitlines ramped at the column's slope | 5.01 mV | at most 8 mV | extracted |
+| Sense-amplifier offset without mismatch | five corners, drawn amplifier | 0.66 mV worst (sf) | at most 2 mV (own row) | extracted |
 | Bitcell read static noise margin | sf, worst corner, no mismatch | 373 mV | at least 140 mV | schematic |
-| Read energy per access, charge from VDD times VDD | tt, 7 ns cycle | 6.93 pJ (not met) | at most 4 pJ | extracted |
-| Standby current, clock stopped | ff, 85 C | 7.24 uA (stretch not met) | at most 1 uA (stretch) | extracted |
+| Read energy per access, charge from VDD times VDD | tt, 5 ns cycle | 6.87 to 7.05 pJ (not met) | at most 4 pJ | extracted |
+| Standby current, clock stopped | ff, 85 C | 6.91 uA (stretch not met) | at most 1 uA (stretch) | extracted |
 | Function, checkerboard and inverse, 32 writes and 32 reads | five corners and 3 mismatch samples | 0 errors | 0 | extracted |
-| Model's differential against the transistors | worst corner (ss) | 16.8% (not met; 8.4% worst elsewhere) | at most 15% | model |
-| Read failure probability per bit | fs, worst corner | 10^-132.8 | | model |
+| Model's differential against the transistors | every corner | 23.2 to 43.1% (not met) | at most 15% | model |
+| Read failure probability per bit | ss, worst corner (optimistic, see section 6) | 10^-149.2 | | model |
 
 The rows of the design's own budgets are given in the next table, from the same run.
 
 | Row | Value, worst corner | Bound | Source |
 |---|---|---|---|
-| Selected wordline to SE | 335 ps (ss); 255 ps at tt | at most 350 ps | extracted |
-| Lowest bitline level in a read | 1064 mV (sf) | at least 500 mV | extracted |
-| Cell write through a full column | 0.671 ns (ss) | at most 1.0 ns | extracted (drawn precharge, schematic column) |
-| RWL against the selected wordline at 50% | -5.7 ps (ff); -28.1 to -5.7 ps over the corners | -50 to 0 ps | extracted (registers, control, decoder and the drawn replica path) |
-| Sense-node droop after 20 us idle | 0.23 mV (ff) | at most 100 mV | extracted |
-| Q movement over 20 us idle | 0.39 mV (sf) | at most 100 mV | extracted |
+| Selected wordline to SE | 374 ps (ss, after an idle cycle, not met); 264 ps at tt | at most 350 ps | extracted |
+| SE to the wordline's fall | 154 ps (ss) | at most 200 ps | extracted |
+| Lowest bitline level in a read | 874 mV (sf) | at least 500 mV | extracted |
+| Differential left where the next wordline starts | 4.40 mV (ss) | at most 5 mV | extracted |
+| Weak cell read after its complement, 59.8 mV at SE at ss | 0 errors at every corner | 0 | extracted |
+| Cell write through a full column | 0.676 ns (ss) | at most 1.0 ns | extracted (drawn precharge, schematic column) |
+| RWL against the selected wordline at 50% | -6.0 ps (ff); -27.6 to -6.0 ps over the corners | -50 to 0 ps | extracted (registers, control, decoder and the drawn replica path) |
+| Sense-node droop after 20 us idle | 0.92 mV (ss) | at most 100 mV | extracted |
+| Q movement over 20 us idle | 0.81 mV (tt) | at most 100 mV | extracted |
 
 ## 6. Read margin and failure probability
 
@@ -115,13 +119,13 @@ The differential at sense enable at each corner is compared with the read-path m
 
 | Corner | Transistors (mV) | Model (mV) | Error (%) | First-order relation (mV) | log10 P_fail per bit |
 |---|---|---|---|---|---|
-| tt | 246.8 | 245.1 | 0.7 | 317.5 | -168.5 |
-| ss | 206.6 | 224.1 | 8.5 | 275.1 | -139.2 |
-| ff | 268.9 | 253.7 | 5.7 | 348.7 | -189.5 |
-| sf | 233.2 | 241.5 | 3.6 | 311.7 | -164.0 |
-| fs | 213.7 | 221.0 | 3.4 | 280.2 | -132.8 |
+| tt | 290.3 | 383.6 | 32.1 | 418.6 | -237.2 |
+| ss | 215.5 | 308.5 | 43.1 | 331.3 | -149.2 |
+| ff | 368.8 | 454.5 | 23.2 | 498.4 | -333.4 |
+| sf | 264.2 | 350.3 | 32.6 | 387.7 | -192.9 |
+| fs | 244.8 | 336.6 | 37.5 | 355.9 | -175.6 |
 
-The read failure probability per bit combines the spread of the read cell's current, the spread of the mean of the 16 replica cells' current and the amplifier's offset. It lies below 10^-128 at every corner, far below anything that a transient run could show, because the offset (7.5 to 7.7 mV sigma) is about 1/28 of the differential. Defects, supply noise and the SE buffer's own mismatch are not in the model.
+The model times SE within 3% of the macro at every corner but overestimates the differential, because in a read that follows another read RWL leads its wordline by about twice the skew of the wordline_skew bench from which the model takes its waveforms (design note "rt16x16 read-path model", section 6). The read failure probability per bit combines the spread of the read cell's current, the spread of the mean of the 16 replica cells' current and the amplifier's offset from the model's own offset bench (8.4 to 9.6 mV sigma with a settled input). Because the model overestimates the differential, its failure probability is optimistic by the same factor in the exponent's argument. Defects, supply noise and the SE buffer's own mismatch are not in the model.
 
 ## 7. Curves
 
@@ -179,10 +183,10 @@ The drawn core is laid out by short Magic scripts under layout/ at the kit's log
 
 | Block | Width (um) | Height (um) | Notes |
 |---|---|---|---|
-| rt_precharge | 1.60 | 3.16 | two precharge and one equalize PMOS |
+| rt_precharge | 1.60 | 4.74 | two precharge PMOS and a 2 um equalize PMOS |
 | rt_replica_column | 3.34 | 86.90 | 16 cells at 2.14 um pitch with a metal2 RWL strap |
-| rt_se_buffer | 13.11 | 13.96 | threshold inverter, RBL restore, set stack and clear, DONE, SEI and SE drivers, central footer |
-| rt_sense | 3.86 | 10.92 | cross-coupled pairs in ABBA rows with dummies, SEI isolation and WEB hold devices, TAIL, SEI and WEB rails |
+| rt_se_buffer | 10.88 | 11.51 | threshold inverter, RBL restore, set stack and clear, DONE and SE drivers |
+| rt_sense | 3.90 | 13.52 | cross-quad input pair with dummies, mirrored latch and restore devices, shielded crossing buses, SE rail |
 
 The array, decoder, control and output blocks are not drawn, and no floorplan of the whole macro is given.
 
@@ -197,6 +201,8 @@ The items in the next table are not met or not built, and stand in signoff/pendi
 
 | Item | Figure | Reason |
 |---|---|---|
-| Read energy | 6.93 pJ at tt against 4 pJ | ten recorded attempts on two architectures and the analysis in the design note "rt16x16 read energy" |
-| Model agreement | 16.8% at ss against 15% | the model's read of the new SE buffer at ss not investigated yet |
-| Standby current (stretch) | 7.93 uA at ff and 85 C against 1 uA | not worked on: the leakage was not broken down by block, and no power gating is built |
+| Read energy | 6.87 to 7.05 pJ at tt against 4 pJ | thirteen recorded attempts on three amplifiers, the split against the budget and each group's floor in the design note "rt16x16 read energy" |
+| Model agreement | 23.2 to 43.1% against 15% | RWL leads its wordline by more in a read after a read than in the model's skew bench; one attempt on the replica path was not kept (design note "rt16x16 read-path model", section 6) |
+| Wordline to SE | 374 ps at ss after an idle cycle against 350 ps | the SE line of 16 drawn amplifiers and the replica timing (design failure note 23) |
+| Sign-off CPU time | 183.1 CPU minutes against the aim of 150 | func and rw on the 5 ns clock with a 50 ps step limit |
+| Standby current (stretch) | 6.91 uA at ff and 85 C against 1 uA | not worked on: the leakage was not broken down by block, and no power gating is built |

@@ -64,9 +64,9 @@ The offset bench ramps both bitlines of a column's load at about 1.5 V/ns for 15
 | pair 2/0.5 um, latch NMOS 2 um, footer 1 um, schematic | 7.32 |
 | pair 4/0.5 um, latch NMOS 2 um, footer 2 um, schematic | 5.84 |
 | pair 4/0.5 um, latch NMOS 2 um, footer 1 um, no pair-drain restore, schematic | 5.09 |
-| the same, drawn and extracted (chosen), signoff/rt_sense.toml in the CI run of section 3 of the README | CI_SIGMA |
+| the same, drawn and extracted (chosen), signoff/rt_sense.toml in the CI run of section 3 of the README | 4.83 |
 
-The drawn cell's offset without mismatch was -0.22, -0.66 and +0.07 mV at tt, ss and ff on the same bench. The sign-off run's figures are in the README (sa_offset, sa_offset_nominal).
+In that run the drawn cell's offset without mismatch was at most 0.37 mV at tt, ss and ff. The sign-off run's figures are in the README (sa_offset, sa_offset_nominal).
 
 ## 5. Layout
 
