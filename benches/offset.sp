@@ -84,8 +84,9 @@ xwd  0 0 bl blb vdd 0 rt_write_driver
 + v(xc8.q)=0 v(xc9.q)={vdd} v(xc10.q)=0 v(xc11.q)={vdd} v(xc12.q)=0 v(xc13.q)={vdd} v(xc14.q)=0 v(xc15.q)={vdd}
 
 * A constant sink on each bitline in place of a read cell discharges it into
-* its own load at a read's slope. The first run of each sample measures the slope and the lead of
-* the turn-on edge on both bitlines, and the search starts the sink from them.
+* its own load at a read's slope. The first run of each sample measures the
+* slope and the lead of the turn-on edge on both bitlines, and the search
+* starts the sink from them.
 ibl  bl  0 pwl(0 0 {start_bl}  0 {start_bl + 1p}  {icell}
 +               {stop} {icell} {stop + 1p} 0)
 iblb blb 0 pwl(0 0 {start_blb} 0 {start_blb + 1p} {icell}
