@@ -3,29 +3,17 @@ offset: rt_sense input offset by bisection
 * offset.sp: sense amplifier offset of one mismatch sample
 * ------------------------------------------------------------------------------
 
-* dv is BL minus BLB where SE crosses VDD/2; the search moves it. Both
-* bitlines fall at the column's slope for ramp before SE and go on falling
-* through the decision, and the lower one starts earlier by dv over the slope.
-.param dv        = 0
 .param ramp      = 0.15n
 .param q_start   = 0
-.param calibrate = 0
 .param t_cal     = 2n
 
 * a read cell's current into this column falls at about 1.5 V/ns at tt
 .param icell     = 33u
 
-* set by the calibration run
-.param tse       = 3.06n
-.param slope_bl  = 1.5e9
-.param slope_blb = 1.5e9
-.param lead_bl   = 0
-.param lead_blb  = 0
-
-* sinks start so that BL minus BLB is dv at SE
-.param start_bl  = {calibrate ? t_cal : tse - ramp - max(-dv, 0)/slope_bl - lead_bl}
-.param start_blb = {calibrate ? t_cal : tse - ramp - max(dv, 0)/slope_blb - lead_blb}
-.param stop      = {calibrate ? t_cal + 0.1n : tse + 0.2n}
+* for the control section
+.csparam ramp    = {ramp}
+.csparam t_cal   = {t_cal}
+.csparam icell   = {icell}
 
 * ------------------------------------------------------------------------------
 * Column cells from their schematic netlists
@@ -84,13 +72,13 @@ xwd  0 0 bl blb vdd 0 rt_write_driver
 + v(xc8.q)=0 v(xc9.q)={vdd} v(xc10.q)=0 v(xc11.q)={vdd} v(xc12.q)=0 v(xc13.q)={vdd} v(xc14.q)=0 v(xc15.q)={vdd}
 
 * A constant sink on each bitline in place of a read cell discharges it into
-* its own load at a read's slope. The first run of each sample measures the
-* slope and the lead of the turn-on edge on both bitlines, and the search
-* starts the sink from them.
-ibl  bl  0 pwl(0 0 {start_bl}  0 {start_bl + 1p}  {icell}
-+               {stop} {icell} {stop + 1p} 0)
-iblb blb 0 pwl(0 0 {start_blb} 0 {start_blb + 1p} {icell}
-+               {stop} {icell} {stop + 1p} 0)
+* its own load at a read's slope. The first run of each sample takes the
+* pulse at t_cal below and measures the slope and the lead of the turn-on
+* edge on both bitlines. The search then moves the pulse from them.
+ibl  bl  0 pwl(0 0 {t_cal} 0 {t_cal + 1p} {icell}
++               {t_cal + 0.1n} {icell} {t_cal + 0.1n + 1p} 0)
+iblb blb 0 pwl(0 0 {t_cal} 0 {t_cal + 1p} {icell}
++               {t_cal + 0.1n} {icell} {t_cal + 0.1n + 1p} 0)
 
 * ------------------------------------------------------------------------------
 * Control through kit buffers
@@ -98,13 +86,17 @@ iblb blb 0 pwl(0 0 {start_blb} 0 {start_blb + 1p} {icell}
 
 * precharge off at 1 ns, SE up at 3 ns
 vpch pchin 0 pwl(0 0 1n 0 1.1n {vdd})
-vse  sein  0 pwl(0 0 3n 0 3.1n {vdd})
+vse  sein  0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 xbpch pchin 0 0 vdd vdd pch_b sky130_fd_sc_hd__buf_2
-xbse  sein  0 0 vdd vdd se    sky130_fd_sc_hd__buf_2
+xbse  sein  0 0 vdd vdd se_b  sky130_fd_sc_hd__buf_2
 
-* SE gates of the other 15 amplifiers and the wire across the row, so that
-* SE rises at about the slope of the macro's SE line
-cse se 0 60f
+* SE driver as in rt_se_buffer, so that SE rises at the macro's slope
+xsep se se_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.018 nrs=0.018
+xsen se se_b 0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=2  nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145
+
+* SE gates and wiring of the other 15 amplifiers and the wire across the row
+* 15 x (4.10 fF SE wiring + 0.45 um2 gate x 8.4 fF/um2) + 20 fF cse_wire = 138 fF
+cse se 0 138f
 
 * ------------------------------------------------------------------------------
 * Device under test
@@ -125,8 +117,6 @@ cq  q 0 10f
 set num_threads=1
 
 * calibration: SE time, then slope and lead of each bitline from 10 to 50 mV
-alterparam calibrate = 1
-reset
 tran 1p 4.5n 0 10p
 let vhalf = vecmax(v(vdd))/2
 meas tran t_se when v(se)=$&vhalf rise=1
@@ -141,64 +131,97 @@ meas tran t1_blb when v(blb)=$&lvl fall=1 td=1.9n
 let lvl = v_blb - 0.05
 meas tran t2_blb when v(blb)=$&lvl fall=1 td=1.9n
 
-* leads from the sink's turn-on at t_cal
-let s_bl  = 0.04/(t2_bl - t1_bl)
-let s_blb = 0.04/(t2_blb - t1_blb)
-let l_bl  = t1_bl - 0.01/s_bl - 2n
-let l_blb = t1_blb - 0.01/s_blb - 2n
-set t_se = $&t_se
-set s_bl  = $&s_bl
-set s_blb = $&s_blb
-set l_bl  = $&l_bl
-set l_blb = $&l_blb
+* The search keeps its vectors in the constant plot, which outlives every run.
+set cal = $curplot
+setplot const
+let tse       = {$cal}.t_se
+
+* slopes, and leads from the sink's turn-on at t_cal
+let slope_bl  = 0.04/({$cal}.t2_bl - {$cal}.t1_bl)
+let slope_blb = 0.04/({$cal}.t2_blb - {$cal}.t1_blb)
+let lead_bl   = {$cal}.t1_bl - 0.01/slope_bl - t_cal
+let lead_blb  = {$cal}.t1_blb - 0.01/slope_blb - t_cal
 destroy all
-alterparam calibrate = 0
-alterparam tse       = $t_se
-alterparam slope_bl  = $s_bl
-alterparam slope_blb = $s_blb
-alterparam lead_bl   = $l_bl
-alterparam lead_blb  = $l_blb
+
+* dv is BL minus BLB where SE crosses VDD/2. Both bitlines fall at the
+* column's slope for ramp before SE and go on falling through the decision,
+* and the lower one starts earlier by dv over its slope. Each run moves the
+* start of the sink pulses below.
+let sink_bl     = 0*vector(10)
+let sink_bl[5]  = icell
+let sink_bl[6]  = tse + 0.2n
+let sink_bl[7]  = icell
+let sink_bl[8]  = tse + 0.2n + 1p
+let sink_blb    = sink_bl
+
+* The runs end 1.7 ns after SE. At ss Q is then within 10% of its rail for
+* any dv more than 30 uV from the flip and past VDD/2 beyond 1 uV, so a late
+* read moves the figure by less than 1 uV.
+* The step stays at 20 ps or less through the decision. The latch regenerates
+* with a time constant of about 20 ps at ff, and a trapezoidal step of more
+* than twice that reverses the sign of the growing mode.
+let t_end = tse + 1.7n
+set t_end = $&t_end
 
 let bracket = 1
 foreach state 0 1
-  alterparam q_start = $state
-
-  * bracket check: Q must be low at the low end and high at the high end
-  set low = -0.15
-  set high = 0.15
-  foreach end $low $high
-    alterparam dv = $end
+  * Q's .ic needs a new netlist, and the loaded one starts Q low
+  if $state eq 1
+    alterparam q_start = 1
     reset
-    tran 1p 5n 0 10p
-    let level = v(q)[length(v(q))-1] / vecmax(v(vdd))
-    set q_end = $&level
-    destroy all
-    if ($q_end gt 0.5) ne ($end eq $high)
-      let bracket = 0
-    end
   end
 
-  * bisection to 0.15 mV
-  let step = 0
-  while (step lt 11) and bracket
-    let middle = ($low + $high)/2
-    set middle = $&middle
-    alterparam dv = $middle
-    reset
-    tran 1p 5n 0 10p
+  * bracket check over +-40 mV, about 8 sigma, then over +-150 mV if Q does
+  * not follow
+  let held = 0
+  foreach width 0.04 0.15
+    if held eq 0
+      let half = $width
+      let held = 1
+      foreach side 0 1
+        let dv = (2*$side - 1)*half
+        let sink_bl[2]  = tse - ramp - lead_bl - (dv lt 0)*(-dv)/slope_bl
+        let sink_bl[4]  = sink_bl[2] + 1p
+        let sink_blb[2] = tse - ramp - lead_blb - (dv gt 0)*dv/slope_blb
+        let sink_blb[4] = sink_blb[2] + 1p
+        alter @ibl[pwl]  = sink_bl
+        alter @iblb[pwl] = sink_blb
+        tran 1p $t_end 0 20p
+        let level = v(q)[length(v(q))-1] / vecmax(v(vdd))
+        set q_level = $&level
+        destroy all
+        if ($q_level gt 0.5) ne $side
+          let held = 0
+        end
+      end
+    end
+  end
+  let bracket = bracket and held
+
+  * bisection to a bracket under 0.16 mV
+  let low  = -half
+  let high = half
+  while ((high - low) gt 0.16e-3) and bracket
+    let dv = (low + high)/2
+    let sink_bl[2]  = tse - ramp - lead_bl - (dv lt 0)*(-dv)/slope_bl
+    let sink_bl[4]  = sink_bl[2] + 1p
+    let sink_blb[2] = tse - ramp - lead_blb - (dv gt 0)*dv/slope_blb
+    let sink_blb[4] = sink_blb[2] + 1p
+    alter @ibl[pwl]  = sink_bl
+    alter @iblb[pwl] = sink_blb
+    tran 1p $t_end 0 20p
     let level = v(q)[length(v(q))-1] / vecmax(v(vdd))
-    set q_mid = $&level
+    set q_level = $&level
     destroy all
 
     * Q high means that the amplifier read BL as the higher side
-    if $q_mid gt 0.5
-      set high = $middle
+    if $q_level gt 0.5
+      let high = dv
     else
-      set low = $middle
+      let low = dv
     end
-    let step = step + 1
   end
-  let flip = ($low + $high)/2*1e3
+  let flip = (low + high)/2*1e3
   set flip_$state = $&flip
 end
 

@@ -12,7 +12,7 @@ EDGE_NS = 0.1
 STEP_PS = 10
 TMAX_PS = 50
 MOVE_SHARE = 0.1
-GRID_PS = 20
+GRID_PS = 40
 GRID_WINDOW_NS = (0.9, 2.5)
 WORDS = 16
 BITS = 16
@@ -20,7 +20,7 @@ CHECKERBOARD = (0x5555, 0xAAAA)
 RW_WORDS = (0x5, 0xA)
 RW_DATA = 0x5AC3
 WEAK_COLUMN = 0
-WEAK_DELVTO = 0.46
+WEAK_DELVTO = 0.45
 FULL = (1 << BITS) - 1
 BIT_LIST = " ".join(str(bit) for bit in range(BITS))
 
@@ -188,6 +188,8 @@ def time_grid(cycles):
         points += [f"{edge(number) + start + step * GRID_PS / 1000:.3f}n {step % 2}m" for step in range(steps + 1)]
     return [f"* A time point every {GRID_PS} ps through each timed read: with the 50 ps step",
             "* limit alone, dv_se read 11% high at tt, interpolated across the SE edge.",
+            "* The step is cut after each corner, so points lie at most 16 ps apart there,",
+            "* and dv_se and t_wl_se came within 0.6% and 1.3 ps of a 20 ps grid at ss.",
             f"vgrid grid 0 pwl({' '.join(points)})",
             "rgrid grid 0 1meg"]
 
@@ -286,6 +288,12 @@ def func_control(cycles):
     # through every read with 200 ps steps elsewhere took 800 s a run, against
     # 470 to 570 s with the 50 ps limit alone.
     lines = transient(cycles, ["v(clk)", "v(vdd_macro)"] + [f"v(q{bit})" for bit in range(BITS)])
+
+    # Device bypass skips the evaluation of devices whose terminals have not
+    # moved. At sf it cut the analysis from 506 to 411 s with the same errors
+    # and tacc_worst to 1 ps. rw keeps full evaluation, because bypass moved
+    # its leftover differential by 1.2 mV.
+    lines[1:1] = ["option bypass=1"]
     lines += ["", "* wrong bits at the strobe, just before the next rising edge",
               compose("strobe", [index(edge(number + 1) - 0.2) for number in reads]),
               compose("expect", [cycles[number]["expect"] for number in reads]),

@@ -21,198 +21,58 @@ C {devices/iopin.sym} -180 -190 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -180 -160 0 0 {name=p11 lab=VSS}
 
 T {------------------------------------------------------------} -200 -100 0 0 0.3 0.3 {}
-T {Register copy (dfxtp_1 clock to Q)} -200 -80 0 0 0.3 0.3 {}
-T {The clock inverters and slave of a dfxtp_1 are copied with the master's clock loads and its output held at 0, so copy_q falls about one register clock-to-Q after CLK rises. The slave is reset through the feedback gate while CLK is low. The register cannot be scaled below minimum width, so copy_q carries the fanout of a real address register output (MP10, MN10 and the copy inverter).} -200 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP1 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=CLK}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l4 lab=clk_n}
-T {as the register's clock inverter} -20 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -20 140 0 0 {name=l5 lab=CLK}
-C {devices/lab_pin.sym} 20 110 0 1 {name=l6 lab=clk_n}
-C {devices/lab_pin.sym} 20 140 0 1 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l8 lab=VSS}
-T {as the register} -20 190 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=MP2 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l9 lab=clk_n}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l10 lab=VDD}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l11 lab=VDD}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l12 lab=clk_p}
-T {as the register} 180 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 180 140 0 0 {name=l13 lab=clk_n}
-C {devices/lab_pin.sym} 220 110 0 1 {name=l14 lab=clk_p}
-C {devices/lab_pin.sym} 220 140 0 1 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l16 lab=VSS}
-T {as the register} 180 190 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_01v8.sym} 400 140 0 0 {name=MN3 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 380 140 0 0 {name=l17 lab=VDD}
-C {devices/lab_pin.sym} 420 110 0 1 {name=l18 lab=master}
-C {devices/lab_pin.sym} 420 140 0 1 {name=l19 lab=VSS}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l20 lab=VSS}
-T {master inverter pull-down, held on} 380 190 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MP4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l21 lab=clk_n}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l22 lab=master}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l23 lab=VDD}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l24 lab=slave}
-T {slave pass gate, as the register} 580 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 140 0 0 {name=MN4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 580 140 0 0 {name=l25 lab=clk_p}
-C {devices/lab_pin.sym} 620 110 0 1 {name=l26 lab=master}
-C {devices/lab_pin.sym} 620 140 0 1 {name=l27 lab=VSS}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l28 lab=slave}
-T {register has 0.36 special_nfet, 0.42 is the bin minimum} 580 190 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 0 0 0 {name=MP5 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l29 lab=clk_p}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l30 lab=VDD}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l31 lab=VDD}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l32 lab=slave}
-T {feedback gate, resets slave high} 780 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 140 0 0 {name=MN5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 780 140 0 0 {name=l33 lab=clk_n}
-C {devices/lab_pin.sym} 820 110 0 1 {name=l34 lab=VDD}
-C {devices/lab_pin.sym} 820 140 0 1 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l36 lab=slave}
-T {as MN4} 780 190 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 0 0 0 {name=MP6 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l37 lab=slave}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l38 lab=VDD}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l39 lab=VDD}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l40 lab=slave_b}
-T {as the register} 980 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 140 0 0 {name=MN6 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 140 0 0 {name=l41 lab=slave}
-C {devices/lab_pin.sym} 1020 110 0 1 {name=l42 lab=slave_b}
-C {devices/lab_pin.sym} 1020 140 0 1 {name=l43 lab=VSS}
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l44 lab=VSS}
-T {as the register} 980 190 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 0 0 0 {name=MP7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l45 lab=slave_b}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l46 lab=VDD}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l47 lab=VDD}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l48 lab=copy_q}
-T {register output stage} 1180 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 140 0 0 {name=MN7 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1180 140 0 0 {name=l49 lab=slave_b}
-C {devices/lab_pin.sym} 1220 110 0 1 {name=l50 lab=copy_q}
-C {devices/lab_pin.sym} 1220 140 0 1 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l52 lab=VSS}
-T {register output stage} 1180 190 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 0 0 0 {name=MP8 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l53 lab=clk_n}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l54 lab=VDD}
-C {devices/lab_pin.sym} 1420 0 0 1 {name=l55 lab=VDD}
-C {devices/lab_pin.sym} 1420 30 0 1 {name=l56 lab=VDD}
-T {master latch load on clk_n} 1380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 140 0 0 {name=MN8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1380 140 0 0 {name=l57 lab=clk_n}
-C {devices/lab_pin.sym} 1420 110 0 1 {name=l58 lab=VSS}
-C {devices/lab_pin.sym} 1420 140 0 1 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l600 lab=VSS}
-T {master latch load on clk_n} 1380 190 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 0 0 0 {name=MP9 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l601 lab=clk_p}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l602 lab=VDD}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=l603 lab=VDD}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l604 lab=VDD}
-T {master latch load on clk_p} 1580 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 140 0 0 {name=MN9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1580 140 0 0 {name=l605 lab=clk_p}
-C {devices/lab_pin.sym} 1620 110 0 1 {name=l606 lab=VSS}
-C {devices/lab_pin.sym} 1620 140 0 1 {name=l607 lab=VSS}
-C {devices/lab_pin.sym} 1620 170 0 1 {name=l608 lab=VSS}
-T {master latch load on clk_p} 1580 190 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l700 lab=copy_q}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l701 lab=VDD}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l702 lab=VDD}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l703 lab=VDD}
-T {rest of a predecoder A input} 1780 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 140 0 0 {name=MN10 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1780 140 0 0 {name=l704 lab=copy_q}
-C {devices/lab_pin.sym} 1820 110 0 1 {name=l705 lab=VSS}
-C {devices/lab_pin.sym} 1820 140 0 1 {name=l706 lab=VSS}
-C {devices/lab_pin.sym} 1820 170 0 1 {name=l707 lab=VSS}
-T {with its wire, as MP10} 1780 190 0 0 0.2 0.2 {}
-
-T {------------------------------------------------------------} -200 300 0 0 0.3 0.3 {}
-T {Predecoder copy} -200 320 0 0 0.3 0.3 {}
-T {A quarter-width copy of the slowest predecoder path: the A0 complement inverter, a NAND2 with A1 held high and the output inverter. Widths below 0.42 are raised to the bin minimum. address_ready drives two gates of about a quarter of a predecode line's load.} -200 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 460 0 0 {name=MP11 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -20 460 0 0 {name=l710 lab=copy_q}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l711 lab=VDD}
-C {devices/lab_pin.sym} 20 460 0 1 {name=l712 lab=VDD}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l713 lab=copy_a0b}
-T {quarter of 1.0, bin minimum} -20 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l714 lab=copy_q}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l715 lab=copy_a0b}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l716 lab=VSS}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l717 lab=VSS}
-T {quarter of 0.5, bin minimum} -20 650 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 200 460 0 0 {name=MP12 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 180 460 0 0 {name=l718 lab=copy_a0b}
-C {devices/lab_pin.sym} 220 430 0 1 {name=l719 lab=VDD}
-C {devices/lab_pin.sym} 220 460 0 1 {name=l720 lab=VDD}
-C {devices/lab_pin.sym} 220 490 0 1 {name=l721 lab=copy_nand}
-T {quarter of 0.84, bin minimum} 180 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 460 0 0 {name=MP13 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 380 460 0 0 {name=l722 lab=VDD}
-C {devices/lab_pin.sym} 420 430 0 1 {name=l723 lab=VDD}
-C {devices/lab_pin.sym} 420 460 0 1 {name=l724 lab=VDD}
-C {devices/lab_pin.sym} 420 490 0 1 {name=l725 lab=copy_nand}
-T {A1 input, held off} 380 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MN12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l726 lab=copy_a0b}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l727 lab=copy_nand}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l728 lab=VSS}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l729 lab=copy_stack}
-T {quarter of 1.0, bin minimum} 180 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 740 0 0 {name=MN13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 180 740 0 0 {name=l730 lab=VDD}
-C {devices/lab_pin.sym} 220 710 0 1 {name=l731 lab=copy_stack}
-C {devices/lab_pin.sym} 220 740 0 1 {name=l732 lab=VSS}
-C {devices/lab_pin.sym} 220 770 0 1 {name=l733 lab=VSS}
-T {A1 input, held on} 180 790 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 600 460 0 0 {name=MP14 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 580 460 0 0 {name=l734 lab=copy_a0b}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l735 lab=VDD}
-C {devices/lab_pin.sym} 620 460 0 1 {name=l736 lab=VDD}
-C {devices/lab_pin.sym} 620 490 0 1 {name=l737 lab=VDD}
-T {second NAND2 on the complement} 580 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MN14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l738 lab=copy_a0b}
-C {devices/lab_pin.sym} 620 570 0 1 {name=l739 lab=VSS}
-C {devices/lab_pin.sym} 620 600 0 1 {name=l740 lab=VSS}
-C {devices/lab_pin.sym} 620 630 0 1 {name=l741 lab=VSS}
-T {as MP14} 580 650 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 800 460 0 0 {name=MP15 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 780 460 0 0 {name=l742 lab=copy_nand}
-C {devices/lab_pin.sym} 820 430 0 1 {name=l743 lab=VDD}
-C {devices/lab_pin.sym} 820 460 0 1 {name=l744 lab=VDD}
-C {devices/lab_pin.sym} 820 490 0 1 {name=l745 lab=address_ready}
-T {quarter of the 2.0 output PMOS} 780 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN15 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l746 lab=copy_nand}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l747 lab=address_ready}
-C {devices/lab_pin.sym} 820 600 0 1 {name=l748 lab=VSS}
-C {devices/lab_pin.sym} 820 630 0 1 {name=l749 lab=VSS}
-T {bin minimum, fall not timed} 780 650 0 0 0.2 0.2 {}
+T {Address copy} -200 -80 0 0 0.3 0.3 {}
+T {address_ready rises once the address registers have switched and the predecoders have settled, in every cycle, so that WLEN_B never opens the PB lines before their NAND2 outputs are valid, whether CE was high before or not. The copy register is a dfxtp_1 like the address registers, made to toggle in every cycle by an inverter from Q to D, and copy_q carries about the load of an address line. A latch that is open while CLK is low holds its value from before the edge, and a transmission-gate XOR of the two passes copy_q, or its complement copy_d, to address_ready: it rises one clock-to-Q and one pass gate after CLK rises, and falls when the latch opens after CLK falls. WLEN_B then falls one NAND3 later, after the predecoder NAND2 (an inverter and a NAND2 behind its register)} -200 -50 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfxtp_1.sym} 100 60 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 10 50 0 0 {name=lc1 lab=CLK}
+C {devices/lab_pin.sym} 10 70 0 0 {name=lc2 lab=copy_d}
+C {devices/lab_pin.sym} 190 50 0 1 {name=lc3 lab=copy_q}
+T {the address registers' cell, clock to Q as theirs} 20 100 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 340 60 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 300 60 0 0 {name=lc4 lab=copy_q}
+C {devices/lab_pin.sym} 380 60 0 1 {name=lc5 lab=copy_d}
+T {toggles the copy every cycle} 300 100 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlxtn_1.sym} 600 60 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 510 50 0 0 {name=lc6 lab=copy_q}
+C {devices/lab_pin.sym} 510 70 0 0 {name=lc7 lab=CLK}
+C {devices/lab_pin.sym} 690 50 0 1 {name=lc8 lab=copy_last}
+T {open while CLK is low, holds the value from before the edge} 520 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 40 0 0 {name=MP60 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 880 40 0 0 {name=lc9 lab=copy_last}
+C {devices/lab_pin.sym} 920 10 0 1 {name=lc10 lab=VDD}
+C {devices/lab_pin.sym} 920 40 0 1 {name=lc11 lab=VDD}
+C {devices/lab_pin.sym} 920 70 0 1 {name=lc12 lab=last_b}
+T {inverter for the pass gates, minimum} 880 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MN60 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 880 200 0 0 {name=lc13 lab=copy_last}
+C {devices/lab_pin.sym} 920 170 0 1 {name=lc14 lab=last_b}
+C {devices/lab_pin.sym} 920 200 0 1 {name=lc15 lab=VSS}
+C {devices/lab_pin.sym} 920 230 0 1 {name=lc16 lab=VSS}
+T {minimum} 880 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 40 0 0 {name=MP61 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1080 40 0 0 {name=lc17 lab=copy_last}
+C {devices/lab_pin.sym} 1120 10 0 1 {name=lc18 lab=copy_q}
+C {devices/lab_pin.sym} 1120 40 0 1 {name=lc19 lab=VDD}
+C {devices/lab_pin.sym} 1120 70 0 1 {name=lc20 lab=address_ready}
+T {passes copy_q while copy_last is low} 1080 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=MN61 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1080 200 0 0 {name=lc21 lab=last_b}
+C {devices/lab_pin.sym} 1120 170 0 1 {name=lc22 lab=copy_q}
+C {devices/lab_pin.sym} 1120 200 0 1 {name=lc23 lab=VSS}
+C {devices/lab_pin.sym} 1120 230 0 1 {name=lc24 lab=address_ready}
+T {into two gates of 3.4 and 1.3 um} 1080 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 40 0 0 {name=MP62 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 40 0 0 {name=lc25 lab=last_b}
+C {devices/lab_pin.sym} 1320 10 0 1 {name=lc26 lab=copy_d}
+C {devices/lab_pin.sym} 1320 40 0 1 {name=lc27 lab=VDD}
+C {devices/lab_pin.sym} 1320 70 0 1 {name=lc28 lab=address_ready}
+T {passes copy_d while copy_last is high} 1280 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MN62 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 200 0 0 {name=lc29 lab=copy_last}
+C {devices/lab_pin.sym} 1320 170 0 1 {name=lc30 lab=copy_d}
+C {devices/lab_pin.sym} 1320 200 0 1 {name=lc31 lab=VSS}
+C {devices/lab_pin.sym} 1320 230 0 1 {name=lc32 lab=address_ready}
+T {as MN61} 1280 250 0 0 0.2 0.2 {}
 
 T {------------------------------------------------------------} -200 860 0 0 0.3 0.3 {}
 T {Wordline enable} -200 880 0 0 0.3 0.3 {}
@@ -333,7 +193,7 @@ T {half of MP32} 380 1830 0 0 0.2 0.2 {}
 
 T {------------------------------------------------------------} 800 1540 0 0 0.3 0.3 {}
 T {Read enable and write phase} 800 1560 0 0 0.3 0.3 {}
-T {RDEN also waits for address_ready. CE and WE change one clock-to-Q after PCH_B rises, and without this term a read followed by a write would pulse RDEN high.} 800 1580 0 0 0.2 0.2 {}
+T {RDEN is the AND of CE, the complement of WE and address_ready. CE and WE change one clock-to-Q after CLK rises, and without address_ready a read followed by a write would pulse RDEN high. address_ready falls after CLK falls, which clears RDEN before PCH_B falls, and then X and SE in the precharge.} 800 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1640 0 0 {name=MP40 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 1640 0 0 {name=l830 lab=WE}
 C {devices/lab_pin.sym} 820 1610 0 1 {name=l831 lab=VDD}
@@ -353,12 +213,6 @@ C {devices/lab_pin.sym} 1020 1610 0 1 {name=l839 lab=VDD}
 C {devices/lab_pin.sym} 1020 1640 0 1 {name=l840 lab=VDD}
 C {devices/lab_pin.sym} 1020 1670 0 1 {name=l841 lab=rden_b}
 T {RDEN fall is not timed} 980 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1640 0 0 {name=MP42 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1180 1640 0 0 {name=l842 lab=PCH_B}
-C {devices/lab_pin.sym} 1220 1610 0 1 {name=l843 lab=VDD}
-C {devices/lab_pin.sym} 1220 1640 0 1 {name=l844 lab=VDD}
-C {devices/lab_pin.sym} 1220 1670 0 1 {name=l845 lab=rden_b}
-T {PCH_B falling clears RDEN, and so X and SE, in the precharge} 1180 1710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1640 0 0 {name=MP43 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1380 1640 0 0 {name=l846 lab=WEB}
 C {devices/lab_pin.sym} 1420 1610 0 1 {name=l847 lab=VDD}
@@ -375,14 +229,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 1780 0 0 {name=MN41 L=0.15 W=0.84 nf=1 mult=
 C {devices/lab_pin.sym} 980 1780 0 0 {name=l854 lab=address_ready}
 C {devices/lab_pin.sym} 1020 1750 0 1 {name=l855 lab=rden_b}
 C {devices/lab_pin.sym} 1020 1780 0 1 {name=l856 lab=VSS}
-C {devices/lab_pin.sym} 1020 1810 0 1 {name=l857 lab=read_upper}
-T {four in series, RDEN leads SE by far} 980 1830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1920 0 0 {name=MN42 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 1920 0 0 {name=l858 lab=PCH_B}
-C {devices/lab_pin.sym} 1020 1890 0 1 {name=l859 lab=read_upper}
-C {devices/lab_pin.sym} 1020 1920 0 1 {name=l860 lab=VSS}
-C {devices/lab_pin.sym} 1020 1950 0 1 {name=l861 lab=read_middle}
-T {as MN41} 980 1970 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 1810 0 1 {name=l857 lab=read_middle}
+T {three in series, RDEN leads SE by far} 980 1830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2060 0 0 {name=MN43 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 2060 0 0 {name=l862 lab=WEB}
 C {devices/lab_pin.sym} 1020 2030 0 1 {name=l863 lab=read_middle}
@@ -412,7 +260,7 @@ T {half of MP45} 1780 1830 0 0 0.2 0.2 {}
 
 T {------------------------------------------------------------} -200 2340 0 0 0.3 0.3 {}
 T {Precharge release} -200 2360 0 0 0.3 0.3 {}
-T {PCH_B is held high by CLK, WEN and the replica wordline RWL. RWL falls with every real wordline, so the precharge starts only after the wordlines are off.} -200 2380 0 0 0.2 0.2 {}
+T {PCH_B is held high by address_ready, WEN and the replica wordline RWL. The bitlines float only from address_ready to the wordline, so cell leakage in that time leaves no differential of its own at the read, and RWL falls with every real wordline, so the precharge starts only after the wordlines are off.} -200 2380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2460 0 0 {name=MP50 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -20 2460 0 0 {name=l900 lab=RWL}
 C {devices/lab_pin.sym} 20 2430 0 1 {name=l901 lab=VDD}
@@ -426,17 +274,17 @@ C {devices/lab_pin.sym} 20 2600 0 1 {name=l906 lab=VDD}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l907 lab=hold_lower}
 T {as MP50} -20 2650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2740 0 0 {name=MP52 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -20 2740 0 0 {name=l908 lab=CLK}
+C {devices/lab_pin.sym} -20 2740 0 0 {name=l908 lab=address_ready}
 C {devices/lab_pin.sym} 20 2710 0 1 {name=l909 lab=hold_lower}
 C {devices/lab_pin.sym} 20 2740 0 1 {name=l910 lab=VDD}
 C {devices/lab_pin.sym} 20 2770 0 1 {name=l911 lab=precharge}
-T {CLK falls last in a read} -20 2790 0 0 0.2 0.2 {}
+T {address_ready falls last in a read} -20 2790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2880 0 0 {name=MN50 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 280 2880 0 0 {name=l912 lab=CLK}
+C {devices/lab_pin.sym} 280 2880 0 0 {name=l912 lab=address_ready}
 C {devices/lab_pin.sym} 320 2850 0 1 {name=l913 lab=precharge}
 C {devices/lab_pin.sym} 320 2880 0 1 {name=l914 lab=VSS}
 C {devices/lab_pin.sym} 320 2910 0 1 {name=l915 lab=VSS}
-T {CLK rise ends the precharge} 280 2930 0 0 0.2 0.2 {}
+T {address_ready ends the precharge shortly before the wordline} 280 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2880 0 0 {name=MN51 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 2880 0 0 {name=l916 lab=WEN}
 C {devices/lab_pin.sym} 620 2850 0 1 {name=l917 lab=precharge}

@@ -388,7 +388,7 @@ C {devices/lab_pin.sym} 2020 530 0 1 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} 2020 500 0 1 {name=l176 lab=VSS}
 
 T {replica output} 2500 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -400 0 0 {name=MP52 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -400 0 0 {name=MP52 L=0.15 W=2.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -397,7 +397,7 @@ C {devices/lab_pin.sym} 2480 -400 0 0 {name=l178 lab=DONE}
 C {devices/lab_pin.sym} 2520 -370 0 1 {name=l179 lab=upper_r}
 C {devices/lab_pin.sym} 2520 -400 0 1 {name=l180 lab=VDD}
 T {as the P outputs, always selected} 2560 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -300 0 0 {name=MP53 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -300 0 0 {name=MP53 L=0.15 W=2.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -406,7 +406,7 @@ C {devices/lab_pin.sym} 2480 -300 0 0 {name=l182 lab=VSS}
 C {devices/lab_pin.sym} 2520 -270 0 1 {name=l183 lab=lower_r}
 C {devices/lab_pin.sym} 2520 -300 0 1 {name=l184 lab=VDD}
 T {held on; half of MP13, PR drives one row driver} 2560 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=MP54 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=MP54 L=0.15 W=2.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -6,11 +6,11 @@ The row address is split into two 2-bit fields. Each field is decoded by an rt_p
 
 Gating the four PB lines instead of all 17 row drivers takes the enable and the end of the read off 17 NAND inputs and their wire: WLEN_B and DONE each see five NOR gates. The wordline ends four light stages after the replica trip (X, DONE, PB, the row driver's NAND2 and its inverter), where the earlier design needed a NOR in rt_control, a line across 17 row drivers and a NAND3.
 
-rt_control builds the clock phases from the buffered clock. PCH_B is the OR of CLK, WEN and RWL, so the precharge is released as soon as CLK rises and restarts only after the write drivers are off and RWL has fallen. WLEN_B is the NAND3 of CLK, the registered CE and address_ready, and WLEN its inverse. WEN is the AND of WLEN and the registered WE. RDEN is the AND of CE, the complement of WE, PCH_B and address_ready. WEB, the complement of the registered WE, now feeds only the RDEN gate inside rt_control, so its inverter is minimum.
+rt_control builds the clock phases from the buffered clock. WLEN_B is the NAND3 of CLK, the registered CE and address_ready, and WLEN its inverse. WEN is the AND of WLEN and the registered WE. PCH_B is the OR of address_ready, WEN and RWL, so the precharge is released shortly before the wordline rises and restarts only after the write drivers are off and RWL has fallen. RDEN is the AND of CE, the complement of WE and address_ready. WEB, the complement of the registered WE, feeds only the RDEN gate inside rt_control, so its inverter is minimum.
 
-address_ready is the output of a transistor copy of the address path. The copy holds the clock inverters and slave of a dfxtp_1 with the master's clock loads, and its output carries the load of a real register output. It is followed by a quarter-width copy of the slowest predecoder path, in which widths below 0.42 um are raised to the bin minimum.
+address_ready marks the end of the address decode in every cycle, whether CE was already high or not. A dfxtp_1 of the kit, the address registers' own cell, toggles in every cycle through an inv_1 from Q to D, and its output copy_q carries about the load of an address line. A dlxtn_1 latch, open while CLK is low, holds copy_q from before the edge, and a transmission-gate XOR of copy_q and the latch passes copy_q or its complement to address_ready. It therefore rises one register clock-to-Q and one pass gate after CLK rises, and WLEN_B falls one NAND3 later, after the predecoder NAND2 outputs have settled behind their registers. address_ready falls when the latch opens after CLK falls.
 
-RDEN waits for address_ready, which the signal contract does not ask for. CE and WE change one register clock-to-Q after PCH_B rises, so without this term a read followed by a write would pulse RDEN high for about 0.15 ns. With RBL at VDD that pulse cannot set X, and it is kept as margin.
+RDEN waits for address_ready, which the signal contract does not ask for. CE and WE change one register clock-to-Q after CLK rises, so without this term a read followed by a write would pulse RDEN high for about 0.15 ns. With RBL at VDD that pulse cannot set X, and it is kept as margin. Because address_ready falls before PCH_B, RDEN is cleared first, and X and SE are cleared once the precharge starts.
 
 ## 2. Ports
 
@@ -34,19 +34,19 @@ All devices have L = 0.15 um. The sizes of the timed stages are listed below, in
 | rt_predecoder | A0, A1 complement inverters | 0.5 | 1.0 | two NAND2 inputs, light on the register |
 | rt_predecoder | NAND2 | 1.0 each, series | 0.84 each | output falls only on deselect |
 | rt_predecoder | P output NOR3 | 1.0, 1.0, 3.0 for DONE | 4.0 each, series, EN_B nearest the output | P rise into 4 row drivers and 15 fF; DONE ends the read |
-| rt_predecoder | PR output NOR3 | 1.0, 3.0 for DONE | 2.0 each, series | one replica driver |
+| rt_predecoder | PR output NOR3 | 1.0, 3.0 for DONE | 2.2 each, series | one replica driver; RWL 15 to 45 ps ahead of the wordline |
 | rt_row_driver | NAND2 | 2.0 each, series, PB nearest the output | 0.6 for PA, 3.0 for PB | a falling PB ends the wordline |
 | rt_row_driver | wordline inverter | 5.0 (nf = 2) | 4.0 (nf = 2) | WL rise into 32 access gates of L = 0.8 um and 10 fF |
 | rt_replica_driver | NAND2 | 2.0 each, series, PA held on | 0.6 held off, 3.0 for PR | as rt_row_driver |
 | rt_replica_driver | RWL inverter | 1.5 | 4.0 (nf = 2) | RWL ahead of the wordline with the strap; slow fall |
-| rt_control | register copy | 0.42 to 0.65 | 0.42 to 1.0 (hvt) | as dfxtp_1, 0.42 where it has 0.36 special_nfet |
-| rt_control | predecoder copy | 0.42 | 0.42, output 0.5 | a quarter of the predecoder path |
+| rt_control | address copy | dfxtp_1, inv_1, dlxtn_1 | kit cells | the address registers' cell and about their load |
+| rt_control | pass-gate XOR | 1.0 each, select inverter 0.42 | 1.0 each, select inverter 0.84 | address_ready into 4.7 um of gate |
 | rt_control | WLEN_B NAND3 | 3.0 each, series | 0.42, 3.0 for CLK | five NOR gates and the WLEN inverter; CLK falling ends a write soon enough for the bitline to recover at ss |
 | rt_control | WLEN inverter | 0.5 | 1.0 | WEN gate only |
 | rt_control | WEN NAND2 and driver | 0.84 each; 1.0 | 0.42 each; 2.0 | 16 write driver tails and 20 fF |
-| rt_control | RDEN NAND4 and driver | 0.84 each; 0.5 | 0.42, 1.0 for PCH_B; 1.0 | PCH_B falling clears RDEN, then X and SE |
+| rt_control | RDEN NAND3 and driver | 0.84 each; 0.5 | 0.42 each; 1.0 | address_ready falling clears RDEN, then PCH_B clears X and SE |
 | rt_control | WEB inverter | 0.42 | 0.84 | the RDEN gate only |
-| rt_control | PCH_B NOR3 and driver | 1.0 for CLK, 0.42; 4.0 | 1.5 each, series; 4.0 (nf = 2) | fast release; the restart drives 17 precharge cells with their 2 um equalizers |
+| rt_control | PCH_B NOR3 and driver | 1.0 for address_ready, 0.42; 4.0 | 1.5 each, series; 4.0 (nf = 2) | release after address_ready; the restart drives 17 precharge cells with their 2 um equalizers |
 
 ## 4. Timing
 

@@ -193,3 +193,19 @@ Symptom: the offset search printed no figure for the drawn gate-input amplifier 
 Cause: the calibration measured the bitline slope from the first crossings after time zero, and on the extracted load the precharge release dips the bitlines through the same level at 1.1 ns, so the slope came out negative. At ss SE crossed VDD/2 after the 3.5 ns end of the calibration run.
 
 Fix: the slope crossings are searched from 1.9 ns, the calibration runs to 4.5 ns and each search to 5 ns.
+
+## 25. The replica wordline led by twice as much in a read after a read
+
+Symptom: the read-path model matched the read that follows an idle cycle within 4% but gave 23 to 43% more differential than the read that follows its complement. In that read RWL led its wordline by about 60 ps at ss, against about 30 ps after an idle cycle.
+
+Cause: address_ready came from a transistor copy of the address register whose slave was precharged and had no latch to overturn. At ss it switched about 250 ps before the extracted dfxtp_1 address registers. After an idle cycle WLEN_B waited for the CE register, so it fell after the decode. With CE already high it fell on address_ready alone, at the same time as the predecoder NAND2 outputs, and the four PB lines rose 26 to 50 ps later than PR, which waits for WLEN_B only. The same bench that gives the model its waveforms read after an idle cycle, so it never showed the difference.
+
+Fix: the copy is the kit's own dfxtp_1, toggled by an inverter and compared through a pass-gate XOR with a latch of its value before the edge, so address_ready follows the address registers in every cycle and WLEN_B falls after the decode. With RWL and the wordline both started by WLEN_B, the lead fell to 13 ps at ss and RWL lagged at ff, so the PR pull-up stack went from 2.0 to 2.2 um. Its lead moves by about 20 ps for every 0.2 um. The copy alone added about 110 ps to the access time at ss (an XOR2 cell from the kit in place of the pass gates had added about 250 ps).
+
+## 26. Leakage left 5.4 mV on the bitlines at ss
+
+Symptom: with the kit-cell address copy, restore_leftover read 5.3 to 5.4 mV at ss for the read that follows a write, where it had read 4.4 mV.
+
+Cause: the precharge was released when CLK rose, and the bitlines floated until the wordline rose about 1.5 ns later. At ss and 85 C the 14 other cells of the column, all holding 0 from power-up, leak through their access devices into one bitline of each pair, and the later wordline gave them longer. The bitline pair drifted about 5 mV apart after its full restore.
+
+Fix: PCH_B is held high by address_ready instead of CLK, so the bitlines float only for the few hundred picoseconds before the wordline. RDEN then no longer waits for PCH_B, which would have held X back beyond the replica trip, and address_ready falling clears it before the precharge starts. The leftover is below 0.5 mV at ss.

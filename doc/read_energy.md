@@ -98,3 +98,5 @@ The split of attempt 13 at tt, from a scratch copy of the rw deck with each grou
 The new amplifier removed the restore through the bitlines (the precharge group fell from 1.8 to 0.5 pJ) and the SEI line, but it costs more than it saved. While SE is low, the input pair, whose gates sit on the precharged bitlines, charges its tail node to about 1.05 V at tt, and that node carries the channel capacitance of both input devices. Each input device has 2 um2 of gate (8.4 fF/um2), because the offset limit sets that area, so the tail node holds about 25 fF, and the pair drains and the low sense node about 20 fF more. About 40 fC is drawn from VDD in each read and column, which is 16 x 40 fC x 1.8 V = 1.15 pJ for the tail alone. The tail's fall at the decision also couples both bitlines down by about 0.2 V, which the precharge then restores. The estimate of 61 fJ a column in the review did not count the tail's recharge. The bench of the amplifier alone measures 113 fJ a column with the bitlines restored before SE falls (design failure note 20).
 
 The floor of each group for this architecture is estimated as follows: clocking 0.35 pJ (latches on a shared local clock), control 0.45 pJ (PCH_B's gate load is fixed by the precharge devices), decode and wordlines 0.70 pJ (the access gates that set the cell current), SE 0.40 pJ, bitlines 0.30 pJ, amplifiers 1.5 pJ (the tail charge above, set by the gate area that the offset needs), output latches 0.45 pJ. That is about 4.2 pJ, over the limit, so 4 pJ cannot be reached with a latch whose input pair is charged from VDD in every read. The three attempts on this amplifier end the round, and the row stays pending with the best extracted figure, 6.87 pJ (the lowest read of attempt 13). The schematic figure of attempt 12, 5.57 pJ, is the best of this architecture without extraction. The shared-tail design of attempt 10 read 6.45 to 6.93 pJ extracted, so the gate-input amplifier did not lower the extracted figure; it was kept because it removes the history of Z1 and the isolation line, which the function and the model rows need.
+
+The address copy, the precharge release by address_ready, the 2.2 um PR stack and the 16 um SE driver (design failure notes 25 and 26) left the read energy where it was: rw at tt gave 6.85 to 7.04 pJ (design run `signoff sim signoff/rt16x16.toml rw --corner tt,ss,ff,sf,fs --samples 0`). These changes were made for timing, so they are not counted as attempts on the energy.

@@ -94,3 +94,17 @@ With the gate-input amplifier the model misses model_agreement at every corner. 
 The model's wordline-to-SE time agrees with the macro within 3% at every corner (265.5 against 258.4 ps at tt, 377.7 against 361.6 ps at ss), so the error is in the differential, not in the timing of SE. An earlier run of the same bench, whose first timed read followed an idle cycle, showed where it comes from. At fs its read after the idle cycle gave 322.7 mV, 4% under the model, and its read after the complement 249.6 mV. The same split appears on a 7 ns clock (325 and 258 mV), so it does not come from the restore. In a read after a read, CE is already high, so WLEN_B falls as soon as address_ready rises, about 25 ps earlier at ss than after an idle cycle, where it waits for the CE register. PR follows WLEN_B directly, while the PB line that selects the wordline still waits for the address bits, so RWL leads its wordline by about 60 ps at ss in a read after a read against about 30 ps after an idle cycle. The wordline_skew bench, from which the model takes both wordline waveforms, gives 27.6 ps at ss. SE then fires earlier against the wordline, and the read bitline has 20 to 30 ps less to fall.
 
 The circuit keeps this leftover, so the model would have to carry it, and the fix belongs in the replica path. One attempt started RWL from a NOR of the four gated PB lines inside rt_replica_driver, so that RWL waits for the same decode as the wordline. RWL then lagged its wordline by 83 ps at tt and 118 ps at ss (wordline_skew, design run), because the NOR and the replica inverter into the strap of the replica column are slower than the row driver into its wordline, and it was not kept. A replica path that waits for the address decode and still leads the wordline by a bounded skew is the next step. model_agreement stays pending.
+
+## 7. Agreement after the address copy
+
+The address copy of design failure note 25 removed the history that section 6 found: each timed read now sees the same wordline-to-SE time within 6 ps at every corner. The design run of `signoff sim signoff/rt16x16.toml model --corner tt,ss,ff,sf,fs --samples 0` on that design gave the figures below.
+
+| Corner | t_wl_se model (ps) | t_wl_se macro (ps) | dv_model (mV) | dv_sim, worst column (mV) | dv_error (%) |
+|---|---|---|---|---|---|
+| tt | 234.9 | 232.5 | 319.8 | 259.0 | 23.5 |
+| ss | 339.5 | 340.3 | 264.1 | 211.1 | 25.1 |
+| ff | 175.2 | 173.4 | 371.1 | 299.8 | 23.8 |
+| sf | 292.2 | 292.9 | 297.2 | 242.1 | 22.8 |
+| fs | 284.4 | 284.0 | 280.4 | 226.8 | 23.7 |
+
+The timing now agrees within 1%, but the model's differential is 23 to 25% above the macro's at every corner, so the gap lies in the bitline discharge for a given time and not in the replica path. The rate dv_se over t_wl_se of the macro's rw reads did not change with the copy or with the precharge release (0.63 to 0.69 mV/ps at ss before and after), so the model's own parameters (cell current, bitline capacitance or the wordline waveform taken from the wordline_skew bench) are where the next search belongs. It was not found in this round, and model_agreement stays pending.

@@ -49,7 +49,7 @@ All devices are nfet_01v8 or pfet_01v8 with the junction areas of the kit's xsch
 | rt_se_buffer | M3, M4 set stack | 10 (nf=4) | 0.15 | X into the SE and DONE drivers |
 | rt_se_buffer | M5, M18 clear | 4 | 0.15 | raises X in the precharge, after RDEN |
 | rt_se_buffer | M19, M20 DONE driver | 10 (nf=2), 2 | 0.15 | 5 NOR gates of the predecoder |
-| rt_se_buffer | M9, M10 SE driver | 12 (nf=4), 4 (nf=2) | 0.15 | 16 amplifiers, 48 um of gate and the drawn cells' wiring |
+| rt_se_buffer | M9, M10 SE driver | 16 (nf=4), 2 (nf=2) | 0.15 | 16 amplifiers, 48 um of gate and the drawn cells' wiring, within the wordline-to-SE budget at ss; the untimed fall kept light on X |
 
 The replica amplifier has its SE on VSS, so it loads RBL with the same input gate as a data amplifier loads its bitline and never resolves.
 
