@@ -20,7 +20,7 @@ CHECKERBOARD = (0x5555, 0xAAAA)
 RW_WORDS = (0x5, 0xA)
 RW_DATA = 0x5AC3
 WEAK_COLUMN = 0
-WEAK_DELVTO = 0.45
+WEAK_DELVTO = 0.47
 FULL = (1 << BITS) - 1
 BIT_LIST = " ".join(str(bit) for bit in range(BITS))
 

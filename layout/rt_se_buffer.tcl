@@ -48,7 +48,7 @@ set done_p_nf       2
 set done_n_w        2.00    ;# M20, clears DONE in the precharge
 set done_n_l        0.15
 set done_n_nf       1
-set enable_p_w      16.00   ;# M9, SE rise into 16 footers and 32 restore gates
+set enable_p_w      20.00   ;# M9, SE rise into 16 footers and 48 restore gates
 set enable_p_l      0.15
 set enable_p_nf     4
 set enable_n_w      2.00    ;# M10, SE fall starts the restore, kept light on X

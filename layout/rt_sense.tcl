@@ -19,6 +19,7 @@ set latch_n_w   2.00    ;# M3 M4
 set latch_p_w   1.00    ;# M5 M6
 set reset_w     1.00    ;# M8 M9
 set foot_w      1.00    ;# M7
+set hold_w      0.42    ;# M10
 set short_l     0.15
 
 # ------------------------------------------------------------------------------
@@ -90,6 +91,13 @@ set latch_end   [expr {$x_outer + 0.145}]
 set x_se_pc     0.34
 set x_cross     [expr {$x_sao + 0.34}]
 
+# M10 and its gate feed fit between the latch gates only if these step out
+# by 15 nm beside the feed, which keeps 0.075 um from M10's diffusion and
+# 0.21 um from the latch gates.
+set x_hold      [expr {$hold_w / 2}]
+set x_feed      [expr {$x_hold + 0.075}]
+set latch_step  [expr {$x_feed + 0.15 + 0.21 - ($x_latch - $short_l / 2)}]
+
 # Input rows: drain, gate, S, gate, drain. Both rows have the same diffusion,
 # and the lower row is contacted at its near drain column and the upper row
 # at its far one, so the four drain columns cross the band between the rows
@@ -106,13 +114,17 @@ set x_foot_pc   0.80
 
 # Rows from the bottom edge up. A poly contact keeps 0.235 um from p-type
 # diffusion and taps, and a metal1 bus is 0.32 um high, so buses in one band
-# are 0.46 um apart.
+# are 0.46 um apart. M10 stands between the PMOS row and the SAO bus, above
+# the turn of its gate feed.
 set rail        0.34
 set y_vdd       0.18
 set y_se        [expr {$y_vdd + $rail + 0.24}]
 set y_p         [expr {$y_se + 0.60}]
 set y_p_top     [expr {$y_p + $latch_p_w}]
-set y_sao       [expr {$y_p_top + 0.27}]
+set y_hold      [expr {$y_p_top + 0.37}]
+set y_hold_gate [expr {$y_hold + 0.265}]
+set y_hold_top  [expr {$y_hold_gate + $short_l + 0.265}]
+set y_sao       [expr {$y_hold_top + 0.27}]
 set y_saob      [expr {$y_sao + 0.54}]
 set y_n         [expr {$y_saob + 0.44}]
 set y_n_top     [expr {$y_n + $latch_n_w}]
@@ -139,6 +151,7 @@ set origin      $half
 # ------------------------------------------------------------------------------
 
 rect nwell [expr {-$half}] 0 $half [expr {$y_p_top + 0.18}]
+rect nwell [expr {-$x_hold - 0.21}] $y_p_top [expr {$x_hold + 0.21}] [expr {$y_hold_top + 0.18}]
 
 set tap [expr {$half - 0.20}]
 rect nsubdiff [expr {-$tap}] $y_vdd $tap [expr {$y_vdd + $rail}]
@@ -167,12 +180,18 @@ foreach side {-1 1} {
     mcon        [expr {$side * $x_se_pc}] $y_se
 }
 
-# latch gates run up through the NMOS row as in an inverter
-pair poly [expr {$x_latch - $short_l / 2}] [expr {$y_p - 0.13}] [expr {$x_latch + $short_l / 2}] [expr {$y_n_top + 0.13}]
+# Latch gates run up through the NMOS row as in an inverter, stepping out
+# beside M10's gate feed. The corners of each step are 0.07 um apart in y,
+# so that the gate stays 0.15 um wide across it.
+set y_step_top [expr {$y_hold_gate + $short_l + 0.15}]
+pair poly [expr {$x_latch - $short_l / 2}] [expr {$y_p - 0.13}] [expr {$x_latch + $short_l / 2}] [expr {$y_p_top + 0.145}]
+pair poly [expr {$x_latch - $short_l / 2 + $latch_step}] [expr {$y_p_top + 0.075}] [expr {$x_latch + $short_l / 2 + $latch_step}] $y_step_top
+pair poly [expr {$x_latch - $short_l / 2}] [expr {$y_step_top - 0.07}] [expr {$x_latch + $short_l / 2}] [expr {$y_n_top + 0.13}]
 
-# VDD columns down to the rail, SAO and SAOB up to the NMOS row
+# VDD columns down to the rail, the centre one up to M10, SAO and SAOB up
+# to the NMOS row
 column pdiffc 0 [expr {$y_p + 0.06}] [expr {$y_p + $reset_w - 0.06}]
-li 0 [expr {$y_vdd + 0.085}] [expr {$y_p + 0.2}]
+li 0 [expr {$y_vdd + 0.085}] [expr {$y_hold + 0.2}]
 foreach side {-1 1} {
     set x [expr {$side * $x_outer}]
     column pdiffc $x [expr {$y_p + 0.06}] [expr {$y_p_top - 0.06}]
@@ -181,6 +200,21 @@ foreach side {-1 1} {
     column pdiffc $x [expr {$y_p + 0.06}] [expr {$y_p_top - 0.06}]
     li $x [expr {$y_p + 0.5}] [expr {$y_n + 0.5}]
 }
+
+# ------------------------------------------------------------------------------
+# Tail hold
+# ------------------------------------------------------------------------------
+
+# M10 lies across the centre line above the PMOS row, VDD below its gate and
+# S above. The gate takes SE from the tops of M8 and M9, up both sides of the
+# VDD contact. The risers start 0.08 um above the latch gates' step, where
+# the diagonal to their unstepped part is 0.21 um.
+rect pdiff [expr {-$x_hold}] $y_hold $x_hold $y_hold_top
+row pdiffc [expr {-$x_hold + 0.06}] [expr {$x_hold - 0.06}] [expr {$y_hold + 0.04}]
+row pdiffc [expr {-$x_hold + 0.06}] [expr {$x_hold - 0.06}] [expr {$y_hold_top - 0.21}]
+rect poly [expr {-$x_feed - 0.15}] $y_hold_gate [expr {$x_feed + 0.15}] [expr {$y_hold_gate + $short_l}]
+pair poly [expr {$x_se - $short_l / 2}] [expr {$y_p_top + 0.075}] [expr {$x_latch - $short_l / 2 - 0.21}] [expr {$y_p_top + 0.295}]
+pair poly $x_feed [expr {$y_p_top + 0.225}] [expr {$x_feed + 0.15}] [expr {$y_hold_gate + $short_l}]
 
 # ------------------------------------------------------------------------------
 # Latch NMOS row
@@ -214,10 +248,12 @@ via         $x_sao [expr {$y_saob + 0.085}]
 pair metal2 [expr {$x_sao - 0.13}] 0 [expr {$x_sao + 0.13}] [expr {$y_saob + 0.245}]
 
 # The buses lie between two VDD shields, each 0.15 um from its bus, so that
-# SAO and SAOB see the same metal1 and neither sees the SE rail.
-set y_shield_p  [expr {$y_p_top - 0.20}]
+# SAO and SAOB see the same metal1 and neither sees the SE rail. The lower
+# shield lies over M10's S contact.
+set y_shield_p  [expr {$y_sao - 0.47}]
 set y_shield_n  [expr {$y_saob + 0.47}]
 foreach side {-1 1} {
+    li   [expr {$side * $x_outer}] [expr {$y_p + 0.5}] [expr {$y_shield_p + 0.205}]
     mcon [expr {$side * $x_outer}] $y_shield_p
     via  [expr {$side * $x_tie}] [expr {$y_shield_p + 0.085}]
     via  [expr {$side * $x_tie}] [expr {$y_shield_n + 0.085}]
@@ -240,8 +276,8 @@ pair poly [expr {$x_in - $in_l / 2}] [expr {$y_in_pc - 0.08}] [expr {$x_in + $in
 pair poly [expr {$x_in - $in_l / 2}] [expr {$y_upper - 0.13}] [expr {$x_in + $in_l / 2}] [expr {$y_blb + 0.25}]
 pair poly [expr {$x_dummy - $in_l / 2}] [expr {$y_lower - 0.13}] [expr {$x_dummy + $in_l / 2}] [expr {$y_gate + 0.24}]
 
-# S from both rows up to the footer
-li 0 [expr {$y_lower + 0.5}] [expr {$y_foot + 0.2}]
+# S from M10 through both rows up to the footer
+li 0 [expr {$y_hold_top - 0.21}] [expr {$y_foot + 0.2}]
 
 # FA from M3 down the outer column, over to the lower row's near drain, up
 # through the band to the FA bus and across to the upper row's far drain

@@ -99,3 +99,12 @@ C {devices/lab_pin.sym} 980 -300 0 0 {name=l34 lab=SE}
 C {devices/lab_pin.sym} 1020 -270 0 1 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l36 lab=VDD}
 T {mirror of M8} 1060 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 -230 0 1 {name=l37 lab=S}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l38 lab=SE}
+C {devices/lab_pin.sym} 1020 -170 0 1 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 1020 -200 0 1 {name=l40 lab=VDD}
+T {minimum, holds the tail at VDD so that the pair is off and every read starts alike} 1060 -210 0 0 0.2 0.2 {}

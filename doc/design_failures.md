@@ -209,3 +209,11 @@ Symptom: with the kit-cell address copy, restore_leftover read 5.3 to 5.4 mV at 
 Cause: the precharge was released when CLK rose, and the bitlines floated until the wordline rose about 1.5 ns later. At ss and 85 C the 14 other cells of the column, all holding 0 from power-up, leak through their access devices into one bitline of each pair, and the later wordline gave them longer. The bitline pair drifted about 5 mV apart after its full restore.
 
 Fix: PCH_B is held high by address_ready instead of CLK, so the bitlines float only for the few hundred picoseconds before the wordline. RDEN then no longer waits for PCH_B, which would have held X back beyond the replica trip, and address_ready falling clears it before the precharge starts. The leftover is below 0.5 mV at ss.
+
+## 27. A read after a read got 11% less differential
+
+Symptom: with every timed read on the same wordline-to-SE time, rw at tt still gave 260 to 265 mV at SE for the reads that follow a read and 278 to 291 mV for those that follow a write or an idle cycle, in every column alike. The model, whose bitline charge is measured with the amplifier at rest, was 23 to 25% above the macro.
+
+Cause: the amplifier's tail S is pulled to VSS in every read and was recharged only through the input pair, whose current dies away as S nears VDD less one threshold. At the next wordline S was still below its rest, so the input pair was further on and its gate channel loaded both bitlines more. A write or an idle cycle leaves S alone.
+
+Fix: a 0.42 um PMOS (M10) holds S at VDD while SE is low, so the pair is off before every read. The reads then spread by 3 to 4% at each corner. Its gate adds to the SE line, so the SE driver went from 16 to 20 um to keep the wordline-to-SE time at ss within 350 ps.

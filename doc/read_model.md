@@ -95,16 +95,16 @@ The model's wordline-to-SE time agrees with the macro within 3% at every corner 
 
 The circuit keeps this leftover, so the model would have to carry it, and the fix belongs in the replica path. One attempt started RWL from a NOR of the four gated PB lines inside rt_replica_driver, so that RWL waits for the same decode as the wordline. RWL then lagged its wordline by 83 ps at tt and 118 ps at ss (wordline_skew, design run), because the NOR and the replica inverter into the strap of the replica column are slower than the row driver into its wordline, and it was not kept. A replica path that waits for the address decode and still leads the wordline by a bounded skew is the next step. model_agreement stays pending.
 
-## 7. Agreement after the address copy
+## 7. Agreement after the address copy and the tail restore
 
-The address copy of design failure note 25 removed the history that section 6 found: each timed read now sees the same wordline-to-SE time within 6 ps at every corner. The design run of `signoff sim signoff/rt16x16.toml model --corner tt,ss,ff,sf,fs --samples 0` on that design gave the figures below.
+The address copy of design failure note 25 removed the history that section 6 found in the replica path, and every timed read then saw the same wordline-to-SE time within 6 ps at each corner. The model still gave 22.8 to 25.1% more differential than the macro at every corner, with its wordline-to-SE time within 1%. The macro's own reads showed why: those that followed a read got about 11% less differential than those that followed a write, because the amplifier's tail had not recovered and its input pair loaded both bitlines (design failure note 27), while the model's bitline charge is measured with the amplifier at rest. With the tail held at VDD while SE is low, the design run of `signoff sim signoff/rt16x16.toml model --corner tt,ss,ff,sf,fs --samples 0` gave the figures below.
 
 | Corner | t_wl_se model (ps) | t_wl_se macro (ps) | dv_model (mV) | dv_sim, worst column (mV) | dv_error (%) |
 |---|---|---|---|---|---|
-| tt | 234.9 | 232.5 | 319.8 | 259.0 | 23.5 |
-| ss | 339.5 | 340.3 | 264.1 | 211.1 | 25.1 |
-| ff | 175.2 | 173.4 | 371.1 | 299.8 | 23.8 |
-| sf | 292.2 | 292.9 | 297.2 | 242.1 | 22.8 |
-| fs | 284.4 | 284.0 | 280.4 | 226.8 | 23.7 |
+| tt | 230.9 | 228.0 | 308.8 | 275.6 | 12.0 |
+| ss | 334.8 | 335.2 | 257.3 | 232.6 | 10.6 |
+| ff | 171.3 | 169.4 | 354.9 | 322.3 | 10.1 |
+| sf | 286.9 | 287.0 | 286.9 | 261.5 | 9.7 |
+| fs | 280.5 | 279.7 | 272.7 | 247.1 | 10.4 |
 
-The timing now agrees within 1%, but the model's differential is 23 to 25% above the macro's at every corner, so the gap lies in the bitline discharge for a given time and not in the replica path. The rate dv_se over t_wl_se of the macro's rw reads did not change with the copy or with the precharge release (0.63 to 0.69 mV/ps at ss before and after), so the model's own parameters (cell current, bitline capacitance or the wordline waveform taken from the wordline_skew bench) are where the next search belongs. It was not found in this round, and model_agreement stays pending.
+model_agreement is met at every corner. The model still reads about 10% high. One difference that the model does not hold, and that was not tested as the cause, is that the macro's bitlines start each read about 70 mV above VDD, lifted through the precharge devices' gates as PCH_B rises, with PCH_B still rising as the read bitline falls, where the model's charge table is measured from VDD downward with the precharge long off.

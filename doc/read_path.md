@@ -76,17 +76,17 @@ The shared tail, SEI and the isolation devices were then replaced by the gate-in
 
 The largest t_wl_se at each corner is the read after the idle cycle, and the largest dv_se follows from it. The drawn amplifiers put about three times the SE load of the schematic estimate on the SE line (design failure note 23), so SE rises in about 100 ps at tt with the 12 um driver, and the wordline falls about 106 ps after it.
 
-## 7. Address copy and precharge release
+## 7. Address copy, precharge release and tail restore
 
-The read after a read then had RWL about 60 ps ahead of its wordline at ss and the read after an idle cycle about 30 ps (design failure note 25), so the differential depended on the cycle before. address_ready now follows the address registers in every cycle, the PR pull-up stack is 2.2 um, and the SE driver is 16 and 2 um (SE buffer redrawn). PCH_B is held high by address_ready instead of CLK, so the bitlines float only shortly before the wordline (design failure note 26). The runs below are `signoff sim signoff/rt16x16.toml rw --corner tt,ss,ff,sf,fs --samples 0` on this design, with the same drawn cells extracted.
+The read after a read then had RWL about 60 ps ahead of its wordline at ss and the read after an idle cycle about 30 ps (design failure note 25), so the differential depended on the cycle before. address_ready now follows the address registers in every cycle and the PR pull-up stack is 2.2 um. PCH_B is held high by address_ready instead of CLK, so the bitlines float only shortly before the wordline (design failure note 26). A read after a read still got about 11% less differential than one after a write, because the amplifier's tail had not recovered (design failure note 27), so the amplifier holds its tail at VDD while SE is low, and the SE driver is 20 and 2 um (both cells redrawn). The runs below are `signoff sim signoff/rt16x16.toml rw --corner tt,ss,ff,sf,fs --samples 0` on this design, with the same drawn cells extracted.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| tacc (ns) | 1.90 to 1.95 | 2.82 to 2.92 | 1.41 to 1.45 | 2.38 to 2.41 | 2.30 to 2.38 |
-| dv_se (mV) | 261 to 291 | 214 to 239 | 298 to 341 | 243 to 269 | 223 to 249 |
-| t_wl_se (ps) | 232 to 236 | 339 to 343 | 172 to 175 | 291 to 294 | 279 to 285 |
-| t_wl_end (ps) | 126 to 127 | 179 to 182 | 95 to 96 | 150 | 152 to 153 |
-| dv_left (mV) | 0.1 to 0.6 | 0.1 to 0.4 | 0.1 to 0.3 | 0.2 to 0.7 | 0.1 to 0.6 |
-| e_read (pJ) | 6.85 to 7.04 | 5.23 to 5.77 | 8.44 to 8.69 | 5.47 to 5.67 | 5.43 to 5.57 |
+| tacc (ns) | 1.91 to 1.96 | 2.84 to 2.92 | 1.41 to 1.45 | 2.39 to 2.42 | 2.31 to 2.41 |
+| dv_se (mV) | 280 to 291 | 233 to 241 | 321 to 335 | 263 to 269 | 243 to 253 |
+| t_wl_se (ps) | 228 to 232 | 333 to 337 | 167 to 171 | 286 to 288 | 275 to 279 |
+| t_wl_end (ps) | 133 | 188 to 190 | 100 to 101 | 158 | 159 to 160 |
+| dv_left (mV) | 0.1 to 0.5 | 0.1 to 0.5 | 0.1 to 0.3 | 0.2 to 0.7 | 0.1 to 0.6 |
+| e_read (pJ) | 7.19 to 7.35 | 5.57 to 6.10 | 8.79 to 9.00 | 5.76 to 5.93 | 5.76 to 5.89 |
 
-t_wl_se now spreads by at most 6 ps over the four timed reads at each corner, against 28 ps before, and the differential ratio over the corners is 1.60. The copy costs about 160 ps of access time at ss, because WLEN_B now waits for the slowest address register in every cycle instead of only after an idle cycle.
+The four timed reads at each corner now spread by at most 4 ps in t_wl_se and 4% in dv_se, against 28 ps and 12% before, and the differential ratio over the corners is 1.43. The address copy costs about 160 ps of access time at ss, because WLEN_B now waits for the slowest address register in every cycle instead of only after an idle cycle, and the tail restore about 0.3 pJ of read energy at tt.

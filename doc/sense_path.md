@@ -4,13 +4,13 @@
 
 Each data column ends in one rt_sense, a gate-input latch sense amplifier, and one rt_output_latch that holds Q between reads. One rt_se_buffer watches the replica bitline and drives two lines: SE into the footer and the restore devices of the 16 data amplifiers, and DONE into the predecoder.
 
-In rt_sense, BL and BLB drive only the gates of an input pair (M1, M2), whose sources share a local tail node S on the amplifier's own footer (M7, gated by SE). The pair's drains FA and FB are the sources of a cross-coupled latch (M3, M4 with PMOS M5, M6) whose drains are the sense nodes SAO and SAOB. While SE is low, two PMOS (M8, M9) hold both sense nodes at VDD, and the pair's drains follow them up through M3 and M4. The bitlines never reach a regenerating node, so no sense node is restored through a bitline and no line other than SE runs through the amplifiers.
+In rt_sense, BL and BLB drive only the gates of an input pair (M1, M2), whose sources share a local tail node S on the amplifier's own footer (M7, gated by SE). The pair's drains FA and FB are the sources of a cross-coupled latch (M3, M4 with PMOS M5, M6) whose drains are the sense nodes SAO and SAOB. While SE is low, two PMOS (M8, M9) hold both sense nodes at VDD, and the pair's drains follow them up through M3 and M4. A third PMOS (M10) holds S at VDD, so the input pair is off and every read starts from the same tail level. The bitlines never reach a regenerating node, so no sense node is restored through a bitline and no line other than SE runs through the amplifiers.
 
 A read proceeds as follows:
 1. In the precharge phase SE is low, both sense nodes are at VDD, and S rests about one threshold below the bitlines.
 2. The wordline rises and the differential develops on the bitlines, which load the amplifier with its input gates only.
 3. The replica bitline trips the SE buffer. SE turns on the footer and turns off the restore devices, the pair discharges FA and FB at a rate set by BL and BLB, and the latch regenerates. SAOB falls for a 1 and SAO falls for a 0.
-4. When X is cleared in the next precharge phase, SE falls and M8, M9 restore the low sense node, the pair drains and, through the pair, S.
+4. When X is cleared in the next precharge phase, SE falls, M8 and M9 restore the low sense node and the pair drains, and M10 restores S.
 
 In a write, SE stays low, so both sense nodes stay at VDD and the output latch holds.
 
@@ -40,7 +40,8 @@ All devices are nfet_01v8 or pfet_01v8 with the junction areas of the kit's xsch
 | rt_sense | M7 footer | 1 | 0.15 | a weak tail keeps the pair's overdrive low, so the latch offset is divided by more gain |
 | rt_sense | M3, M4 latch NMOS | 2 | 0.15 | half the pair's width |
 | rt_sense | M5, M6 latch PMOS | 1 | 0.15 | restores the high node |
-| rt_sense | M8, M9 restore | 1 | 0.15 | the low sense node, the pair drain and S back before the next wordline at ss |
+| rt_sense | M8, M9 restore | 1 | 0.15 | the low sense node and the pair drain back before the next wordline at ss |
+| rt_sense | M10 tail restore | 0.42 | 0.15 | S at VDD before every read, so the pair is off and the bitline load is the same after a read as after an idle cycle |
 | rt_output_latch | M1, M3 input inverter PMOS | 0.6 | 0.15 | drives the NOR pull-up |
 | rt_output_latch | M2, M4 input inverter NMOS | 0.42 | 0.15 | holds R and S low while idle |
 | rt_output_latch | M5, M6 Q pull-up stack | 1.5 | 0.15 | two in series raise 10 fF |
@@ -49,7 +50,7 @@ All devices are nfet_01v8 or pfet_01v8 with the junction areas of the kit's xsch
 | rt_se_buffer | M3, M4 set stack | 10 (nf=4) | 0.15 | X into the SE and DONE drivers |
 | rt_se_buffer | M5, M18 clear | 4 | 0.15 | raises X in the precharge, after RDEN |
 | rt_se_buffer | M19, M20 DONE driver | 10 (nf=2), 2 | 0.15 | 5 NOR gates of the predecoder |
-| rt_se_buffer | M9, M10 SE driver | 16 (nf=4), 2 (nf=2) | 0.15 | 16 amplifiers, 48 um of gate and the drawn cells' wiring, within the wordline-to-SE budget at ss; the untimed fall kept light on X |
+| rt_se_buffer | M9, M10 SE driver | 20 (nf=4), 2 (nf=2) | 0.15 | 16 amplifiers, 55 um of gate and the drawn cells' wiring, within the wordline-to-SE budget at ss; the untimed fall kept light on X |
 
 The replica amplifier has its SE on VSS, so it loads RBL with the same input gate as a data amplifier loads its bitline and never resolves.
 
@@ -70,4 +71,4 @@ In that run the drawn cell's offset without mismatch was at most 0.37 mV at tt, 
 
 ## 5. Layout
 
-rt_sense is drawn by layout/rt_sense.tcl as a mirror image about its vertical centre line, 3.90 um wide and 13.52 um high. The input pair is a cross-quad of four 2 um fingers in two rows, each device having one finger in each row, with dummy poly at the row ends tied to VSS. The latch NMOS and PMOS pairs and the restore devices are mirrored about the centre line, and the buses that cross it run at equal lengths between static metal1 shields, so that SE couples equally into both sides. No drain or wire length is tuned. SE, VDD and VSS run across the cell as metal1 rails. rt_se_buffer is 10.88 um by 11.51 um, one PMOS row under VDD and one NMOS row over VSS, with SE and DONE at the right edge. Pictures of both cells are in doc/layout_rt_sense.png and doc/layout_rt_se_buffer.png, made by `make pictures`.
+rt_sense is drawn by layout/rt_sense.tcl as a mirror image about its vertical centre line, 3.90 um wide and 14.83 um high. The input pair is a cross-quad of four 2 um fingers in two rows, each device having one finger in each row, with dummy poly at the row ends tied to VSS. The latch NMOS and PMOS pairs and the restore devices are mirrored about the centre line, and the buses that cross it run at equal lengths between static metal1 shields, so that SE couples equally into both sides. The tail restore M10 straddles the centre line above the PMOS row, with its gate fed from the tops of the M8 and M9 gates and S running up the centre line to the footer. No drain or wire length is tuned. SE, VDD and VSS run across the cell as metal1 rails. rt_se_buffer is 10.86 um by 11.51 um, one PMOS row under VDD and one NMOS row over VSS, with SE and DONE at the right edge. Pictures of both cells are in doc/layout_rt_sense.png and doc/layout_rt_se_buffer.png, made by `make pictures`.
