@@ -45,22 +45,22 @@ A read is shown below. The figures are those of the typical corner, from the clo
            :
  CE,WE,A  =X======= held through the edge =========X=====
            :
- PCH_B ____:__/~~~~~~~~~~~~~~~~~~~~~\___ precharge ____/~~
-           :
+ PCH_B ____:______/~~~~~~~~~~~~~~~~~\___ precharge ______/~~
+           :       address_ready
  WL    ____:_________/~~~~~\_________________________________
            :         1.4 ns (50%)
  SE    ____:______________/~~~~\_________________________
-           :              WL + 0.21 ns
+           :              WL + 0.23 ns
  Q     ====:=================X=====  new word held until the next read
-           :                 access time 1.8 ns at tt, 2.6 ns at ss
+           :                 access time 1.96 ns at tt, 2.92 ns at ss
 ```
 
 The order of events in a read is as follows:
-1. The clock buffer and registers take the inputs, and the precharge turns off.
-2. After a matched copy of the register and predecoder delay, WLEN_B falls, and the selected wordline and the replica wordline follow through the gated PB and PR lines.
+1. The clock buffer and registers take the inputs. A toggling copy of the address register marks the end of the address decode (address_ready), and the precharge turns off.
+2. One NAND3 after address_ready, WLEN_B falls, and the selected wordline and the replica wordline follow through the gated PB and PR lines. This happens in the same way in every read, whether the cycle before was a read, a write or an idle cycle.
 3. The replica bitline falls to the SE buffer's threshold. SE turns on the footer of every amplifier, and each latch resolves from the differential on its input gates.
 4. DONE, from the replica trip, pulls the PB and PR lines low, which ends the wordline, and the output latches drive Q.
-5. When CLK falls, WLEN_B and WEN end the access and the precharge turns on after them. The precharge restores the bitlines, and when SE falls each amplifier restores its own nodes.
+5. When CLK falls, WLEN_B and WEN end the access and the precharge turns on after them. The precharge restores the bitlines, and when SE falls each amplifier restores its own nodes and holds its tail at VDD until the next read.
 
 In a write, WEN is WLEN and WE, so the write drivers act only after the registers hold the new WE and D. DONE stays low, so the wordline stays high until CLK falls, and SE stays low, so the sense nodes are held at VDD. The rw and func benches run a 5 ns clock with a 50% duty cycle. Setup and hold at the inputs are those of the kit's register and were not characterised on the macro.
 
@@ -84,34 +84,34 @@ Every figure in the next table comes from the sign-off run of the clean-clone CI
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Access time, CLK to the last Q bit at VDD/2 | 10 fF on each Q, worst corner (ss) | 2.76 ns | at most 5 ns (stretch 3.5 ns) | extracted |
-| Access time | tt, ff, sf, fs | 1.90, 1.42, 2.34, 2.28 ns | | extracted |
-| Bitline differential at SE, least over 16 columns and 4 reads | ss, its worst corner | 219 mV | at least 60 mV | extracted |
-| Bitline differential at SE, least | tt, ff, sf, fs | 295, 372, 270, 248 mV | | extracted |
-| Bitline differential at SE, 10 mismatch samples | tt, worst sample (6) | 230 mV | at least 60 mV | extracted |
-| Largest over smallest differential | five corners | 1.90 (ff over ss) | at most 2.2 | extracted |
-| Sense-amplifier offset, sigma of 30 mismatch samples | tt, drawn amplifier, both bitlines ramped at the column's slope | 5.01 mV | at most 8 mV | extracted |
-| Sense-amplifier offset without mismatch | five corners, drawn amplifier | 0.66 mV worst (sf) | at most 2 mV (own row) | extracted |
+| Access time, CLK to the last Q bit at VDD/2 | 10 fF on each Q, worst corner (ss) | 2.92 ns | at most 5 ns (stretch 3.5 ns) | extracted |
+| Access time | tt, ff, sf, fs | 1.96, 1.45, 2.42, 2.41 ns | | extracted |
+| Bitline differential at SE, least over 16 columns and 4 reads | ss, its worst corner | 233 mV | at least 60 mV | extracted |
+| Bitline differential at SE, least | tt, ff, sf, fs | 280, 321, 263, 243 mV | | extracted |
+| Bitline differential at SE, 10 mismatch samples | tt, worst sample (4) | 243 mV | at least 60 mV | extracted |
+| Largest over smallest differential | five corners | 1.43 (ff over ss) | at most 2.2 | extracted |
+| Sense-amplifier offset, sigma of 30 mismatch samples | tt, drawn amplifier, both bitlines ramped at the column's slope, SE at the macro's slope | 6.66 mV | at most 8 mV | extracted |
+| Sense-amplifier offset without mismatch | five corners, drawn amplifier | 0.39 mV worst (ff) | at most 2 mV (own row) | extracted |
 | Bitcell read static noise margin | sf, worst corner, no mismatch | 373 mV | at least 140 mV | schematic |
-| Read energy per access, charge from VDD times VDD | tt, 5 ns cycle | 6.87 to 7.05 pJ (not met) | at most 4 pJ | extracted |
-| Standby current, clock stopped | ff, 85 C | 6.91 uA (stretch not met) | at most 1 uA (stretch) | extracted |
+| Read energy per access, charge from VDD times VDD | tt, 5 ns cycle | 7.19 to 7.35 pJ (not met) | at most 4 pJ | extracted |
+| Standby current, clock stopped | ff, 85 C | 7.07 uA (stretch not met) | at most 1 uA (stretch) | extracted |
 | Function, checkerboard and inverse, 32 writes and 32 reads | five corners and 3 mismatch samples | 0 errors | 0 | extracted |
-| Model's differential against the transistors | every corner | 23.2 to 43.1% (not met) | at most 15% | model |
-| Read failure probability per bit | ss, worst corner (optimistic, see section 6) | 10^-149.2 | | model |
+| Model's differential against the transistors | every corner | 9.7 to 12.0% | at most 15% | model |
+| Read failure probability per bit | ss, worst corner (see section 6) | 10^-111.9 | | model |
 
 The rows of the design's own budgets are given in the next table, from the same run.
 
 | Row | Value, worst corner | Bound | Source |
 |---|---|---|---|
-| Selected wordline to SE | 374 ps (ss, after an idle cycle, not met); 264 ps at tt | at most 350 ps | extracted |
-| SE to the wordline's fall | 154 ps (ss) | at most 200 ps | extracted |
-| Lowest bitline level in a read | 874 mV (sf) | at least 500 mV | extracted |
-| Differential left where the next wordline starts | 4.40 mV (ss) | at most 5 mV | extracted |
-| Weak cell read after its complement, 59.8 mV at SE at ss | 0 errors at every corner | 0 | extracted |
+| Selected wordline to SE | 337 ps (ss); 232 ps at tt | at most 350 ps | extracted |
+| SE to the wordline's fall | 190 ps (ss) | at most 200 ps | extracted |
+| Lowest bitline level in a read | 854 mV (sf) | at least 500 mV | extracted |
+| Differential left where the next wordline starts | 0.70 mV (sf) | at most 5 mV | extracted |
+| Weak cell read after its complement, 59.9 mV at SE at ss | 0 errors at every corner | 0 | extracted |
 | Cell write through a full column | 0.676 ns (ss) | at most 1.0 ns | extracted (drawn precharge, schematic column) |
-| RWL against the selected wordline at 50% | -6.0 ps (ff); -27.6 to -6.0 ps over the corners | -50 to 0 ps | extracted (registers, control, decoder and the drawn replica path) |
-| Sense-node droop after 20 us idle | 0.92 mV (ss) | at most 100 mV | extracted |
-| Q movement over 20 us idle | 0.81 mV (tt) | at most 100 mV | extracted |
+| RWL against the selected wordline at 50% | -13.7 ps (ff); -41.4 to -13.7 ps over the corners | -50 to 0 ps | extracted (registers, control, decoder and the drawn replica path) |
+| Sense-node droop after 20 us idle | 1.09 mV (fs) | at most 100 mV | extracted |
+| Q movement over 20 us idle | 0.59 mV (ff) | at most 100 mV | extracted |
 
 ## 6. Read margin and failure probability
 
@@ -119,13 +119,13 @@ The differential at sense enable at each corner is compared with the read-path m
 
 | Corner | Transistors (mV) | Model (mV) | Error (%) | First-order relation (mV) | log10 P_fail per bit |
 |---|---|---|---|---|---|
-| tt | 290.3 | 383.6 | 32.1 | 418.6 | -237.2 |
-| ss | 215.5 | 308.5 | 43.1 | 331.3 | -149.2 |
-| ff | 368.8 | 454.5 | 23.2 | 498.4 | -333.4 |
-| sf | 264.2 | 350.3 | 32.6 | 387.7 | -192.9 |
-| fs | 244.8 | 336.6 | 37.5 | 355.9 | -175.6 |
+| tt | 275.6 | 308.8 | 12.0 | 364.9 | -180.8 |
+| ss | 232.6 | 257.3 | 10.6 | 295.8 | -111.9 |
+| ff | 322.3 | 354.9 | 10.1 | 417.2 | -252.9 |
+| sf | 261.5 | 286.9 | 9.7 | 337.2 | -149.1 |
+| fs | 247.1 | 272.7 | 10.4 | 315.7 | -137.7 |
 
-The model times SE within 3% of the macro at every corner but overestimates the differential, because in a read that follows another read RWL leads its wordline by about twice the skew of the wordline_skew bench from which the model takes its waveforms (design note "rt16x16 read-path model", section 6). The read failure probability per bit combines the spread of the read cell's current, the spread of the mean of the 16 replica cells' current and the amplifier's offset from the model's own offset bench (8.4 to 9.6 mV sigma with a settled input). Because the model overestimates the differential, its failure probability is optimistic by the same factor in the exponent's argument. Defects, supply noise and the SE buffer's own mismatch are not in the model.
+The model times SE within 1.3% of the macro at every corner and reads its differential 9.7 to 12.0% high (design note "rt16x16 read-path model", section 7). The read failure probability per bit combines the spread of the read cell's current, the spread of the mean of the 16 replica cells' current and the amplifier's offset from the model's own offset bench (8.2 to 9.8 mV sigma with a settled input). Because the model overestimates the differential, its failure probability is optimistic by the same factor in the exponent's argument. Defects, supply noise and the SE buffer's own mismatch are not in the model.
 
 ## 7. Curves
 
@@ -201,8 +201,5 @@ The items in the next table are not met or not built, and stand in signoff/pendi
 
 | Item | Figure | Reason |
 |---|---|---|
-| Read energy | 6.87 to 7.05 pJ at tt against 4 pJ | thirteen recorded attempts on three amplifiers, the split against the budget and each group's floor in the design note "rt16x16 read energy" |
-| Model agreement | 23.2 to 43.1% against 15% | RWL leads its wordline by more in a read after a read than in the model's skew bench; one attempt on the replica path was not kept (design note "rt16x16 read-path model", section 6) |
-| Wordline to SE | 374 ps at ss after an idle cycle against 350 ps | the SE line of 16 drawn amplifiers and the replica timing (design failure note 23) |
-| Sign-off CPU time | 183.1 CPU minutes against the aim of 150 | func and rw on the 5 ns clock with a 50 ps step limit |
-| Standby current (stretch) | 6.91 uA at ff and 85 C against 1 uA | not worked on: the leakage was not broken down by block, and no power gating is built |
+| Read energy | 7.19 to 7.35 pJ at tt against 4 pJ (6.87 pJ at best, before the tail restore) | thirteen recorded attempts on three amplifiers, the split against the budget and each group's floor in the design note "rt16x16 read energy" |
+| Standby current (stretch) | 7.07 uA at ff and 85 C against 1 uA | not worked on: the leakage was not broken down by block, and no power gating is built |

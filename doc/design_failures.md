@@ -200,7 +200,7 @@ Symptom: the read-path model matched the read that follows an idle cycle within 
 
 Cause: address_ready came from a transistor copy of the address register whose slave was precharged and had no latch to overturn. At ss it switched about 250 ps before the extracted dfxtp_1 address registers. After an idle cycle WLEN_B waited for the CE register, so it fell after the decode. With CE already high it fell on address_ready alone, at the same time as the predecoder NAND2 outputs, and the four PB lines rose 26 to 50 ps later than PR, which waits for WLEN_B only. The same bench that gives the model its waveforms read after an idle cycle, so it never showed the difference.
 
-Fix: the copy is the kit's own dfxtp_1, toggled by an inverter and compared through a pass-gate XOR with a latch of its value before the edge, so address_ready follows the address registers in every cycle and WLEN_B falls after the decode. With RWL and the wordline both started by WLEN_B, the lead fell to 13 ps at ss and RWL lagged at ff, so the PR pull-up stack went from 2.0 to 2.2 um. Its lead moves by about 20 ps for every 0.2 um. The copy alone added about 110 ps to the access time at ss (an XOR2 cell from the kit in place of the pass gates had added about 250 ps).
+Fix: the copy is the kit's own dfxtp_1, toggled by an inverter and compared through a pass-gate XOR with a latch of its value before the edge, so address_ready follows the address registers in every cycle and WLEN_B falls after the decode. With RWL and the wordline both started by WLEN_B, the lead fell to 13 ps at ss and RWL lagged at ff, so the PR pull-up stack went from 2.0 to 2.2 um. Its lead moves by about 20 ps for every 0.2 um. The copy added about 110 to 160 ps to the access time at ss, because WLEN_B now waits for the slowest address register in every read (an XOR2 cell from the kit in place of the pass gates had added about 250 ps).
 
 ## 26. Leakage left 5.4 mV on the bitlines at ss
 

@@ -67,7 +67,14 @@ The offset bench ramps both bitlines of a column's load at about 1.5 V/ns for 15
 | pair 4/0.5 um, latch NMOS 2 um, footer 1 um, no pair-drain restore, schematic | 5.09 |
 | the same, drawn and extracted (chosen), signoff/rt_sense.toml in the CI run of section 3 of the README | 4.83 |
 
-In that run the drawn cell's offset without mismatch was at most 0.37 mV at tt, ss and ff. The sign-off run's figures are in the README (sa_offset, sa_offset_nominal).
+Those figures came from a bench whose SE rose through the kit buffer into a 60 fF estimate. The bench now drives SE through a copy of the macro's SE inverter (20 and 2 um) into 153 fF, the SE load of 15 redrawn amplifiers (4.56 fF of wiring and 0.513 um2 of gate each) and the 20 fF wire estimate, so SE rises at about the macro's slope. On that bench the amplifier without its tail restore gave 7.00 mV, and the redrawn amplifier with M10 gives the figures below (the CI run of section 3 of the README).
+
+| Configuration | vos sigma (mV) | Largest vos without mismatch (mV) |
+|---|---|---|
+| signoff/rt_sense.toml, tt, ss, ff | 6.34 | 0.39 |
+| signoff/rt16x16.toml, every corner | 6.66 | 0.39 |
+
+The sigma follows the SE edge: with the kit buffer driving 138 fF, an edge about eight times slower than the macro's, the amplifier without M10 gave 4.50 mV, and with the macro's driver it gave 7.00 mV. The bench also moves its current sinks with alter in place of a reset before each step and searches a bracket of 40 mV first, which cut its CPU time by about 57% with the same flip points within the 0.15 mV resolution.
 
 ## 5. Layout
 
