@@ -91,7 +91,7 @@ xbpch pchin 0 0 vdd vdd pch_b sky130_fd_sc_hd__buf_2
 xbse  sein  0 0 vdd vdd se_b  sky130_fd_sc_hd__buf_2
 
 * SE driver as in rt_se_buffer, so that SE rises at the macro's slope
-xsep se se_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.018 nrs=0.018
+xsep se se_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
 xsen se se_b 0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=2  nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145
 
 * SE gates and wiring of the other 15 amplifiers and the wire across the row

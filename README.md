@@ -52,7 +52,7 @@ The figures below come from `signoff run signoff/rt16x16.toml` as run by `bash .
 | Bitline differential at SE | at least 60 mV | 233 mV least | ss |
 | Bitline differential at SE, 10 mismatch samples | at least 60 mV | 243 mV least | tt sample 4 |
 | Largest over smallest differential | at most 2.2 | 1.43 | ff over ss |
-| Sense-amplifier offset sigma, 30 samples, drawn amplifier, bitline ramps | at most 8 mV | 6.66 mV | tt |
+| Sense-amplifier offset sigma, 30 samples, drawn amplifier, bitline ramps | at most 8 mV | 6.77 mV | tt |
 | Bitcell read SNM (schematic) | at least 140 mV | 373 mV | sf |
 | Read energy per access | at most 4 pJ | 7.19 to 7.35 pJ, not met | tt |
 | Standby current (stretch) | at most 1 uA | 7.07 uA, not met | ff, 85 C |
@@ -77,7 +77,7 @@ The rows of the design's own budgets, at every corner, are listed below.
 | Sense-node droop, Q movement over 20 us idle | at most 100 mV | 1.09 mV, 0.59 mV | fs, ff |
 | Q movement in a write that follows a read | at most 100 mV | 9.8 mV | ss |
 
-The differential at SE is 280 to 291 mV at tt, 233 to 241 mV at ss, 321 to 335 mV at ff, 263 to 269 mV at sf and 243 to 253 mV at fs, over 16 columns and four timed reads, which now agree within 4% at each corner whether they follow a read, a write or an idle cycle. The drawn cells' own configurations give a sense-amplifier offset sigma of 6.34 mV and at most 0.39 mV without mismatch (rt_sense at tt, ss, ff), an SE delay of 147 ps at ss (rt_se_buffer), a restore time of 0.659 ns at ss (rt_precharge) and a replica bitline fall of 174 ps at ss (rt_replica_column), each ending in SIGNOFF PASS. The offset bench now drives SE through a copy of the macro's SE driver into the SE load of the redrawn amplifiers, so SE rises at the macro's slope, and the sigma is higher than the 4.83 to 5.01 mV of the earlier bench, whose SE edge was slower (design note "rt16x16 sense path", section 4). The read path, its attempts on read energy and the analysis of why 4 pJ is out of reach are in the design notes "rt16x16 read path", "rt16x16 sense path", "rt16x16 decode and control" and "rt16x16 read energy"; the model's agreement is analysed in "rt16x16 read-path model", section 7. The crossings outside CI were not rerun on this read path; the design note "rt16x16 crossing runs" holds the runs of an earlier one.
+The differential at SE is 280 to 291 mV at tt, 233 to 241 mV at ss, 321 to 335 mV at ff, 263 to 269 mV at sf and 243 to 253 mV at fs, over 16 columns and four timed reads, which now agree within 4% at each corner whether they follow a read, a write or an idle cycle. The drawn cells' own configurations give a sense-amplifier offset sigma of 6.43 mV and at most 0.39 mV without mismatch (rt_sense at tt, ss, ff), an SE delay of 147 ps at ss (rt_se_buffer), a restore time of 0.659 ns at ss (rt_precharge) and a replica bitline fall of 174 ps at ss (rt_replica_column), each ending in SIGNOFF PASS. The offset bench now drives SE through a copy of the macro's SE driver into the SE load of the redrawn amplifiers, so SE rises at the macro's slope, and the sigma is higher than the 4.83 to 5.01 mV of the earlier bench, whose SE edge was slower (design note "rt16x16 sense path", section 4). The read path, its attempts on read energy and the analysis of why 4 pJ is out of reach are in the design notes "rt16x16 read path", "rt16x16 sense path", "rt16x16 decode and control" and "rt16x16 read energy"; the model's agreement is analysed in "rt16x16 read-path model", section 7. The crossings outside CI were not rerun on this read path; the design note "rt16x16 crossing runs" holds the runs of an earlier one.
 
 Three faults are planted, each a patch under tests/faults/ applied to a copy: WEN timed by CLK (review finding R1), caught by func_typical, where func at tt reads 16 bits wrong; a replica wordline driver with twice its PMOS, caught by replica_wordline_skew; and a March element that reads the wrong polarity, caught by the controller's bench. The layout fault of the precharge is caught by its own configuration's LVS.
 

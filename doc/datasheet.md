@@ -90,7 +90,7 @@ Every figure in the next table comes from the sign-off run of the clean-clone CI
 | Bitline differential at SE, least | tt, ff, sf, fs | 280, 321, 263, 243 mV | | extracted |
 | Bitline differential at SE, 10 mismatch samples | tt, worst sample (4) | 243 mV | at least 60 mV | extracted |
 | Largest over smallest differential | five corners | 1.43 (ff over ss) | at most 2.2 | extracted |
-| Sense-amplifier offset, sigma of 30 mismatch samples | tt, drawn amplifier, both bitlines ramped at the column's slope, SE at the macro's slope | 6.66 mV | at most 8 mV | extracted |
+| Sense-amplifier offset, sigma of 30 mismatch samples | tt, drawn amplifier, both bitlines ramped at the column's slope, SE at the macro's slope | 6.77 mV | at most 8 mV | extracted |
 | Sense-amplifier offset without mismatch | five corners, drawn amplifier | 0.39 mV worst (ff) | at most 2 mV (own row) | extracted |
 | Bitcell read static noise margin | sf, worst corner, no mismatch | 373 mV | at least 140 mV | schematic |
 | Read energy per access, charge from VDD times VDD | tt, 5 ns cycle | 7.19 to 7.35 pJ (not met) | at most 4 pJ | extracted |

@@ -71,8 +71,8 @@ Those figures came from a bench whose SE rose through the kit buffer into a 60 f
 
 | Configuration | vos sigma (mV) | Largest vos without mismatch (mV) |
 |---|---|---|
-| signoff/rt_sense.toml, tt, ss, ff | 6.34 | 0.39 |
-| signoff/rt16x16.toml, every corner | 6.66 | 0.39 |
+| signoff/rt_sense.toml, tt, ss, ff | 6.43 | 0.39 |
+| signoff/rt16x16.toml, every corner | 6.77 | 0.39 |
 
 The sigma follows the SE edge: with the kit buffer driving 138 fF, an edge about eight times slower than the macro's, the amplifier without M10 gave 4.50 mV, and with the macro's driver it gave 7.00 mV. The bench also moves its current sinks with alter in place of a reset before each step and searches a bracket of 40 mV first, which cut its CPU time by about 57% with the same flip points within the 0.15 mV resolution.
 
