@@ -278,12 +278,12 @@ The leaner read path was reviewed by running it on func's 5 ns clock with reads 
      - serious
      - At ss on the 5 ns clock the low sense node was restored through its bitline, and the next read began with -21 mV on the bitlines and -26 mV on the sense nodes, of the wrong sign for a read of the complement, with the shared tail 0.3 V below its rest.
      - The bitlines drive only the input gates, every amplifier has its own footer, and the sense nodes, the pair drains and the tail are restored inside the amplifier while SE is low (restore devices 1 um, design failure note 21). A read after a write needed the write wordline to end sooner and a 2 um equalizer (design failure note 22). rw runs the 5 ns clock and times a read after its complement. The amplifier's tail S is now held at VDD while SE is low (M10, design failure note 27), since the input pair alone left it below its rest after a read. The bitlines float only from address_ready to the wordline (design failure note 26).
-     - restore_leftover (rw.dv_left, the larger of BL-BLB and SAO-SAOB of either sign where the selected wordline passes VDD/10, at most 5 mV) at every corner: 0.70 mV worst (sf), 0.51 mV at tt. read_at_limit (limit_read.errors, a cell weakened by a 0.47 V higher access threshold to 59.9 mV at SE at ss on the extracted core, read right after its complement, 0 errors) at every corner: 0 errors. The four timed reads of rw agree within 4% in dv_se at each corner. CI run of commit 46a9029.
+     - restore_leftover (rw.dv_left, the larger of BL-BLB and SAO-SAOB of either sign where the selected wordline passes VDD/10, at most 5 mV) at every corner: 0.70 mV worst (sf), 0.51 mV at tt. read_at_limit (limit_read.errors, a cell weakened by a 0.47 V higher access threshold to 59.9 mV at SE at ss on the extracted core, read right after its complement, 0 errors) at every corner: 0 errors. The four timed reads of rw agree within 4% in dv_se at each corner. CI run of commit f7a3990.
    * - Z2
      - serious
      - model_agreement failed at ss because rw compared the model with a read that carried the restore's history.
      - The amplifier's history is gone (Z1), the address copy follows the address registers in every read (design failure note 25), and the tail restore (design failure note 27) makes the bitline load after a read the same as in the model's charge table. The comparison is still on the read that follows its complement.
-     - model_agreement at every corner: 9.7 to 12.0%, met. CI run of commit 46a9029.
+     - model_agreement at every corner: 9.7 to 12.0%, met. CI run of commit f7a3990.
    * - Z3
      - minor
      - SE and SEI crossed 50% within a few picoseconds, so the footer conducted while the isolation devices still did.
@@ -293,12 +293,12 @@ The leaner read path was reviewed by running it on func's 5 ns clock with reads 
      - minor
      - The drawn amplifier had 9.81 mV of offset without mismatch at tt, balanced by a tuned drain length.
      - rt_sense is drawn again as a mirror image about its centre line, with a cross-quad input pair and shielded crossing buses, and no tuned length.
-     - sa_offset_nominal (offset.vos_abs, at most 2 mV) at every corner of rt16x16 and at tt, ss, ff of rt_sense's own configuration: 0.39 mV worst over the five corners (ff) and on the cell alone (ff), with the tail restore drawn on the centre line. CI run of commit 46a9029.
+     - sa_offset_nominal (offset.vos_abs, at most 2 mV) at every corner of rt16x16 and at tt, ss, ff of rt_sense's own configuration: 0.39 mV worst over the five corners (ff) and on the cell alone (ff), with the tail restore drawn on the centre line. CI run of commit f7a3990.
    * - Z5
      - minor
      - rw timed no read after an idle cycle, where the wordline-to-SE time at ss was 368 ps.
      - rw ends with an idle cycle and a timed read. The address copy made every read start alike, the PR stack is 2.2 um and the SE driver 20 um (design failure notes 25 and 27).
-     - wordline_to_se at every corner: 337 ps worst (ss), the four reads within 4 ps of each other at each corner, met. CI run of commit 46a9029.
+     - wordline_to_se at every corner: 337 ps worst (ss), the four reads within 4 ps of each other at each corner, met. CI run of commit f7a3990.
    * - Z6
      - minor
      - Sense nodes and bitlines rose 68 to 86 mV above VDD during the restore, and SEI's rise lifted both bitlines.

@@ -43,7 +43,7 @@ Q changes only in a read cycle and is unknown after power-up until the first rea
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/rt16x16.toml` as run by `bash .ci/run` on a clean clone of commit 46a9029 with an empty HOME, at the five corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 0 C), sf (fast N, slow P, 1.62 V, 85 C) and fs (slow N, fast P, 1.62 V, 0 C). Mismatch samples are fixed-seed draws at tt. The precharge, replica column, SE buffer and sense amplifier are simulated from their extracted layouts, the other leaf cells from their schematics with estimated wire loads, and the kit cells from the kit's layout, extracted.
+The figures below come from `signoff run signoff/rt16x16.toml` as run by `bash .ci/run` on a clean clone of commit f7a3990 with an empty HOME, at the five corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 0 C), sf (fast N, slow P, 1.62 V, 85 C) and fs (slow N, fast P, 1.62 V, 0 C). Mismatch samples are fixed-seed draws at tt. The precharge, replica column, SE buffer and sense amplifier are simulated from their extracted layouts, the other leaf cells from their schematics with estimated wire loads, and the kit cells from the kit's layout, extracted.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -117,13 +117,13 @@ The commands below set everything up and run it on a fresh machine:
 
 CI runs `bash .ci/run` in a clean clone. It checks that ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and signoff are on the machine, installs pytest, numpy and scipy with pip (`make setup`), runs the tests under tests/, netlists the leaf cells with xschem, draws the core with Magic, checks that the committed whole-macro decks are what benches/write_decks.py writes, runs `signoff run` on every configuration in signoff/, and prints the open items and its own wall and CPU time. It fails on SIGNOFF FAIL or ERROR, on a failed test and on a stale deck.
 
-The times below were measured on this project's 8-core machine with `bash .ci/run` on a clean clone of commit 46a9029 and an empty HOME. Every transient runs with KLU, and rw and func both run a 5 ns clock.
+The times below were measured on this project's 8-core machine with `bash .ci/run` on a clean clone of commit f7a3990 and an empty HOME. Every transient runs with KLU, and rw and func both run a 5 ns clock.
 
 | Item | Time |
 |---|---|
-| One func run (66 cycles, 330 ns of transient, device bypass), ngspice analysis time | 399 to 428 s |
-| One rw run (10 cycles, with its 40 ps time points through the four timed reads), ngspice analysis time | 95 to 118 s |
-| Whole CI, wall | 1,352 s |
-| Whole CI, CPU (user and system of every process, as .ci/run prints it) | 124.8 CPU minutes |
+| One func run (66 cycles, 330 ns of transient, device bypass), ngspice analysis time | 359 to 396 s |
+| One rw run (10 cycles, with its 40 ps time points through the four timed reads), ngspice analysis time | 92 to 103 s |
+| Whole CI, wall | 1,288 s |
+| Whole CI, CPU (user and system of every process, as .ci/run prints it) | 119.5 CPU minutes |
 
-The CPU time is within the aim of 150 CPU minutes. On a 2-core machine of this kind the sign-off is estimated at about 62 minutes (the CPU time over two cores), under CI's limit of 120 minutes; that estimate was not run. The levers against the earlier 183.1 CPU minutes (commit 397f875) were device bypass in func, a 40 ps grid in rw, the R1 fault on one func run at tt instead of five rw runs, and an offset bench that moves its current sinks with alter instead of a reset for every search step. An earlier clean-clone run of commit 91ab314 (before the tail restore) took 149.5 CPU minutes while other simulations shared the machine.
+The CPU time is within the aim of 150 CPU minutes. On a 2-core machine of this kind the sign-off is estimated at about 60 minutes (the CPU time over two cores), under CI's limit of 120 minutes; that estimate was not run. The levers against the earlier 183.1 CPU minutes (commit 397f875) were device bypass in func, a 40 ps grid in rw, the R1 fault on one func run at tt instead of five rw runs, and an offset bench that moves its current sinks with alter instead of a reset for every search step. The clean-clone run of commit 46a9029, the same design with the offset bench's SE driver still at 16 um, took 1,352 s and 124.8 CPU minutes, and one of commit 91ab314 (before the tail restore) 149.5 CPU minutes while other simulations shared the machine.
