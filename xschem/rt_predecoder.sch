@@ -405,7 +405,7 @@ C {devices/lab_pin.sym} 2520 -330 0 1 {name=l181 lab=upper_r}
 C {devices/lab_pin.sym} 2480 -300 0 0 {name=l182 lab=VSS}
 C {devices/lab_pin.sym} 2520 -270 0 1 {name=l183 lab=lower_r}
 C {devices/lab_pin.sym} 2520 -300 0 1 {name=l184 lab=VDD}
-T {held on; half of MP13, PR drives one row driver} 2560 -310 0 0 0.2 0.2 {}
+T {held on; 2.2 um sets RWL 15 to 45 ps ahead of the wordline, about 20 ps for every 0.2 um} 2560 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=MP54 L=0.15 W=2.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
