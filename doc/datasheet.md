@@ -203,3 +203,4 @@ The items in the next table are not met or not built, and stand in signoff/pendi
 |---|---|---|
 | Read energy | 7.19 to 7.35 pJ at tt against 4 pJ (6.87 pJ at best, before the tail restore) | thirteen recorded attempts on three amplifiers, the split against the budget and each group's floor in the design note "rt16x16 read energy" |
 | Standby current (stretch) | 7.07 uA at ff and 85 C against 1 uA | not worked on: the leakage was not broken down by block, and no power gating is built |
+| Bitcell array layout | not drawn | the array, data column and row driver are schematics with estimated wire; only the core of section 9 is drawn and extracted |
