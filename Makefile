@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := rt_bitcell rt_precharge rt_predecoder rt_row_driver rt_replica_driver rt_replica_column \
             rt_se_buffer rt_sense rt_output_latch rt_write_driver rt_control
 NETLISTS := $(CELLS:%=build/spice/%.spice)
-DECKS    := benches/func.sp benches/rw.sp benches/standby.sp benches/limit_read.sp
+DECKS    := benches/func.sp benches/rw.sp benches/standby.sp benches/limit_read.sp benches/launched.sp benches/hold.sp
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/rt_*.tcl))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

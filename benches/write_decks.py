@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# write_decks.py: writes the whole-macro decks func, rw and standby
+# write_decks.py: writes the whole-macro decks func, rw, limit_read, standby,
+# launched and hold
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -22,6 +23,16 @@ RW_DATA = 0x5AC3
 WEAK_COLUMN = 0
 WEAK_DELVTO = 0.47
 FULL = (1 << BITS) - 1
+LAUNCH_ROWS = (0, 5, 10, 15)
+LAUNCH_READS = (0, 5, 10, 15, 0)
+HOLD_FIRST_NS = -0.30
+HOLD_STEP_NS = 0.05
+DATA_GROUPS = 3
+ADDRESS_GROUPS = 6
+DATA_AND_ADDRESS_CYCLES = 12
+CONTROL_OFFSETS_NS = tuple(round(HOLD_FIRST_NS + HOLD_STEP_NS * step, 3) for step in range(16)) + (0.6, 0.8, 1.0, 1.3)
+HOLD_SAMPLE_NS = 0.1
+GATED_WINDOW_NS = 3.5
 BIT_LIST = " ".join(str(bit) for bit in range(BITS))
 
 
@@ -93,6 +104,17 @@ def stored():
     return {first: RW_DATA, second: RW_DATA ^ FULL}
 
 
+def launched_cycles():
+    """Checkerboard words to four rows, then five reads that switch every
+    bit. The first two cycles are idle, so that the launching registers
+    hold defined levels before the first write, and the last two, whose Q
+    must not move."""
+    cycles = [idle(), idle()]
+    cycles += [write(row, CHECKERBOARD[row % 2]) for row in LAUNCH_ROWS]
+    cycles += [read(row, CHECKERBOARD[row % 2], timed=number > 0) for number, row in enumerate(LAUNCH_READS)]
+    return cycles + [idle(), idle()]
+
+
 def standby_cycles():
     return [idle(), write(0, CHECKERBOARD[0]), read(0, CHECKERBOARD[0]), idle()]
 
@@ -150,6 +172,26 @@ def drivers(cycles):
     return lines
 
 
+def launched_drivers(cycles):
+    """CLK through a kit clock buffer, and every other pin from a kit
+    register on the macro's CLK pin, as a controller on the same clock
+    drives it. Each register takes its level one cycle ahead, so the pin
+    changes a clock-to-output delay after the edge before the one that
+    samples it."""
+    lines = ["* clock through a kit clock buffer, inputs from kit registers on CLK",
+             f"vclk_src clk_src 0 {clock(cycles)}",
+             "xclk_drive clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__clkbuf_4"]
+    pins = levels(cycles)
+    for pin, values in pins.items():
+        lines += [f"v{pin}_src {pin}_src 0 {pwl(values[1:] + values[-1:])}",
+                  f"x{pin}_launch clk {pin}_src 0 0 vdrv vdrv {pin} sky130_fd_sc_hd__dfxtp_1"]
+    lines += ["", "* the launching registers start from the first cycle's levels"]
+    nodes = [f"v({pin})=" + ("{vdd}" if values[0] else "0") for pin, values in pins.items()]
+    for start in range(0, len(nodes), 8):
+        lines.append((".ic " if start == 0 else "+ ") + " ".join(nodes[start:start + 8]))
+    return lines
+
+
 def macro():
     data = " ".join(f"d{bit}" for bit in range(BITS))
     outputs = " ".join(f"q{bit}" for bit in range(BITS))
@@ -199,7 +241,9 @@ def index(time_ns):
 
 
 def compose(name, values):
-    return f"compose {name} values " + " ".join(str(value) for value in values)
+    """A negative value is bracketed, since compose reads `1.3 -0.3` as one
+    difference."""
+    return f"compose {name} values " + " ".join(str(value) if value >= 0 else f"({value})" for value in values)
 
 
 def transient(cycles, saved, tail_ns=0.0):
@@ -535,6 +579,167 @@ def standby_control(cycles):
 
 
 # ------------------------------------------------------------------------------
+# Hold sweep
+# ------------------------------------------------------------------------------
+
+def hold_plan():
+    """Every input toggles a set time after a rising edge, so each register
+    either keeps the level from before the edge (hold met) or takes the new
+    one. Cycle 0 is idle. In the next DATA_AND_ADDRESS_CYCLES writes, every
+    D and A pin toggles in each cycle, pin b of a group DATA_GROUPS or
+    ADDRESS_GROUPS steps apart, so each offset is met by a rising and a
+    falling pin. Then CE and WE fall together after the edge of a write
+    and rise together after the edge of an idle cycle, once for each of
+    CONTROL_OFFSETS_NS. Returns the cycle count, {pin: (start level,
+    [(VDD/2 crossing in ns, level)])} and the tests of each group."""
+    first = 1
+    control_first = first + DATA_AND_ADDRESS_CYCLES
+    count = control_first + 2 * len(CONTROL_OFFSETS_NS)
+    level = {f"d{bit}": bit % 2 for bit in range(BITS)} | {f"a{bit}": bit % 2 for bit in range(4)}
+    level |= {"ce": 0, "we": 0}
+    pins = {pin: (start, []) for pin, start in level.items()}
+    tests = {"data": [], "address": [], "control": []}
+
+    def toggle(pin, cycle, offset):
+        before = level[pin]
+        level[pin] = 1 - before
+        pins[pin][1].append((edge(cycle) + offset, level[pin]))
+        return before
+
+    for pin in ("ce", "we"):
+        level[pin] = 1
+        pins[pin][1].append((edge(0) + PERIOD_NS / 2, 1))
+    for number in range(DATA_AND_ADDRESS_CYCLES):
+        cycle = first + number
+        for group, width, groups, pin in (("data", BITS, DATA_GROUPS, "d"), ("address", 4, ADDRESS_GROUPS, "a")):
+            base = HOLD_FIRST_NS + HOLD_STEP_NS * width * (number // 2 % groups)
+            word = sum(toggle(f"{pin}{bit}", cycle, round(base + HOLD_STEP_NS * bit, 3)) << bit
+                       for bit in range(width))
+            tests[group].append({"cycle": cycle, "word": word, "base": round(base, 3)})
+    for number in range(2 * len(CONTROL_OFFSETS_NS)):
+        cycle = control_first + number
+        offset = CONTROL_OFFSETS_NS[number // 2]
+        before = toggle("ce", cycle, offset)
+        toggle("we", cycle, offset)
+        tests["control"].append({"cycle": cycle, "level": before, "offset": offset})
+    return count, pins, tests
+
+
+def hold_drivers(count, pins):
+    """Ideal sources with 100 ps ramps on every pin, so that each change
+    crosses VDD/2 at its planned time."""
+    lines = ["* clock and inputs from ideal sources with 100 ps ramps",
+             f"vclk clk 0 {clock(range(count))}"]
+    for pin, (start, changes) in pins.items():
+        points = [(0.0, start)]
+        for time, new in changes:
+            points += [(time - EDGE_NS / 2, 1 - new), (time + EDGE_NS / 2, new)]
+        words = " ".join(f"{time:.3f}n {'{vdd}' if value else '0'}" for time, value in points)
+        lines.append(f"v{pin} {pin} 0 pwl({words})")
+    return lines
+
+
+def figure_of(name, passed):
+    """Lines that print NAME, the earliest tested offset that passed above
+    every offset that failed, or inf when none did."""
+    return [f"let {name} = {passed}",
+            f"if {name} gt 999",
+            f'  echo "{name} = inf"',
+            "else",
+            f'  echo "{name} = $&{name}"',
+            "end"]
+
+
+def register_group(name, tests, node, width):
+    """Two passes over one group's tests: pass 1 finds the latest offset at
+    which a register took the new level, pass 2 the earliest offset above it
+    at which a register kept the old one."""
+    lines = [f"* {name}: registers {node}0 to {node}{width - 1}, pin b toggling base + b * {HOLD_STEP_NS} ns after the edge",
+             compose(f"{name}_sample", [index(edge(test["cycle"] + 1) - HOLD_SAMPLE_NS) for test in tests]),
+             compose(f"{name}_word", [test["word"] for test in tests]),
+             compose(f"{name}_base", [test["base"] for test in tests]),
+             f"let {name}_failed = -1000",
+             f"let {name}_passed = 1000",
+             "foreach pass 1 2",
+             "  let r = 0",
+             f"  while r lt length({name}_sample)",
+             f"    let k = {name}_sample[r]",
+             f"    let word = {name}_word[r]",
+             f"    foreach b {' '.join(str(bit) for bit in range(width))}",
+             "      let bit = floor(word / 2^$b) - 2 * floor(word / 2^($b + 1))",
+             f"      let level = v(xdut.{node}$b)[k]",
+             "      let kept = (level gt vh) eq bit",
+             f"      let offset = {name}_base[r] + $b * {HOLD_STEP_NS}",
+             "      if $pass eq 1",
+             f"        if (kept eq 0) and (offset gt {name}_failed)",
+             f"          let {name}_failed = offset",
+             "        end",
+             "      else",
+             f"        if (kept eq 1) and (offset gt {name}_failed) and (offset lt {name}_passed)",
+             f"          let {name}_passed = offset",
+             "        end",
+             "      end",
+             "    end",
+             "    let r = r + 1",
+             "  end",
+             "end"]
+    return lines
+
+
+def hold_control(count, tests):
+    control = tests["control"]
+    saved = ["v(clk)", "v(vdd_macro)", "v(xdut.clkd)", "v(xdut.cer)", "v(xdut.wer)"]
+    saved += [f"v(xdut.dr{bit})" for bit in range(BITS)] + [f"v(xdut.ar{bit})" for bit in range(4)]
+    lines = transient(range(count), saved)
+    lines[1:1] = ["option bypass=1"]
+    lines += [""]
+    lines += register_group("data", tests["data"], "dr", BITS) + [""]
+    lines += register_group("address", tests["address"], "ar", 4) + [""]
+    lines += ["* control: CE and WE registers and the gated data clock. In a write the",
+              "* gated clock must rise above 0.8 VDD, and in an idle cycle stay below",
+              "* 0.1 VDD.",
+              compose("control_sample", [index(edge(test["cycle"] + 1) - HOLD_SAMPLE_NS) for test in control]),
+              compose("control_level", [test["level"] for test in control]),
+              compose("control_offset", [test["offset"] for test in control]),
+              compose("control_from", [index(edge(test["cycle"])) for test in control]),
+              compose("control_to", [index(edge(test["cycle"]) + GATED_WINDOW_NS) for test in control]),
+              "let control_failed = -1000",
+              "let control_passed = 1000",
+              "foreach pass 1 2",
+              "  let r = 0",
+              "  while r lt length(control_sample)",
+              "    let k = control_sample[r]",
+              "    let bit = control_level[r]",
+              "    let offset = control_offset[r]",
+              "    let k0 = control_from[r]",
+              "    let k1 = control_to[r]",
+              "    let top = vecmax(v(xdut.clkd)[k0, k1])",
+              "    let kept = ((v(xdut.cer)[k] gt vh) eq bit) and ((v(xdut.wer)[k] gt vh) eq bit)",
+              "    if bit eq 1",
+              "      let kept = kept and (top gt 1.6 * vh)",
+              "    else",
+              "      let kept = kept and (top lt 0.2 * vh)",
+              "    end",
+              "    if $pass eq 1",
+              "      if (kept eq 0) and (offset gt control_failed)",
+              "        let control_failed = offset",
+              "      end",
+              "    else",
+              "      if (kept eq 1) and (offset gt control_failed) and (offset lt control_passed)",
+              "        let control_passed = offset",
+              "      end",
+              "    end",
+              "    let r = r + 1",
+              "  end",
+              "end",
+              "",
+              "* hold of each group in ns from the CLK crossing, both through VDD/2"]
+    for group, name in (("data", "hold_d"), ("address", "hold_a"), ("control", "hold_ctl")):
+        lines += figure_of(name, f"{group}_passed")
+    return lines + [".endc"]
+
+
+# ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
@@ -557,6 +762,24 @@ def deck(name, title, about, cycles, control, grid=False, contents=None):
     return "\n".join(text) + "\n"
 
 
+def launched_deck():
+    cycles = launched_cycles()
+    text = ["rt16x16 function with every input launched on the same clock edge",
+            HEADER.format(name="launched", about="writes and reads with inputs from kit registers on CLK").rstrip("\n"), ""]
+    text += macro() + [""] + launched_drivers(cycles) + [""] + initial_state() + [""]
+    text += func_control(cycles) + [".end"]
+    return "\n".join(text) + "\n"
+
+
+def hold_deck():
+    count, pins, tests = hold_plan()
+    text = ["rt16x16 hold of each input group",
+            HEADER.format(name="hold", about="hold of the data, address and control inputs").rstrip("\n"), ""]
+    text += macro() + [""] + hold_drivers(count, pins) + [""] + initial_state() + [""]
+    text += hold_control(count, tests) + [".end"]
+    return "\n".join(text) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=Path(__file__).parent, type=Path)
@@ -571,6 +794,8 @@ def main():
                            limit_control, grid=True, contents=stored()),
         "standby": deck("standby", "rt16x16 standby current with the clock stopped",
                         "supply current after the clock stops", standby_cycles(), standby_control),
+        "launched": launched_deck(),
+        "hold": hold_deck(),
     }
     for name, text in decks.items():
         (folder / f"{name}.sp").write_text(text)

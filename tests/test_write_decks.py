@@ -488,3 +488,85 @@ def test_limit_read_without_se(tmp_path):
     text = "\n".join(line for line in text.splitlines() if not line.startswith("alter")) + "\n"
     log = run_ngspice(tmp_path, text)
     assert error_lines(log) or "dv_weak" not in figures(log)
+
+
+# ------------------------------------------------------------------------------
+# hold and launched
+# ------------------------------------------------------------------------------
+
+def mock_registers(holds, count, tests):
+    """Register outputs and the gated clock of a mock macro whose groups keep
+    the level from before the edge when the pin changes at or after the
+    group's hold in HOLDS ({group: ns}), and take the new level otherwise."""
+    nodes = {f"dr{bit}": [] for bit in range(wd.BITS)} | {f"ar{bit}": [] for bit in range(4)}
+    nodes |= {"cer": [], "wer": [], "clkd": []}
+    for group, prefix, width in (("data", "dr", wd.BITS), ("address", "ar", 4)):
+        for test in tests[group]:
+            for bit in range(width):
+                before = test["word"] >> bit & 1
+                offset = round(test["base"] + wd.HOLD_STEP_NS * bit, 3)
+                kept = offset >= holds[group] - 1e-9
+                nodes[f"{prefix}{bit}"].append((wd.edge(test["cycle"]) + 0.5, before if kept else 1 - before))
+    for test in tests["control"]:
+        kept = test["offset"] >= holds["control"] - 1e-9
+        level = test["level"] if kept else 1 - test["level"]
+        for name in ("cer", "wer"):
+            nodes[name].append((wd.edge(test["cycle"]) + 0.5, level))
+        if level:
+            nodes["clkd"] += [(wd.edge(test["cycle"]) + 0.3, 1), (wd.edge(test["cycle"]) + 2.8, 0)]
+    lines = []
+    for name, changes in nodes.items():
+        points = [(0.0, 0.0)]
+        for time, level in changes:
+            points += [(time - wd.EDGE_NS / 2, points[-1][1]), (time + wd.EDGE_NS / 2, level * VDD)]
+        lines.append(f"v{name} {name} vss {pwl(points)}")
+    return lines
+
+
+def hold_mock_deck(holds):
+    count, pins, tests = wd.hold_plan()
+    text = ["mock rt16x16 hold deck", ".param vdd=1.8", "",
+            ".subckt rt16x16 clk ce we a0 a1 a2 a3",
+            "+ " + " ".join(f"d{bit}" for bit in range(wd.BITS)),
+            "+ " + " ".join(f"q{bit}" for bit in range(wd.BITS)) + " vdd vss"]
+    text += mock_registers(holds, count, tests)
+    text += [f"rq{bit} q{bit} vss 1meg" for bit in range(wd.BITS)] + ["rload vdd vss 1meg", ".ends rt16x16", ""]
+    text += wd.macro() + [""] + wd.hold_drivers(count, pins) + [""] + wd.hold_control(count, tests) + [".end"]
+    return "\n".join(text) + "\n"
+
+
+def test_hold_plan_offsets():
+    """Each group meets every offset of its range rising and falling."""
+    count, pins, tests = wd.hold_plan()
+    data = {(round(test["base"] + wd.HOLD_STEP_NS * bit, 3), test["word"] >> bit & 1)
+            for test in tests["data"] for bit in range(wd.BITS)}
+    assert len(data) == 2 * wd.BITS * wd.DATA_GROUPS
+    address = {(round(test["base"] + wd.HOLD_STEP_NS * bit, 3), test["word"] >> bit & 1)
+               for test in tests["address"] for bit in range(4)}
+    assert len(address) == 2 * 4 * wd.ADDRESS_GROUPS
+    control = {(test["offset"], test["level"]) for test in tests["control"]}
+    assert len(control) == 2 * len(wd.CONTROL_OFFSETS_NS)
+    assert count == tests["control"][-1]["cycle"] + 1
+
+
+@pytest.mark.parametrize("holds, expected", [
+    ({"data": 0.12, "address": 0.33, "control": -0.12}, (0.15, 0.35, -0.1)),
+    ({"data": 1.41, "address": -0.5, "control": 0.7}, (1.45, -0.3, 0.8)),
+    ({"data": 3.0, "address": 2.0, "control": 2.0}, (float("inf"),) * 3),
+])
+def test_hold_figures(tmp_path, holds, expected):
+    log = run_ngspice(tmp_path, hold_mock_deck(holds))
+    assert_clean(tmp_path, log)
+    found = figures(log)
+    assert [found[name][0] for name in ("hold_d", "hold_a", "hold_ctl")] == [pytest.approx(value) for value in expected]
+
+
+def test_launched_sequence():
+    """Four writes, then five reads that switch every bit, on a behavioural
+    memory; each launching register holds its pin's level one cycle ahead."""
+    cycles = wd.launched_cycles()
+    assert misreads(cycles, lambda address: address) == 0
+    reads = reads_of(cycles)
+    assert len(reads) == 5 and len([cycle for cycle in cycles if cycle["op"] == "write"]) == 4
+    lines = wd.launched_drivers(cycles)
+    assert sum("sky130_fd_sc_hd__dfxtp_1" in line for line in lines) == 2 + 4 + wd.BITS
