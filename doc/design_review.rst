@@ -304,3 +304,21 @@ The leaner read path was reviewed by running it on func's 5 ns clock with reads 
      - Sense nodes and bitlines rose 68 to 86 mV above VDD during the restore, and SEI's rise lifted both bitlines.
      - SEI is gone and the sense nodes are restored by PMOS to VDD, not through the bitlines. The bitlines still rise about 80 mV above VDD as PCH_B rises, by gate coupling of the precharge devices.
      - rw at every corner (bl_low, dv_left). Run in CI.
+
+8. Cases from the input timing
+==============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 26 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - T1
+     - serious
+     - D needed 0.65 to 1.45 ns of hold behind a dlclkp_1 clock gate, so a register on the same edge wrote the next cycle's data.
+     - dlclkp_4 on the CLK pin (design failure note 28).
+     - func_launched and six hold rows, at ff and at ss and 0 C. Run in CI.

@@ -20,9 +20,13 @@ xreg_ce CLKI CE VSS VSS VDD VDD CER sky130_fd_sc_hd__dfxtp_1
 xreg_we CLKI WE VSS VSS VDD VDD WER sky130_fd_sc_hd__dfxtp_1
 
 * The data registers are clocked only in writes, because their clock energy
-* alone would be a quarter of the read energy limit.
+* alone would be a quarter of the read energy limit. The clock gate takes the
+* CLK pin beside the clock buffer, at the kit's largest drive, so CLKD reaches
+* the 16 data registers 13 to 41 ps after CLKI reaches the address registers
+* (191 against 178 ps at ff, 373 against 332 ps at ss and 0 C), and the D
+* pins need at most one 50 ps step more hold than A.
 xwrite_enable CE WE VSS VSS VDD VDD WRITE sky130_fd_sc_hd__and2_1
-xclock_gate   CLKI WRITE VSS VSS VDD VDD CLKD sky130_fd_sc_hd__dlclkp_1
+xclock_gate   CLK WRITE VSS VSS VDD VDD CLKD sky130_fd_sc_hd__dlclkp_4
 
 xreg_d0  CLKD D0  VSS VSS VDD VDD DR0  sky130_fd_sc_hd__dfxtp_1
 xreg_d1  CLKD D1  VSS VSS VDD VDD DR1  sky130_fd_sc_hd__dfxtp_1

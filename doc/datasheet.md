@@ -14,13 +14,13 @@ The macro contains the following blocks:
 - two 2-to-4 predecoders, the high one gated by the wordline enable and DONE, 16 NAND2 row drivers and a replica wordline driver;
 - the replica column with its SE buffer, which drives SE and DONE;
 - on each column a latch sense amplifier whose input pair takes the bitlines on its gates, with its own footer and restore devices, an output latch driving Q and a write driver;
-- the control (clock phases, a matched decode delay for the wordline enable, write and read enables) and kit registers (sky130_fd_sc_hd__dfxtp_1) on every input, the 16 data registers behind a kit clock gate.
+- the control (clock phases, a matched decode delay for the wordline enable, write and read enables) and kit registers (sky130_fd_sc_hd__dfxtp_1) on every input, the 16 data registers behind a kit clock gate (sky130_fd_sc_hd__dlclkp_4) on the CLK pin.
 
 A March C- self-test controller, rt_bist, is delivered as synthesisable SystemVerilog (section 8).
 
 ## 2. Ports
 
-The top cell rt16x16 has the ports in the next table. Every input is sampled at the rising edge of CLK.
+The top cell rt16x16 has the ports in the next table. Every input is sampled at the rising edge of CLK and must hold its level for the hold time of section 3 after it.
 
 | Pin | Direction | Width | Function |
 |---|---|---|---|
@@ -62,7 +62,17 @@ The order of events in a read is as follows:
 4. DONE, from the replica trip, pulls the PB and PR lines low, which ends the wordline, and the output latches drive Q.
 5. When CLK falls, WLEN_B and WEN end the access and the precharge turns on after them. The precharge restores the bitlines, and when SE falls each amplifier restores its own nodes and holds its tail at VDD until the next read.
 
-In a write, WEN is WLEN and WE, so the write drivers act only after the registers hold the new WE and D. DONE stays low, so the wordline stays high until CLK falls, and SE stays low, so the sense nodes are held at VDD. The rw and func benches run a 5 ns clock with a 50% duty cycle. Setup and hold at the inputs are those of the kit's register and were not characterised on the macro.
+In a write, WEN is WLEN and WE, so the write drivers act only after the registers hold the new WE and D. DONE stays low, so the wordline stays high until CLK falls, and SE stays low, so the sense nodes are held at VDD. The rw and func benches run a 5 ns clock with a 50% duty cycle.
+
+Every input must hold its level after the rising edge of CLK for the hold time in the next table. The hold bench toggles each input a set time after the edge, in 50 ps steps, with CLK and the inputs driven by ideal 100 ps ramps, and the figure is the earliest change, from the CLK pin at VDD/2 to the input at VDD/2, above every change at which a register took the new level. The data registers' clock gate takes the CLK pin beside the clock buffer, so D needs at most one step more hold than A. The rows hold the figure at ff to 0.25 ns, the hold that a controller's check at its fast corner carries, and at ss and 0 C, the largest of the six corners run, to 0.45 ns.
+
+| Inputs | ff, 1.98 V, 0 C | tt | fs | sf | ss, 1.62 V, 85 C | ss, 1.62 V, 0 C |
+|---|---|---|---|---|---|---|
+| D0..D15 | 0.20 ns | 0.25 ns | 0.30 ns | 0.30 ns | 0.35 ns | 0.40 ns |
+| A0..A3 | 0.20 ns | 0.20 ns | 0.25 ns | 0.30 ns | 0.30 ns | 0.35 ns |
+| CE, WE | 0.20 ns | 0.25 ns | 0.25 ns | 0.30 ns | 0.30 ns | 0.35 ns |
+
+The figures are from design runs of this circuit (`signoff sim signoff/rt16x16.toml hold --corner C --samples 0`, with `--at temp=0` for ss at 0 C). A kit register on the same clock meets the hold: the launched bench, with CLK through a clkbuf_4 and every other input from a dfxtp_1 on the CLK pin, writes four words and reads them back with no error at ff and at ss and 0 C (row func_launched). Setup was not characterised; every other bench changes the inputs half a period (2.5 ns) before the edge.
 
 ## 4. Operating conditions
 
@@ -169,13 +179,13 @@ The results of its benches and flow, from the same run, are given in the next ta
 | Bench failures (35 cases) | 0 runs | 0 | RTL in Icarus |
 | Output bits unknown after reset and through one test | 0 bits | 0 | RTL and Yosys netlist in Icarus |
 | Worst setup slack, slow corner, 5% derate | 1.439 ns | at least 0 | OpenROAD, final database with its parasitics |
-| Worst hold slack, fast corner, 5% derate | 0.180 ns | at least 0 | OpenROAD, final database with its parasitics |
+| Worst hold slack, fast corner, 5% derate | 0.180 ns (0.31 ns at the ports toward the macro) | at least 0 | OpenROAD, final database with its parasitics |
 | Routing and antenna violations | 0 | 0 | OpenROAD, detailed route and check_antennas |
 | Cells, die | 416 cells and 585 fill cells on 87.0 by 87.0 um | | OpenROAD |
 
 The bench runs the controller around a behavioural rt16x16 (benches/bist/rt16x16_behav.sv) whose Q changes only in reads, 2.6 ns after the edge. It has 35 cases: the fault-free memory, 8 stuck-at cells (4 at 0 and 4 at 1), 8 transition faults (4 that cannot rise and 4 that cannot fall), 12 coupling faults between neighbouring words (the victim above or below, both aggressor transitions, forced to 0, to 1 or flipped) and 6 address pairs that alias. A case counts as a failure unless the fault-free memory passes and each fault is reported with a word that it touches. The reset test holds reset with every input unknown and then runs a whole test with Q unknown until the first read, on the RTL and on the netlist that Yosys maps to the kit's cells, and counts every output bit that is ever unknown at a clock edge.
 
-The flow (flow/run.sh) takes the controller through OpenROAD-flow-scripts for sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of the kit, a 10 ns clock, 3 ns of each period for the macro's side of every port, and a derate of 5% (late 1.05, early 0.95). Setup is judged at the slow corner and hold at the fast corner, on the final database with its extracted parasitics. The flow's own LVS step was not run, because it fails as installed.
+The flow (flow/run.sh) takes the controller through OpenROAD-flow-scripts for sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of the kit, a 10 ns clock, 3 ns of each period for the macro's side of every port, the macro's 0.25 ns hold at the fast corner (section 3) as the minimum output delay toward it, and a derate of 5% (late 1.05, early 0.95). Setup is judged at the slow corner and hold at the fast corner, on the final database with its extracted parasitics. The flow's own LVS step was not run, because it fails as installed.
 
 ## 9. Layout
 

@@ -217,3 +217,11 @@ Symptom: with every timed read on the same wordline-to-SE time, rw at tt still g
 Cause: the amplifier's tail S is pulled to VSS in every read and was recharged only through the input pair, whose current dies away as S nears VDD less one threshold. At the next wordline S was still below its rest, so the input pair was further on and its gate channel loaded both bitlines more. A write or an idle cycle leaves S alone.
 
 Fix: a 0.42 um PMOS (M10) holds S at VDD while SE is low, so the pair is off before every read. The reads then spread by 3 to 4% at each corner. Its gate adds to the SE line, so the SE driver went from 16 to 20 um to keep the wordline-to-SE time at ss within 350 ps.
+
+## 28. The data registers took the next cycle's D from a register on the same edge
+
+Symptom: with every input from a kit dfxtp_1 on the macro's CLK pin (the launched bench), the four writes stored the next cycle's data and the reads returned 72 wrong bits at ff and at ss and 0 C. The hold bench gave D0 to D15 a hold of 0.65 ns at ff, 0.85 ns at tt and 1.45 ns at ss and 0 C, against 0.20, 0.25 and 0.40 ns for A, CE and WE. Every func and rw deck changes the inputs half a period before the edge, so none of them launched an input after the edge.
+
+Cause: the data registers were clocked by a dlclkp_1 behind the clock buffer. Driving the 16 registers and 25 fF of wire, it raised CLKD (in the first 13 ns of the hold deck, rerun with the clock nets saved) 654 ps after the CLK pin at ff, 789 ps at tt and 1,275 ps at ss and 0 C, where CLKI reached the address registers after 192, 232 and 356 ps. No pin figure or constraint carried that delay.
+
+Fix: the clock gate is a dlclkp_4 on the CLK pin beside the clock buffer, so CLKD rises 191 ps (ff), 247 ps (tt) and 373 ps (ss, 0 C) after the pin, against 178, 217 and 332 ps for CLKI, which lost the gate's load. The hold of D is 0.20 ns at ff and 0.40 ns at ss and 0 C, within one 50 ps step of A. launched then reads and writes with no error at both corners (all figures here from design runs, `signoff sim signoff/rt16x16.toml BENCH --corner C --samples 0`). The controller's constraints carry the 0.25 ns hold of the fast corner as the minimum output delay toward the macro. rw at tt gave 7.17 to 7.34 pJ for the read energy, against 7.19 to 7.35 pJ before, and an access time 15 ps shorter.
