@@ -12,6 +12,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/rt_*.tcl))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
+JOBS     ?=
 
 PICTURES := $(patsubst layout/%.tcl,doc/layout_%.png,$(wildcard layout/rt_*.tcl))
 
@@ -77,7 +78,7 @@ pytest: setup
 	python3 -m pytest -q tests
 
 signoff: netlists layouts check-decks
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do signoff run $(if $(JOBS),-j $(JOBS)) $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -28,9 +28,9 @@ LAUNCH_READS = (0, 5, 10, 15, 0)
 HOLD_FIRST_NS = -0.30
 HOLD_STEP_NS = 0.05
 DATA_GROUPS = 3
-ADDRESS_GROUPS = 6
-DATA_AND_ADDRESS_CYCLES = 12
-CONTROL_OFFSETS_NS = tuple(round(HOLD_FIRST_NS + HOLD_STEP_NS * step, 3) for step in range(16)) + (0.6, 0.8, 1.0, 1.3)
+ADDRESS_GROUPS = 4
+DATA_AND_ADDRESS_CYCLES = 8
+CONTROL_OFFSETS_NS = (-0.3, -0.2, -0.1) + tuple(round(HOLD_STEP_NS * step, 3) for step in range(10))
 HOLD_SAMPLE_NS = 0.1
 GATED_WINDOW_NS = 3.5
 BIT_LIST = " ".join(str(bit) for bit in range(BITS))
@@ -106,9 +106,9 @@ def stored():
 
 def launched_cycles():
     """Checkerboard words to four rows, then five reads that switch every
-    bit. The first two cycles are idle, so that the launching registers
-    hold defined levels before the first write, and the last two, whose Q
-    must not move."""
+    bit. Two idle cycles come first, so that the launching registers hold
+    defined levels before the first write, and two at the end, through
+    which Q must not move."""
     cycles = [idle(), idle()]
     cycles += [write(row, CHECKERBOARD[row % 2]) for row in LAUNCH_ROWS]
     cycles += [read(row, CHECKERBOARD[row % 2], timed=number > 0) for number, row in enumerate(LAUNCH_READS)]
@@ -586,12 +586,16 @@ def hold_plan():
     """Every input toggles a set time after a rising edge, so each register
     either keeps the level from before the edge (hold met) or takes the new
     one. Cycle 0 is idle. In the next DATA_AND_ADDRESS_CYCLES writes, every
-    D and A pin toggles in each cycle, pin b of a group DATA_GROUPS or
-    ADDRESS_GROUPS steps apart, so each offset is met by a rising and a
-    falling pin. Then CE and WE fall together after the edge of a write
-    and rise together after the edge of an idle cycle, once for each of
-    CONTROL_OFFSETS_NS. Returns the cycle count, {pin: (start level,
-    [(VDD/2 crossing in ns, level)])} and the tests of each group."""
+    D and A pin toggles in each cycle, pin b at base + b * HOLD_STEP_NS
+    after the edge. Each pair of cycles moves the base on by the group's
+    width in steps, through DATA_GROUPS bases for D (-0.30 to 2.05 ns, then
+    again from the first) and ADDRESS_GROUPS for A (-0.30 to 0.45 ns), so
+    each offset is met once rising and once falling. Then CE and WE fall
+    together after the edge of a write and rise together after the edge of
+    an idle cycle, once for each of CONTROL_OFFSETS_NS. A and CE, WE stop at
+    0.45 ns, the largest bound of the hold rows, beyond which a group
+    prints inf. Returns the cycle count, {pin: (start level, [(VDD/2
+    crossing in ns, level)])} and the tests of each group."""
     first = 1
     control_first = first + DATA_AND_ADDRESS_CYCLES
     count = control_first + 2 * len(CONTROL_OFFSETS_NS)
@@ -691,6 +695,9 @@ def hold_control(count, tests):
     saved = ["v(clk)", "v(vdd_macro)", "v(xdut.clkd)", "v(xdut.cer)", "v(xdut.wer)"]
     saved += [f"v(xdut.dr{bit})" for bit in range(BITS)] + [f"v(xdut.ar{bit})" for bit in range(4)]
     lines = transient(range(count), saved)
+
+    # Device bypass as in func: its timing moves by about a picosecond, far
+    # below the 50 ps step of the sweep.
     lines[1:1] = ["option bypass=1"]
     lines += [""]
     lines += register_group("data", tests["data"], "dr", BITS) + [""]

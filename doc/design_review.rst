@@ -319,6 +319,6 @@ The leaner read path was reviewed by running it on func's 5 ns clock with reads 
      - Covered by, status
    * - T1
      - serious
-     - D needed 0.65 to 1.45 ns of hold behind a dlclkp_1 clock gate, so a register on the same edge wrote the next cycle's data.
-     - dlclkp_4 on the CLK pin (design failure note 28).
-     - func_launched and six hold rows, at ff and at ss and 0 C. Run in CI.
+     - D needed 0.65 to 1.45 ns of hold, so a register on the same edge wrote the next cycle's data.
+     - Clock gate dlclkp_4 on the CLK pin (design failure note 28).
+     - func_launched and hold rows. Run in CI.

@@ -551,7 +551,8 @@ def test_hold_plan_offsets():
 
 @pytest.mark.parametrize("holds, expected", [
     ({"data": 0.12, "address": 0.33, "control": -0.12}, (0.15, 0.35, -0.1)),
-    ({"data": 1.41, "address": -0.5, "control": 0.7}, (1.45, -0.3, 0.8)),
+    ({"data": 1.41, "address": -0.5, "control": 0.42}, (1.45, -0.3, 0.45)),
+    ({"data": 0.2, "address": 0.6, "control": 0.5}, (0.2, float("inf"), float("inf"))),
     ({"data": 3.0, "address": 2.0, "control": 2.0}, (float("inf"),) * 3),
 ])
 def test_hold_figures(tmp_path, holds, expected):

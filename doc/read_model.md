@@ -107,4 +107,4 @@ The address copy of design failure note 25 removed the history that section 6 fo
 | sf | 286.9 | 287.0 | 286.9 | 261.5 | 9.7 |
 | fs | 280.5 | 279.7 | 272.7 | 247.1 | 10.4 |
 
-model_agreement is met at every corner. The model still reads about 10% high. One difference that the model does not hold, and that was not tested as the cause, is that the macro's bitlines start each read about 70 mV above VDD, lifted through the precharge devices' gates as PCH_B rises, with PCH_B still rising as the read bitline falls, where the model's charge table is measured from VDD downward with the precharge long off.
+model_agreement is met at every corner. With the data registers' clock gate on the CLK pin (design failure note 28), the CI run of commit 0303239 gave 9.8 to 13.2%, with the macro's differential at tt 2.7 mV lower and the model's unchanged. The model still reads about 10% high. One difference that the model does not hold, and that was not tested as the cause, is that the macro's bitlines start each read about 70 mV above VDD, lifted through the precharge devices' gates as PCH_B rises, with PCH_B still rising as the read bitline falls, where the model's charge table is measured from VDD downward with the precharge long off.

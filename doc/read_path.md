@@ -89,4 +89,4 @@ The read after a read then had RWL about 60 ps ahead of its wordline at ss and t
 | dv_left (mV) | 0.1 to 0.5 | 0.1 to 0.5 | 0.1 to 0.3 | 0.2 to 0.7 | 0.1 to 0.6 |
 | e_read (pJ) | 7.19 to 7.35 | 5.57 to 6.10 | 8.79 to 9.00 | 5.76 to 5.93 | 5.76 to 5.89 |
 
-The four timed reads at each corner now spread by at most 4 ps in t_wl_se and 4% in dv_se, against 28 ps and 12% before, and the differential ratio over the corners is 1.43. The address copy costs about 160 ps of access time at ss, because WLEN_B now waits for the slowest address register in every cycle instead of only after an idle cycle, and the tail restore about 0.3 pJ of read energy at tt.
+The four timed reads at each corner now spread by at most 5 ps in t_wl_se and 5% in dv_se, against 28 ps and 12% before, and the differential ratio over the corners is 1.46 (CI run of commit 0303239). The address copy costs about 160 ps of access time at ss, because WLEN_B now waits for the slowest address register in every cycle instead of only after an idle cycle, and the tail restore about 0.3 pJ of read energy at tt.
