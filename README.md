@@ -43,7 +43,7 @@ Q changes only in a read cycle and is unknown after power-up until the first rea
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/rt16x16.toml` as run by `bash .ci/run` on a clean clone of commit 0303239 with an empty HOME, at the five corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 0 C), sf (fast N, slow P, 1.62 V, 85 C) and fs (slow N, fast P, 1.62 V, 0 C). Mismatch samples are fixed-seed draws at tt. The precharge, replica column, SE buffer and sense amplifier are simulated from their extracted layouts, the other leaf cells from their schematics with estimated wire loads, and the kit cells from the kit's layout, extracted.
+The figures below come from `signoff run signoff/rt16x16.toml` as run by `bash .ci/run` on a clean clone of commit 0303239 with an empty HOME (the run of commit 10d1197 gave the same figures), at the five corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 0 C), sf (fast N, slow P, 1.62 V, 85 C) and fs (slow N, fast P, 1.62 V, 0 C). Mismatch samples are fixed-seed draws at tt. The precharge, replica column, SE buffer and sense amplifier are simulated from their extracted layouts, the other leaf cells from their schematics with estimated wire loads, and the kit cells from the kit's layout, extracted.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -120,15 +120,15 @@ The commands below set everything up and run it on a fresh machine:
 
 CI runs `bash .ci/run` in a clean clone. It checks that ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and signoff are on the machine, installs pytest, numpy and scipy with pip (`make setup`), runs the tests under tests/, netlists the leaf cells with xschem, draws the core with Magic, checks that the committed whole-macro decks are what benches/write_decks.py writes, runs `signoff run` on every configuration in signoff/, and prints the open items and its own wall and CPU time. It fails on SIGNOFF FAIL or ERROR, on a failed test and on a stale deck.
 
-The times below were measured on this project's 8-core machine with `bash .ci/run` on a clean clone of commit 0303239 and an empty HOME, with signoff running eight simulations at once. Every transient runs with KLU, and rw and func both run a 5 ns clock.
+The times below were measured on this project's 8-core machine with `bash .ci/run` on a clean clone of commit 10d1197 and an empty HOME, with signoff running at most four simulations at once. Every transient runs with KLU, and rw and func both run a 5 ns clock.
 
 | Item | Time |
 |---|---|
-| One func run (66 cycles, 330 ns of transient, device bypass), ngspice analysis time | 518 to 574 s |
-| One rw run (10 cycles, with its 40 ps time points through the four timed reads), ngspice analysis time | 122 to 239 s |
-| One hold run (53 cycles, since cut to 35), ngspice analysis time | 331 to 362 s |
-| One launched run (13 cycles), ngspice analysis time | 119 to 148 s |
-| Whole CI, wall | 2,010 s |
-| Whole CI, CPU (user and system of every process, as .ci/run prints it) | 177.4 CPU minutes |
+| One func run (66 cycles, 330 ns of transient, device bypass), ngspice analysis time | 432 to 634 s |
+| One rw run (10 cycles, with its 40 ps time points through the four timed reads), ngspice analysis time | 103 to 209 s |
+| One hold run (35 cycles), ngspice analysis time | 251 to 263 s |
+| One launched run (13 cycles), ngspice analysis time | 104 to 146 s |
+| Whole CI, wall | 2,919 s |
+| Whole CI, CPU (user and system of every process, as .ci/run prints it) | 168.1 CPU minutes |
 
-That run was over the aim of 150 CPU minutes. The same func deck took 422 to 431 s with only two runs at once on the same machine, so eight at once cost about a quarter more CPU time in memory contention, and func at tt took 359 to 396 s among eight in the run of commit f7a3990 on an earlier machine. .ci/run now lets signoff run at most four simulations at once (JOBS), as a machine with fewer cores would. On a 2-core machine the sign-off is estimated at about 75 minutes (the CPU time over two cores), under CI's limit of 120 minutes; that estimate was not run.
+The CPU time is over the aim of 150 CPU minutes, and the item stands in signoff/pending. The run of commit 0303239, with eight simulations at once and the hold deck still at 53 cycles, took 2,010 s and 177.4 CPU minutes. On the machine of the run of commit f7a3990 (119.5 CPU minutes) a func run took 359 to 396 s among eight, and here it took 422 to 431 s with only two at once, with the same number of time points in an rw run (7,395 against 7,384 iterations before the clock gate moved). The hold and launched benches add about 13 CPU minutes. On a 2-core machine the sign-off is estimated at about 85 minutes (the CPU time over two cores), under CI's limit of 120 minutes; that estimate was not run.
