@@ -2,16 +2,22 @@ offset: rt_sense input offset by bisection
 * ------------------------------------------------------------------------------
 * offset.sp: sense amplifier offset of one mismatch sample
 * ------------------------------------------------------------------------------
+* The offset is the bitline differential at which the decision turns, held
+* through the decision at the operating level of a read near its decision
+* point: one bitline at the precharge level and the other below it by dv.
 
-.param ramp      = 0.15n
 .param q_start   = 0
 .param t_cal     = 2n
 
-* a read cell's current into this column falls at about 1.5 V/ns at tt
+* both bitlines float from this long before SE's half crossing, ahead of the
+* footer's turn-on, so the differential is held through the decision
+.param t_float   = 30p
+
+* a read cell's current; this column falls at about 1.3 V/ns under it at tt
 .param icell     = 33u
 
 * for the control section
-.csparam ramp    = {ramp}
+.csparam t_float = {t_float}
 .csparam t_cal   = {t_cal}
 .csparam icell   = {icell}
 
@@ -74,7 +80,8 @@ xwd  0 0 bl blb vdd 0 rt_write_driver
 * A constant sink on each bitline in place of a read cell discharges it into
 * its own load at a read's slope. The first run of each sample takes the
 * pulse at t_cal below and measures the slope and the lead of the turn-on
-* edge on both bitlines. The search then moves the pulse from them.
+* edge on both bitlines. The search then pulls only the lower bitline, by the
+* searched differential, and leaves the higher one at the precharge level.
 ibl  bl  0 pwl(0 0 {t_cal} 0 {t_cal + 1p} {icell}
 +               {t_cal + 0.1n} {icell} {t_cal + 0.1n + 1p} 0)
 iblb blb 0 pwl(0 0 {t_cal} 0 {t_cal + 1p} {icell}
@@ -143,15 +150,12 @@ let lead_bl   = {$cal}.t1_bl - 0.01/slope_bl - t_cal
 let lead_blb  = {$cal}.t1_blb - 0.01/slope_blb - t_cal
 destroy all
 
-* dv is BL minus BLB where SE crosses VDD/2. Both bitlines fall at the
-* column's slope for ramp before SE and go on falling through the decision,
-* and the lower one starts earlier by dv over its slope. Each run moves the
-* start of the sink pulses below.
+* dv is BL minus BLB, held from t_float before SE's half crossing on. The
+* sink of the lower bitline runs at the column's slope for |dv| over that
+* slope and stops, less its lead, at that time; the higher bitline's sink
+* stays off. The pulse's edges take 1 ps, and a pulse under 2 ps keeps 2 ps
+* and carries the same charge at a lower current. Each run moves the pulses.
 let sink_bl     = 0*vector(10)
-let sink_bl[5]  = icell
-let sink_bl[6]  = tse + 0.2n
-let sink_bl[7]  = icell
-let sink_bl[8]  = tse + 0.2n + 1p
 let sink_blb    = sink_bl
 
 * The runs end 1.7 ns after SE. At ss Q is then within 10% of its rail for
@@ -162,7 +166,12 @@ let sink_blb    = sink_bl
 * than twice that reverses the sign of the growing mode.
 let t_end = tse + 1.7n
 set t_end = $&t_end
+set t_se = $&tse
 
+* The sinks set dv from the calibrated slope, which is a few per cent off
+* near the precharge level, so each run also measures the differential that
+* it made at SE's half crossing. The figure is the middle of the measured
+* differentials of the last bracket.
 let bracket = 1
 foreach state 0 1
   * Q's .ic needs a new netlist, and the loaded one starts Q low
@@ -180,19 +189,35 @@ foreach state 0 1
       let held = 1
       foreach side 0 1
         let dv = (2*$side - 1)*half
-        let sink_bl[2]  = tse - ramp - lead_bl - (dv lt 0)*(-dv)/slope_bl
+        let w_bl      = (dv lt 0)*(-dv)/slope_bl
+        let w_blb     = (dv gt 0)*dv/slope_blb
+        let wk_bl     = w_bl + (w_bl lt 2p)*(2p - w_bl)
+        let wk_blb    = w_blb + (w_blb lt 2p)*(2p - w_blb)
+        let sink_bl[8]  = tse - t_float - lead_bl
+        let sink_bl[6]  = sink_bl[8] - 1p
+        let sink_bl[2]  = sink_bl[8] - wk_bl - 1p
         let sink_bl[4]  = sink_bl[2] + 1p
-        let sink_blb[2] = tse - ramp - lead_blb - (dv gt 0)*dv/slope_blb
+        let sink_bl[5]  = icell*w_bl/wk_bl
+        let sink_bl[7]  = sink_bl[5]
+        let sink_blb[8] = tse - t_float - lead_blb
+        let sink_blb[6] = sink_blb[8] - 1p
+        let sink_blb[2] = sink_blb[8] - wk_blb - 1p
         let sink_blb[4] = sink_blb[2] + 1p
+        let sink_blb[5] = icell*w_blb/wk_blb
+        let sink_blb[7] = sink_blb[5]
         alter @ibl[pwl]  = sink_bl
         alter @iblb[pwl] = sink_blb
         tran 1p $t_end 0 20p
         let level = v(q)[length(v(q))-1] / vecmax(v(vdd))
         set q_level = $&level
+        let bl_diff = v(bl) - v(blb)
+        meas tran dv_held find bl_diff at=$t_se
+        set dv_held = $&dv_held
         destroy all
         if ($q_level gt 0.5) ne $side
           let held = 0
         end
+        set held_$side = $dv_held
       end
     end
   end
@@ -201,27 +226,46 @@ foreach state 0 1
   * bisection to a bracket under 0.16 mV
   let low  = -half
   let high = half
+  let low_held  = $held_0
+  let high_held = $held_1
   while ((high - low) gt 0.16e-3) and bracket
     let dv = (low + high)/2
-    let sink_bl[2]  = tse - ramp - lead_bl - (dv lt 0)*(-dv)/slope_bl
+    let w_bl      = (dv lt 0)*(-dv)/slope_bl
+    let w_blb     = (dv gt 0)*dv/slope_blb
+    let wk_bl     = w_bl + (w_bl lt 2p)*(2p - w_bl)
+    let wk_blb    = w_blb + (w_blb lt 2p)*(2p - w_blb)
+    let sink_bl[8]  = tse - t_float - lead_bl
+    let sink_bl[6]  = sink_bl[8] - 1p
+    let sink_bl[2]  = sink_bl[8] - wk_bl - 1p
     let sink_bl[4]  = sink_bl[2] + 1p
-    let sink_blb[2] = tse - ramp - lead_blb - (dv gt 0)*dv/slope_blb
+    let sink_bl[5]  = icell*w_bl/wk_bl
+    let sink_bl[7]  = sink_bl[5]
+    let sink_blb[8] = tse - t_float - lead_blb
+    let sink_blb[6] = sink_blb[8] - 1p
+    let sink_blb[2] = sink_blb[8] - wk_blb - 1p
     let sink_blb[4] = sink_blb[2] + 1p
+    let sink_blb[5] = icell*w_blb/wk_blb
+    let sink_blb[7] = sink_blb[5]
     alter @ibl[pwl]  = sink_bl
     alter @iblb[pwl] = sink_blb
     tran 1p $t_end 0 20p
     let level = v(q)[length(v(q))-1] / vecmax(v(vdd))
     set q_level = $&level
+    let bl_diff = v(bl) - v(blb)
+    meas tran dv_held find bl_diff at=$t_se
+    set dv_held = $&dv_held
     destroy all
 
     * Q high means that the amplifier read BL as the higher side
     if $q_level gt 0.5
       let high = dv
+      let high_held = $dv_held
     else
       let low = dv
+      let low_held = $dv_held
     end
   end
-  let flip = (low + high)/2*1e3
+  let flip = (low_held + high_held)/2*1e3
   set flip_$state = $&flip
 end
 
