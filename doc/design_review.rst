@@ -304,6 +304,11 @@ The leaner read path was reviewed by running it on func's 5 ns clock with reads 
      - Sense nodes and bitlines rose 68 to 86 mV above VDD during the restore, and SEI's rise lifted both bitlines.
      - SEI is gone and the sense nodes are restored by PMOS to VDD, not through the bitlines. The bitlines still rise about 80 mV above VDD as PCH_B rises, by gate coupling of the precharge devices.
      - rw at every corner (bl_low, dv_left). Run in CI.
+   * - Z7
+     - serious
+     - The offset bench ramped both bitlines through the decision, reading the offset about 1.5 times low (10.6 mV held).
+     - Held differential; 6 um pair, 0.42 um footer (design failure note 29).
+     - sa_offset, run in CI.
 
 8. Cases from the input timing
 ==============================

@@ -13,12 +13,12 @@ load rt_sense
 
 # Every finger is drawn at the schematic's finger width. The input pair has
 # two fingers a side, the other devices one.
-set in_w        2.00    ;# M1 M2, per finger
+set in_w        3.00    ;# M1 M2, per finger
 set in_l        0.50
 set latch_n_w   2.00    ;# M3 M4
 set latch_p_w   1.00    ;# M5 M6
 set reset_w     1.00    ;# M8 M9
-set foot_w      1.00    ;# M7
+set foot_w      0.42    ;# M7
 set hold_w      0.42    ;# M10
 set short_l     0.15
 
@@ -173,8 +173,8 @@ rect metal1 [expr {-$half}] [expr {$y_se - 0.085}] $half [expr {$y_se + 0.255}]
 rect pdiff [expr {-$x_jog}] $y_p $x_jog [expr {$y_p + $reset_w}]
 pair pdiff $x_jog $y_p $latch_end $y_p_top
 
-# M8 M9 gates down to the SE rail
-pair poly [expr {$x_se - $short_l / 2}] [expr {$y_se - 0.08}] [expr {$x_se + $short_l / 2}] [expr {$y_p + $reset_w + 0.13}]
+# M8 M9 gates down to the SE rail, and up past the PMOS row to M10's feed
+pair poly [expr {$x_se - $short_l / 2}] [expr {$y_se - 0.08}] [expr {$x_se + $short_l / 2}] [expr {$y_p_top + 0.13}]
 foreach side {-1 1} {
     polycontact [expr {$side * $x_se_pc}] $y_se
     mcon        [expr {$side * $x_se_pc}] $y_se

@@ -16,7 +16,7 @@ C {devices/iopin.sym} -380 -330 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -380 -300 0 0 {name=p7 lab=VSS}
 
 T {input pair} 0 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M1 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M1 L=0.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=FB}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=BL}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=S}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VSS}
-T {2 um2 of gate for the offset, BL drives gates only} 60 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M2 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {3 um2 of gate: its gain ahead of the latch divides the latch offset, BL drives gates only} 60 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M2 L=0.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l6 lab=BLB}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l7 lab=S}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l8 lab=VSS}
 T {mirror of M1} 60 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l9 lab=S}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l10 lab=SE}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l12 lab=VSS}
-T {weak tail, low pair overdrive divides the latch offset} 60 -210 0 0 0.2 0.2 {}
+T {minimum tail, low pair overdrive at the precharge level divides the latch offset} 60 -210 0 0 0.2 0.2 {}
 T {cross-coupled latch} 500 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 520 -430 0 1 {name=l13 lab=SAO}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l14 lab=SAOB}
 C {devices/lab_pin.sym} 520 -370 0 1 {name=l15 lab=FA}
 C {devices/lab_pin.sym} 520 -400 0 1 {name=l16 lab=VSS}
-T {half the pair width, offset under the pair gain} 560 -410 0 0 0.2 0.2 {}
+T {offset divided by the pair gain, a larger device loads FA and gains nothing} 560 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1020 -430 0 1 {name=l29 lab=SAO}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l30 lab=SE}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l32 lab=VDD}
-T {minimum, restores the node and through M3 the pair drain} 1060 -410 0 0 0.2 0.2 {}
+T {restores the node and through M3 the pair drain before the next wordline at ss} 1060 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

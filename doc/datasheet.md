@@ -197,7 +197,7 @@ The drawn core is laid out by short Magic scripts under layout/ at the kit's log
 | rt_precharge | 1.60 | 4.74 | two precharge PMOS and a 2 um equalize PMOS |
 | rt_replica_column | 3.34 | 86.90 | 16 cells at 2.14 um pitch with a metal2 RWL strap |
 | rt_se_buffer | 10.86 | 11.51 | threshold inverter, RBL restore, set stack and clear, DONE and SE drivers |
-| rt_sense | 3.90 | 14.83 | cross-quad input pair with dummies, mirrored latch and restore devices, tail restore on the centre line, shielded crossing buses, SE rail |
+| rt_sense | 3.90 | 16.83 | cross-quad input pair with dummies, mirrored latch and restore devices, tail restore on the centre line, shielded crossing buses, SE rail |
 
 The array, decoder, control and output blocks are not drawn, and no floorplan of the whole macro is given.
 

@@ -225,3 +225,19 @@ Symptom: with every input from a kit dfxtp_1 on the macro's CLK pin (the launche
 Cause: the data registers were clocked by a dlclkp_1 behind the clock buffer. Driving the 16 registers and 25 fF of wire, it raised CLKD (in the first 13 ns of the hold deck, rerun with the clock nets saved) 654 ps after the CLK pin at ff, 789 ps at tt and 1,275 ps at ss and 0 C, where CLKI reached the address registers after 192, 232 and 356 ps. No pin figure or constraint carried that delay.
 
 Fix: the clock gate is a dlclkp_4 on the CLK pin beside the clock buffer, so CLKD rises 191 ps (ff), 247 ps (tt) and 373 ps (ss, 0 C) after the pin, against 178, 217 and 332 ps for CLKI, which lost the gate's load. The hold of D is 0.20 ns at ff and 0.40 ns at ss and 0 C, within one 50 ps step of A. launched then reads and writes with no error at both corners (all figures here from design runs, `signoff sim signoff/rt16x16.toml BENCH --corner C --samples 0`). The controller's constraints carry the 0.25 ns hold of the fast corner as the minimum output delay toward the macro. rw at tt gave 7.17 to 7.34 pJ for the read energy, against 7.19 to 7.35 pJ before, and an access time 15 ps shorter.
+
+## 29. The offset bench read the amplifier's offset about 1.5 times low
+
+Symptom: with the differential held through the decision at the precharge level (one bitline there, the other below it, both floating from 30 ps before SE's half crossing), the drawn amplifier's offset sigma over 30 samples at tt was 10.64 mV (10.56 mV on its own configuration), against 8 mV. The sign-off bench had given 6.77 mV.
+
+Cause: the offset bench ramped both bitlines at the column's slope from 150 ps before SE and on through the decision, so at SE both input gates were about 200 mV below their rest and still falling, a common mode that no read presents. At the precharge level the input pair runs at its largest overdrive and has the least gain ahead of the latch. Design runs of the offset bench without mismatch, with a 10 mV source in series with one gate, moved the flip by 10.3 mV for an input device and by 6.0 mV for a latch NMOS (2/0.15 um, whose threshold sigma is 11.1 mV in 60 single-device samples), so the latch NMOS carried about 80% of the variance. A longer or wider latch NMOS raised that shift as much as it cut its sigma.
+
+Fix: the bench holds the differential as above and measures it at SE's half crossing. The input pair went from 4 to 6 um (two 3 um fingers, L 0.5 um) and the footer from 1 to 0.42 um, which lower the pair's overdrive, and the latch NMOS shift fell to 3.9 mV per 10 mV. The sigma is 5.58 mV (5.53 mV on the cell's own configuration). An 8 um pair gave 4.52 mV, but its gate on the replica bitline moved the wordline-to-SE time at ss from 337 to 349 ps (limit 350); the 6 um pair gives 342 ps. Restore devices of 0.6 um, tried to win that back, left the pair drains low at the next wordline at ss and cut the differential at SE to 147 mV in a read after a read, so they stay at 1 um. The wider pair costs about 0.4 pJ of read energy at tt. All figures here are from design runs, `signoff sim signoff/rt16x16.toml BENCH --corner C` and `signoff run signoff/rt_sense.toml`.
+
+## 30. The read-path model missed its agreement at tt with the wider input pair
+
+Symptom: with the 6 um input pair of note 29, model_agreement read 15.06% at tt (limit 15%): the model gave 290.0 mV at SE and the macro 252.1 mV, where the 4 um pair had given 308.8 and 272.9 mV (13.2%).
+
+Cause: each timed read of the model bench's macro run follows a read, which pulls the amplifier's pair drains FA and FB to about 0.14 V. While SE is low they recover only through the latch NMOS and the input pair, and in the model bench's macro read at tt (rerun with the amplifier's nodes saved) they stood at 1.14 V when the next wordline rose, 0.73 V below the bitlines, against 1.46 V after a long idle. The input pair is then at its threshold and its channel loads the bitline. The model's bitline charge was measured with the amplifier at rest, so it missed that load, and a wider pair made the miss larger.
+
+Fix: the bitline-charge run of the model pulses SE for 250 ps in the precharge, 1.6 ns before its measuring current starts, so the amplifier is as a read leaves it. The bitline capacitance at tt went from 28.6 to 30.6 fF and the agreement to 5.1 to 7.6% at the five corners (design runs, `signoff sim signoff/rt16x16.toml model --corner C --samples 0`).

@@ -23,7 +23,7 @@ Each parameter comes from a block run at the corner, made by the command bench m
 |---|---|---|
 | I_cell(V_WL, V_BL) | cell_current | DC sweep of both bitline and wordline on one cell holding 0 |
 | I_RBL(V_RWL, V_RBL) | replica_current | the same on the replica column, with its precharge |
-| C_BL(V) | bitline_cap | a 50 uA current drawn from BL of rt_column (16 cells, wire, precharge, write driver, amplifier with its isolation devices on), Q(V) from the charge drawn |
+| C_BL(V) | bitline_cap | a 50 uA current drawn from BL of rt_column (16 cells, wire, precharge, write driver, amplifier left as a read leaves it by an SE pulse 1.6 ns before), Q(V) from the charge drawn |
 | C_RBL(V) | replica_cap | the same on RBL with its precharge, the replica column, the SE buffer's input and the replica amplifier |
 | C_c,RBL, C_c,read, C_c,ref | replica_coupling, cell_coupling | bitline held at VDD, wordline ramped over 100 ps and over 400 ps; the difference of the two currents over the difference of the slopes |
 | V_WL(t), V_RWL(t) | benches/wordline_skew.sp | the macro's registers, rt_control, rt_decoder and the replica path, in a read of row 5 that follows an idle cycle at address 0 |
@@ -107,4 +107,18 @@ The address copy of design failure note 25 removed the history that section 6 fo
 | sf | 286.9 | 287.0 | 286.9 | 261.5 | 9.7 |
 | fs | 280.5 | 279.7 | 272.7 | 247.1 | 10.4 |
 
-model_agreement is met at every corner. With the data registers' clock gate on the CLK pin (design failure note 28), the CI run of commit 0303239 gave 9.8 to 13.2%, with the macro's differential at tt 2.7 mV lower and the model's unchanged. The model still reads about 10% high. One difference that the model does not hold, and that was not tested as the cause, is that the macro's bitlines start each read about 70 mV above VDD, lifted through the precharge devices' gates as PCH_B rises, with PCH_B still rising as the read bitline falls, where the model's charge table is measured from VDD downward with the precharge long off.
+model_agreement is met at every corner. With the data registers' clock gate on the CLK pin (design failure note 28), the CI run of commit 0303239 gave 9.8 to 13.2%, with the macro's differential at tt 2.7 mV lower and the model's unchanged. Section 8 gives the part of the remaining excess that came from the amplifier's state.
+
+## 8. Agreement with the amplifier as a read leaves it
+
+With the 6 um input pair of design failure note 29, the model read 15.06% high at tt. Each timed read of the model bench's macro run follows a read, which pulls the amplifier's pair drains to about 0.14 V, and they recover only through the latch NMOS and the input pair. In that run at tt, rerun with the amplifier's nodes saved, they stood at 1.14 V when the next wordline rose, 0.73 V below the bitlines (1.46 V after a long idle), so the input pair was at its threshold and its channel loaded the bitline. The model's bitline charge had been measured with the amplifier at rest. The bitline_cap run now pulses SE for 250 ps in the precharge, 1.6 ns before its measuring current starts, and the design runs of `signoff sim signoff/rt16x16.toml model --corner C --samples 0` gave the figures below (design failure note 30).
+
+| Corner | C_BL (fF) | t_wl_se model (ps) | t_wl_se macro (ps) | dv_model (mV) | dv_sim, worst column (mV) | dv_error (%) |
+|---|---|---|---|---|---|---|
+| tt | 30.62 | 234.0 | 232.0 | 271.2 | 252.1 | 7.6 |
+| ss | 31.78 | 339.9 | 340.4 | 225.1 | 214.2 | 5.1 |
+| ff | 29.49 | 173.1 | 171.3 | 312.7 | 294.4 | 6.2 |
+| sf | 30.25 | 290.9 | 290.8 | 251.2 | 238.7 | 5.2 |
+| fs | 31.69 | 284.7 | 283.5 | 239.0 | 227.5 | 5.1 |
+
+At tt the measurement with the amplifier at rest gave 28.64 fF. The model still reads 5 to 8% high. One difference that it does not hold, and that was not tested as the cause, is that the macro's bitlines start each read about 70 mV above VDD, lifted through the precharge devices' gates as PCH_B rises, with PCH_B still rising as the read bitline falls, where the model's charge table is measured from VDD downward.

@@ -28,7 +28,7 @@ The ports are listed below in netlist order.
 | rt_output_latch | SAO SAOB Q VDD VSS |
 | rt_se_buffer | RBL RWL RDEN PCH_B SE DONE VDD VSS |
 
-Inner nets that benches probe are xse.trip and xse.x of the SE buffer and xsense.s, xsense.fa and xsense.fb of the amplifier.
+The inner net that benches probe is xse.trip of the SE buffer.
 
 ## 3. Device sizes
 
@@ -36,9 +36,9 @@ All devices are nfet_01v8 or pfet_01v8 with the junction areas of the kit's xsch
 
 | Cell | Device | W | L | Reason |
 |---|---|---|---|---|
-| rt_sense | M1, M2 input pair | 4 (nf=2) | 0.5 | 2 um2 of gate each for the offset |
-| rt_sense | M7 footer | 1 | 0.15 | a weak tail keeps the pair's overdrive low, so the latch offset is divided by more gain |
-| rt_sense | M3, M4 latch NMOS | 2 | 0.15 | half the pair's width |
+| rt_sense | M1, M2 input pair | 6 (nf=2) | 0.5 | 3 um2 of gate each; the gain ahead of the latch divides the latch NMOS offset (section 4) |
+| rt_sense | M7 footer | 0.42 | 0.15 | the least tail current keeps the pair's overdrive low at the precharge level, so the latch offset is divided by more gain |
+| rt_sense | M3, M4 latch NMOS | 2 | 0.15 | a longer or wider device loads the pair drain and raises its offset's share as much as it cuts its sigma |
 | rt_sense | M5, M6 latch PMOS | 1 | 0.15 | restores the high node |
 | rt_sense | M8, M9 restore | 1 | 0.15 | the low sense node and the pair drain back before the next wordline at ss |
 | rt_sense | M10 tail restore | 0.42 | 0.15 | S at VDD before every read, so the pair is off and the bitline load is the same after a read as after an idle cycle |
@@ -56,26 +56,24 @@ The replica amplifier has its SE on VSS, so it loads RBL with the same input gat
 
 ## 4. Results
 
-The offset bench ramps both bitlines of a column's load at about 1.5 V/ns for 150 ps before SE, the lower one starting earlier by the searched differential, and bisects the differential at SE that flips Q, once after a read of 0 and once after a read of 1. SE rises through a kit buffer loaded with 60 fF for the other amplifiers on the line. The sigma over 30 mismatch samples at tt is listed below, from `signoff sim signoff/rt_sense.toml offset --corner tt --schematic` for each schematic and from the drawn cell's configuration for the chosen one.
+The offset bench (benches/offset.sp) loads the amplifier with a column: 16 cells, 11 fF of wire on each bitline, the precharge and the write driver. SE rises through a copy of the macro's SE inverter (20 and 2 um) into 146 fF, the SE load of the 15 other drawn amplifiers (4.81 fF of wiring and 0.426 um2 of gate each) and the 20 fF wire estimate. After the precharge a current sink pulls only the lower bitline, by the searched differential, and both bitlines float from 30 ps before SE's half crossing, so the higher one stays at the precharge level and the differential is held through the decision, as in a read near its decision point. Each run measures the differential at SE's half crossing, and the search bisects it to 0.16 mV, once after a read of 0 and once after a read of 1.
 
-| Amplifier | vos sigma (mV) |
-|---|---|
-| pair 2/0.5 um, latch NMOS 1 um, footer 2 um, schematic | 11.97 |
-| pair 4/0.5 um, latch NMOS 1 um, footer 2 um, schematic | 8.96 |
-| pair 2/0.5 um, latch NMOS 2 um, footer 1 um, schematic | 7.32 |
-| pair 4/0.5 um, latch NMOS 2 um, footer 2 um, schematic | 5.84 |
-| pair 4/0.5 um, latch NMOS 2 um, footer 1 um, no pair-drain restore, schematic | 5.09 |
-| the same, drawn and extracted (chosen), signoff/rt_sense.toml in the CI run of section 3 of the README | 4.83 |
+At the precharge level the input pair runs at its largest overdrive, so its gain ahead of the latch is least and the threshold mismatch of the latch NMOS reaches the input. The table below is from design runs of the offset bench at tt on the schematic without mismatch, with a 10 mV source in series with one gate, and gives the shift of the flip point for an input device and for a latch NMOS. A single latch NMOS (2/0.15 um) has a threshold sigma of 11.1 mV over 60 single-device samples, and an input device 2.7 mV at 4/0.5 um; the PMOS of the latch and the restore devices move the flip by less than 0.01 mV per 10 mV. Making the latch NMOS longer or wider raised its shift as much as it cut its sigma (2/0.3 um: 10.8 mV per 10 mV at 6.1 mV sigma), because it loads the pair drain, so the pair's gain is the lever. A wider pair and a weaker tail lower the pair's overdrive; the pair's gate also loads the bitline and the replica bitline, and the weaker tail slows the decision.
 
-Those figures came from a bench whose SE rose through the kit buffer into a 60 fF estimate. The bench now drives SE through a copy of the macro's SE inverter (20 and 2 um) into 153 fF, the SE load of 15 redrawn amplifiers (4.56 fF of wiring and 0.513 um2 of gate each) and the 20 fF wire estimate, so SE rises at about the macro's slope. On that bench the amplifier without its tail restore gave 7.00 mV, and the redrawn amplifier with M10 gives the figures below (the CI run of section 3 of the README).
+| Input pair (um) | Footer (um) | Shift, input device (mV per 10 mV) | Shift, latch NMOS (mV per 10 mV) | Bitline load (fF) | SE to Q, 100 mV held (ps) | Sigma, drawn (mV) | Wordline to SE at ss (ps) |
+|---|---|---|---|---|---|---|---|
+| 4/0.5 | 1 | 10.3 | 6.0 | 23.2 | 375 | 10.56 | 337 |
+| 4/0.5 | 0.42 | 10.3 | 5.2 | 23.2 | 503 | not drawn | not run |
+| 6/0.5 (chosen) | 0.42 | 10.3 | 3.9 | 24.9 | 546 | 5.53 | 342 |
+| 8/0.5 | 0.42 | 10.2 | 3.1 | 26.2 | 585 | 4.52 | 349 |
+
+The bitline load is the column's capacitance from the bench's calibrated slope. The sigma is that of signoff/rt_sense.toml over 30 samples, on the bench with an SE load of 153 fF (the earlier estimate of the other amplifiers' load), and the wordline-to-SE time that of rw at ss with the drawn cell, from design runs; the 4/0.5 um row is the amplifier before this change. The 8 um pair leaves 1 ps of the 350 ps wordline-to-SE limit, so the 6 um pair is the one drawn. Its figures on the present bench, from design runs of `signoff run signoff/rt_sense.toml` and `signoff sim signoff/rt16x16.toml offset --corner tt`:
 
 | Configuration | vos sigma (mV) | Largest vos without mismatch (mV) |
 |---|---|---|
-| signoff/rt_sense.toml, tt, ss, ff | 6.43 | 0.39 |
-| signoff/rt16x16.toml, every corner | 6.77 | 0.39 |
-
-The sigma follows the SE edge: with the kit buffer driving 138 fF, an edge about eight times slower than the macro's, the amplifier without M10 gave 4.50 mV, and with the macro's driver it gave 7.00 mV. The bench also moves its current sinks with alter in place of a reset before each step and searches a bracket of 40 mV first, which cut its CPU time by about 57% with the same flip points within the 0.15 mV resolution.
+| signoff/rt_sense.toml, tt, ss, ff | 5.50 | 0.14 |
+| signoff/rt16x16.toml, tt | 5.57 | 0.13 |
 
 ## 5. Layout
 
-rt_sense is drawn by layout/rt_sense.tcl as a mirror image about its vertical centre line, 3.90 um wide and 14.83 um high. The input pair is a cross-quad of four 2 um fingers in two rows, each device having one finger in each row, with dummy poly at the row ends tied to VSS. The latch NMOS and PMOS pairs and the restore devices are mirrored about the centre line, and the buses that cross it run at equal lengths between static metal1 shields, so that SE couples equally into both sides. The tail restore M10 straddles the centre line above the PMOS row, with its gate fed from the tops of the M8 and M9 gates and S running up the centre line to the footer. No drain or wire length is tuned. SE, VDD and VSS run across the cell as metal1 rails. rt_se_buffer is 10.86 um by 11.51 um, one PMOS row under VDD and one NMOS row over VSS, with SE and DONE at the right edge. Pictures of both cells are in doc/layout_rt_sense.png and doc/layout_rt_se_buffer.png, made by `make pictures`.
+rt_sense is drawn by layout/rt_sense.tcl as a mirror image about its vertical centre line, 3.90 um wide and 16.83 um high. The input pair is a cross-quad of four 3 um fingers in two rows, each device having one finger in each row, with dummy poly at the row ends tied to VSS. The latch NMOS and PMOS pairs and the restore devices are mirrored about the centre line, and the buses that cross it run at equal lengths between static metal1 shields, so that SE couples equally into both sides. The tail restore M10 straddles the centre line above the PMOS row, with its gate fed from the tops of the M8 and M9 gates and S running up the centre line to the footer. No drain or wire length is tuned. SE, VDD and VSS run across the cell as metal1 rails. rt_se_buffer is 10.86 um by 11.51 um, one PMOS row under VDD and one NMOS row over VSS, with SE and DONE at the right edge. Pictures of both cells are in doc/layout_rt_sense.png and doc/layout_rt_se_buffer.png, made by `make pictures`.
