@@ -52,7 +52,7 @@ A read is shown below. The figures are those of the typical corner, from the clo
  SE    ____:______________/~~~~\_________________________
            :              WL + 0.23 ns
  Q     ====:=================X=====  new word held until the next read
-           :                 access time 1.96 ns at tt, 2.91 ns at ss
+           :                 access time 2.10 ns at tt, 3.17 ns at ss
 ```
 
 The order of events in a read is as follows:
@@ -72,7 +72,7 @@ Every input must hold its level after the rising edge of CLK for the hold time i
 | A0..A3 | 0.20 ns | 0.20 ns | 0.25 ns | 0.30 ns | 0.30 ns | 0.35 ns |
 | CE, WE | 0.20 ns | 0.25 ns | 0.25 ns | 0.30 ns | 0.30 ns | 0.35 ns |
 
-The ff and ss at 0 C columns are from the sign-off runs that the README names (commits 0303239 and 10d1197 give the same figures), the others from design runs of the same circuit (`signoff sim signoff/rt16x16.toml hold --corner C --samples 0`). A kit register on the same clock meets the hold: the launched bench, with CLK through a clkbuf_4 and every other input from a dfxtp_1 on the CLK pin, writes four words and reads them back with no error at ff and at ss and 0 C (row func_launched). Setup was not characterised. Every other bench changes the inputs half a period (2.5 ns) before the edge.
+The ff and ss at 0 C columns are from the sign-off run that the README names (commit ca1d771; commits 0303239 and 10d1197 gave the same figures), the others from design runs of commit 0303239 (`signoff sim signoff/rt16x16.toml hold --corner C --samples 0`), whose registers, clock buffer and clock gate are those of this circuit; the amplifier widened since then is not on their path. A kit register on the same clock meets the hold: the launched bench, with CLK through a clkbuf_4 and every other input from a dfxtp_1 on the CLK pin, writes four words and reads them back with no error at ff and at ss and 0 C (row func_launched). Setup was not characterised. Every other bench changes the inputs half a period (2.5 ns) before the edge.
 
 ## 4. Operating conditions
 
@@ -94,35 +94,35 @@ Every figure in the next table comes from the sign-off run of the clean-clone CI
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Access time, CLK to the last Q bit at VDD/2 | 10 fF on each Q, worst corner (ss) | 2.91 ns | at most 5 ns (stretch 3.5 ns) | extracted |
-| Access time | tt, ff, sf, fs | 1.96, 1.45, 2.40, 2.39 ns | | extracted |
-| Bitline differential at SE, least over 16 columns and 4 reads | ss, its worst corner | 232 mV | at least 60 mV | extracted |
-| Bitline differential at SE, least | tt, ff, sf, fs | 279, 325, 264, 243 mV | | extracted |
-| Bitline differential at SE, 10 mismatch samples | tt, worst sample (5) | 248 mV | at least 60 mV | extracted |
-| Largest over smallest differential | five corners | 1.46 (ff over ss) | at most 2.2 | extracted |
-| Sense-amplifier offset, sigma of 30 mismatch samples | tt, drawn amplifier, both bitlines ramped at the column's slope, SE at the macro's slope | 6.77 mV | at most 8 mV | extracted |
-| Sense-amplifier offset without mismatch | five corners, drawn amplifier | 0.39 mV worst (ff) | at most 2 mV (own row) | extracted |
+| Access time, CLK to the last Q bit at VDD/2 | 10 fF on each Q, worst corner (ss) | 3.17 ns | at most 5 ns (stretch 3.5 ns) | extracted |
+| Access time | tt, ff, sf, fs | 2.10, 1.54, 2.56, 2.64 ns | | extracted |
+| Bitline differential at SE, least over 16 columns and 4 reads | ss, its worst corner | 215 mV | at least 60 mV | extracted |
+| Bitline differential at SE, least | tt, ff, sf, fs | 255, 297, 244, 224 mV | | extracted |
+| Bitline differential at SE, 10 mismatch samples | tt, worst sample (5) | 228 mV | at least 60 mV | extracted |
+| Largest over smallest differential | five corners | 1.45 (ff over ss) | at most 2.2 | extracted |
+| Sense-amplifier offset, sigma of 30 mismatch samples | tt, drawn amplifier, one bitline at the precharge level and the other below it, the differential held through the decision, SE at the macro's slope | 5.57 mV | at most 8 mV | extracted |
+| Sense-amplifier offset without mismatch | five corners, drawn amplifier | 0.13 mV worst (tt) | at most 2 mV (own row) | extracted |
 | Bitcell read static noise margin | sf, worst corner, no mismatch | 373 mV | at least 140 mV | schematic |
-| Read energy per access, charge from VDD times VDD | tt, 5 ns cycle | 7.17 to 7.34 pJ (not met) | at most 4 pJ | extracted |
-| Standby current, clock stopped | ff, 85 C | 7.07 uA (stretch not met) | at most 1 uA (stretch) | extracted |
+| Read energy per access, charge from VDD times VDD | tt, 5 ns cycle | 7.53 to 7.70 pJ (not met) | at most 4 pJ | extracted |
+| Standby current, clock stopped | ff, 85 C | 7.09 uA (stretch not met) | at most 1 uA (stretch) | extracted |
 | Function, checkerboard and inverse, 32 writes and 32 reads | five corners and 3 mismatch samples | 0 errors | 0 | extracted |
 | Function, 4 writes and 5 reads, every input from a kit register on CLK | ff, and ss at 0 C | 0 errors | 0 (own row) | extracted |
-| Model's differential against the transistors | every corner | 9.8 to 13.2% | at most 15% | model |
-| Read failure probability per bit | ss, worst corner (see section 6) | 10^-111.9 | | model |
+| Model's differential against the transistors | every corner | 5.1 to 7.6% | at most 15% | model |
+| Read failure probability per bit | ss, worst corner (see section 6) | 10^-102.3 | | model |
 
 The rows of the design's own budgets are given in the next table, from the same run.
 
 | Row | Value, worst corner | Bound | Source |
 |---|---|---|---|
-| Selected wordline to SE | 337 ps (ss); 229 ps at tt | at most 350 ps | extracted |
-| SE to the wordline's fall | 191 ps (ss) | at most 200 ps | extracted |
-| Lowest bitline level in a read | 853 mV (sf) | at least 500 mV | extracted |
-| Differential left where the next wordline starts | 0.69 mV (sf) | at most 5 mV | extracted |
-| Weak cell read after its complement, 59.9 mV at SE at ss | 0 errors at every corner | 0 | extracted |
+| Selected wordline to SE | 342 ps (ss); 233 ps at tt | at most 350 ps | extracted |
+| SE to the wordline's fall | 193 ps (ss) | at most 200 ps | extracted |
+| Lowest bitline level in a read | 811 mV (sf) | at least 500 mV | extracted |
+| Differential left where the next wordline starts | 0.97 mV (fs) | at most 5 mV | extracted |
+| Weak cell read after its complement, access threshold 0.47 V higher, 55.8 mV at SE at ss | 0 errors at every corner | 0 | extracted |
 | Cell write through a full column | 0.676 ns (ss) | at most 1.0 ns | extracted (drawn precharge, schematic column) |
 | RWL against the selected wordline at 50% | -13.7 ps (ff); -41.4 to -13.7 ps over the corners | -50 to 0 ps | extracted (registers, control, decoder and the drawn replica path) |
-| Sense-node droop after 20 us idle | 1.09 mV (fs) | at most 100 mV | extracted |
-| Q movement over 20 us idle | 0.59 mV (ff) | at most 100 mV | extracted |
+| Sense-node droop after 20 us idle | 1.03 mV (fs) | at most 100 mV | extracted |
+| Q movement over 20 us idle | 0.41 mV (ss) | at most 100 mV | extracted |
 
 ## 6. Read margin and failure probability
 
@@ -130,13 +130,13 @@ The differential at sense enable at each corner is compared with the read-path m
 
 | Corner | Transistors (mV) | Model (mV) | Error (%) | First-order relation (mV) | log10 P_fail per bit |
 |---|---|---|---|---|---|
-| tt | 272.9 | 308.8 | 13.2 | 364.9 | -180.8 |
-| ss | 233.2 | 257.3 | 10.4 | 295.8 | -111.9 |
-| ff | 320.2 | 354.9 | 10.8 | 417.2 | -252.9 |
-| sf | 261.4 | 286.9 | 9.8 | 337.2 | -149.1 |
-| fs | 247.3 | 272.7 | 10.3 | 315.7 | -137.7 |
+| tt | 252.1 | 271.2 | 7.6 | 318.5 | -204.1 |
+| ss | 214.2 | 225.1 | 5.1 | 257.1 | -102.3 |
+| ff | 294.4 | 312.7 | 6.2 | 365.4 | -291.7 |
+| sf | 238.7 | 251.2 | 5.2 | 292.7 | -164.7 |
+| fs | 227.5 | 239.0 | 5.1 | 275.4 | -150.4 |
 
-The model times SE within 1.3% of the macro at every corner and reads its differential 9.8 to 13.2% high (design note "rt16x16 read-path model", section 7). The read failure probability per bit combines the spread of the read cell's current, the spread of the mean of the 16 replica cells' current and the amplifier's offset from the model's own offset bench (8.2 to 9.8 mV sigma with a settled input). Because the model overestimates the differential, its failure probability is optimistic by the same factor in the exponent's argument. Defects, supply noise and the SE buffer's own mismatch are not in the model.
+The model times SE within 1.1% of the macro at every corner and reads its differential 5.1 to 7.6% high (design note "rt16x16 read-path model", section 8). The read failure probability per bit combines the spread of the read cell's current, the spread of the mean of the 16 replica cells' current and the amplifier's offset from the model's own offset bench (6.3 to 9.1 mV sigma with a settled input). Because the model overestimates the differential, its failure probability is optimistic by the same factor in the exponent's argument. Defects, supply noise and the SE buffer's own mismatch are not in the model.
 
 ## 7. Curves
 
@@ -212,6 +212,6 @@ The items in the next table are not met or not built, and stand in signoff/pendi
 
 | Item | Figure | Reason |
 |---|---|---|
-| Read energy | 7.17 to 7.34 pJ at tt against 4 pJ (6.87 pJ at best, before the tail restore) | thirteen recorded attempts on three amplifiers, the split against the budget and each group's floor in the design note "rt16x16 read energy" |
-| Standby current (stretch) | 7.07 uA at ff and 85 C against 1 uA | not worked on: the leakage was not broken down by block, and no power gating is built |
+| Read energy | 7.53 to 7.70 pJ at tt against 4 pJ (6.87 pJ at best, before the tail restore and the wider input pair) | thirteen recorded attempts on three amplifiers, the split against the budget and each group's floor in the design note "rt16x16 read energy" |
+| Standby current (stretch) | 7.09 uA at ff and 85 C against 1 uA | not worked on: the leakage was not broken down by block, and no power gating is built |
 | Bitcell array layout | not drawn | the array, data column and row driver are schematics with estimated wire; only the core of section 9 is drawn and extracted |

@@ -100,3 +100,5 @@ The new amplifier removed the restore through the bitlines (the precharge group 
 The floor of each group for this architecture is estimated as follows: clocking 0.35 pJ (latches on a shared local clock), control 0.45 pJ (PCH_B's gate load is fixed by the precharge devices), decode and wordlines 0.70 pJ (the access gates that set the cell current), SE 0.40 pJ, bitlines 0.30 pJ, amplifiers 1.5 pJ (the tail charge above, set by the gate area that the offset needs), output latches 0.45 pJ. That is about 4.2 pJ, over the limit, so 4 pJ cannot be reached with a latch whose input pair is charged from VDD in every read. The three attempts on this amplifier end the round, and the row stays pending with the best extracted figure, 6.87 pJ (the lowest read of attempt 13). The schematic figure of attempt 12, 5.57 pJ, is the best of this architecture without extraction. The shared-tail design of attempt 10 read 6.45 to 6.93 pJ extracted, so the gate-input amplifier did not lower the extracted figure; it was kept because it removes the history of Z1 and the isolation line, which the function and the model rows need.
 
 The address copy, the precharge release by address_ready, the 2.2 um PR stack, the tail restore M10 and the 20 um SE driver (design failure notes 25 to 27) were made to remove the read's history and to hold its timing, not for energy. rw at tt gave 7.19 to 7.35 pJ on that design (design run `signoff sim signoff/rt16x16.toml rw --corner tt,ss,ff,sf,fs --samples 0`), about 0.3 pJ above attempt 13. Most of the rise is the tail S, which the restore now takes to VDD instead of about 1.05 V in every read. These changes are not counted as attempts on the energy, and the row stays pending with its best figure of 6.87 pJ from attempt 13.
+
+The offset row, measured with the differential held at the precharge level (design failure note 29), needs an input pair of 6 um a side and a 0.42 um footer. The wider pair's drains and tail, charged from VDD in every read, and its gate on the bitlines raise the read energy at tt to 7.53 to 7.70 pJ (CI run of commit ca1d771), against 7.17 to 7.34 pJ with the 4 um pair and 1 um footer (CI run of commit 10d1197). This change is not counted as an attempt on the energy.

@@ -111,7 +111,7 @@ model_agreement is met at every corner. With the data registers' clock gate on t
 
 ## 8. Agreement with the amplifier as a read leaves it
 
-With the 6 um input pair of design failure note 29, the model read 15.06% high at tt. Each timed read of the model bench's macro run follows a read, which pulls the amplifier's pair drains to about 0.14 V, and they recover only through the latch NMOS and the input pair. In that run at tt, rerun with the amplifier's nodes saved, they stood at 1.14 V when the next wordline rose, 0.73 V below the bitlines (1.46 V after a long idle), so the input pair was at its threshold and its channel loaded the bitline. The model's bitline charge had been measured with the amplifier at rest. The bitline_cap run now pulses SE for 250 ps in the precharge, 1.6 ns before its measuring current starts, and the design runs of `signoff sim signoff/rt16x16.toml model --corner C --samples 0` gave the figures below (design failure note 30).
+With the 6 um input pair of design failure note 29, the model read 15.06% high at tt. Each timed read of the model bench's macro run follows a read, which pulls the amplifier's pair drains to about 0.14 V, and they recover only through the latch NMOS and the input pair. In that run at tt, rerun with the amplifier's nodes saved, they stood at 1.14 V when the next wordline rose, 0.73 V below the bitlines (1.46 V after a long idle), so the input pair was at its threshold and its channel loaded the bitline. The model's bitline charge had been measured with the amplifier at rest. The bitline_cap run now pulses SE for 250 ps in the precharge, 1.6 ns before its measuring current starts, and the design runs of `signoff sim signoff/rt16x16.toml model --corner C --samples 0` gave the figures below (design failure note 30), as did the CI run of commit ca1d771.
 
 | Corner | C_BL (fF) | t_wl_se model (ps) | t_wl_se macro (ps) | dv_model (mV) | dv_sim, worst column (mV) | dv_error (%) |
 |---|---|---|---|---|---|---|

@@ -67,12 +67,12 @@ At the precharge level the input pair runs at its largest overdrive, so its gain
 | 6/0.5 (chosen) | 0.42 | 10.3 | 3.9 | 24.9 | 546 | 5.53 | 342 |
 | 8/0.5 | 0.42 | 10.2 | 3.1 | 26.2 | 585 | 4.52 | 349 |
 
-The bitline load is the column's capacitance from the bench's calibrated slope. The sigma is that of signoff/rt_sense.toml over 30 samples, on the bench with an SE load of 153 fF (the earlier estimate of the other amplifiers' load), and the wordline-to-SE time that of rw at ss with the drawn cell, from design runs; the 4/0.5 um row is the amplifier before this change. The 8 um pair leaves 1 ps of the 350 ps wordline-to-SE limit, so the 6 um pair is the one drawn. Its figures on the present bench, from design runs of `signoff run signoff/rt_sense.toml` and `signoff sim signoff/rt16x16.toml offset --corner tt`:
+The bitline load is the column's capacitance from the bench's calibrated slope. The sigma is that of signoff/rt_sense.toml over 30 samples, on the bench with an SE load of 153 fF (the earlier estimate of the other amplifiers' load), and the wordline-to-SE time that of rw at ss with the drawn cell, from design runs; the 4/0.5 um row is the amplifier before this change. The 8 um pair leaves 1 ps of the 350 ps wordline-to-SE limit, so the 6 um pair is the one drawn. Its figures on the present bench, from the CI run of section 3 of the README (commit ca1d771):
 
 | Configuration | vos sigma (mV) | Largest vos without mismatch (mV) |
 |---|---|---|
 | signoff/rt_sense.toml, tt, ss, ff | 5.50 | 0.14 |
-| signoff/rt16x16.toml, tt | 5.57 | 0.13 |
+| signoff/rt16x16.toml, every corner | 5.57 | 0.13 |
 
 ## 5. Layout
 
