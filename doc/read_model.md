@@ -36,7 +36,7 @@ The transistors' figure, dv_sim, is the least dV_SE of 32 column reads in one ru
 
 ## 3. Agreement
 
-The model's figures at each corner are given in the next table, from the model bench of the clean-clone CI run of the README (section 3). The first-order column evaluates the relation of section 1 with the same block figures, I_cell at full wordline and a bitline at VDD.
+The model's figures at each corner are given in the next table, from the model bench of the clean-clone CI run that the README of commit 79821b2 names, on the read path of that time; sections 6 to 8 follow the changes since. The first-order column evaluates the relation of section 1 with the same block figures, I_cell at full wordline and a bitline at VDD.
 
 | Corner | dv_model (mV) | dv_sim (mV) | error (%) | first order (mV) | WL to SE, model (ps) | WL to SE, macro (ps) |
 |---|---|---|---|---|---|---|
