@@ -58,7 +58,7 @@ The replica amplifier has its SE on VSS, so it loads RBL with the same input gat
 
 The offset bench (benches/offset.sp) loads the amplifier with a column: 16 cells, 11 fF of wire on each bitline, the precharge and the write driver. SE rises through a copy of the macro's SE inverter (20 and 2 um) into 146 fF, the SE load of the 15 other drawn amplifiers (4.81 fF of wiring and 0.426 um2 of gate each) and the 20 fF wire estimate. After the precharge a current sink pulls only the lower bitline, by the searched differential, and both bitlines float from 30 ps before SE's half crossing, so the higher one stays at the precharge level and the differential is held through the decision, as in a read near its decision point. Each run measures the differential at SE's half crossing, and the search bisects it to 0.16 mV, once after a read of 0 and once after a read of 1.
 
-At the precharge level the input pair runs at its largest overdrive, so its gain ahead of the latch is least and the threshold mismatch of the latch NMOS reaches the input. The table below is from design runs of the offset bench at tt on the schematic without mismatch, with a 10 mV source in series with one gate, and gives the shift of the flip point for an input device and for a latch NMOS. A single latch NMOS (2/0.15 um) has a threshold sigma of 11.1 mV over 60 single-device samples, and an input device 2.7 mV at 4/0.5 um; the PMOS of the latch and the restore devices move the flip by less than 0.01 mV per 10 mV. Making the latch NMOS longer or wider raised its shift as much as it cut its sigma (2/0.3 um: 10.8 mV per 10 mV at 6.1 mV sigma), because it loads the pair drain, so the pair's gain is the lever. A wider pair and a weaker tail lower the pair's overdrive; the pair's gate also loads the bitline and the replica bitline, and the weaker tail slows the decision.
+At the precharge level the input pair runs at its largest overdrive, so its gain ahead of the latch is least and the threshold mismatch of the latch NMOS reaches the input. The table below is from design runs of the offset bench at tt on the schematic without mismatch, with a 10 mV source in series with one gate, and gives the shift of the flip point for an input device and for a latch NMOS. A single latch NMOS (2/0.15 um) has a threshold sigma of 11.1 mV over 60 single-device samples, and an input device 2.7 mV at 4/0.5 um; the PMOS of the latch and the restore devices move the flip by less than 0.01 mV per 10 mV. Making the latch NMOS longer or wider raised its shift as much as it cut its sigma (2/0.3 um: 10.6 mV per 10 mV at 6.1 mV sigma), because it loads the pair drain, so the pair's gain is the lever. A wider pair and a weaker tail lower the pair's overdrive; the pair's gate also loads the bitline and the replica bitline, and the weaker tail slows the decision.
 
 | Input pair (um) | Footer (um) | Shift, input device (mV per 10 mV) | Shift, latch NMOS (mV per 10 mV) | Bitline load (fF) | SE to Q, 100 mV held (ps) | Sigma, drawn (mV) | Wordline to SE at ss (ps) |
 |---|---|---|---|---|---|---|---|
