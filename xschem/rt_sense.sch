@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1020 -430 0 1 {name=l29 lab=SAO}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l30 lab=SE}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l32 lab=VDD}
-T {restores the node and through M3 the pair drain before the next wordline at ss} 1060 -410 0 0 0.2 0.2 {}
+T {restores the node within the precharge at ss and lifts the pair drain through M3, which 0.6 um left lower at the next read} 1060 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -232,7 +232,7 @@ Symptom: with the differential held through the decision at the precharge level 
 
 Cause: the offset bench ramped both bitlines at the column's slope from 150 ps before SE and on through the decision, so at SE both input gates were about 200 mV below their rest and still falling, a common mode that no read presents. At the precharge level the input pair runs at its largest overdrive and has the least gain ahead of the latch. Design runs of the offset bench without mismatch, with a 10 mV source in series with one gate, moved the flip by 10.3 mV for an input device and by 6.0 mV for a latch NMOS (2/0.15 um, whose threshold sigma is 11.1 mV in 60 single-device samples), so the latch NMOS carried about 85% of the variance. A longer or wider latch NMOS raised that shift as much as it cut its sigma.
 
-Fix: the bench holds the differential as above and measures it at SE's half crossing. The input pair went from 4 to 6 um (two 3 um fingers, L 0.5 um) and the footer from 1 to 0.42 um, which lower the pair's overdrive, and the latch NMOS shift fell to 3.9 mV per 10 mV. The sigma is 5.57 mV (5.50 mV on the cell's own configuration) in the CI run of commit ca1d771. An 8 um pair gave 4.52 mV, but its gate on the replica bitline moved the wordline-to-SE time at ss from 337 to 349 ps (limit 350); the 6 um pair gives 342 ps. With the 8 um pair, restore devices of 0.6 um, tried to win that back, cut the differential at SE at ss to 147 mV in two of the four timed reads (205 to 213 mV with 1 um), so they stay at 1 um. The wider pair costs about 0.4 pJ of read energy at tt. The other figures here are from design runs, `signoff sim signoff/rt16x16.toml BENCH --corner C` and `signoff run signoff/rt_sense.toml`.
+Fix: the bench holds the differential as above and measures it at SE's half crossing. The input pair went from 4 to 6 um (two 3 um fingers, L 0.5 um) and the footer from 1 to 0.42 um, which lower the pair's overdrive, and the latch NMOS shift fell to 3.9 mV per 10 mV. The sigma is 5.57 mV (5.50 mV on the cell's own configuration) in the CI run of commit ca1d771. An 8 um pair gave 4.52 mV, but its gate on the replica bitline moved the wordline-to-SE time at ss from 337 to 349 ps (limit 350); the 6 um pair gives 342 ps. With the 8 um pair, restore devices of 0.6 um, tried to win that back, cut the differential at SE at ss to 147 mV in two of the four timed reads (205 to 213 mV with 1 um), so they stay at 1 um. That trial also left M10's gate open in the layout, because the M8 and M9 gates stopped just past their own narrower diffusion, short of M10's feed; LVS caught it, and the gates now run up to the feed at any width. The wider pair costs about 0.4 pJ of read energy at tt. The other figures here are from design runs, `signoff sim signoff/rt16x16.toml BENCH --corner C` and `signoff run signoff/rt_sense.toml`.
 
 ## 30. The read-path model missed its agreement at tt with the wider input pair
 
