@@ -327,3 +327,8 @@ The leaner read path was reviewed by running it on func's 5 ns clock with reads 
      - D needed 0.65 to 1.45 ns of hold, so a register on the same edge wrote the next cycle's data.
      - Clock gate dlclkp_4 on the CLK pin (design failure note 28).
      - func_launched and hold rows. Run in CI.
+   * - T2
+     - minor
+     - Documents said an access completes while CLK is high, but at ss Q settles about 0.7 ns after CLK falls.
+     - Q is given as valid the access time after the rising edge.
+     - access_time, run in CI.

@@ -26,11 +26,11 @@ The signal flow of one read is shown below.
 
 ## 2. Ports
 
-The top cell rt16x16 (spice/rt16x16.spice) has the following ports. Every input is sampled at the rising edge of CLK and must hold its level for 0.20 ns after it at ff and 0.40 ns at ss and 0 C, the largest of the corners run (datasheet, section 3). A read or write completes while CLK is high and the bitlines are precharged while it is low.
+The top cell rt16x16 (spice/rt16x16.spice) has the following ports. Every input is sampled at the rising edge of CLK and must hold its level for 0.20 ns after it at ff and 0.40 ns at ss and 0 C, the largest of the corners run (datasheet, section 3). An access starts at the rising edge of CLK. A read ends at the replica trip, and a write when the control ends the wordline after CLK falls, so at ss both can run past the falling edge. Q is valid the access time after the rising edge (section 3). The precharge restarts after CLK falls, once the replica wordline and the write drivers are off.
 
 | Port    | Direction | Width | Function                                             |
 |---------|-----------|-------|------------------------------------------------------|
-| CLK     | input     | 1     | clock                                                |
+| CLK     | input     | 1     | clock; an access starts at the rising edge           |
 | CE      | input     | 1     | access enable                                        |
 | WE      | input     | 1     | high for a write, low for a read                     |
 | A0..A3  | input     | 4     | word address                                         |

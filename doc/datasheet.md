@@ -4,7 +4,7 @@
 
 ## 1. Description
 
-rt16x16 holds the routing table of the event processors of a 1,024-pixel cell-interface chip. Each detected spike reads one 16-bit word: a 10-bit destination pixel (D[9:0]) and a 6-bit delay and duration code (D[15:10]). Inputs are registered on the rising clock edge, a read or a write completes while the clock is high, and the bitlines are precharged while it is low.
+rt16x16 holds the routing table of the event processors of a 1,024-pixel cell-interface chip. Each detected spike reads one 16-bit word: a 10-bit destination pixel (D[9:0]) and a 6-bit delay and duration code (D[15:10]). Inputs are registered on the rising clock edge, where an access starts. A read ends at the replica trip, and a write when the control ends the wordline after the clock falls, so at ss both can run past the falling edge. Q is valid the access time after the rising edge (section 5).
 
 Sense enable is timed by a replica bitline. A replica column of 16 bitcells, with the precharge, amplifier load and wiring of a data column, is discharged by all of its cells when the replica wordline rises with the selected wordline. An SE buffer with a high threshold raises SE when the replica bitline crosses it, which turns on the footer of each of the 16 sense amplifiers, so the bitline differential at sensing follows the cell current over process, supply and temperature. The replica trip also ends the wordline through the gated predecode lines.
 
@@ -24,7 +24,7 @@ The top cell rt16x16 has the ports in the next table. Every input is sampled at 
 
 | Pin | Direction | Width | Function |
 |---|---|---|---|
-| CLK | input | 1 | clock; access while high, precharge while low |
+| CLK | input | 1 | clock; an access starts at the rising edge |
 | CE | input | 1 | access enable, high for a read or a write |
 | WE | input | 1 | high for a write, low for a read |
 | A0..A3 | input | 4 | word address |
@@ -60,9 +60,9 @@ The order of events in a read is as follows:
 2. One NAND3 after address_ready, WLEN_B falls, and the selected wordline and the replica wordline follow through the gated PB and PR lines. This happens in the same way in every read, whether the cycle before was a read, a write or an idle cycle.
 3. The replica bitline falls to the SE buffer's threshold. SE turns on the footer of every amplifier, and each latch resolves from the differential on its input gates.
 4. DONE, from the replica trip, pulls the PB and PR lines low, which ends the wordline, and the output latches drive Q.
-5. When CLK falls, WLEN_B and WEN end the access and the precharge turns on after them. The precharge restores the bitlines, and when SE falls each amplifier restores its own nodes and holds its tail at VDD until the next read.
+5. When CLK falls, WLEN_B rises and address_ready falls, and the precharge turns on once RWL has fallen and WEN is low. The precharge restores the bitlines, and when SE falls each amplifier restores its own nodes and holds its tail at VDD until the next read.
 
-In a write, WEN is WLEN and WE, so the write drivers act only after the registers hold the new WE and D. DONE stays low, so the wordline stays high until CLK falls, and SE stays low, so the sense nodes are held at VDD. The rw and func benches run a 5 ns clock with a 50% duty cycle.
+In a write, WEN is WLEN and WE, so the write drivers act only after the registers hold the new WE and D. DONE stays low, so the wordline stays high until CLK falls, and SE stays low, so the sense nodes are held at VDD. The rw and func benches run a 5 ns clock with a 50% duty cycle. On that clock Q at ss is valid 3.17 ns after the rising edge, about 0.7 ns after CLK falls (section 5). The least CLK high and low times were not characterised.
 
 Every input must hold its level after the rising edge of CLK for the hold time in the next table. The hold bench toggles each input a set time after the edge, in 50 ps steps, with CLK and the inputs driven by ideal 100 ps ramps, and the figure is the earliest change, from the CLK pin at VDD/2 to the input at VDD/2, above every change at which a register took the new level. The data registers' clock gate takes the CLK pin beside the clock buffer, so D needs at most one step more hold than A. The rows hold the figure at ff to 0.25 ns, the hold that a controller's check at its fast corner carries, and at ss and 0 C, the largest of the six corners run, to 0.45 ns.
 
@@ -78,15 +78,15 @@ The ff and ss at 0 C columns are from the sign-off run that the README names (co
 
 The macro is signed off at the five corners of the next table, which reach every process corner of the kit and both ends of the supply and temperature ranges. In this kit sf is fast NMOS with slow PMOS and fs is slow NMOS with fast PMOS.
 
-| Corner | Process | VDD (V) | Temperature (C) | Wire capacitance |
-|---|---|---|---|---|
-| tt | typical | 1.80 | 27 | typical |
-| ss | slow | 1.62 | 85 | high |
-| ff | fast | 1.98 | 0 | low |
-| sf | fast N, slow P | 1.62 | 85 | typical |
-| fs | slow N, fast P | 1.62 | 0 | typical |
+| Corner | Process | VDD (V) | Temperature (C) |
+|---|---|---|---|
+| tt | typical | 1.80 | 27 |
+| ss | slow | 1.62 | 85 |
+| ff | fast | 1.98 | 0 |
+| sf | fast N, slow P | 1.62 | 85 |
+| fs | slow N, fast P | 1.62 | 0 |
 
-The crossings that the corners leave out (ss at 0 C, ff at 1.62 V and 85 C, sf at 0 C, fs at 85 C, and wire capacitance against transistors) were run once outside CI and are recorded in the design note "rt16x16 crossing runs".
+Every corner uses the same wire loads, the estimates and the drawn core's extraction. Wire capacitance against transistors was crossed by scaling (design note "rt16x16 crossing runs"). The crossings of process, supply and temperature that the corners leave out (ss at 0 C, ff at 1.62 V and 85 C, sf at 0 C, fs at 85 C) were run once outside CI and are recorded in the same note.
 
 ## 5. Electrical characteristics
 
