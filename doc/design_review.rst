@@ -331,4 +331,4 @@ The leaner read path was reviewed by running it on func's 5 ns clock with reads 
      - minor
      - Documents said an access completes while CLK is high, but at ss Q settles about 0.7 ns after CLK falls.
      - Q is given as valid the access time after the rising edge.
-     - access_time, run in CI.
+     - access_time, run in CI (commit ca1d771).

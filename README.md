@@ -131,4 +131,4 @@ The times below were measured on this project's 8-core machine with `bash .ci/ru
 | Whole CI, wall | 2,960 s |
 | Whole CI, CPU (user and system of every process, as .ci/run prints it) | 168.6 CPU minutes |
 
-The CPU time is over the aim of 150 CPU minutes, and the item stands in signoff/pending. The run of commit d864691, with the same figures, took 2,405 s and 135.0 CPU minutes (a func run 351 to 392 s), so the machine's load moves the figure by about a fifth. The run of commit 10d1197, before the amplifier's input pair was widened, took 2,919 s and 168.1 CPU minutes, and that of commit 0303239, with eight simulations at once and the hold deck still at 53 cycles, 2,010 s and 177.4 CPU minutes. On the machine of the run of commit f7a3990 (119.5 CPU minutes) a func run took 359 to 396 s among eight. The hold and launched benches add about 13 CPU minutes. On a 2-core machine the sign-off is estimated at about 85 minutes (the CPU time over two cores), under CI's limit of 120 minutes; that estimate was not run.
+The CPU time is over the aim of 150 CPU minutes, and the item stands in signoff/pending. The run of commit d864691, with the same figures, took 2,405 s and 135.0 CPU minutes (a func run 351 to 392 s), and that of commit 58ae39d, also with the same figures, 3,221 s and 183.1 CPU minutes (a func run 429 to 534 s), so the machine's load moves the figure by about a fifth either way. The run of commit 10d1197, before the amplifier's input pair was widened, took 2,919 s and 168.1 CPU minutes, and that of commit 0303239, with eight simulations at once and the hold deck still at 53 cycles, 2,010 s and 177.4 CPU minutes. On the machine of the run of commit f7a3990 (119.5 CPU minutes) a func run took 359 to 396 s among eight. The hold and launched benches add about 13 CPU minutes. On a 2-core machine the sign-off is estimated at about 85 minutes (the CPU time over two cores, 92 minutes for the run of commit 58ae39d), under CI's limit of 120 minutes; that estimate was not run.

@@ -62,7 +62,7 @@ The order of events in a read is as follows:
 4. DONE, from the replica trip, pulls the PB and PR lines low, which ends the wordline, and the output latches drive Q.
 5. When CLK falls, WLEN_B rises and address_ready falls, and the precharge turns on once RWL has fallen and WEN is low. The precharge restores the bitlines, and when SE falls each amplifier restores its own nodes and holds its tail at VDD until the next read.
 
-In a write, WEN is WLEN and WE, so the write drivers act only after the registers hold the new WE and D. DONE stays low, so the wordline stays high until CLK falls, and SE stays low, so the sense nodes are held at VDD. The rw and func benches run a 5 ns clock with a 50% duty cycle. On that clock Q at ss is valid 3.17 ns after the rising edge, about 0.7 ns after CLK falls (section 5). The least CLK high and low times were not characterised.
+In a write, WEN is WLEN and WE, so the write drivers act only after the registers hold the new WE and D. DONE stays low, so the wordline stays high until CLK falls, and SE stays low, so the sense nodes are held at VDD. The rw and func benches run a 5 ns clock with a 50% duty cycle. On that clock Q at ss is valid 3.17 ns after the rising edge, about 0.7 ns after CLK falls (access time of the sign-off run that the README names, commit ca1d771, against the 2.5 ns half period). The least CLK high and low times were not characterised.
 
 Every input must hold its level after the rising edge of CLK for the hold time in the next table. The hold bench toggles each input a set time after the edge, in 50 ps steps, with CLK and the inputs driven by ideal 100 ps ramps, and the figure is the earliest change, from the CLK pin at VDD/2 to the input at VDD/2, above every change at which a register took the new level. The data registers' clock gate takes the CLK pin beside the clock buffer, so D needs at most one step more hold than A. The rows hold the figure at ff to 0.25 ns, the hold that a controller's check at its fast corner carries, and at ss and 0 C, the largest of the six corners run, to 0.45 ns.
 
