@@ -5,9 +5,26 @@ offset: rt_sense input offset by bisection
 * The offset is the bitline differential at which the decision turns, held
 * through the decision at the operating level of a read near its decision
 * point: one bitline at the precharge level and the other below it by dv.
+* Each decision follows a read on the same amplifier at the macro's own
+* SE and precharge timing at tt, because that read leaves the amplifier's
+* internal nodes in the state in which every read on the 5 ns clock starts.
 
-.param q_start   = 0
-.param t_cal     = 2n
+* read ahead: SE source edge, then the macro's half-crossing times after
+* that read's SE rise at tt (rw bench, reads at 35 and 40 ns)
+.param t_se1     = 3n
+.param t_pch_on  = {t_se1 + 2.00n}
+.param t_se_fall = {t_se1 + 2.21n}
+.param t_pch_off = {t_se1 + 4.74n}
+.param t_se2     = {t_se1 + 5.05n}
+
+* the read ahead reads ahead_bit, its lower bitline pulled by about 260 mV
+* at tt, and its sink stops as its SE starts to rise
+.param ahead_bit = 0
+.param t_ahead   = 235p
+
+* the calibration pulse starts once PCH_B has settled high, 0.1 ns after its
+* half crossing, and ends 0.15 ns before SE starts to rise
+.param t_cal     = {t_se2 - 0.05n}
 
 * both bitlines float from this long before SE's half crossing, ahead of the
 * footer's turn-on, so the differential is held through the decision
@@ -87,13 +104,23 @@ ibl  bl  0 pwl(0 0 {t_cal} 0 {t_cal + 1p} {icell}
 iblb blb 0 pwl(0 0 {t_cal} 0 {t_cal + 1p} {icell}
 +               {t_cal + 0.1n} {icell} {t_cal + 0.1n + 1p} 0)
 
+* sink of the read ahead, on BL for a read of 0 and on BLB for a read of 1
+ibl_ahead  bl  0 pwl(0 0 {t_se1 + 0.28n - t_ahead} 0 {t_se1 + 0.28n - t_ahead + 1p} {icell*(1 - ahead_bit)}
++                    {t_se1 + 0.28n - 1p} {icell*(1 - ahead_bit)} {t_se1 + 0.28n} 0)
+iblb_ahead blb 0 pwl(0 0 {t_se1 + 0.28n - t_ahead} 0 {t_se1 + 0.28n - t_ahead + 1p} {icell*ahead_bit}
++                    {t_se1 + 0.28n - 1p} {icell*ahead_bit} {t_se1 + 0.28n} 0)
+
 * ------------------------------------------------------------------------------
 * Control through kit buffers
 * ------------------------------------------------------------------------------
 
-* precharge off at 1 ns, SE up at 3 ns
-vpch pchin 0 pwl(0 0 1n 0 1.1n {vdd})
-vse  sein  0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+* precharge off at 1 ns, then the read ahead and the measured read; the
+* buffers' delays from these source edges to the half crossings are about
+* the same for both reads
+vpch pchin 0 pwl(0 0 1n 0 1.1n {vdd} {t_pch_on} {vdd} {t_pch_on + 0.1n} 0
++                {t_pch_off} 0 {t_pch_off + 0.1n} {vdd})
+vse  sein  0 pwl(0 {vdd} {t_se1} {vdd} {t_se1 + 0.1n} 0 {t_se_fall} 0 {t_se_fall + 0.1n} {vdd}
++                {t_se2} {vdd} {t_se2 + 0.1n} 0)
 xbpch pchin 0 0 vdd vdd pch_b sky130_fd_sc_hd__buf_2
 xbse  sein  0 0 vdd vdd se_b  sky130_fd_sc_hd__buf_2
 
@@ -113,30 +140,34 @@ xsa bl blb se sao saob vdd 0 rt_sense
 xol sao saob q vdd 0 rt_output_latch
 cq  q 0 10f
 
-* Each sample is searched after a read of 0 and after a read of 1, so a load
-* that followed the stored Q would show as two different flips, and vos is
-* the middle of the two. The latch's DC solution is its metastable point, so
-* Q is set by .ic.
-.ic v(q)={vdd*q_start} v(xol.qb)={vdd*(1-q_start)}
+* Each sample is searched after a read of 0 and after a read of 1, so a
+* state that followed the read ahead or the stored Q would show as two
+* different flips, and vos is the middle of the two. The latch's DC solution
+* is its metastable point, so Q starts at the read ahead's bit.
+.ic v(q)={vdd*ahead_bit} v(xol.qb)={vdd*(1-ahead_bit)}
 
 .control
 * ngspice defaults to two OpenMP threads; one per run is the house limit
 set num_threads=1
 
-* calibration: SE time, then slope and lead of each bitline from 10 to 50 mV
-tran 1p 4.5n 0 10p
+* calibration after the read ahead: the measured read's SE time, then slope
+* and lead of each bitline from 10 to 50 mV
+let t_look = t_cal - 20p
+let t_stop = t_cal + 0.8n
+set t_stop = $&t_stop
+tran 1p $t_stop 0 10p
 let vhalf = vecmax(v(vdd))/2
-meas tran t_se when v(se)=$&vhalf rise=1
-meas tran v_bl  find v(bl)  at=1.9n
-meas tran v_blb find v(blb) at=1.9n
+meas tran t_se when v(se)=$&vhalf rise=2
+meas tran v_bl  find v(bl)  at=$&t_look
+meas tran v_blb find v(blb) at=$&t_look
 let lvl = v_bl - 0.01
-meas tran t1_bl when v(bl)=$&lvl fall=1 td=1.9n
+meas tran t1_bl when v(bl)=$&lvl fall=1 td=$&t_look
 let lvl = v_bl - 0.05
-meas tran t2_bl when v(bl)=$&lvl fall=1 td=1.9n
+meas tran t2_bl when v(bl)=$&lvl fall=1 td=$&t_look
 let lvl = v_blb - 0.01
-meas tran t1_blb when v(blb)=$&lvl fall=1 td=1.9n
+meas tran t1_blb when v(blb)=$&lvl fall=1 td=$&t_look
 let lvl = v_blb - 0.05
-meas tran t2_blb when v(blb)=$&lvl fall=1 td=1.9n
+meas tran t2_blb when v(blb)=$&lvl fall=1 td=$&t_look
 
 * The search keeps its vectors in the constant plot, which outlives every run.
 set cal = $curplot
@@ -174,9 +205,9 @@ set t_se = $&tse
 * differentials of the last bracket.
 let bracket = 1
 foreach state 0 1
-  * Q's .ic needs a new netlist, and the loaded one starts Q low
+  * a new read ahead needs a new netlist, and the loaded one reads 0
   if $state eq 1
-    alterparam q_start = 1
+    alterparam ahead_bit = 1
     reset
   end
 
