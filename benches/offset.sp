@@ -129,8 +129,8 @@ xsep se se_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=
 xsen se se_b 0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=2  nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145
 
 * SE gates and wiring of the other 15 amplifiers and the wire across the row
-* 15 x (4.81 fF SE wiring + 0.426 um2 gate x 8.4 fF/um2) + 20 fF cse_wire = 146 fF
-cse se 0 146f
+* 15 x (5.46 fF SE wiring + 0.432 um2 gate x 8.4 fF/um2) + 20 fF cse_wire = 156 fF
+cse se 0 156f
 
 * ------------------------------------------------------------------------------
 * Device under test

@@ -17,7 +17,8 @@ set in_w        3.00    ;# M1 M2, per finger
 set in_l        0.50
 set latch_n_w   2.00    ;# M3 M4
 set latch_p_w   1.00    ;# M5 M6
-set reset_w     1.00    ;# M8 M9
+set reset_w     0.60    ;# M8 M9
+set drain_w     0.42    ;# M11 M12
 set foot_w      0.42    ;# M7
 set hold_w      0.42    ;# M10
 set short_l     0.15
@@ -90,6 +91,14 @@ set x_outer     [expr {$x_latch + $short_l / 2 + 0.055 + 0.085}]
 set latch_end   [expr {$x_outer + 0.145}]
 set x_se_pc     0.34
 set x_cross     [expr {$x_sao + 0.34}]
+
+# M11 and M12 stand outside the PMOS row's outer VDD column, on diffusion as
+# narrow as they are, so their gates keep 0.075 um from the row's full width.
+# Their gate contacts step out to 0.17 um of li from that column.
+set x_drain     [expr {$latch_end + 0.075 + $short_l / 2}]
+set x_drain_c   [expr {$x_drain + $short_l / 2 + 0.055 + 0.085}]
+set drain_end   [expr {$x_drain_c + 0.145}]
+set x_drain_pc  [expr {$x_drain + 0.135}]
 
 # M10 and its gate feed fit between the latch gates only if these step out
 # by 15 nm beside the feed, which keeps 0.075 um from M10's diffusion and
@@ -188,6 +197,15 @@ pair poly [expr {$x_latch - $short_l / 2}] [expr {$y_p - 0.13}] [expr {$x_latch 
 pair poly [expr {$x_latch - $short_l / 2 + $latch_step}] [expr {$y_p_top + 0.075}] [expr {$x_latch + $short_l / 2 + $latch_step}] $y_step_top
 pair poly [expr {$x_latch - $short_l / 2}] [expr {$y_step_top - 0.07}] [expr {$x_latch + $short_l / 2}] [expr {$y_n_top + 0.13}]
 
+# M11 M12: VDD from the outer column, FA and FB beyond the gate, the gates
+# down to the SE rail
+pair pdiff $x_outer [expr {$y_p_top - $drain_w}] $drain_end $y_p_top
+pair poly [expr {$x_drain - $short_l / 2}] [expr {$y_se - 0.08}] [expr {$x_drain + $short_l / 2}] [expr {$y_p_top + 0.13}]
+foreach side {-1 1} {
+    polycontact [expr {$side * $x_drain_pc}] $y_se
+    mcon        [expr {$side * $x_drain_pc}] $y_se
+}
+
 # VDD columns down to the rail, the centre one up to M10, SAO and SAOB up
 # to the NMOS row
 column pdiffc 0 [expr {$y_p + 0.06}] [expr {$y_p + $reset_w - 0.06}]
@@ -279,13 +297,18 @@ pair poly [expr {$x_dummy - $in_l / 2}] [expr {$y_lower - 0.13}] [expr {$x_dummy
 # S from M10 through both rows up to the footer
 li 0 [expr {$y_hold_top - 0.21}] [expr {$y_foot + 0.2}]
 
-# FA from M3 down the outer column, over to the lower row's near drain, up
-# through the band to the FA bus and across to the upper row's far drain
+# FA from M11 up to M3's outer column, from M3 over to the lower row's near
+# drain, up through the band to the FA bus and across to the upper row's far
+# drain
 foreach side {-1 1} {
     set outer [expr {$side * $x_outer}]
     set near  [expr {$side * $x_near}]
     set far   [expr {$side * $x_far}]
     li $outer [expr {$y_n + 0.5}] [expr {$y_jog + 0.17}]
+    set drain [expr {$side * $x_drain_c}]
+    column pdiffc $drain [expr {$y_p_top - $drain_w + 0.06}] [expr {$y_p_top - 0.06}]
+    li $drain [expr {$y_p_top - $drain_w}] [expr {$y_n + 0.37}]
+    rect locali [expr {min($outer, $drain) - 0.085}] [expr {$y_n + 0.20}] [expr {max($outer, $drain) + 0.085}] [expr {$y_n + 0.37}]
     rect locali [expr {min($outer, $near) - 0.085}] $y_jog [expr {max($outer, $near) + 0.085}] [expr {$y_jog + 0.17}]
     column ndiffc $near [expr {$y_lower + 0.06}] [expr {$y_lower_top - 0.06}]
     li $near $y_jog [expr {$y_fb + 0.23}]

@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 520 -70 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l28 lab=VDD}
 T {mirror of M5} 560 -110 0 0 0.2 0.2 {}
 T {restore while SE is low} 1000 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M8 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -89,8 +89,8 @@ C {devices/lab_pin.sym} 1020 -430 0 1 {name=l29 lab=SAO}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l30 lab=SE}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l32 lab=VDD}
-T {restores the node within the precharge at ss and lifts the pair drain through M3, which 0.6 um left lower at the next read} 1060 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {restores the node within the precharge at ss, M11 restores the pair drain} 1060 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M9 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -108,3 +108,21 @@ C {devices/lab_pin.sym} 980 -200 0 0 {name=l38 lab=SE}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l40 lab=VDD}
 T {minimum, holds the tail at VDD so that the pair is off and every read starts alike} 1060 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 -130 0 1 {name=l41 lab=FA}
+C {devices/lab_pin.sym} 980 -100 0 0 {name=l42 lab=SE}
+C {devices/lab_pin.sym} 1020 -70 0 1 {name=l43 lab=VDD}
+C {devices/lab_pin.sym} 1020 -100 0 1 {name=l44 lab=VDD}
+T {minimum, brings the pair drain to VDD within the precharge, so a read on the 5 ns clock starts as from rest} 1060 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l45 lab=FB}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l46 lab=SE}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l47 lab=VDD}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l48 lab=VDD}
+T {mirror of M11} 1060 -10 0 0 0.2 0.2 {}

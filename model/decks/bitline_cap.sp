@@ -17,10 +17,9 @@ vpch pchin 0 pwl(0 0 1n 0 1.1n {vdd})
 xbpch pchin 0 0 vdd vdd pch_b sky130_fd_sc_hd__buf_2
 
 * The macro reads that the model is held to each follow a read, which pulls
-* the amplifier's pair drains low. They recover only through the latch NMOS
-* and the input pair, so at the next wordline the pair is near its threshold
-* and its channel loads the bitline. A read before the measured one leaves
-* the amplifier so: SE high for 250 ps in the precharge, then low for 1.6 ns
+* the amplifier's pair drains and tail low; their restore devices bring them
+* back to VDD while SE is low. A read before the measured one leaves the
+* amplifier so: SE high for 250 ps in the precharge, then low for 1.6 ns
 * before the current starts (2.35 ns in the macro at tt).
 vse se 0 pwl(0 0 0.1n 0 0.15n {vdd} 0.4n {vdd} 0.45n 0)
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pch_b 0 0 se q vdd 0 bl blb rt_column_probe
