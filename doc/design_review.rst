@@ -277,7 +277,7 @@ The leaner read path was reviewed by running it on func's 5 ns clock with reads 
    * - Z1
      - serious
      - At ss on the 5 ns clock the low sense node was restored through its bitline, and the next read began with -21 mV on the bitlines and -26 mV on the sense nodes, of the wrong sign for a read of the complement, with the shared tail 0.3 V below its rest.
-     - The bitlines drive only the input gates, every amplifier has its own footer, and the sense nodes, the pair drains and the tail are restored inside the amplifier while SE is low (restore devices 1 um, design failure note 21). A read after a write needed the write wordline to end sooner and a 2 um equalizer (design failure note 22). rw runs the 5 ns clock and times a read after its complement. The amplifier's tail S is now held at VDD while SE is low (M10, design failure note 27), since the input pair alone left it below its rest after a read. The bitlines float only from address_ready to the wordline (design failure note 26).
+     - The bitlines drive only the input gates, every amplifier has its own footer, and the sense nodes, the pair drains and the tail are restored inside the amplifier while SE is low (design failure notes 21 and 31). A read after a write needed the write wordline to end sooner and a 2 um equalizer (design failure note 22). rw runs the 5 ns clock and times a read after its complement. The amplifier's tail S is now held at VDD while SE is low (M10, design failure note 27), since the input pair alone left it below its rest after a read. The bitlines float only from address_ready to the wordline (design failure note 26).
      - restore_leftover (rw.dv_left, the larger of BL-BLB and SAO-SAOB of either sign where the selected wordline passes VDD/10, at most 5 mV) at every corner: 0.70 mV worst (sf), 0.51 mV at tt. read_at_limit (limit_read.errors, a cell weakened by a 0.47 V higher access threshold to 59.9 mV at SE at ss on the extracted core, read right after its complement, 0 errors) at every corner: 0 errors. The four timed reads of rw agree within 4% in dv_se at each corner. CI run of commit f7a3990.
    * - Z2
      - serious
@@ -308,6 +308,11 @@ The leaner read path was reviewed by running it on func's 5 ns clock with reads 
      - serious
      - The offset bench ramped both bitlines through the decision, reading the offset about 1.5 times low (10.6 mV held).
      - Held differential; 6 um pair, 0.42 um footer (design failure note 29).
+     - sa_offset, run in CI.
+   * - Z8
+     - serious
+     - After a read the pair drains stayed near 1.14 V; the offset after a read was 9.00 mV.
+     - Bench reads ahead; M11, M12 restore FA, FB (design failure note 31).
      - sa_offset, run in CI.
 
 8. Cases from the input timing

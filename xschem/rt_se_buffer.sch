@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 2020 -430 0 1 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=l66 lab=X}
 C {devices/lab_pin.sym} 2020 -370 0 1 {name=l67 lab=SE}
 C {devices/lab_pin.sym} 2020 -400 0 1 {name=l68 lab=VDD}
-T {SE rise into 16 amplifiers, 55 um of gate, within the wordline-to-SE budget at ss} 2060 -410 0 0 0.2 0.2 {}
+T {SE rise into 16 amplifiers, 46 um of gate, within the wordline-to-SE budget at ss} 2060 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=M10 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -52,7 +52,7 @@ A read is shown below. The figures are those of the typical corner, from the clo
  SE    ____:______________/~~~~\_________________________
            :              WL + 0.23 ns
  Q     ====:=================X=====  new word held until the next read
-           :                 access time 2.10 ns at tt, 3.17 ns at ss
+           :                 access time 2.15 ns at tt, 3.27 ns at ss
 ```
 
 The order of events in a read is as follows:
@@ -62,7 +62,7 @@ The order of events in a read is as follows:
 4. DONE, from the replica trip, pulls the PB and PR lines low, which ends the wordline, and the output latches drive Q.
 5. When CLK falls, WLEN_B rises and address_ready falls, and the precharge turns on once RWL has fallen and WEN is low. The precharge restores the bitlines, and when SE falls each amplifier restores its own nodes and holds its tail at VDD until the next read.
 
-In a write, WEN is WLEN and WE, so the write drivers act only after the registers hold the new WE and D. DONE stays low, so the wordline stays high until CLK falls, and SE stays low, so the sense nodes are held at VDD. The rw and func benches run a 5 ns clock with a 50% duty cycle. On that clock Q at ss is valid 3.17 ns after the rising edge, about 0.7 ns after CLK falls (access time of the sign-off run that the README names, commit ca1d771, against the 2.5 ns half period). The least CLK high and low times were not characterised.
+In a write, WEN is WLEN and WE, so the write drivers act only after the registers hold the new WE and D. DONE stays low, so the wordline stays high until CLK falls, and SE stays low, so the sense nodes are held at VDD. The rw and func benches run a 5 ns clock with a 50% duty cycle. On that clock Q at ss is valid 3.27 ns after the rising edge, about 0.8 ns after CLK falls (access time of the sign-off run that the README names, commit 2d4db11, against the 2.5 ns half period). The least CLK high and low times were not characterised.
 
 Every input must hold its level after the rising edge of CLK for the hold time in the next table. The hold bench toggles each input a set time after the edge, in 50 ps steps, with CLK and the inputs driven by ideal 100 ps ramps, and the figure is the earliest change, from the CLK pin at VDD/2 to the input at VDD/2, above every change at which a register took the new level. The data registers' clock gate takes the CLK pin beside the clock buffer, so D needs at most one step more hold than A. The rows hold the figure at ff to 0.25 ns, the hold that a controller's check at its fast corner carries, and at ss and 0 C, the largest of the six corners run, to 0.45 ns.
 
@@ -72,7 +72,7 @@ Every input must hold its level after the rising edge of CLK for the hold time i
 | A0..A3 | 0.20 ns | 0.20 ns | 0.25 ns | 0.30 ns | 0.30 ns | 0.35 ns |
 | CE, WE | 0.20 ns | 0.25 ns | 0.25 ns | 0.30 ns | 0.30 ns | 0.35 ns |
 
-The ff and ss at 0 C columns are from the sign-off run that the README names (commit ca1d771; commits 0303239 and 10d1197 gave the same figures), the others from design runs of commit 0303239 (`signoff sim signoff/rt16x16.toml hold --corner C --samples 0`), whose registers, clock buffer and clock gate are those of this circuit; the amplifier widened since then is not on their path. A kit register on the same clock meets the hold: the launched bench, with CLK through a clkbuf_4 and every other input from a dfxtp_1 on the CLK pin, writes four words and reads them back with no error at ff and at ss and 0 C (row func_launched). Setup was not characterised. Every other bench changes the inputs half a period (2.5 ns) before the edge.
+The ff and ss at 0 C columns are from the sign-off run that the README names (commit 2d4db11; commits 0303239, 10d1197 and ca1d771 gave the same figures), the others from design runs of commit 0303239 (`signoff sim signoff/rt16x16.toml hold --corner C --samples 0`), whose registers, clock buffer and clock gate are those of this circuit; the amplifier widened since then is not on their path. A kit register on the same clock meets the hold: the launched bench, with CLK through a clkbuf_4 and every other input from a dfxtp_1 on the CLK pin, writes four words and reads them back with no error at ff and at ss and 0 C (row func_launched). Setup was not characterised. Every other bench changes the inputs half a period (2.5 ns) before the edge.
 
 ## 4. Operating conditions
 
@@ -94,35 +94,35 @@ Every figure in the next table comes from the sign-off run of the clean-clone CI
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Access time, CLK to the last Q bit at VDD/2 | 10 fF on each Q, worst corner (ss) | 3.17 ns | at most 5 ns (stretch 3.5 ns) | extracted |
-| Access time | tt, ff, sf, fs | 2.10, 1.54, 2.56, 2.64 ns | | extracted |
-| Bitline differential at SE, least over 16 columns and 4 reads | ss, its worst corner | 215 mV | at least 60 mV | extracted |
-| Bitline differential at SE, least | tt, ff, sf, fs | 255, 297, 244, 224 mV | | extracted |
-| Bitline differential at SE, 10 mismatch samples | tt, worst sample (5) | 228 mV | at least 60 mV | extracted |
-| Largest over smallest differential | five corners | 1.45 (ff over ss) | at most 2.2 | extracted |
-| Sense-amplifier offset, sigma of 30 mismatch samples | tt, drawn amplifier, one bitline at the precharge level and the other below it, the differential held through the decision, SE at the macro's slope | 5.57 mV | at most 8 mV | extracted |
-| Sense-amplifier offset without mismatch | five corners, drawn amplifier | 0.13 mV worst (tt) | at most 2 mV (own row) | extracted |
+| Access time, CLK to the last Q bit at VDD/2 | 10 fF on each Q, worst corner (ss) | 3.27 ns | at most 5 ns (stretch 3.5 ns) | extracted |
+| Access time | tt, ff, sf, fs | 2.15, 1.57, 2.60, 2.69 ns | | extracted |
+| Bitline differential at SE, least over 16 columns and 4 reads | ss, its worst corner | 237 mV | at least 60 mV | extracted |
+| Bitline differential at SE, least | tt, ff, sf, fs | 279, 319, 264, 248 mV | | extracted |
+| Bitline differential at SE, 10 mismatch samples | tt, worst sample (5) | 247 mV | at least 60 mV | extracted |
+| Largest over smallest differential | five corners | 1.39 (ff over ss) | at most 2.2 | extracted |
+| Sense-amplifier offset, sigma of 30 mismatch samples | tt, drawn amplifier, each decision after a read ahead on the same amplifier at the macro's SE and precharge timing at tt, one bitline at the precharge level and the other below it, the differential held through the decision, SE at the macro's slope | 6.75 mV | at most 8 mV | extracted |
+| Sense-amplifier offset without mismatch | five corners, drawn amplifier | 0.11 mV worst (tt) | at most 2 mV (own row) | extracted |
 | Bitcell read static noise margin | sf, worst corner, no mismatch | 373 mV | at least 140 mV | schematic |
-| Read energy per access, charge from VDD times VDD | tt, 5 ns cycle | 7.53 to 7.70 pJ (not met) | at most 4 pJ | extracted |
-| Standby current, clock stopped | ff, 85 C | 7.09 uA (stretch not met) | at most 1 uA (stretch) | extracted |
+| Read energy per access, charge from VDD times VDD | tt, 5 ns cycle | 7.95 to 8.11 pJ (not met) | at most 4 pJ | extracted |
+| Standby current, clock stopped | ff, 85 C | 7.02 uA (stretch not met) | at most 1 uA (stretch) | extracted |
 | Function, checkerboard and inverse, 32 writes and 32 reads | five corners and 3 mismatch samples | 0 errors | 0 | extracted |
 | Function, 4 writes and 5 reads, every input from a kit register on CLK | ff, and ss at 0 C | 0 errors | 0 (own row) | extracted |
-| Model's differential against the transistors | every corner | 5.1 to 7.6% | at most 15% | model |
-| Read failure probability per bit | ss, worst corner (see section 6) | 10^-102.3 | | model |
+| Model's differential against the transistors | every corner | 3.7 to 6.4% | at most 15% | model |
+| Read failure probability per bit | ss, worst corner (see section 6) | 10^-95.4 | | model |
 
 The rows of the design's own budgets are given in the next table, from the same run.
 
 | Row | Value, worst corner | Bound | Source |
 |---|---|---|---|
-| Selected wordline to SE | 342 ps (ss); 233 ps at tt | at most 350 ps | extracted |
-| SE to the wordline's fall | 193 ps (ss) | at most 200 ps | extracted |
-| Lowest bitline level in a read | 811 mV (sf) | at least 500 mV | extracted |
-| Differential left where the next wordline starts | 0.97 mV (fs) | at most 5 mV | extracted |
-| Weak cell read after its complement, access threshold 0.47 V higher, 55.8 mV at SE at ss | 0 errors at every corner | 0 | extracted |
+| Selected wordline to SE | 346 ps (ss); 236 ps at tt | at most 350 ps | extracted |
+| SE to the wordline's fall | 189 ps (ss) | at most 200 ps | extracted |
+| Lowest bitline level in a read | 781 mV (sf) | at least 500 mV | extracted |
+| Differential left where the next wordline starts | 1.06 mV (ss) | at most 5 mV | extracted |
+| Weak cell read after its complement, access threshold 0.47 V higher, 63.0 mV at SE at ss | 0 errors at every corner | 0 | extracted |
 | Cell write through a full column | 0.676 ns (ss) | at most 1.0 ns | extracted (drawn precharge, schematic column) |
 | RWL against the selected wordline at 50% | -13.7 ps (ff); -41.4 to -13.7 ps over the corners | -50 to 0 ps | extracted (registers, control, decoder and the drawn replica path) |
-| Sense-node droop after 20 us idle | 1.03 mV (fs) | at most 100 mV | extracted |
-| Q movement over 20 us idle | 0.41 mV (ss) | at most 100 mV | extracted |
+| Sense-node droop after 20 us idle | 0.95 mV (ff) | at most 100 mV | extracted |
+| Q movement over 20 us idle | 0.77 mV (ff) | at most 100 mV | extracted |
 
 ## 6. Read margin and failure probability
 
@@ -130,13 +130,13 @@ The differential at sense enable at each corner is compared with the read-path m
 
 | Corner | Transistors (mV) | Model (mV) | Error (%) | First-order relation (mV) | log10 P_fail per bit |
 |---|---|---|---|---|---|
-| tt | 252.1 | 271.2 | 7.6 | 318.5 | -204.1 |
-| ss | 214.2 | 225.1 | 5.1 | 257.1 | -102.3 |
-| ff | 294.4 | 312.7 | 6.2 | 365.4 | -291.7 |
-| sf | 238.7 | 251.2 | 5.2 | 292.7 | -164.7 |
-| fs | 227.5 | 239.0 | 5.1 | 275.4 | -150.4 |
+| tt | 277.0 | 294.6 | 6.4 | 343.3 | -234.9 |
+| ss | 237.1 | 246.5 | 4.0 | 280.1 | -95.4 |
+| ff | 316.4 | 335.9 | 6.2 | 389.3 | -309.8 |
+| sf | 260.8 | 273.1 | 4.7 | 316.5 | -187.9 |
+| fs | 251.8 | 261.1 | 3.7 | 298.6 | -181.6 |
 
-The model times SE within 1.1% of the macro at every corner and reads its differential 5.1 to 7.6% high (design note "rt16x16 read-path model", section 8). The read failure probability per bit combines the spread of the read cell's current, the spread of the mean of the 16 replica cells' current and the amplifier's offset from the model's own offset bench (6.3 to 9.1 mV sigma with a settled input). Because the model overestimates the differential, its failure probability is optimistic by the same factor in the exponent's argument. Defects, supply noise and the SE buffer's own mismatch are not in the model.
+The model times SE within 1.2% of the macro at every corner and reads its differential 3.7 to 6.4% high (design note "rt16x16 read-path model", section 8). The read failure probability per bit combines the spread of the read cell's current, the spread of the mean of the 16 replica cells' current and the amplifier's offset from the model's own offset bench (6.3 to 10.5 mV sigma with a settled input, the largest at ss). Because the model overestimates the differential, its failure probability is optimistic by the same factor in the exponent's argument. Defects, supply noise and the SE buffer's own mismatch are not in the model.
 
 ## 7. Curves
 
@@ -197,7 +197,7 @@ The drawn core is laid out by short Magic scripts under layout/ at the kit's log
 | rt_precharge | 1.60 | 4.74 | two precharge PMOS and a 2 um equalize PMOS |
 | rt_replica_column | 3.34 | 86.90 | 16 cells at 2.14 um pitch with a metal2 RWL strap |
 | rt_se_buffer | 10.86 | 11.51 | threshold inverter, RBL restore, set stack and clear, DONE and SE drivers |
-| rt_sense | 3.90 | 16.83 | cross-quad input pair with dummies, mirrored latch and restore devices, tail restore on the centre line, shielded crossing buses, SE rail |
+| rt_sense | 3.90 | 16.83 | cross-quad input pair with dummies, mirrored latch and restore devices, pair-drain restores beside the PMOS row, tail restore on the centre line, shielded crossing buses, SE rail |
 
 The array, decoder, control and output blocks are not drawn, and no floorplan of the whole macro is given.
 
@@ -212,6 +212,6 @@ The items in the next table are not met or not built, and stand in signoff/pendi
 
 | Item | Figure | Reason |
 |---|---|---|
-| Read energy | 7.53 to 7.70 pJ at tt against 4 pJ (6.87 pJ at best, before the tail restore and the wider input pair) | thirteen recorded attempts on three amplifiers, the split against the budget and each group's floor in the design note "rt16x16 read energy" |
-| Standby current (stretch) | 7.09 uA at ff and 85 C against 1 uA | not worked on: the leakage was not broken down by block, and no power gating is built |
+| Read energy | 7.95 to 8.11 pJ at tt against 4 pJ (6.87 pJ at best, before the tail restore, the wider input pair and the pair-drain restore) | thirteen recorded attempts on three amplifiers, the split against the budget and each group's floor in the design note "rt16x16 read energy" |
+| Standby current (stretch) | 7.02 uA at ff and 85 C against 1 uA | not worked on: the leakage was not broken down by block, and no power gating is built |
 | Bitcell array layout | not drawn | the array, data column and row driver are schematics with estimated wire; only the core of section 9 is drawn and extracted |

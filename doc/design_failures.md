@@ -241,3 +241,11 @@ Symptom: with the 6 um input pair of note 29, model_agreement read 15.06% at tt 
 Cause: each timed read of the model bench's macro run follows a read, which pulls the amplifier's pair drains FA and FB to about 0.14 V. While SE is low they recover only through the latch NMOS and the input pair, and in the model bench's macro read at tt (rerun with the amplifier's nodes saved) they stood at 1.14 V when the next wordline rose, 0.73 V below the bitlines, against 1.46 V after a long idle. The input pair is then at its threshold and its channel loads the bitline. The model's bitline charge was measured with the amplifier at rest, so it missed that load, and a wider pair made the miss larger.
 
 Fix: the bitline-charge run of the model pulses SE for 250 ps in the precharge, 1.6 ns before its measuring current starts, so the amplifier is as a read leaves it. The bitline capacitance at tt went from 28.6 to 30.6 fF and the agreement to 5.1 to 7.6% at the five corners (design runs, `signoff sim signoff/rt16x16.toml model --corner C --samples 0`).
+
+## 31. The offset grew when a read followed a read on the 5 ns clock
+
+Symptom: the offset bench decided once from the DC operating point, so the amplifier decided at rest. With a read ahead on the same amplifier at the macro's own SE and precharge timing at tt (SE high 2.39 ns, low 2.66 ns, the precharge on from 1.88 to 4.59 ns after SE's rise), the drawn amplifier's offset sigma over mismatch samples 1 to 30 at tt was 9.00 mV, against 8 mV and 5.57 mV from rest. Each sample kept its sign and grew; the figure returned to the rested one only after about 8 ns of SE low.
+
+Cause: a read pulls the input pair's drains FA and FB low. While SE was low they recovered only through the latch NMOS and the input pair, to about 1.14 V at the next read at tt, the level that design failure note 30 found in the model's macro run. The pair then started near its threshold, so the latch NMOS mismatch reached the input with less gain ahead of it. The offset bench and the amplifier's own configuration had decided from rest, which no read on the 5 ns clock does.
+
+Fix: the offset bench runs the read ahead, once reading 0 and once reading 1, with the higher bitline at 1.884 V where the precharge leaves it (1.88 V in the macro). In rt_sense two minimum PMOS on SE (M11, M12, 0.42/0.15 um) hold FA and FB at VDD while SE is low, so they stand at 1.800 V at the measured read's SE. The sense-node restores M8 and M9 went from 1 to 0.6 um, which keeps the gate on SE at 0.432 um2 an amplifier; the 0.6 um trial of note 29 had lost differential because the pair drains were then restored through M3 and M4, and with their own restore rw at ss gives 237 to 241 mV at SE. Attempt 1, the only one: 6.75 mV sigma with the read ahead (`signoff run signoff/rt_sense.toml`, and both configurations in the CI run of commit 2d4db11), and 6.51 mV (M8, M9 at 1 um) and 6.60 mV (at 0.6 um) on a hand-edited copy of the earlier extracted netlist with the two devices added. The cost, from design runs of rw (`signoff sim signoff/rt16x16.toml rw --corner C --samples 0`): wordline to SE at ss 346.2 ps (342 before, limit 350), from 0.65 fF more SE wiring an amplifier; access time 3.27 ns at ss (3.17 before); read energy at tt 7.95 to 8.11 pJ (7.53 to 7.70 before).

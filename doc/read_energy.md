@@ -102,3 +102,5 @@ The floor of each group for this architecture is estimated as follows: clocking 
 The address copy, the precharge release by address_ready, the 2.2 um PR stack, the tail restore M10 and the 20 um SE driver (design failure notes 25 to 27) were made to remove the read's history and to hold its timing, not for energy. rw at tt gave 7.19 to 7.35 pJ on that design (design run `signoff sim signoff/rt16x16.toml rw --corner tt,ss,ff,sf,fs --samples 0`), about 0.3 pJ above attempt 13. Most of the rise is the tail S, which the restore now takes to VDD instead of about 1.05 V in every read. These changes are not counted as attempts on the energy, and the row stays pending with its best figure of 6.87 pJ from attempt 13.
 
 The offset row, measured with the differential held at the precharge level (design failure note 29), needs an input pair of 6 um a side and a 0.42 um footer. The wider pair's drains and tail, charged from VDD in every read, and its gate on the bitlines raise the read energy at tt to 7.53 to 7.70 pJ (CI run of commit ca1d771), against 7.17 to 7.34 pJ with the 4 um pair and 1 um footer (CI run of commit 10d1197). This change is not counted as an attempt on the energy.
+
+The offset after a read needs the pair drains FA and FB restored to VDD while SE is low (M11 and M12, design failure note 31), so they now swing from VDD in every read. The read energy at tt is 7.95 to 8.11 pJ (CI run of commit 2d4db11). This change is not counted as an attempt on the energy either.

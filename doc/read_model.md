@@ -122,3 +122,13 @@ With the 6 um input pair of design failure note 29, the model read 15.06% high a
 | fs | 31.69 | 284.7 | 283.5 | 239.0 | 227.5 | 5.1 |
 
 At tt the measurement with the amplifier at rest gave 28.64 fF. The model still reads 5 to 8% high. One difference that it does not hold, and that was not tested as the cause, is that the macro's bitlines start each read about 70 mV above VDD, lifted through the precharge devices' gates as PCH_B rises, with PCH_B still rising as the read bitline falls, where the model's charge table is measured from VDD downward.
+
+Since the pair-drain restore of design failure note 31, the amplifier brings FA and FB back to VDD while SE is low, so a read leaves it as a long idle does, and the bitline_cap run's SE pulse no longer changes the state it measures. The CI run of commit 2d4db11 gave the figures below; the bitline capacitance fell by 1.3 to 2.2 fF, as the input pair's channel, now off before SE, would explain; that cause was not tested on its own.
+
+| Corner | C_BL (fF) | t_wl_se model (ps) | t_wl_se macro (ps) | dv_model (mV) | dv_sim, worst column (mV) | dv_error (%) |
+|---|---|---|---|---|---|---|
+| tt | 28.86 | 237.6 | 235.2 | 294.6 | 277.0 | 6.4 |
+| ss | 29.60 | 344.4 | 344.5 | 246.5 | 237.1 | 4.0 |
+| ff | 28.17 | 176.0 | 173.9 | 335.9 | 316.4 | 6.2 |
+| sf | 28.46 | 295.3 | 294.8 | 273.1 | 260.8 | 4.7 |
+| fs | 29.66 | 288.7 | 287.1 | 261.1 | 251.8 | 3.7 |
