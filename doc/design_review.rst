@@ -337,3 +337,8 @@ The leaner read path was reviewed by running it on func's 5 ns clock with reads 
      - Documents said an access completes while CLK is high, but at ss Q settles about 0.7 ns after CLK falls.
      - Q is given as valid the access time after the rising edge.
      - access_time, run in CI (commit ca1d771).
+   * - T3
+     - minor
+     - Documents said a kit register on the clock meets the hold; a dfrtp_1 on CE and WE failed at ff.
+     - Section 3 names the dfxtp_1 and the controller's hold margin.
+     - Documents only.

@@ -72,7 +72,7 @@ Every input must hold its level after the rising edge of CLK for the hold time i
 | A0..A3 | 0.20 ns | 0.20 ns | 0.25 ns | 0.30 ns | 0.30 ns | 0.35 ns |
 | CE, WE | 0.20 ns | 0.25 ns | 0.25 ns | 0.30 ns | 0.30 ns | 0.35 ns |
 
-The ff and ss at 0 C columns are from the sign-off run that the README names (commit 2d4db11; commits 0303239, 10d1197 and ca1d771 gave the same figures), the others from design runs of commit 0303239 (`signoff sim signoff/rt16x16.toml hold --corner C --samples 0`), whose registers, clock buffer and clock gate are those of this circuit; the amplifier widened since then is not on their path. A kit register on the same clock meets the hold: the launched bench, with CLK through a clkbuf_4 and every other input from a dfxtp_1 on the CLK pin, writes four words and reads them back with no error at ff and at ss and 0 C (row func_launched). Setup was not characterised. Every other bench changes the inputs half a period (2.5 ns) before the edge.
+The ff and ss at 0 C columns are from the sign-off run that the README names (commit 2d4db11; commits 0303239, 10d1197 and ca1d771 gave the same figures), the others from design runs of commit 0303239 (`signoff sim signoff/rt16x16.toml hold --corner C --samples 0`), whose registers, clock buffer and clock gate are those of this circuit; the amplifier widened since then is not on their path. A kit dfxtp_1 on the same clock meets the hold: the launched bench, with CLK through a clkbuf_4 and every other input from a dfxtp_1 on the CLK pin, writes four words and reads them back with no error at ff and at ss and 0 C (row func_launched). A register that changes its output sooner than the hold does not. The kit's dfrtp_1, with CE and WE on the CLK pin, failed at ff, so a controller of such registers relies on the hold margin that its timing check carries (section 8). Setup was not characterised. Every other bench changes the inputs half a period (2.5 ns) before the edge.
 
 ## 4. Operating conditions
 
